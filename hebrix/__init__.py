@@ -1,0 +1,1 @@
+# Hebrix analog layout primitives

@@ -1,0 +1,11 @@
+# Kit registry
+
+import importlib
+
+KITS = {"sg13g2": "sg13g2", "ihp-sg13g2": "sg13g2"}
+
+
+def load(name):
+    if not isinstance(name, str) or name not in KITS:
+        raise ValueError(f"kit = {name!r} is not one of {', '.join(sorted(KITS))}")
+    return importlib.import_module(f"{__name__}.{KITS[name]}").KIT

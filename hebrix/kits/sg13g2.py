@@ -1,0 +1,101 @@
+# SG13G2 kit
+
+from .base import Cut, Kit, Limit, Rule
+
+
+def _rule(value, section, name):
+    return Rule(value, f"SG13G2 Layout Rules, {section} {name}")
+
+
+def mos_card(name, nets, model, width, length, fingers):
+    return f"{name} {' '.join(nets)} {model} w={width:.4g}u l={length:.4g}u ng={fingers}"
+
+
+KIT = Kit(
+    name="sg13g2",
+    short="sg13g2",
+    process="ihp-sg13g2",
+    # Take the layer numbers from the kit's sg13g2.map
+    layers={
+        "diff": (1, 0), "tap": (1, 0), "poly": (5, 0), "contact": (6, 0), "pplus": (14, 0), "nwell": (31, 0),
+        "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+        "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    },
+    labels={"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25), "metal5": (67, 25)},
+    pins={"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2), "metal4": (50, 2), "metal5": (67, 2)},
+    rules={
+        "nwell_width": _rule(0.62, "5.1", "NW.a"),
+        "nwell_enclose_pdiff": _rule(0.31, "5.1", "NW.c"),
+        "nwell_space_ndiff": _rule(0.31, "5.1", "NW.d"),
+        "nwell_enclose_ntap": _rule(0.24, "5.1", "NW.e"),
+        "nwell_space_ptap": _rule(0.24, "5.1", "NW.f"),
+        "diff_width": _rule(0.15, "5.5", "Act.a"),
+        "diff_space": _rule(0.21, "5.5", "Act.b"),
+        "diff_extension": _rule(0.23, "5.5", "Act.c"),
+        "poly_width": _rule(0.13, "5.8", "Gat.a"),
+        "poly_space": _rule(0.18, "5.8", "Gat.b"),
+        "poly_endcap": _rule(0.18, "5.8", "Gat.c"),
+        "poly_space_diff": _rule(0.07, "5.8", "Gat.d"),
+        "pplus_width": _rule(0.31, "5.10", "pSD.a"),
+        "pplus_enclose_pdiff": _rule(0.18, "5.10", "pSD.c"),
+        "pplus_enclose_ptap": _rule(0.03, "5.10", "pSD.c1"),
+        "pplus_space_ndiff": _rule(0.18, "5.10", "pSD.d"),
+        "pplus_space_ntap": _rule(0.03, "5.10", "pSD.d1"),
+        "pplus_enclose_pgate": _rule(0.30, "5.10", "pSD.i"),
+        "pplus_space_ngate": _rule(0.30, "5.10", "pSD.j"),
+        "contact_size": _rule(0.16, "5.14", "Cnt.a"),
+        "contact_space": _rule(0.18, "5.14", "Cnt.b"),
+        "contact_array_space": _rule(0.20, "5.14", "Cnt.b1"),
+        "diff_enclose_contact": _rule(0.07, "5.14", "Cnt.c"),
+        "poly_enclose_contact": _rule(0.07, "5.14", "Cnt.d"),
+        "poly_contact_space_diff": _rule(0.14, "5.14", "Cnt.e"),
+        "contact_space_gate": _rule(0.11, "5.14", "Cnt.f"),
+        "metal1_width": _rule(0.16, "5.16", "M1.a"),
+        "metal1_space": _rule(0.18, "5.16", "M1.b"),
+        "metal1_enclose_contact": _rule(0.0, "5.16", "M1.c"),
+        "metal1_endcap_contact": _rule(0.05, "5.16", "M1.c1"),
+        "metal1_area": _rule(0.09, "5.16", "M1.d"),
+        "metal1_wide": _rule(0.30, "5.16", "M1.e"),
+        "metal1_wide_space": _rule(0.22, "5.16", "M1.e"),
+        "via1_size": _rule(0.19, "5.19", "V1.a"),
+        "via1_space": _rule(0.22, "5.19", "V1.b"),
+        "via1_array_space": _rule(0.29, "5.19", "V1.b1"),
+        "metal1_enclose_via1": _rule(0.01, "5.19", "V1.c"),
+        "metal1_endcap_via1": _rule(0.05, "5.19", "V1.c1"),
+        "metal_width": _rule(0.20, "5.17", "Mn.a"),
+        "metal_space": _rule(0.21, "5.17", "Mn.b"),
+        "metal_enclose_via": _rule(0.005, "5.17", "Mn.c"),
+        "metal_endcap_via": _rule(0.05, "5.17", "Mn.c1"),
+        "metal_wide_space": _rule(0.24, "5.17", "Mn.e"),
+        "via_size": _rule(0.19, "5.20", "Vn.a"),
+        "via_space": _rule(0.22, "5.20", "Vn.b"),
+        "via_array_space": _rule(0.29, "5.20", "Vn.b1"),
+        "metal_enclose_via_below": _rule(0.005, "5.20", "Vn.c"),
+        "metal_endcap_via_below": _rule(0.05, "5.20", "Vn.c1"),
+        "tie_extension": _rule(6.0, "7.2", "LU.d"),
+    },
+    cuts=[
+        Cut("contact", "diff", "metal1", "contact_size", "contact_space", "diff_enclose_contact", "diff_enclose_contact",
+            "metal1_enclose_contact", "metal1_endcap_contact", "contact_array_space", 4),
+        Cut("contact", "poly", "metal1", "contact_size", "contact_space", "poly_enclose_contact", "poly_enclose_contact",
+            "metal1_enclose_contact", "metal1_endcap_contact", "contact_array_space", 4),
+        Cut("via1", "metal1", "metal2", "via1_size", "via1_space", "metal1_enclose_via1", "metal1_endcap_via1",
+            "metal_enclose_via", "metal_endcap_via", "via1_array_space", 3),
+        Cut("via2", "metal2", "metal3", "via_size", "via_space", "metal_enclose_via_below", "metal_endcap_via_below",
+            "metal_enclose_via", "metal_endcap_via", "via_array_space", 3),
+        Cut("via3", "metal3", "metal4", "via_size", "via_space", "metal_enclose_via_below", "metal_endcap_via_below",
+            "metal_enclose_via", "metal_endcap_via", "via_array_space", 3),
+        Cut("via4", "metal4", "metal5", "via_size", "via_space", "metal_enclose_via_below", "metal_endcap_via_below",
+            "metal_enclose_via", "metal_endcap_via", "via_array_space", 3),
+    ],
+    devices={"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
+    limits={
+        "mos_l": Limit(0.13, 10.0, "Gat.a1 and Gat.a2 below, Hebrix's generator above"),
+        "mos_w": Limit(0.30, 10.0, "Cnt.a with Cnt.c on both sides below, Hebrix's generator above"),
+        "mos_fingers": Limit(1, 64, "Hebrix's generator"),
+        "ring_width": Limit(0.30, 6.0, "Cnt.a with Cnt.c on both sides below, Hebrix's generator above"),
+    },
+    metals=["metal1", "metal2", "metal3", "metal4", "metal5"],
+    n_implant=False,
+    mos_card=mos_card,
+)
