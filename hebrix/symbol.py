@@ -13,7 +13,7 @@ def write(block):
     lines = [
         "v {xschem version=3.4.6 file_version=1.2}",
         "G {}",
-        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}",
+        "K {type=primitive\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}",
         "V {}", "S {}", "E {}",
         f"L 4 -40 -10 40 -10 {{}}", f"L 4 -40 {height - 10} 40 {height - 10} {{}}",
         f"L 4 -40 -10 -40 {height - 10} {{}}", f"L 4 40 -10 40 {height - 10} {{}}",
