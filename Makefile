@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := signoff/sg13_tile.toml
 BENCHES := mos
 
-.PHONY: all build benches test pytest lvs-klayout signoff clean
+.PHONY: all build benches test pytest lvs-klayout signoff configs clean
 
 all: build
 
@@ -54,6 +54,9 @@ test: build
 	$(MAKE) --no-print-directory lvs-klayout || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
+
+configs:
+	@echo $(CONFIGS)
 
 clean:
 	rm -rf $(BUILD)

@@ -37,8 +37,12 @@ def check(kit, given):
 
 
 def name(kit, values):
-    sides = "" if values["gate"] == "one" else "_g2"
-    return f"{kit.short}_{values['kind']}_w{tag(values['w'])}_l{tag(values['l'])}_f{values['fingers']}{sides}"
+    """The cell name; a parameter left at its default adds nothing to it."""
+    text = f"{kit.short}_{values['kind']}_w{tag(values['w'])}_l{tag(values['l'])}_f{values['fingers']}"
+    for key, short in (("gate", "g"), ("tie_width", "t"), ("bus_width", "b")):
+        if values[key] != FIELDS[key].default:
+            text += f"_{short}{'2' if key == 'gate' else tag(values[key])}"
+    return text
 
 
 @dataclasses.dataclass

@@ -74,6 +74,8 @@ def ring(kit, given, layout=None):
     width = kit.nm("width", values["width"])
     inner = box(0, 0, kit.nm("inner_width", values["inner_width"]), kit.nm("inner_height", values["inner_height"]))
     size = f"{tag(values['inner_width'])}x{tag(values['inner_height'])}_w{tag(values['width'])}"
+    if given.get("net"):
+        size += f"_{values['net']}"
     block = new_block(kit, f"{kit.short}_ring_{values['kind']}_{size}", layout)
     label = draw(block.canvas, values["kind"], inner, width)
     block.port(values["net"], "metal1", label)

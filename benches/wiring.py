@@ -1,0 +1,129 @@
+# Wiring resistance hand check
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)\w*", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def read(path):
+    """Ports, transistors and resistors of the one subcircuit in an extracted netlist."""
+    lines, ports, devices, resistors = [], None, [], []
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if ports is not None:
+                raise ValueError(f"{path}: more than one .subckt")
+            ports = words[2:]
+        elif head.startswith("x") and len(words) >= 6:
+            devices.append((words[0], words[1:5], words[5]))
+        elif head.startswith("r"):
+            value = number(words[3])
+            if not value > 0:
+                raise ValueError(f"{path}: {words[0]} has resistance {words[3]}")
+            resistors.append((words[1], words[2], value))
+        elif head.startswith("c") or head.startswith(".ends"):
+            continue
+        else:
+            raise ValueError(f"{path}: cannot read the line {line[:60]!r}")
+    if ports is None or not devices:
+        raise ValueError(f"{path}: no .subckt with transistors")
+    return ports, devices, resistors
+
+
+def drops(resistors, port, injected):
+    """Node voltages with port at 0 V and the given currents flowing into the nodes: {node: volts}."""
+    nodes = sorted({node for a, b, _ in resistors for node in (a, b)} - {port})
+    missing = [node for node in injected if node != port and node not in nodes]
+    if missing:
+        raise ValueError(f"no wiring joins {missing[0]} to {port}")
+    index = {node: position for position, node in enumerate(nodes)}
+    conductance = numpy.zeros((len(nodes), len(nodes)))
+    for a, b, value in resistors:
+        for one, other in ((a, b), (b, a)):
+            if one in index:
+                conductance[index[one], index[one]] += 1 / value
+                if other in index:
+                    conductance[index[one], index[other]] -= 1 / value
+    current = numpy.zeros(len(nodes))
+    for node, amps in injected.items():
+        if node in index:
+            current[index[node]] += amps
+    reached = _reached(resistors, port)
+    keep = [index[node] for node in nodes if node in reached]
+    volts = numpy.zeros(len(nodes))
+    volts[keep] = numpy.linalg.solve(conductance[numpy.ix_(keep, keep)], current[keep])
+    for node in injected:
+        if node != port and node not in reached:
+            raise ValueError(f"no wiring joins {node} to {port}")
+    return {node: volts[index[node]] for node in nodes} | {port: 0.0}
+
+
+def _reached(resistors, port):
+    seen, todo = {port}, [port]
+    while todo:
+        node = todo.pop()
+        for a, b, _ in resistors:
+            for one, other in ((a, b), (b, a)):
+                if one == node and other not in seen:
+                    seen.add(other)
+                    todo.append(other)
+    return seen
+
+
+def series_resistance(path, source="S", drain="D"):
+    """Equivalent source and drain wiring resistance in ohm, with the current shared equally by the fingers."""
+    ports, devices, resistors = read(path)
+    for port in (source, drain):
+        if port not in ports:
+            raise ValueError(f"{path}: no port {port}")
+    on_source, on_drain = _reached(resistors, source), _reached(resistors, drain)
+    sources, drains = [], []
+    for name, nets, _ in devices:
+        ends = (nets[0], nets[2])
+        if ends[0] in on_source and ends[1] in on_drain:
+            sources.append(ends[0]), drains.append(ends[1])
+        elif ends[1] in on_source and ends[0] in on_drain:
+            sources.append(ends[1]), drains.append(ends[0])
+        else:
+            raise ValueError(f"{path}: {name} does not sit between {source} and {drain}")
+    share = 1.0 / len(devices)
+    result = []
+    for port, ends in ((source, sources), (drain, drains)):
+        injected = {}
+        for end in ends:
+            injected[end] = injected.get(end, 0.0) + share
+        volts = drops(resistors, port, injected)
+        result.append(sum(volts[end] for end in ends) * share)
+    return tuple(result)
+
+
+def drift_pct(gm, gmb, gds, source_ohm, drain_ohm):
+    """Drain-current loss in percent from series wiring, with Vgs and Vds held at the device's pins outside it."""
+    for name, value in (("gm", gm), ("gmb", gmb), ("gds", gds), ("source_ohm", source_ohm), ("drain_ohm", drain_ohm)):
+        if not (isinstance(value, float | int) and math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} = {value!r} is not a finite value of at least 0")
+    return 100 * (1 - 1 / (1 + (gm + gmb + gds) * source_ohm + gds * drain_ohm))
+
+
+if __name__ == "__main__":
+    source_ohm, drain_ohm = series_resistance(sys.argv[1])
+    print(f"source_ohm = {source_ohm:.6g}")
+    print(f"drain_ohm = {drain_ohm:.6g}")

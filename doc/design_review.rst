@@ -1,0 +1,98 @@
+Design review
+=============
+
+This table carries every finding of the design review of the plan and the two cases of the second review. For each you find the failing case, its severity, the fix in the design or the reason for none, and the test or run that covers it. The Status column says whether the covering part is built. Most findings concern the LNA, which is not built yet. Their fixes are written into the pending rows of ``signoff/pending`` so that they stay in sight until the part lands.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 1
+     - S11 misses -10 dB from about 1.3 GHz, because a common-source device sized for 60 mS puts 1.4 to 1.9 pF of Miller capacitance at IN against a 0.88 pF budget.
+     - high
+     - A cascode M4 at the summing node, biased below VDD, and M2 sized against an input-capacitance budget from the kit's Cgg and Cgd.
+     - ``sparam`` row ``s11``, and the capacitance budget of ``lna/analysis.py`` compared with the input impedance of the ``.ac`` run at 2.4 GHz.
+     - not built, comes with the LNA
+   * - 2
+     - The gain is 12 to 14 dB, because the balance rule ignored RB and the budget ignored gds of M1 and M2 and the C2 divider.
+     - high
+     - Gain written as (gm2·k2 + gm3·Acg)·(R2 ∥ rout) with the kit's gm, gmb and gds, the cascode, R2 of 100 ohm and C2 of 10 pF, with a 16 dB target on the schematic at 2.4 GHz.
+     - ``sparam`` row ``gain``, and the hand gain compared with the ``.ac`` run at 1 GHz.
+     - not built, comes with the LNA
+   * - 3
+     - The noise figure is read against a source at the deck temperature, so the hot corners read 0.7 to 0.9 dB low and pass falsely. ``temp=16.85`` on the source resistor gives 317 K in ngspice 45.
+     - high
+     - The source noise is held at 290 K by ``dtemp`` set to 16.85 minus the corner temperature, or F - 1 is scaled by T/290 in the post script. The hand analysis takes device noise at the corner temperature.
+     - A pytest case in which a matched 6.02 dB pad reads 6.13 dB at 27 °C and 7.09 dB at 125 °C through the ``noise`` bench.
+     - not built, comes with the LNA benches
+   * - 4
+     - Halving the common-source width does not push the noise figure past 4.5 dB at most corners, so the planted fault may go uncaught.
+     - high
+     - The patch halves the fingers of M2 and leaves its bias replica alone. Its noise figure is computed at every corner beside the nominal one. If no corner crosses 4.5 dB the entry stays, the miss is listed with its figure, and the design is not weakened.
+     - ``[[fault]]`` ``halved_cs_width`` with ``fails = "spec:nf"``, and the patched column of the sizing study.
+     - not built, comes with the LNA schematic
+   * - 5
+     - ``av_min_db`` can't come from the ``.sp`` run, because port 2 sits after the buffer and the node vectors kept after ``.sp`` belong to the last port excited.
+     - medium
+     - A separate ``.ac`` run with only the input driven gives \|v(OUT)/v(IN)\| at the ``lna`` pins.
+     - ``sparam`` row ``gain``, and a pytest case on a resistive divider of known ratio.
+     - not built, comes with the LNA benches
+   * - 6
+     - M1 runs out of headroom at fast and hot, where the currents grow by up to 1.35 and M1's Vds falls to 0.23 V, and to 0.11 V at 1.08 V.
+     - high
+     - Every DC drop is budgeted at 1.25 times the typical current and at 1.08 V, the typical current is held at or below 8.8 mA, and the DC headroom of M1 to M4 becomes a row of the project's own configuration.
+     - Project rows on the ``sparam`` operating point, and the crossing study.
+     - not built, comes with the LNA
+   * - 7
+     - The LU.b rule as worded passes a 60 um active strip tied at one end, because a whole-shape rule sees its near end within 20 um. The kit's own deck has this whole-shape form.
+     - medium
+     - The own rule is (N+ Activ outside NWell) minus (ties grown by 20 um), which must be empty.
+     - pytest: a strip tied at one end fails, a 39 um strip tied at both ends passes and a 41 um strip tied at both ends fails.
+     - not built, comes with the own rule scripts
+   * - 8
+     - The requirements ask for KLayout LVS on SG13G2, but signoff's ``lvs`` extracts with Magic and matches on both kits.
+     - medium
+     - The kit's KLayout LVS deck runs on every SG13G2 cell as the project's own CI step, and a ``tool:`` row in ``signoff/pending`` states the gap.
+     - ``make lvs-klayout``, run by ``make test`` in CI, with tests in ``tests/test_lvs_klayout.py`` that a planted wrong width, a missing layout and a garbled netlist fail.
+     - built
+   * - 9
+     - The hot corners miss S11 and gain even before extraction, and a constant-gm bias can't hold gm there within 12 mA.
+     - high
+     - The hand analysis sizes at the hot corners first and chooses the bias law there. It carries 1 dB of gain margin and 0.5 dB of noise-figure margin into extraction.
+     - ``signoff sim --schematic`` at all seven corners, kept as the schematic column of the datasheet.
+     - not built, comes with the LNA
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 10
+     - A self-biased reference has a second stable state at zero current. The ``.op``, ``.sp``, ``.ac``, ``.noise`` and two-tone runs all start from the operating point that the solver finds, so an LNA whose start-up device is too weak at ss and -40 °C passes every row while the real circuit stays off.
+     - high
+     - A transient bench ramps VDD from 0 V with every node at 0 V, fast and slow, at every corner. A project row requires the supply current to settle at its ``.op`` value.
+     - The start-up bench and its row, held as ``hebrix:lna:startup`` in ``signoff/pending`` until the bias circuit exists.
+     - not built, comes with the LNA bias
+   * - 11
+     - A DC-coupled NMOS follower sits a gate-source voltage below OUT, near 0.2 V, and lower at slow and cold. If its current sink collapses there the gain to the port falls while the gain, NF, IIP3 and current rows, taken at the LNA pins, hardly move. K rises as \|S21\| falls, so a dead buffer improves that row, and the chain figures have no limit.
+     - high
+     - Project rows at every LNA corner after extraction for the buffer's voltage gain into 50 ohm and for its current sink's headroom. The buffer's datasheet states whether its input is AC- or DC-coupled.
+     - The buffer rows, held as ``hebrix:lna:buffer_drive`` in ``signoff/pending`` until ``lna_buffer`` exists.
+     - not built, comes with the LNA buffer

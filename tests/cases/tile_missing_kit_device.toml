@@ -1,0 +1,8 @@
+# Tile list whose ring device has no sg13g2 length
+
+[[ring]]
+kind = "substrate"
+width = 0.5
+inner_width = 4.0
+inner_height = 5.0
+device = {w = 1.0, l = {nokit = 0.15}, fingers = 1}

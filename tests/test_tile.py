@@ -1,0 +1,77 @@
+# Test tile contents
+
+import itertools
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from hebrix import tile
+from hebrix.block import new_layout
+from hebrix.kits.sg13g2 import KIT
+from hebrix.primitives import mos, ring
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SIGNOFF = ROOT / "signoff" / "sg13_tile.toml"
+SETS = tile.parameter_sets(KIT)
+TOP, CELLS = tile.tile("sg13g2")
+MOS = {"kind": "nmos", "w": 1.0, "l": 0.13, "fingers": 1}
+RING = {"kind": "substrate", "width": 0.5, "inner_width": 4.0, "inner_height": 5.0}
+
+
+# Tile list
+
+@pytest.mark.parametrize("kind, fingers, length, width", list(itertools.product(
+    ("nmos", "pmos"), (1, 4, 10), (KIT.limits["mos_l"].low, 0.5), (1.0, 5.0))))
+def test_tile_gives_mos(kind, fingers, length, width):
+    given = {(values["kind"], values["fingers"], round(values["l"], 6), round(values["w"], 6))
+             for primitive, values in SETS if primitive == "mos"}
+    assert (kind, fingers, round(length, 6), round(width, 6)) in given
+
+
+def test_cell_names_unique():
+    names = [block.name for block in (TOP, *CELLS)]
+    assert sorted(name for name in set(names) if names.count(name) > 1) == []
+
+
+def test_layout_cell_names_unique():
+    names = [cell.name for cell in TOP.layout.each_cell()]
+    assert sorted(name for name in set(names) if names.count(name) > 1 or "$" in name) == []
+
+
+def test_signoff_lists_tile_cells():
+    listed = tomllib.loads(SIGNOFF.read_text())["library"]["cells"]
+    assert sorted(listed) == sorted(block.name for block in (TOP, *CELLS))
+
+
+@pytest.mark.parametrize("case", ["tile_missing_kit.toml", "tile_missing_kit_field.toml", "tile_missing_kit_device.toml"])
+def test_missing_kit_value_raises(case):
+    with pytest.raises(ValueError, match=KIT.name):
+        tile.parameter_sets(KIT, CASES / case)
+
+
+# Cell names
+
+@pytest.mark.parametrize("primitive, base, change", [
+    pytest.param(mos.mos, MOS, {"bus_width": 2.0}, id="mos-bus_width"),
+    pytest.param(mos.mos, MOS, {"tie_width": 1.0}, id="mos-tie_width"),
+    pytest.param(ring.ring, RING, {"net": "GND"}, id="ring-net"),
+])
+def test_other_parameter_set_gets_other_name(primitive, base, change):
+    assert primitive(KIT, base).name != primitive(KIT, {**base, **change}).name
+
+
+@pytest.mark.parametrize("ring_first", [False, True], ids=["plain-first", "ring-first"])
+def test_shared_device_keeps_bus_width(ring_first):
+    layout = new_layout()
+    device = {"w": 1.0, "l": 0.13, "fingers": 1, "bus_width": 2.0}
+    draws = {
+        "plain": lambda: mos.mos(KIT, MOS, layout),
+        "ringed": lambda: tile.ring_test(KIT, {**RING, "inner_height": 8.0, "device": device}, layout),
+    }
+    # Draw in both orders, since the device cache keeps whichever came first
+    order = ["ringed", "plain"] if ring_first else ["plain", "ringed"]
+    blocks = {name: draws[name]() for name in order}
+    heights = {name: block.shapes["S"][1].height() for name, block in blocks.items()}
+    assert heights == {"plain": 1000, "ringed": 2000}

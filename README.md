@@ -1,0 +1,74 @@
+# Hebrix
+
+Hebrix is a Python library of analog layout primitives written on klayout.db. Each primitive is described by one parameter set, from which Hebrix draws the layout, writes the SPICE subcircuit and writes the xschem symbol, so the three can't drift apart. The kit module maps the parameter set to the kit's devices, layers and rules. SG13G2 is drawn today. SKY130A follows behind the same kit interface.
+
+The primitives built so far are the multi-finger MOS and the substrate and well guard rings. They are laid into the SG13G2 test tile, which `signoff` judges after extraction.
+
+## Building and testing
+
+You need the tools below on your PATH and the kits under `$PDK_ROOT`. Then two commands do everything.
+
+| Command | What it does |
+|---|---|
+| `make` | creates `.venv`, installs the Python packages and builds every GDS, netlist, symbol and bench deck under `build/` |
+| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs `signoff run` on every configuration and prints `signoff/pending` |
+
+`make test` fails when a test fails, when a cell does not match in the KLayout LVS, or when a sign-off verdict is FAIL or ERROR. `.ci/run` runs `make test` with an empty HOME and checks each verdict again.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
+| ngspice 45 | the benches, run by `signoff` and by the tests |
+| xschem | netlisting the benches in `benches/` with the kit's xschemrc |
+| KLayout 0.30 | the kit's LVS deck, run through `$PYTHON_EXE` |
+| Magic and Netgen | extraction inside `signoff` |
+| Python 3.11 | the library, with klayout and numpy from PyPI in `.venv` |
+| IHP SG13G2 kit | models, layer map, rule decks and xschem symbols, under `$PDK_ROOT/ihp-sg13g2` |
+
+The PyPI wheel `klayout` stands in for KLayout's own Python in the build, since the library needs only klayout.db.
+
+## Using the library
+
+```python
+from hebrix import kits, netlist, symbol
+from hebrix.primitives import mos
+
+kit = kits.load("sg13g2")
+block = mos.mos(kit, {"kind": "nmos", "w": 5.0, "l": 0.13, "fingers": 10})
+block.cell.write("nmos.gds")
+print(netlist.write(block))
+```
+
+Lengths are in um and must lie on the kit's 5 nm grid. A parameter that the kit can't draw raises a `ValueError` that names the parameter, the value and the limit. Nothing is snapped.
+
+| MOS parameter | Meaning | Default |
+|---|---|---|
+| `kind` | `nmos` or `pmos` | |
+| `w` | width of one finger | |
+| `l` | gate length | |
+| `fingers` | number of gates | |
+| `gate` | gate contacts on `one` side or on `both` | `one` |
+| `tie_width` | width of the bulk tie ring | 0.5 |
+| `bus_width` | width of the Metal2 source and drain buses | 1.0 |
+
+The MOS cell has the ports D, G, S and B, labelled on metal in its top cell. An nmos is tied by a substrate ring and a pmos by a well ring. With an even finger count both outer diffusions are sources, as the kit's model assumes.
+
+| Ring parameter | Meaning | Default |
+|---|---|---|
+| `kind` | `substrate` (p+ tap) or `well` (n+ tap in NWell) | |
+| `width` | width of the tap | |
+| `inner_width`, `inner_height` | the free box inside the ring | |
+| `net` | name of the ring's port | VSS or VDD |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles and the KLayout LVS runner |
+| `tiles/tile.toml` | the parameter sets of the test tile, with per-kit values where the kits differ |
+| `benches/` | xschem testbenches and the wiring hand check |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
+| `doc/` | the design review |
