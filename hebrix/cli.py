@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import netlist, symbol, tile
+from . import lvs, netlist, symbol, tile
 
 
 def write_cell(block, folder):
@@ -36,8 +36,13 @@ def main(argv=None):
     make = commands.add_parser("build", help="write every GDS, netlist and symbol of a kit's tile")
     make.add_argument("--kit", default="sg13g2")
     make.add_argument("--out", default="build")
+    check = commands.add_parser("lvs", help="compare every cell of a build with the kit's KLayout LVS deck")
+    check.add_argument("--kit", default="sg13g2")
+    check.add_argument("--out", default="build")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "lvs":
+            return lvs.run_all(arguments.kit, arguments.out)
         build(arguments.kit, arguments.out)
     except ValueError as error:
         print(f"hebrix: {error}", file=sys.stderr)

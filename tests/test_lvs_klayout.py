@@ -1,0 +1,100 @@
+# KLayout LVS runner
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hebrix import cli, kits, lvs
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sg13g2_nmos_w1_l0p13_f1"
+FAULT = Path(__file__).resolve().parent / "faults" / "lvs_klayout_wrong_width.patch"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The sg13g2 folder of `make build`, or of a fresh build when there is none."""
+    folder = ROOT / "build" / "sg13g2"
+    if not (folder / "cells.txt").is_file():
+        out = tmp_path_factory.mktemp("build")
+        print(f"building sg13g2 into {out}")
+        subprocess.run([sys.executable, "-m", "hebrix", "build", "--kit", "sg13g2", "--out", str(out)], cwd=ROOT, check=True)
+        folder = out / "sg13g2"
+    return folder
+
+
+@pytest.fixture
+def copy(built, tmp_path):
+    """A cells folder like the build's, holding only CELL."""
+    folder = tmp_path / "sg13g2"
+    for part in ("gds", "spice"):
+        (folder / part).mkdir(parents=True)
+        shutil.copy(built / part / f"{CELL}.{part}", folder / part)
+    (folder / "cells.txt").write_text(f"{CELL}\n")
+    return folder
+
+
+def run(folder, **options):
+    print(f"lvs on {CELL} in {folder}")
+    result = lvs.run_cell(kits.load("sg13g2"), CELL, folder / "gds" / f"{CELL}.gds", folder / "spice" / f"{CELL}.spice",
+                          folder / "run", **options)
+    print(f"{CELL}: {result.reason} ({result.seconds:.1f} s)")
+    return result
+
+
+def test_real_cell_matches(copy):
+    assert run(copy).reason == lvs.MATCH
+
+
+def test_wrong_width_fails(copy):
+    print(f"applying {FAULT.name}")
+    subprocess.run(["git", "apply", str(FAULT)], cwd=copy / "spice", check=True)
+    assert "w=2u" in (copy / "spice" / f"{CELL}.spice").read_text()
+    result = run(copy)
+    assert result.reason.startswith("mismatch: ")
+    assert "W=1" in result.reason and "W=2" in result.reason
+
+
+def test_missing_gds_fails(copy, capsys):
+    (copy / "gds" / f"{CELL}.gds").unlink()
+    code = cli.main(["lvs", "--kit", "sg13g2", "--out", str(copy.parent)])
+    shown = capsys.readouterr().out
+    print(shown)
+    assert code == 1
+    assert f"lvs-klayout {CELL}: no GDS at" in shown
+    assert "lvs-klayout: 0 passed, 1 failed" in shown
+
+
+def test_garbled_netlist_fails(copy):
+    netlist = copy / "spice" / f"{CELL}.spice"
+    text = netlist.read_text()
+    netlist.write_text(text[: len(text) // 2])
+    result = run(copy)
+    assert not result.passed
+    assert result.reason.startswith(f"netlist {CELL}.spice: ")
+
+
+def test_missing_cell_list_fails(copy, capsys):
+    (copy / "cells.txt").unlink()
+    assert cli.main(["lvs", "--kit", "sg13g2", "--out", str(copy.parent)]) == 1
+    assert "no cell list at" in capsys.readouterr().err
+
+
+def test_time_out_fails(copy):
+    result = run(copy, timeout=1)
+    assert result.reason == "no verdict within the 1 s time-out"
+
+
+def test_unfinished_log_fails(copy):
+    assert run(copy).passed
+    folder = copy / "run"
+    log = folder / f"{CELL}.log"
+    lines = log.read_text().splitlines(keepends=True)
+    log.write_text("".join(line for line in lines if lvs.FINISHED not in line))
+    assert lvs.verdict(folder, CELL, CELL) == f"{CELL}.log stops before the end of the run"
+    (folder / f"{CELL}.lvsdb").unlink()
+    log.write_text("".join(lines))
+    assert lvs.verdict(folder, CELL, CELL) == f"the deck wrote no {CELL}.lvsdb"
