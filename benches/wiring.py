@@ -77,14 +77,14 @@ def drops(resistors, port, injected):
 
 
 def _reached(resistors, port):
-    seen, todo = {port}, [port]
-    while todo:
-        node = todo.pop()
+    seen, frontier = {port}, [port]
+    while frontier:
+        node = frontier.pop()
         for a, b, _ in resistors:
             for one, other in ((a, b), (b, a)):
                 if one == node and other not in seen:
                     seen.add(other)
-                    todo.append(other)
+                    frontier.append(other)
     return seen
 
 

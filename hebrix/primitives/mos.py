@@ -66,6 +66,7 @@ def draw_device(canvas, values):
     diff_cut = kit.cut("diff", "metal1")
     least = max(size + 2 * kit.rule("metal1_enclose_contact"), kit.rule("via1_size") + 2 * kit.rule("metal1_enclose_via1"),
                 kit.rule("metal1_width"), kit.rule("metal_width"), -(-kit.area("metal1_area") // width // 10) * 10)
+    # Keep the Metal1 strips just under the wide-metal width, so that M1.b rather than M1.e sets their space to the gate strap
     strip_width = max(least, min(pitch - kit.rule("metal1_wide_space"), kit.rule("metal1_wide") - 10))
     strip_width -= strip_width % 10
     upper_width = max(strip_width, pitch - kit.rule("metal_space"))
@@ -76,7 +77,7 @@ def draw_device(canvas, values):
         column = box(centre - size // 2, enclose, centre + size // 2, width - enclose)
         for shape in cut_boxes(kit, diff_cut, column):
             canvas.rect(diff_cut.layer, shape)
-        strip = stack(canvas, box(centre - strip_width // 2, 0, centre + strip_width // 2, width), "metal1", "metal2")
+        stack(canvas, box(centre - strip_width // 2, 0, centre + strip_width // 2, width), "metal1", "metal2")
         strips.append(box(centre - upper_width // 2, 0, centre + upper_width // 2, width))
 
     # Draw the gates with a contacted poly bar on one or both sides
