@@ -50,10 +50,11 @@ def read(path):
 
 def drops(resistors, port, injected):
     """Node voltages with port at 0 V and the given currents flowing into the nodes: {node: volts}."""
+    reached = _reached(resistors, port)
+    for node in injected:
+        if node not in reached:
+            raise ValueError(f"no wiring joins {node} to {port}")
     nodes = sorted({node for a, b, _ in resistors for node in (a, b)} - {port})
-    missing = [node for node in injected if node != port and node not in nodes]
-    if missing:
-        raise ValueError(f"no wiring joins {missing[0]} to {port}")
     index = {node: position for position, node in enumerate(nodes)}
     conductance = numpy.zeros((len(nodes), len(nodes)))
     for a, b, value in resistors:
@@ -66,13 +67,9 @@ def drops(resistors, port, injected):
     for node, amps in injected.items():
         if node in index:
             current[index[node]] += amps
-    reached = _reached(resistors, port)
     keep = [index[node] for node in nodes if node in reached]
     volts = numpy.zeros(len(nodes))
     volts[keep] = numpy.linalg.solve(conductance[numpy.ix_(keep, keep)], current[keep])
-    for node in injected:
-        if node != port and node not in reached:
-            raise ValueError(f"no wiring joins {node} to {port}")
     return {node: volts[index[node]] for node in nodes} | {port: 0.0}
 
 

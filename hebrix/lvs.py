@@ -23,9 +23,6 @@ SHOWN = 4
 # Allow each cell 300 s, about fifty times the deck's run on the tile
 TIMEOUT_SECONDS = 300
 
-# Kit devices read as elements
-ELEMENTS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "sg13_hv_nmos": "M", "sg13_hv_pmos": "M"}
-
 # Deck log lines
 FINISHED = "LVS Total Run time"
 PASSED = "INFO : Congratulations! Netlists match."
@@ -57,7 +54,7 @@ def deck(kit):
     return script
 
 
-def cdl(text, cell):
+def cdl(kit, text, cell):
     """The netlist in the form the deck reads, card by card; anything hebrix does not write raises ValueError."""
     # Join continuation lines
     cards = []
@@ -89,8 +86,8 @@ def cdl(text, cell):
             if len(positional) < 2:
                 raise ValueError(f"line {number}: {words[0]} has no nets or no cell")
             model = positional[-1].lower()
-            if model in ELEMENTS:
-                card = ELEMENTS[model] + card[1:]
+            if model in kit.devices.values():
+                card = "M" + card[1:]
             elif model not in defined:
                 raise ValueError(f"line {number}: {words[0]} calls {positional[-1]}, which is neither a kit device nor a .subckt above it")
         elif head != ".end":
@@ -226,7 +223,7 @@ def run_cell(kit, cell, gds, spice, folder, timeout=TIMEOUT_SECONDS):
 
     # Write the converted netlist
     try:
-        netlist = cdl(spice.read_text(), cell)
+        netlist = cdl(kit, spice.read_text(), cell)
     except (ValueError, UnicodeDecodeError) as error:
         return result(f"netlist {spice.name}: {error}")
     converted = folder / f"{cell}.cdl"

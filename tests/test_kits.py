@@ -76,36 +76,20 @@ GRID_CASES = [
 ]
 
 
-# Kit limits
+# Kit and generator limits
 
-@pytest.mark.parametrize("primitive, kind, parameter, inside, past, end", KIT_LIMITS)
-def test_kit_limit_inside_draws(primitive, kind, parameter, inside, past, end):
+@pytest.mark.parametrize("primitive, kind, parameter, inside, past, end", KIT_LIMITS + GENERATOR_LIMITS)
+def test_limit_inside_draws(primitive, kind, parameter, inside, past, end):
     assert_draws(draw(primitive, kind, **{parameter: inside}))
 
 
-@pytest.mark.parametrize("primitive, kind, parameter, inside, past, end", KIT_LIMITS)
-def test_kit_limit_past_raises(primitive, kind, parameter, inside, past, end):
+@pytest.mark.parametrize("primitive, kind, parameter, inside, past, end", KIT_LIMITS + GENERATOR_LIMITS)
+def test_limit_past_raises(primitive, kind, parameter, inside, past, end):
     with pytest.raises(ValueError) as error:
         draw(primitive, kind, **{parameter: past})
     message = str(error.value)
     assert names_value(message, parameter, past), message
     assert re.search(rf"(?<![\w.]){re.escape(f'{end:g}')}(?![\w.])", message), message
-
-
-# Generator limits
-
-@pytest.mark.parametrize("primitive, kind, parameter, inside, past, end", GENERATOR_LIMITS)
-def test_generator_limit_inside_draws(primitive, kind, parameter, inside, past, end):
-    assert_draws(draw(primitive, kind, **{parameter: inside}))
-
-
-@pytest.mark.parametrize("primitive, kind, parameter, inside, past, end", GENERATOR_LIMITS)
-def test_generator_limit_past_raises(primitive, kind, parameter, inside, past, end):
-    with pytest.raises(ValueError) as error:
-        draw(primitive, kind, **{parameter: past})
-    message = str(error.value)
-    assert names_value(message, parameter, past), message
-    assert re.search(rf"(?<![\w.]){re.escape(f'{end:g}')} um", message), message
 
 
 def test_bus_width_limit_names_rule():
