@@ -4,11 +4,14 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CONFIGS := signoff/sg13_tile.toml
-BENCHES := mos
+KITS := sg13g2 sky130a
+XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEMRC_sky130a := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := signoff/sg13_tile.toml signoff/sky130_tile.toml
 
-.PHONY: all build benches test pytest lvs-klayout signoff configs clean
+PHONY_BENCHES := $(addprefix benches-,$(KITS))
+
+.PHONY: all build benches $(PHONY_BENCHES) test pytest lvs-klayout signoff configs clean
 
 all: build
 
@@ -19,18 +22,21 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 build: $(VENV)/installed
-	$(PY) -m hebrix build --kit sg13g2 --out $(BUILD)
+	for kit in $(KITS); do $(PY) -m hebrix build --kit $$kit --out $(BUILD) || exit 1; done
 	$(MAKE) benches
 
-# Netlist each bench with the kit's xschemrc; xschem needs $HOME/.xschem to exist.
-benches:
-	mkdir -p "$(HOME)/.xschem" $(BUILD)/sg13g2/benches
-	for bench in $(BENCHES); do \
-	  echo "netlisting benches/$$bench.sch"; \
-	  xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(BUILD)/sg13g2/symbols; set undo_type memory" \
-	    -o $(CURDIR)/$(BUILD)/sg13g2/benches -N $$bench.spice benches/$$bench.sch || exit 1; \
-	  grep -q '^\.end' $(BUILD)/sg13g2/benches/$$bench.spice || { echo "xschem wrote no deck for $$bench"; exit 1; }; \
+# Netlist each kit's benches with its xschemrc; xschem needs $HOME/.xschem to exist.
+benches: $(addprefix benches-,$(KITS))
+
+$(addprefix benches-,$(KITS)): benches-%:
+	mkdir -p "$(HOME)/.xschem" $(BUILD)/$*/benches
+	for source in benches/$*/*.sch; do \
+	  bench=$$(basename $$source .sch); \
+	  echo "netlisting $$source"; \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC_$*) \
+	    --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(BUILD)/$*/symbols; set undo_type memory" \
+	    -o $(CURDIR)/$(BUILD)/$*/benches -N $$bench.spice $$source || exit 1; \
+	  grep -q '^\.end' $(BUILD)/$*/benches/$$bench.spice || { echo "xschem wrote no deck for $$source"; exit 1; }; \
 	done
 
 pytest: build

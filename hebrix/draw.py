@@ -81,7 +81,7 @@ def stack(canvas, conductor, below, above, require=True):
     """Join conductor box on layer below to the same box on layer above, drawing every layer between."""
     kit = canvas.kit
     route = kit.route(below, above)
-    if below in kit.metals:
+    if below in kit.conductors:
         canvas.rect(below, conductor)
     for step in route:
         cuts = cut_boxes(kit, step, cut_area(kit, step, conductor))
@@ -93,3 +93,12 @@ def stack(canvas, conductor, below, above, require=True):
             canvas.rect(step.above, conductor)
     canvas.rect(above, conductor)
     return conductor
+
+
+def least_width(kit, below, above):
+    """The narrowest conductor box that stack can join from below to above."""
+    widths = [kit.rule(f"{layer}_width") for layer in (below, above) if f"{layer}_width" in kit.rules]
+    for step in kit.route(below, above):
+        enclosure = max(kit.rule(step.below_enclosure), kit.rule(step.above_enclosure))
+        widths.append(kit.rule(step.size) + 2 * enclosure)
+    return max(widths, default=0)

@@ -6,17 +6,27 @@ import klayout.db as db
 import pytest
 
 from hebrix import kits
+from hebrix.kits import sg13g2, sky130a
 from hebrix.kits.base import GRID_NM
-from hebrix.kits.sg13g2 import KIT
 from hebrix.primitives import mos, ring
 
-MOS = {"kind": "nmos", "w": 1.0, "l": 0.13, "fingers": 1}
-RING = {"kind": "substrate", "width": 0.5, "inner_width": 4.0, "inner_height": 5.0}
+KITS = {"sg13g2": sg13g2.KIT, "sky130a": sky130a.KIT}
+SHORTEST = {name: kit.limits["mos_l"].low for name, kit in KITS.items()}
 DRAW = {"mos": mos.mos, "ring": ring.ring}
-BASE = {"mos": MOS, "ring": RING}
 KINDS = {"mos": ("nmos", "pmos"), "ring": ("substrate", "well")}
 STEP = GRID_NM / 1000
-RULE_SOURCE = re.compile(r"SG13G2 Layout Rules, (\d+(?:\.\d+)*) ([A-Za-z][A-Za-z0-9]*)\.([a-z][0-9]*)")
+RING = {"kind": "substrate", "width": 0.5, "inner_width": 4.0, "inner_height": 5.0}
+RULE_SOURCES = {
+    "sg13g2": re.compile(r"SG13G2 Layout Rules, (\d+(?:\.\d+)*) ([A-Za-z][A-Za-z0-9]*)\.([a-z][0-9]*)"),
+    "sky130a": re.compile(r"SKY130 Periphery Rules, ([a-z][a-z0-9]*)\.([0-9][a-z0-9]*)(?: with [a-z][a-z0-9]*\.[0-9][a-z0-9]*)?|"
+                          r"SKY130 Periphery Rules, (LU)\.([0-9]+)"),
+}
+
+
+def base(kit_name, primitive):
+    if primitive == "ring":
+        return dict(RING)
+    return {"kind": "nmos", "w": 1.0, "l": SHORTEST[kit_name], "fingers": 1}
 
 
 def polygon_count(block):
@@ -24,8 +34,8 @@ def polygon_count(block):
     return sum(db.Region(block.cell.begin_shapes_rec(index)).count() for index in layout.layer_indexes())
 
 
-def draw(primitive, kind, **change):
-    return DRAW[primitive](KIT, {**BASE[primitive], "kind": kind, **change})
+def draw(kit_name, primitive, kind, **change):
+    return DRAW[primitive](KITS[kit_name], {**base(kit_name, primitive), "kind": kind, **change})
 
 
 def names_value(message, parameter, value):
@@ -37,16 +47,26 @@ def assert_draws(block):
 
 
 def edge_cases(limits):
-    """Both ends of each limit for each kind, with the value one grid step or one finger past the end."""
+    """Both ends of each limit for each kit and kind, with the value one grid step or one finger past the end."""
     cases = []
-    for limit_name, primitive, parameter in limits:
-        limit = KIT.limits[limit_name]
-        step = 1 if parameter == "fingers" else STEP
-        for side, end, sign in (("low", limit.low, -1), ("high", limit.high, 1)):
-            past = round(end + sign * step, 6)
-            for kind in KINDS[primitive]:
-                cases.append(pytest.param(primitive, kind, parameter, end, past, end, id=f"{primitive}-{kind}-{parameter}-{side}"))
+    for kit_name, kit in KITS.items():
+        for limit_name, primitive, parameter in limits:
+            limit = kit.limits[limit_name]
+            step = 1 if parameter == "fingers" else STEP
+            for side, end, sign in (("low", limit.low, -1), ("high", limit.high, 1)):
+                past = round(end + sign * step, 6)
+                for kind in KINDS[primitive]:
+                    cases.append(pytest.param(kit_name, primitive, kind, parameter, end, past, end,
+                                              id=f"{kit_name}-{primitive}-{kind}-{parameter}-{side}"))
     return cases
+
+
+def inner_least(kit):
+    return (2 * kit.rule("diff_enclose_contact") + kit.rule("contact_size")) / 1000
+
+
+def bus_least(kit):
+    return kit.rule("metal_width") / 1000
 
 
 KIT_LIMITS = edge_cases([
@@ -57,20 +77,21 @@ KIT_LIMITS = edge_cases([
     ("ring_width", "mos", "tie_width"),
 ])
 
-INNER_LEAST = (2 * KIT.rule("diff_enclose_contact") + KIT.rule("contact_size")) / 1000
-BUS_LEAST = KIT.rule("metal_width") / 1000
 GENERATOR_LIMITS = [
-    pytest.param("ring", kind, name, INNER_LEAST, round(INNER_LEAST - STEP, 6), INNER_LEAST, id=f"ring-{kind}-{name}-low")
-    for name in ("inner_width", "inner_height") for kind in KINDS["ring"]
+    pytest.param(kit_name, "ring", kind, name, inner_least(kit), round(inner_least(kit) - STEP, 6), inner_least(kit),
+                 id=f"{kit_name}-ring-{kind}-{name}-low")
+    for kit_name, kit in KITS.items() for name in ("inner_width", "inner_height") for kind in KINDS["ring"]
 ] + [
-    pytest.param("mos", kind, "bus_width", BUS_LEAST, round(BUS_LEAST - STEP, 6), BUS_LEAST, id=f"mos-{kind}-bus_width-low")
-    for kind in KINDS["mos"]
+    pytest.param(kit_name, "mos", kind, "bus_width", bus_least(kit), round(bus_least(kit) - STEP, 6), bus_least(kit),
+                 id=f"{kit_name}-mos-{kind}-bus_width-low")
+    for kit_name, kit in KITS.items() for kind in KINDS["mos"]
 ]
 
 GRID_CASES = [
-    pytest.param(primitive, KINDS[primitive][0], name, inside, round(inside - 0.001, 6), id=f"{primitive}-{name}")
+    pytest.param(kit_name, primitive, KINDS[primitive][0], name, inside, round(inside - 0.001, 6), id=f"{kit_name}-{primitive}-{name}")
+    for kit_name in KITS
     for primitive, name, inside in (
-        ("mos", "w", 1.005), ("mos", "l", 0.135), ("mos", "tie_width", 0.505), ("mos", "bus_width", 1.005),
+        ("mos", "w", 1.005), ("mos", "l", 0.155), ("mos", "tie_width", 0.505), ("mos", "bus_width", 1.005),
         ("ring", "width", 0.505), ("ring", "inner_width", 4.005), ("ring", "inner_height", 5.005),
     )
 ]
@@ -78,48 +99,71 @@ GRID_CASES = [
 
 # Kit and generator limits
 
-@pytest.mark.parametrize("primitive, kind, parameter, inside, past, end", KIT_LIMITS + GENERATOR_LIMITS)
-def test_limit_inside_draws(primitive, kind, parameter, inside, past, end):
-    assert_draws(draw(primitive, kind, **{parameter: inside}))
+@pytest.mark.parametrize("kit_name, primitive, kind, parameter, inside, past, end", KIT_LIMITS + GENERATOR_LIMITS)
+def test_limit_inside_draws(kit_name, primitive, kind, parameter, inside, past, end):
+    assert_draws(draw(kit_name, primitive, kind, **{parameter: inside}))
 
 
-@pytest.mark.parametrize("primitive, kind, parameter, inside, past, end", KIT_LIMITS + GENERATOR_LIMITS)
-def test_limit_past_raises(primitive, kind, parameter, inside, past, end):
+@pytest.mark.parametrize("kit_name, primitive, kind, parameter, inside, past, end", KIT_LIMITS + GENERATOR_LIMITS)
+def test_limit_past_raises(kit_name, primitive, kind, parameter, inside, past, end):
     with pytest.raises(ValueError) as error:
-        draw(primitive, kind, **{parameter: past})
+        draw(kit_name, primitive, kind, **{parameter: past})
     message = str(error.value)
     assert names_value(message, parameter, past), message
     assert re.search(rf"(?<![\w.]){re.escape(f'{end:g}')}(?![\w.])", message), message
 
 
-def test_bus_width_limit_names_rule():
-    with pytest.raises(ValueError, match=r"Mn\.a"):
-        draw("mos", "nmos", bus_width=round(BUS_LEAST - STEP, 6))
+@pytest.mark.parametrize("kit_name, rule", [("sg13g2", r"Mn\.a"), ("sky130a", r"m2\.1")])
+def test_bus_width_limit_names_rule(kit_name, rule):
+    with pytest.raises(ValueError, match=rule):
+        draw(kit_name, "mos", "nmos", bus_width=round(bus_least(KITS[kit_name]) - STEP, 6))
 
 
-@pytest.mark.parametrize("primitive, kind, parameter, inside, past", GRID_CASES)
-def test_on_grid_draws(primitive, kind, parameter, inside, past):
-    assert_draws(draw(primitive, kind, **{parameter: inside}))
-
-
-@pytest.mark.parametrize("primitive, kind, parameter, inside, past", GRID_CASES)
-def test_off_grid_raises(primitive, kind, parameter, inside, past):
+def test_sg13g2_length_past_sky130_limit_raises():
     with pytest.raises(ValueError) as error:
-        draw(primitive, kind, **{parameter: past})
+        draw("sky130a", "mos", "nmos", l=SHORTEST["sg13g2"])
+    message = str(error.value)
+    assert names_value(message, "l", SHORTEST["sg13g2"]) and "0.15" in message and "sky130a" in message, message
+
+
+@pytest.mark.parametrize("kit_name, primitive, kind, parameter, inside, past", GRID_CASES)
+def test_on_grid_draws(kit_name, primitive, kind, parameter, inside, past):
+    assert_draws(draw(kit_name, primitive, kind, **{parameter: inside}))
+
+
+@pytest.mark.parametrize("kit_name, primitive, kind, parameter, inside, past", GRID_CASES)
+def test_off_grid_raises(kit_name, primitive, kind, parameter, inside, past):
+    with pytest.raises(ValueError) as error:
+        draw(kit_name, primitive, kind, **{parameter: past})
     message = str(error.value)
     assert names_value(message, parameter, past), message
     assert f"{GRID_NM} nm grid" in message, message
 
 
-def test_sub_nanometre_length_raises():
+@pytest.mark.parametrize("kit_name", KITS)
+def test_sub_nanometre_length_raises(kit_name):
     with pytest.raises(ValueError, match=r"\bw = "):
-        draw("mos", "nmos", w=1.0001)
+        draw(kit_name, "mos", "nmos", w=1.0001)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("columns", [0, 4])
+def test_contact_columns_outside_choices_raise(kit_name, columns):
+    with pytest.raises(ValueError, match=rf"columns = {columns}\b"):
+        draw(kit_name, "mos", "nmos", columns=columns)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("columns", [1, 3])
+def test_contact_columns_at_choices_draw(kit_name, columns):
+    assert_draws(draw(kit_name, "mos", "nmos", columns=columns))
 
 
 # Kit names
 
-def test_known_kit_loads():
-    assert kits.load("sg13g2") is KIT
+@pytest.mark.parametrize("alias, kit_name", [("sg13g2", "sg13g2"), ("ihp-sg13g2", "sg13g2"), ("sky130a", "sky130a"), ("sky130", "sky130a")])
+def test_known_kit_loads(alias, kit_name):
+    assert kits.load(alias) is KITS[kit_name]
 
 
 def test_unknown_kit_raises():
@@ -133,56 +177,70 @@ def without(values, key):
     return {name: value for name, value in values.items() if name != key}
 
 
-GARBLED = [
-    pytest.param("mos", {**MOS, "colour": "red"}, "colour", id="mos-unknown-key"),
-    pytest.param("ring", {**RING, "depth": 1.0}, "depth", id="ring-unknown-key"),
-    *[pytest.param("mos", without(MOS, key), key, id=f"mos-missing-{key}") for key in MOS],
-    *[pytest.param("ring", without(RING, key), key, id=f"ring-missing-{key}") for key in RING],
-    pytest.param("mos", {**MOS, "w": "1.0"}, "w", id="mos-string-w"),
-    pytest.param("mos", {**MOS, "l": "min"}, "l", id="mos-string-l"),
-    pytest.param("mos", {**MOS, "fingers": "4"}, "fingers", id="mos-string-fingers"),
-    pytest.param("mos", {**MOS, "bus_width": "wide"}, "bus_width", id="mos-string-bus_width"),
-    pytest.param("ring", {**RING, "width": "0.5"}, "width", id="ring-string-width"),
-    pytest.param("ring", {**RING, "net": 5}, "net", id="ring-number-net"),
-    pytest.param("mos", {**MOS, "fingers": True}, "fingers", id="mos-bool-fingers"),
-    pytest.param("mos", {**MOS, "w": True}, "w", id="mos-bool-w"),
-    pytest.param("mos", {**MOS, "fingers": 4.0}, "fingers", id="mos-float-fingers"),
-    pytest.param("mos", {**MOS, "kind": "jfet"}, "kind", id="mos-kind-jfet"),
-    pytest.param("mos", {**MOS, "gate": "three"}, "gate", id="mos-gate-three"),
-    pytest.param("ring", {**RING, "kind": "jfet"}, "kind", id="ring-kind-jfet"),
-    pytest.param("mos", {**MOS, "w": float("nan")}, "w", id="mos-nan-w"),
-    pytest.param("mos", {**MOS, "l": float("nan")}, "l", id="mos-nan-l"),
-    pytest.param("mos", {**MOS, "bus_width": float("nan")}, "bus_width", id="mos-nan-bus_width"),
-    pytest.param("ring", {**RING, "inner_width": float("nan")}, "inner_width", id="ring-nan-inner_width"),
-    pytest.param("mos", {**MOS, "w": float("inf")}, "w", id="mos-inf-w"),
-]
+def garbled(kit_name):
+    mos_values, ring_values = base(kit_name, "mos"), base(kit_name, "ring")
+    cases = [
+        ("mos", {**mos_values, "colour": "red"}, "colour", "mos-unknown-key"),
+        ("ring", {**ring_values, "depth": 1.0}, "depth", "ring-unknown-key"),
+        *[("mos", without(mos_values, key), key, f"mos-missing-{key}") for key in mos_values],
+        *[("ring", without(ring_values, key), key, f"ring-missing-{key}") for key in ring_values],
+        ("mos", {**mos_values, "w": "1.0"}, "w", "mos-string-w"),
+        ("mos", {**mos_values, "l": "min"}, "l", "mos-string-l"),
+        ("mos", {**mos_values, "fingers": "4"}, "fingers", "mos-string-fingers"),
+        ("mos", {**mos_values, "bus_width": "wide"}, "bus_width", "mos-string-bus_width"),
+        ("mos", {**mos_values, "columns": "two"}, "columns", "mos-string-columns"),
+        ("ring", {**ring_values, "width": "0.5"}, "width", "ring-string-width"),
+        ("ring", {**ring_values, "net": 5}, "net", "ring-number-net"),
+        ("mos", {**mos_values, "fingers": True}, "fingers", "mos-bool-fingers"),
+        ("mos", {**mos_values, "w": True}, "w", "mos-bool-w"),
+        ("mos", {**mos_values, "fingers": 4.0}, "fingers", "mos-float-fingers"),
+        ("mos", {**mos_values, "kind": "jfet"}, "kind", "mos-kind-jfet"),
+        ("mos", {**mos_values, "gate": "three"}, "gate", "mos-gate-three"),
+        ("ring", {**ring_values, "kind": "jfet"}, "kind", "ring-kind-jfet"),
+        ("mos", {**mos_values, "w": float("nan")}, "w", "mos-nan-w"),
+        ("mos", {**mos_values, "l": float("nan")}, "l", "mos-nan-l"),
+        ("mos", {**mos_values, "bus_width": float("nan")}, "bus_width", "mos-nan-bus_width"),
+        ("ring", {**ring_values, "inner_width": float("nan")}, "inner_width", "ring-nan-inner_width"),
+        ("mos", {**mos_values, "w": float("inf")}, "w", "mos-inf-w"),
+    ]
+    return [pytest.param(kit_name, primitive, values, parameter, id=f"{kit_name}-{name}") for primitive, values, parameter, name in cases]
 
 
-@pytest.mark.parametrize("primitive, values, parameter", GARBLED)
-def test_garbled_parameter_raises(primitive, values, parameter):
+@pytest.mark.parametrize("kit_name, primitive, values, parameter", [case for kit_name in KITS for case in garbled(kit_name)])
+def test_garbled_parameter_raises(kit_name, primitive, values, parameter):
     with pytest.raises(ValueError) as error:
-        DRAW[primitive](KIT, values)
+        DRAW[primitive](KITS[kit_name], values)
     assert re.search(rf"(?<![\w]){re.escape(parameter)}(?![\w])", str(error.value)), str(error.value)
 
 
+@pytest.mark.parametrize("kit_name", KITS)
 @pytest.mark.parametrize("primitive", DRAW)
-@pytest.mark.parametrize("given", [list(MOS.items()), "kind=nmos", None, 1.0], ids=["list", "string", "none", "number"])
-def test_parameter_set_not_a_table_raises(primitive, given):
+@pytest.mark.parametrize("given", [[("kind", "nmos")], "kind=nmos", None, 1.0], ids=["list", "string", "none", "number"])
+def test_parameter_set_not_a_table_raises(kit_name, primitive, given):
     with pytest.raises(ValueError, match="table"):
-        DRAW[primitive](KIT, given)
+        DRAW[primitive](KITS[kit_name], given)
 
 
 # Rule sources
 
-@pytest.mark.parametrize("name", KIT.rules)
-def test_rule_names_source(name):
-    source = KIT.rules[name].source
-    assert RULE_SOURCE.fullmatch(source), f"{name}: {source!r}"
+@pytest.mark.parametrize("kit_name, name", [(kit_name, name) for kit_name, kit in KITS.items() for name in kit.rules])
+def test_rule_names_source(kit_name, name):
+    source = KITS[kit_name].rules[name].source
+    assert RULE_SOURCES[kit_name].fullmatch(source), f"{name}: {source!r}"
 
 
-def test_rule_family_keeps_one_section():
+def test_sg13g2_rule_family_keeps_one_section():
     sections = {}
-    for rule in KIT.rules.values():
-        section, family, _ = RULE_SOURCE.fullmatch(rule.source).groups()
+    for rule in sg13g2.KIT.rules.values():
+        section, family, _ = RULE_SOURCES["sg13g2"].fullmatch(rule.source).groups()
         sections.setdefault(family, set()).add(section)
     assert {family: found for family, found in sections.items() if len(found) > 1} == {}
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_kit_cuts_name_known_rules(kit_name):
+    kit = KITS[kit_name]
+    for cut in kit.cuts:
+        for field in ("size", "space", "below_enclosure", "below_endcap", "above_enclosure", "above_endcap"):
+            assert getattr(cut, field) in kit.rules, f"{cut.layer} {field}"
+        assert cut.layer in kit.layers and cut.below in kit.layers and cut.above in kit.layers

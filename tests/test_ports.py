@@ -11,14 +11,20 @@ import pytest
 
 from hebrix import netlist, symbol, tile
 from hebrix.block import new_layout
-from hebrix.kits.sg13g2 import KIT
+from hebrix import kits
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP, CELLS = tile.tile("sg13g2")
-BLOCKS = [TOP, *CELLS]
+KIT_NAMES = ("sg13g2", "sky130a")
+TILES = {name: tile.tile(name) for name in KIT_NAMES}
+TOPS = [top for top, _ in TILES.values()]
+BLOCKS = [block for top, cells in TILES.values() for block in (top, *cells)]
 OWN = {block.name for block in BLOCKS}
-SETS = list(zip(tile.parameter_sets(KIT), (block.name for block in CELLS)))
-LABEL_METALS = {spec: metal for metal, spec in KIT.labels.items()}
+SETS = [(name, given, block.name) for name, (_, cells) in TILES.items()
+        for given, block in zip(tile.parameter_sets(kits.load(name)), cells)]
+
+
+def label_metals(block):
+    return {spec: metal for metal, spec in block.kit.labels.items()}
 PIN = re.compile(r"B 5 \S+ \S+ \S+ \S+ \{name=(\S+)[ }]")
 
 
@@ -40,7 +46,7 @@ def own_texts(block):
 
 
 def flat_metal(block, metal):
-    index = block.layout.find_layer(*KIT.layers[metal])
+    index = block.layout.find_layer(*block.kit.layers[metal])
     return db.Region() if index is None else db.Region(block.cell.begin_shapes_rec(index)).merged()
 
 
@@ -78,8 +84,8 @@ def test_symbol_pins_follow_block(block):
 def test_subcircuit_instances_carry_no_multiplier(block):
     lines = [line for line in netlist.write(block).splitlines()
              if line.startswith("X") and OWN & set(line.split()[1:])]
-    if block is TOP:
-        assert len(lines) == len(CELLS)
+    if block in TOPS:
+        assert len(lines) == len(TILES[block.kit.name][1])
     assert [line for line in lines if re.search(r"\bm\s*=", line)] == []
 
 
@@ -87,16 +93,16 @@ def test_subcircuit_instances_carry_no_multiplier(block):
 
 @by_name(BLOCKS)
 def test_each_port_has_one_label(block):
-    texts = [text for spec, text, _ in own_texts(block) if spec in LABEL_METALS]
+    texts = [text for spec, text, _ in own_texts(block) if spec in label_metals(block)]
     assert {port: texts.count(port) for port in block.ports} == {port: 1 for port in block.ports}
 
 
 @by_name(BLOCKS)
 def test_labels_sit_on_their_metal(block):
     for spec, text, position in own_texts(block):
-        if spec not in LABEL_METALS:
+        if spec not in label_metals(block):
             continue
-        metal = LABEL_METALS[spec]
+        metal = label_metals(block)[spec]
         probe = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
         assert (flat_metal(block, metal) & probe).area() == probe.area(), f"{text} at {position} is off {metal}"
 
@@ -108,34 +114,56 @@ def test_no_label_but_ports(block):
 
 # Determinism
 
-def draw(primitive, values):
-    layout = new_layout()
-    return tile.guarded(KIT, tile.draw_primitive(KIT, primitive, values, layout), layout)
+def draw(kit_name, primitive, values):
+    kit, layout = kits.load(kit_name), new_layout()
+    return tile.guarded(kit, tile.draw_primitive(kit, primitive, values, layout), layout)
 
 
-@pytest.mark.parametrize("primitive, values", [pytest.param(*given, id=name) for given, name in SETS])
-def test_parameter_set_writes_same_cell_twice(primitive, values, tmp_path):
-    first, second = draw(primitive, values), draw(primitive, values)
+@pytest.mark.parametrize("kit_name, primitive, values", [pytest.param(kit_name, *given, id=name) for kit_name, given, name in SETS])
+def test_parameter_set_writes_same_cell_twice(kit_name, primitive, values, tmp_path):
+    first, second = draw(kit_name, primitive, values), draw(kit_name, primitive, values)
     assert first.name == second.name
     assert netlist.write(first) == netlist.write(second)
     assert symbol.write(first) == symbol.write(second)
     assert same_geometry(gds_copy(first, tmp_path / "first.gds"), gds_copy(second, tmp_path / "second.gds"))
 
 
-def test_tile_writes_same_twice(tmp_path):
-    again, _ = tile.tile("sg13g2")
-    assert netlist.write(again) == netlist.write(TOP)
-    assert same_geometry(gds_copy(TOP, tmp_path / "first.gds"), gds_copy(again, tmp_path / "second.gds"))
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_tile_writes_same_twice(kit_name, tmp_path):
+    top, _ = TILES[kit_name]
+    again, _ = tile.tile(kit_name)
+    assert netlist.write(again) == netlist.write(top)
+    assert same_geometry(gds_copy(top, tmp_path / "first.gds"), gds_copy(again, tmp_path / "second.gds"))
 
 
-def test_build_same_under_other_hash_seed(tmp_path):
+# Both kits from one parameter set
+
+def fingers(card):
+    return int(re.search(r"\b(?:ng|nf)=(\d+)", card)[1])
+
+
+@pytest.mark.parametrize("index", range(len(TILES["sg13g2"][1])), ids=[block.name for block in TILES["sg13g2"][1]])
+def test_kits_agree_on_ports_and_devices(index):
+    first, second = (TILES[name][1][index] for name in KIT_NAMES)
+    assert {key: value for key, value in first.values.items() if key != "l"} == {key: value for key, value in second.values.items() if key != "l"}
+    assert first.ports == second.ports
+    assert [card.split()[1:5] for card in first.devices] == [card.split()[1:5] for card in second.devices]
+    assert [fingers(card) for card in first.devices] == [fingers(card) for card in second.devices]
+
+
+def test_kits_give_tiles_of_equal_size():
+    assert [len(cells) for _, cells in TILES.values()] == [len(TILES["sg13g2"][1])] * len(TILES)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_build_same_under_other_hash_seed(kit_name, tmp_path):
     folders = []
     for seed in ("1", "2"):
         folder = tmp_path / f"seed{seed}"
         environment = {**os.environ, "PYTHONHASHSEED": seed, "PYTHONPATH": str(ROOT)}
-        subprocess.run([sys.executable, "-m", "hebrix", "build", "--kit", "sg13g2", "--out", str(folder)],
+        subprocess.run([sys.executable, "-m", "hebrix", "build", "--kit", kit_name, "--out", str(folder)],
                        cwd=ROOT, env=environment, check=True, capture_output=True, text=True)
-        folders.append(folder / "sg13g2")
+        folders.append(folder / kit_name)
     first, second = folders
     assert (first / "cells.txt").read_text() == (second / "cells.txt").read_text()
     for name in (first / "cells.txt").read_text().split():

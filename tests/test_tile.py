@@ -8,12 +8,13 @@ import pytest
 
 from hebrix import tile
 from hebrix.block import new_layout
+from hebrix import kits
 from hebrix.kits.sg13g2 import KIT
 from hebrix.primitives import mos, ring
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SIGNOFF = ROOT / "signoff" / "sg13_tile.toml"
+CONFIGS = {"sg13g2": ROOT / "signoff" / "sg13_tile.toml", "sky130a": ROOT / "signoff" / "sky130_tile.toml"}
 SETS = tile.parameter_sets(KIT)
 TOP, CELLS = tile.tile("sg13g2")
 MOS = {"kind": "nmos", "w": 1.0, "l": 0.13, "fingers": 1}
@@ -22,11 +23,13 @@ RING = {"kind": "substrate", "width": 0.5, "inner_width": 4.0, "inner_height": 5
 
 # Tile list
 
-@pytest.mark.parametrize("kind, fingers, length, width", list(itertools.product(
-    ("nmos", "pmos"), (1, 4, 10), (KIT.limits["mos_l"].low, 0.5), (1.0, 5.0))))
-def test_tile_gives_mos(kind, fingers, length, width):
+@pytest.mark.parametrize("kit_name", CONFIGS)
+@pytest.mark.parametrize("kind, fingers, length, width", list(itertools.product(("nmos", "pmos"), (1, 4, 10), ("min", 0.5), (1.0, 5.0))))
+def test_tile_gives_mos(kit_name, kind, fingers, length, width):
+    kit = kits.load(kit_name)
+    length = kit.limits["mos_l"].low if length == "min" else length
     given = {(values["kind"], values["fingers"], round(values["l"], 6), round(values["w"], 6))
-             for primitive, values in SETS if primitive == "mos"}
+             for primitive, values in tile.parameter_sets(kit) if primitive == "mos"}
     assert (kind, fingers, round(length, 6), round(width, 6)) in given
 
 
@@ -40,15 +43,24 @@ def test_layout_cell_names_unique():
     assert sorted(name for name in set(names) if names.count(name) > 1 or "$" in name) == []
 
 
-def test_signoff_lists_tile_cells():
-    listed = tomllib.loads(SIGNOFF.read_text())["library"]["cells"]
-    assert sorted(listed) == sorted(block.name for block in (TOP, *CELLS))
+@pytest.mark.parametrize("kit_name", CONFIGS)
+def test_signoff_lists_tile_cells(kit_name):
+    top, cells = tile.tile(kit_name)
+    listed = tomllib.loads(CONFIGS[kit_name].read_text())["library"]["cells"]
+    assert sorted(listed) == sorted(block.name for block in (top, *cells))
 
 
+@pytest.mark.parametrize("kit_name", CONFIGS)
 @pytest.mark.parametrize("case", ["tile_missing_kit.toml", "tile_missing_kit_field.toml", "tile_missing_kit_device.toml"])
-def test_missing_kit_value_raises(case):
-    with pytest.raises(ValueError, match=KIT.name):
-        tile.parameter_sets(KIT, CASES / case)
+def test_missing_kit_value_raises(kit_name, case):
+    with pytest.raises(ValueError, match=kit_name):
+        tile.parameter_sets(kits.load(kit_name), CASES / case)
+
+
+def test_sg13g2_length_on_sky130_names_it():
+    kit = kits.load("sky130a")
+    with pytest.raises(ValueError, match=r"\bl = 0\.13 is outside 0\.15 "):
+        tile.instances(kit, CASES / "tile_sg13g2_length_on_sky130.toml")
 
 
 # Cell names

@@ -2,7 +2,7 @@
 
 import importlib
 
-KITS = {"sg13g2": "sg13g2", "ihp-sg13g2": "sg13g2"}
+KITS = {"sg13g2": "sg13g2", "ihp-sg13g2": "sg13g2", "sky130a": "sky130a", "sky130": "sky130a"}
 
 
 def load(name):

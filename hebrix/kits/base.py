@@ -53,8 +53,13 @@ class Kit:
     devices: dict
     limits: dict
     metals: list
-    n_implant: bool
     mos_card: object
+    local: str = "metal1"
+
+    @property
+    def conductors(self):
+        """The layers that carry wiring, from the local interconnect up."""
+        return self.metals if self.local in self.metals else [self.local, *self.metals]
 
     def rule(self, name):
         return self.rules[name].nm

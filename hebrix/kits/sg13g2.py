@@ -77,6 +77,8 @@ KIT = Kit(
     cuts=[
         Cut("contact", "diff", "metal1", "contact_size", "contact_space", "diff_enclose_contact", "diff_enclose_contact",
             "metal1_enclose_contact", "metal1_endcap_contact", "contact_array_space", 4),
+        Cut("contact", "tap", "metal1", "contact_size", "contact_space", "diff_enclose_contact", "diff_enclose_contact",
+            "metal1_enclose_contact", "metal1_endcap_contact", "contact_array_space", 4),
         Cut("contact", "poly", "metal1", "contact_size", "contact_space", "poly_enclose_contact", "poly_enclose_contact",
             "metal1_enclose_contact", "metal1_endcap_contact", "contact_array_space", 4),
         Cut("via1", "metal1", "metal2", "via1_size", "via1_space", "metal1_enclose_via1", "metal1_endcap_via1",
@@ -92,6 +94,5 @@ KIT = Kit(
         "ring_width": Limit(0.30, 6.0, "Cnt.a with Cnt.c on both sides below, Hebrix's generator above"),
     },
     metals=["metal1", "metal2", "metal3", "metal4", "metal5"],
-    n_implant=False,
     mos_card=mos_card,
 )

@@ -6,7 +6,7 @@ import weakref
 import klayout.db as db
 
 from ..block import new_block
-from ..draw import Canvas, box, cut_area, cut_boxes, stack
+from ..draw import Canvas, box, cut_area, cut_boxes, least_width, stack
 from ..params import Field, parse, tag
 from . import ring
 
@@ -18,6 +18,7 @@ FIELDS = {
     "l": Field(float),
     "fingers": Field(int),
     "gate": Field(str, "one", ("one", "both")),
+    "columns": Field(int, 1, (1, 2, 3)),
     "tie_width": Field(float, 0.5),
     "bus_width": Field(float, 1.0),
 }
@@ -32,14 +33,14 @@ def check(kit, given):
     kit.check("fingers", values["fingers"], "mos_fingers")
     kit.check("tie_width", values["tie_width"], "ring_width")
     if kit.nm("bus_width", values["bus_width"]) < kit.rule("metal_width"):
-        raise ValueError(f"bus_width = {values['bus_width']:g} is under {kit.rule('metal_width') / 1000:g} um on {kit.name} (Mn.a)")
+        raise ValueError(f"bus_width = {values['bus_width']:g} is under {kit.rule('metal_width') / 1000:g} um on {kit.name} ({kit.rules['metal_width'].source})")
     return values
 
 
 def name(kit, values):
     """The cell name; a parameter left at its default adds nothing to it."""
     text = f"{kit.short}_{values['kind']}_w{tag(values['w'])}_l{tag(values['l'])}_f{values['fingers']}"
-    for key, short in (("gate", "g"), ("tie_width", "t"), ("bus_width", "b")):
+    for key, short in (("gate", "g"), ("columns", "c"), ("tie_width", "t"), ("bus_width", "b")):
         if values[key] != FIELDS[key].default:
             text += f"_{short}{'2' if key == 'gate' else tag(values[key])}"
     return text
@@ -55,67 +56,82 @@ class Terminals:
 def draw_device(canvas, values):
     """Draw the fingers with their straps at the origin; returns the boxes that carry D, G and S."""
     kit = canvas.kit
+    local = kit.local
     width, length, fingers = kit.nm("w", values["w"]), kit.nm("l", values["l"]), values["fingers"]
+    diff_cut, poly_cut = kit.cut("diff", local), kit.cut("poly", local)
     size, gap, enclose = kit.rule("contact_size"), kit.rule("contact_space_gate"), kit.rule("diff_enclose_contact")
-    end, inner = enclose + size + gap, 2 * gap + size
+    columns = values["columns"]
+    span = columns * size + (columns - 1) * kit.rule(diff_cut.space)
+    end, inner = enclose + span + gap, 2 * gap + span
     pitch = length + inner
     diff = box(0, 0, 2 * end + fingers * length + (fingers - 1) * inner, width)
     canvas.rect("diff", diff)
 
-    # Place a contact column, a Metal1 strip and a Metal2 strip on each source and drain
-    diff_cut = kit.cut("diff", "metal1")
-    least = max(size + 2 * kit.rule("metal1_enclose_contact"), kit.rule("via1_size") + 2 * kit.rule("metal1_enclose_via1"),
-                kit.rule("metal1_width"), kit.rule("metal_width"), -(-kit.area("metal1_area") // width // 10) * 10)
-    # Keep the Metal1 strips just under the wide-metal width, so that M1.b rather than M1.e sets their space to the gate strap
+    # Place a contact column and a strip up to Metal2 on each source and drain
+    inset = max(kit.rule(diff_cut.below_endcap), kit.rule(diff_cut.above_endcap))
+    areas = [kit.area(f"{layer}_area") for layer in (local, "metal1") if f"{layer}_area" in kit.rules]
+    least = max(span + 2 * kit.rule(diff_cut.above_enclosure), least_width(kit, local, "metal2"),
+                *(-(-area // width // 10) * 10 for area in areas))
+    # Keep the Metal1 strips just under the wide-metal width, so that the plain space rather than the wide one sets their space to the gate strap
     strip_width = max(least, min(pitch - kit.rule("metal1_wide_space"), kit.rule("metal1_wide") - 10))
     strip_width -= strip_width % 10
     upper_width = max(strip_width, pitch - kit.rule("metal_space"))
     upper_width -= upper_width % 10
     strips = []
     for index in range(fingers + 1):
-        centre = enclose + index * pitch + size // 2
-        column = box(centre - size // 2, enclose, centre + size // 2, width - enclose)
+        centre = enclose + index * pitch + span // 2
+        column = box(centre - span // 2, inset, centre + span // 2, width - inset)
         for shape in cut_boxes(kit, diff_cut, column):
             canvas.rect(diff_cut.layer, shape)
-        stack(canvas, box(centre - strip_width // 2, 0, centre + strip_width // 2, width), "metal1", "metal2")
+        stack(canvas, box(centre - strip_width // 2, 0, centre + strip_width // 2, width), local, "metal2")
         strips.append(box(centre - upper_width // 2, 0, centre + upper_width // 2, width))
 
     # Draw the gates with a contacted poly bar on one or both sides
-    endcap, bar_height = kit.rule("poly_endcap"), size + 2 * kit.rule("poly_enclose_contact")
+    bar_height = size + 2 * kit.rule(poly_cut.below_enclosure)
+    bar_length = size + 2 * max(kit.rule(poly_cut.below_endcap), kit.rule(poly_cut.above_endcap))
+    offset = kit.rule("poly_endcap")
+    for name in ("poly_contact_space_diff", f"poly_contact_space_{values['kind'][0]}diff"):
+        if name in kit.rules:
+            offset = max(offset, kit.rule(name) - kit.rule(poly_cut.below_enclosure))
     left, right = end, end + (fingers - 1) * pitch + length
-    short = max(0, bar_height - (right - left))
-    grow = -(-short // 10) * 5
+    grow = -(-max(0, bar_length - (right - left)) // 10) * 5
     bar_span = (left - grow, right + grow)
     poly = db.Region()
-    bottom = -endcap - (bar_height if values["gate"] == "both" else 0)
+    bottom = -offset - (bar_height if values["gate"] == "both" else 0)
     for index in range(fingers):
-        poly.insert(box(end + index * pitch, bottom, end + index * pitch + length, width + endcap + bar_height))
-    bars = [box(bar_span[0], width + endcap, bar_span[1], width + endcap + bar_height)]
+        poly.insert(box(end + index * pitch, bottom, end + index * pitch + length, width + offset + bar_height))
+    bars = [box(bar_span[0], width + offset, bar_span[1], width + offset + bar_height)]
     if values["gate"] == "both":
-        bars.append(box(bar_span[0], -endcap - bar_height, bar_span[1], -endcap))
+        bars.append(box(bar_span[0], -offset - bar_height, bar_span[1], -offset))
     for bar in bars:
         poly.insert(bar)
     canvas.region("poly", poly.merged())
 
-    # Strap the gate contacts in Metal1, kept at the wide-metal space from the source and drain strips
-    poly_cut = kit.cut("poly", "metal1")
-    space = kit.rule("metal1_wide_space")
+    # Strap the gate contacts up to Metal1, kept at the wide-metal space from the source and drain strips
+    space = max(kit.rule("metal1_wide_space"), kit.rule(f"{local}_space"))
+    tall = least_width(kit, local, "metal1")
     straps = []
     for bar in bars:
         area = cut_area(kit, poly_cut, bar)
         for shape in cut_boxes(kit, poly_cut, area):
             canvas.rect(poly_cut.layer, shape)
-        reach = max(kit.rule("metal1_enclose_contact"), (area.bottom - width - space) if bar.bottom > 0 else (-space - area.top))
-        strap = box(bar.left, area.bottom - reach, bar.right, area.top + reach)
-        short = max(0, -(-kit.area("metal1_area") // strap.height()) - strap.width())
+        if "npc" in kit.layers:
+            grow = kit.rule("npc_enclose_contact")
+            canvas.rect("npc", area.enlarged(grow, grow))
+        upper = bar.bottom > 0
+        reach = max(kit.rule(poly_cut.above_enclosure), (area.bottom - width - space) if upper else (-space - area.top))
+        low, high = area.bottom - reach, area.top + reach
+        if high - low < tall:
+            low, high = (low, low + tall) if upper else (high - tall, high)
+        short = max(0, -(-kit.area("metal1_area") // (high - low)) - bar.width())
         grow = -(-short // 10) * 5
-        straps.append(box(strap.left - grow, strap.bottom, strap.right + grow, strap.top))
+        straps.append(stack(canvas, box(bar.left - grow, low, bar.right + grow, high), local, "metal1"))
     if len(straps) == 2:
         side = box(strips[0].left - space - straps[0].height(), straps[1].bottom, strips[0].left - space, straps[0].top)
         canvas.rect("metal1", side)
         straps = [box(side.left, strap.bottom, strap.right, strap.top) for strap in straps]
-    for strap in straps:
-        canvas.rect("metal1", strap)
+        for strap in straps:
+            canvas.rect("metal1", strap)
 
     # Join sources to a Metal2 bus above and drains to one below
     bus_height, bus_space = kit.nm("bus_width", values["bus_width"]), kit.rule("metal_wide_space")
@@ -129,21 +145,22 @@ def draw_device(canvas, values):
     canvas.rect("metal2", source_bus)
     canvas.rect("metal2", drain_bus)
 
-    if values["kind"] == "pmos":
-        grow = max(kit.rule("pplus_enclose_pgate"), kit.rule("pplus_enclose_pdiff"))
-        canvas.rect("pplus", diff.enlarged(grow, grow))
-    elif kit.n_implant:
-        grow = max(kit.rule("nplus_enclose_ngate"), kit.rule("nplus_enclose_ndiff"))
-        canvas.rect("nplus", diff.enlarged(grow, grow))
+    # Cover the diffusion with its implant
+    implant = "pplus" if values["kind"] == "pmos" else "nplus"
+    if implant in kit.layers:
+        grow = max(kit.rule(f"{implant}_enclose_{values['kind'][0]}gate"), kit.rule(f"{implant}_enclose_{values['kind'][0]}diff"))
+        canvas.rect(implant, diff.enlarged(grow, grow))
     return Terminals(drain_bus, straps[0], source_bus)
 
 
 def clearance(kit, kind):
-    """The space from a device's extent to the inner edge of its tie ring."""
-    common = max(kit.rule("diff_space"), kit.rule("metal1_wide_space"), kit.rule("poly_space_diff"))
+    """The space from a device's extent, its own implant included, to the inner edge of its tie ring."""
+    terms = [("diff_space",), ("metal1_wide_space",), ("poly_space_diff",), (f"{kit.local}_space",)]
     if kind == "nmos":
-        return max(common, kit.rule("pplus_space_ngate") + kit.rule("pplus_enclose_ptap"), kit.rule("pplus_space_ndiff") + kit.rule("pplus_enclose_ptap"))
-    return max(common, kit.rule("pplus_space_ntap"))
+        terms += [("pplus_space_ngate", "pplus_enclose_ptap"), ("pplus_space_ndiff", "pplus_enclose_ptap"), ("pplus_enclose_ptap",)]
+    else:
+        terms += [("pplus_space_ntap",), ("nplus_enclose_ntap",)]
+    return max(sum(kit.rule(name) for name in term) for term in terms if all(name in kit.rules for name in term))
 
 
 def device(kit, values, layout):

@@ -23,7 +23,7 @@ def check(kit, given):
     least = 2 * kit.rule("diff_enclose_contact") + kit.rule("contact_size")
     for name in ("inner_width", "inner_height"):
         if kit.nm(name, values[name]) < least:
-            raise ValueError(f"{name} = {values[name]:g} is under {least / 1000:g} um on {kit.name} (Cnt.a with Cnt.c on both sides)")
+            raise ValueError(f"{name} = {values[name]:g} is under {least / 1000:g} um on {kit.name} ({kit.rules['contact_size'].source} with {kit.rules['diff_enclose_contact'].source} on both sides)")
     values["net"] = values["net"] or {"substrate": "VSS", "well": "VDD"}[values["kind"]]
     return values
 
@@ -38,19 +38,22 @@ def sides(inner, width):
 def draw(canvas, kind, inner, width):
     """Draw a tie ring around the box inner on canvas; returns its bottom Metal1 bar, which carries the label."""
     kit = canvas.kit
-    cut = kit.cut("diff", "metal1")
     bars = sides(inner, width)
     for bar in bars:
         canvas.rect("tap", bar)
-        canvas.rect("metal1", bar)
-    space = kit.rule(cut.space)
-    for index, bar in enumerate(bars):
-        area = cut_area(kit, cut, bar)
-        if index >= 2:
-            area = box(area.left, bar.bottom + space, area.right, bar.top - space)
-        if area.width() > 0 and area.height() > 0:
-            for shape in cut_boxes(kit, cut, area):
-                canvas.rect(cut.layer, shape)
+
+    # Fill each bar with cuts up to Metal1, keeping the side bars' cuts clear of the corners
+    for step in kit.route("tap", "metal1"):
+        space = kit.rule(step.space)
+        for index, bar in enumerate(bars):
+            canvas.rect(step.above, bar)
+            area = cut_area(kit, step, bar)
+            if index >= 2:
+                area = box(area.left, bar.bottom + space, area.right, bar.top - space)
+            if area.width() > 0 and area.height() > 0:
+                for shape in cut_boxes(kit, step, area):
+                    canvas.rect(step.layer, shape)
+
     outer = inner.enlarged(width, width)
     implant = "pplus" if kind == "substrate" else "nplus"
     if implant in kit.layers:

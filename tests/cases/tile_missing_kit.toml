@@ -1,4 +1,4 @@
-# Tile list whose length table has no sg13g2 value
+# Tile list whose length table has a value for no kit on this machine
 
 [lengths]
 min = {nokit = 0.15}

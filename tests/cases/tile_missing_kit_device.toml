@@ -1,4 +1,4 @@
-# Tile list whose ring device has no sg13g2 length
+# Tile list whose ring device has a length for no kit on this machine
 
 [[ring]]
 kind = "substrate"

@@ -1,4 +1,4 @@
-# Tile list whose width has no sg13g2 value
+# Tile list whose width has a value for no kit on this machine
 
 [[mos]]
 kind = "nmos"

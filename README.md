@@ -1,8 +1,8 @@
 # Hebrix
 
-Hebrix is a Python library of analog layout primitives written on klayout.db. Each primitive is described by one parameter set, from which Hebrix draws the layout, writes the SPICE subcircuit and writes the xschem symbol, so the three can't drift apart. The kit module maps the parameter set to the kit's devices, layers and rules. SG13G2 is drawn today. SKY130A follows behind the same kit interface.
+Hebrix is a Python library of analog layout primitives written on klayout.db. Each primitive is described by one parameter set, from which Hebrix draws the layout, writes the SPICE subcircuit and writes the xschem symbol, so the three can't drift apart. The kit module maps the parameter set to the kit's devices, layers and rules. Two kits are drawn from the same parameter sets, IHP SG13G2 (`sg13g2`) and SkyWater SKY130A (`sky130a`).
 
-The primitives built so far are the multi-finger MOS and the substrate and well guard rings. They are laid into the SG13G2 test tile, which `signoff` judges after extraction.
+The primitives built so far are the multi-finger MOS and the substrate and well guard rings. They are laid into one test tile for each kit, generated from the same list, and `signoff` judges both tiles after extraction.
 
 ## Building and testing
 
@@ -26,6 +26,7 @@ You need the tools below on your PATH and the kits under `$PDK_ROOT`. Then two c
 | Magic and Netgen | extraction inside `signoff` |
 | Python 3.11 | the library, with klayout and numpy from PyPI in `.venv` |
 | IHP SG13G2 kit | models, layer map, rule decks and xschem symbols, under `$PDK_ROOT/ihp-sg13g2` |
+| SkyWater SKY130A kit | models, layer map, Magic rules and xschem symbols, under `$PDK_ROOT/sky130A` |
 
 The PyPI wheel `klayout` stands in for KLayout's own Python in the build, since the library needs only klayout.db.
 
@@ -35,7 +36,7 @@ The PyPI wheel `klayout` stands in for KLayout's own Python in the build, since 
 from hebrix import kits, netlist, symbol
 from hebrix.primitives import mos
 
-kit = kits.load("sg13g2")
+kit = kits.load("sg13g2")  # or "sky130a"
 block = mos.mos(kit, {"kind": "nmos", "w": 5.0, "l": 0.13, "fingers": 10})
 block.cell.write("nmos.gds")
 print(netlist.write(block))
@@ -50,10 +51,13 @@ Lengths are in um and must lie on the kit's 5 nm grid. A parameter that the kit 
 | `l` | gate length | |
 | `fingers` | number of gates | |
 | `gate` | gate contacts on `one` side or on `both` | `one` |
+| `columns` | contact columns on each source and drain, 1 to 3 | 1 |
 | `tie_width` | width of the bulk tie ring | 0.5 |
 | `bus_width` | width of the Metal2 source and drain buses | 1.0 |
 
-The MOS cell has the ports D, G, S and B, labelled on metal in its top cell. An nmos is tied by a substrate ring and a pmos by a well ring. With an even finger count both outer diffusions are sources, as the kit's model assumes.
+The MOS cell has the ports D, G, S and B, labelled on metal in its top cell. An nmos is tied by a substrate ring and a pmos by a well ring. With an even finger count both outer diffusions are sources, as the kit's model assumes. On SKY130A the diffusions, taps and gates reach Metal1 through licon, li1 and mcon.
+
+More contact columns lower the source and drain resistance at the cost of a wider diffusion. You need three on SKY130A for a wide device to come near the kit device's current, because each diffusion licon there is 185 ohm. The figures are in the MOS drift note in `doc/`.
 
 | Ring parameter | Meaning | Default |
 |---|---|---|
@@ -67,8 +71,8 @@ The MOS cell has the ports D, G, S and B, labelled on metal in its top cell. An 
 | Path | Contents |
 |---|---|
 | `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles and the KLayout LVS runner |
-| `tiles/tile.toml` | the parameter sets of the test tile, with per-kit values where the kits differ |
-| `benches/` | xschem testbenches and the wiring hand check |
+| `tiles/tile.toml` | the parameter sets of both test tiles, with per-kit values where the kits differ |
+| `benches/` | one folder of xschem testbenches for each kit, and the wiring hand check |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
-| `doc/` | the design review |
+| `doc/` | the design review and the MOS drift note |
