@@ -32,6 +32,14 @@ class Canvas:
     def region(self, layer, region):
         self.cell.shapes(self.index(self.kit.layer(layer))).insert(region)
 
+    def close_gaps(self, layer, space):
+        """Merge the shapes of layer in this cell across every gap narrower than space."""
+        shapes = self.cell.shapes(self.index(self.kit.layer(layer)))
+        half = -(-space // 2)
+        closed = db.Region(shapes).sized(half).sized(-half)
+        shapes.clear()
+        shapes.insert(closed)
+
     def shapes(self, layer):
         return db.Region(self.cell.begin_shapes_rec(self.index(self.kit.layer(layer))))
 
@@ -95,10 +103,15 @@ def stack(canvas, conductor, below, above, require=True):
     return conductor
 
 
-def least_width(kit, below, above):
+def least_width(kit, below, above, side="below_enclosure", other="above_enclosure"):
     """The narrowest conductor box that stack can join from below to above."""
     widths = [kit.rule(f"{layer}_width") for layer in (below, above) if f"{layer}_width" in kit.rules]
     for step in kit.route(below, above):
-        enclosure = max(kit.rule(step.below_enclosure), kit.rule(step.above_enclosure))
+        enclosure = max(kit.rule(getattr(step, side)), kit.rule(getattr(step, other)))
         widths.append(kit.rule(step.size) + 2 * enclosure)
     return max(widths, default=0)
+
+
+def least_length(kit, below, above):
+    """The shortest conductor box, along its length, that stack can join from below to above."""
+    return least_width(kit, below, above, "below_endcap", "above_endcap")

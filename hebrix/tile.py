@@ -7,13 +7,13 @@ from pathlib import Path
 from . import kits
 from .block import Instance, new_block, new_layout
 from .draw import box
-from .primitives import mos, ring
+from .primitives import mirror, mos, pair, ring
 
 TILE = Path(__file__).resolve().parent.parent / "tiles" / "tile.toml"
 GAP_NM = 2000
 ROW_NM = 120000
 SUBSTRATE = "VSS"
-PRIMITIVES = ("mos", "ring")
+PRIMITIVES = ("mos", "pair", "mirror", "ring")
 
 
 def _pick(value, kit, lengths):
@@ -90,6 +90,10 @@ def ring_test(kit, values, layout):
 def draw_primitive(kit, primitive, values, layout):
     if primitive == "mos":
         return mos.mos(kit, values, layout)
+    if primitive == "pair":
+        return pair.pair(kit, values, layout)
+    if primitive == "mirror":
+        return mirror.mirror(kit, values, layout)
     return ring_test(kit, values, layout)
 
 

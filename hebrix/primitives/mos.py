@@ -53,80 +53,146 @@ class Terminals:
     source: db.Box
 
 
-def draw_device(canvas, values):
-    """Draw the fingers with their straps at the origin; returns the boxes that carry D, G and S."""
-    kit = canvas.kit
-    local = kit.local
-    width, length, fingers = kit.nm("w", values["w"]), kit.nm("l", values["l"]), values["fingers"]
-    diff_cut, poly_cut = kit.cut("diff", local), kit.cut("poly", local)
+@dataclasses.dataclass
+class Row:
+    """A diffusion with its gates; x positions in nm from the diffusion's left edge."""
+
+    width: int
+    length: int
+    fingers: int
+    enclose: int
+    span: int
+    end: int
+    pitch: int
+    strip_width: int
+    upper_width: int
+    inset: int
+
+    @property
+    def diffusion(self):
+        return box(0, 0, 2 * self.end + self.fingers * self.pitch - (self.pitch - self.length), self.width)
+
+    def gate(self, index):
+        return self.end + index * self.pitch
+
+    def centre(self, index):
+        """The middle of the source or drain strip left of gate index."""
+        return self.enclose + self.span // 2 + index * self.pitch
+
+
+def row(kit, values, fingers):
+    """The pitches and strip widths of a row of fingers drawn from values."""
+    width, length = kit.nm("w", values["w"]), kit.nm("l", values["l"])
+    diff_cut = kit.cut("diff", kit.local)
     size, gap, enclose = kit.rule("contact_size"), kit.rule("contact_space_gate"), kit.rule("diff_enclose_contact")
-    columns = values["columns"]
+    columns = values.get("columns", 1)
     span = columns * size + (columns - 1) * kit.rule(diff_cut.space)
     end, inner = enclose + span + gap, 2 * gap + span
     pitch = length + inner
-    diff = box(0, 0, 2 * end + fingers * length + (fingers - 1) * inner, width)
-    canvas.rect("diff", diff)
-
-    # Place a contact column and a strip up to Metal2 on each source and drain
     inset = max(kit.rule(diff_cut.below_endcap), kit.rule(diff_cut.above_endcap))
-    areas = [kit.area(f"{layer}_area") for layer in (local, "metal1") if f"{layer}_area" in kit.rules]
-    least = max(span + 2 * kit.rule(diff_cut.above_enclosure), least_width(kit, local, "metal2"),
+    areas = [kit.area(f"{layer}_area") for layer in (kit.local, "metal1") if f"{layer}_area" in kit.rules]
+    least = max(span + 2 * kit.rule(diff_cut.above_enclosure), least_width(kit, kit.local, "metal2"),
                 *(-(-area // width // 10) * 10 for area in areas))
     # Keep the Metal1 strips just under the wide-metal width, so that the plain space rather than the wide one sets their space to the gate strap
     strip_width = max(least, min(pitch - kit.rule("metal1_wide_space"), kit.rule("metal1_wide") - 10))
     strip_width -= strip_width % 10
     upper_width = max(strip_width, pitch - kit.rule("metal_space"))
     upper_width -= upper_width % 10
-    strips = []
-    for index in range(fingers + 1):
-        centre = enclose + index * pitch + span // 2
-        column = box(centre - span // 2, inset, centre + span // 2, width - inset)
-        for shape in cut_boxes(kit, diff_cut, column):
-            canvas.rect(diff_cut.layer, shape)
-        stack(canvas, box(centre - strip_width // 2, 0, centre + strip_width // 2, width), local, "metal2")
-        strips.append(box(centre - upper_width // 2, 0, centre + upper_width // 2, width))
+    return Row(width, length, fingers, enclose, span, end, pitch, strip_width, upper_width, inset)
 
-    # Draw the gates with a contacted poly bar on one or both sides
-    bar_height = size + 2 * kit.rule(poly_cut.below_enclosure)
-    bar_length = size + 2 * max(kit.rule(poly_cut.below_endcap), kit.rule(poly_cut.above_endcap))
+
+def draw_strips(canvas, geometry):
+    """Draw the diffusion and a contact column with a strip up to Metal2 on each source and drain; returns the Metal2 strips."""
+    kit = canvas.kit
+    diff_cut = kit.cut("diff", kit.local)
+    canvas.rect("diff", geometry.diffusion)
+    strips = []
+    for index in range(geometry.fingers + 1):
+        centre, half = geometry.centre(index), geometry.span // 2
+        for shape in cut_boxes(kit, diff_cut, box(centre - half, geometry.inset, centre + half, geometry.width - geometry.inset)):
+            canvas.rect(diff_cut.layer, shape)
+        stack(canvas, box(centre - geometry.strip_width // 2, 0, centre + geometry.strip_width // 2, geometry.width), kit.local, "metal2")
+        strips.append(box(centre - geometry.upper_width // 2, 0, centre + geometry.upper_width // 2, geometry.width))
+    return strips
+
+
+def gate_offset(kit, kind):
+    """The least distance from the diffusion to a contacted poly bar."""
+    poly_cut = kit.cut("poly", kit.local)
     offset = kit.rule("poly_endcap")
-    for name in ("poly_contact_space_diff", f"poly_contact_space_{values['kind'][0]}diff"):
+    for name in ("poly_contact_space_diff", f"poly_contact_space_{kind[0]}diff"):
         if name in kit.rules:
             offset = max(offset, kit.rule(name) - kit.rule(poly_cut.below_enclosure))
-    left, right = end, end + (fingers - 1) * pitch + length
+    return offset
+
+
+def bar_size(kit):
+    """The height of a contacted poly bar and its least length."""
+    poly_cut = kit.cut("poly", kit.local)
+    size = kit.rule(poly_cut.size)
+    return size + 2 * kit.rule(poly_cut.below_enclosure), size + 2 * max(kit.rule(poly_cut.below_endcap), kit.rule(poly_cut.above_endcap))
+
+
+def strap_space(kit):
+    return max(kit.rule("metal1_wide_space"), kit.rule(f"{kit.local}_space"))
+
+
+def draw_strap(canvas, bar, width):
+    """Contact a poly bar and strap it up to Metal1, keeping the strap at the wide-metal space from strips 0 to width; returns the strap."""
+    kit = canvas.kit
+    poly_cut = kit.cut("poly", kit.local)
+    space, tall = strap_space(kit), least_width(kit, kit.local, "metal1")
+    area = cut_area(kit, poly_cut, bar)
+    for shape in cut_boxes(kit, poly_cut, area):
+        canvas.rect(poly_cut.layer, shape)
+    if "npc" in kit.layers:
+        grow = kit.rule("npc_enclose_contact")
+        canvas.rect("npc", area.enlarged(grow, grow))
+    upper = bar.bottom > 0
+    reach = max(kit.rule(poly_cut.above_enclosure), (area.bottom - width - space) if upper else (-space - area.top))
+    low, high = area.bottom - reach, area.top + reach
+    if high - low < tall:
+        low, high = (low, low + tall) if upper else (high - tall, high)
+    short = max(0, -(-kit.area("metal1_area") // (high - low)) - bar.width())
+    grow = -(-short // 10) * 5
+    return stack(canvas, box(bar.left - grow, low, bar.right + grow, high), kit.local, "metal1")
+
+
+def draw_implant(canvas, kind, diffusion):
+    kit = canvas.kit
+    implant = "pplus" if kind == "pmos" else "nplus"
+    if implant in kit.layers:
+        grow = max(kit.rule(f"{implant}_enclose_{kind[0]}gate"), kit.rule(f"{implant}_enclose_{kind[0]}diff"))
+        canvas.rect(implant, diffusion.enlarged(grow, grow))
+
+
+def draw_device(canvas, values):
+    """Draw the fingers with their straps at the origin; returns the boxes that carry D, G and S."""
+    kit = canvas.kit
+    geometry = row(kit, values, values["fingers"])
+    width, length, fingers = geometry.width, geometry.length, geometry.fingers
+    strips = draw_strips(canvas, geometry)
+
+    # Draw the gates with a contacted poly bar on one or both sides
+    bar_height, bar_length = bar_size(kit)
+    offset = gate_offset(kit, values["kind"])
+    left, right = geometry.gate(0), geometry.gate(fingers - 1) + length
     grow = -(-max(0, bar_length - (right - left)) // 10) * 5
-    bar_span = (left - grow, right + grow)
     poly = db.Region()
     bottom = -offset - (bar_height if values["gate"] == "both" else 0)
     for index in range(fingers):
-        poly.insert(box(end + index * pitch, bottom, end + index * pitch + length, width + offset + bar_height))
-    bars = [box(bar_span[0], width + offset, bar_span[1], width + offset + bar_height)]
+        poly.insert(box(geometry.gate(index), bottom, geometry.gate(index) + length, width + offset + bar_height))
+    bars = [box(left - grow, width + offset, right + grow, width + offset + bar_height)]
     if values["gate"] == "both":
-        bars.append(box(bar_span[0], -offset - bar_height, bar_span[1], -offset))
+        bars.append(box(left - grow, -offset - bar_height, right + grow, -offset))
     for bar in bars:
         poly.insert(bar)
     canvas.region("poly", poly.merged())
 
-    # Strap the gate contacts up to Metal1, kept at the wide-metal space from the source and drain strips
-    space = max(kit.rule("metal1_wide_space"), kit.rule(f"{local}_space"))
-    tall = least_width(kit, local, "metal1")
-    straps = []
-    for bar in bars:
-        area = cut_area(kit, poly_cut, bar)
-        for shape in cut_boxes(kit, poly_cut, area):
-            canvas.rect(poly_cut.layer, shape)
-        if "npc" in kit.layers:
-            grow = kit.rule("npc_enclose_contact")
-            canvas.rect("npc", area.enlarged(grow, grow))
-        upper = bar.bottom > 0
-        reach = max(kit.rule(poly_cut.above_enclosure), (area.bottom - width - space) if upper else (-space - area.top))
-        low, high = area.bottom - reach, area.top + reach
-        if high - low < tall:
-            low, high = (low, low + tall) if upper else (high - tall, high)
-        short = max(0, -(-kit.area("metal1_area") // (high - low)) - bar.width())
-        grow = -(-short // 10) * 5
-        straps.append(stack(canvas, box(bar.left - grow, low, bar.right + grow, high), local, "metal1"))
+    # Strap the gate contacts up to Metal1 and join two straps on the left
+    straps = [draw_strap(canvas, bar, width) for bar in bars]
     if len(straps) == 2:
+        space = strap_space(kit)
         side = box(strips[0].left - space - straps[0].height(), straps[1].bottom, strips[0].left - space, straps[0].top)
         canvas.rect("metal1", side)
         straps = [box(side.left, strap.bottom, strap.right, strap.top) for strap in straps]
@@ -144,12 +210,7 @@ def draw_device(canvas, values):
             canvas.rect("metal2", box(strip.left, drain_bus.top, strip.right, strip.top))
     canvas.rect("metal2", source_bus)
     canvas.rect("metal2", drain_bus)
-
-    # Cover the diffusion with its implant
-    implant = "pplus" if values["kind"] == "pmos" else "nplus"
-    if implant in kit.layers:
-        grow = max(kit.rule(f"{implant}_enclose_{values['kind'][0]}gate"), kit.rule(f"{implant}_enclose_{values['kind'][0]}diff"))
-        canvas.rect(implant, diff.enlarged(grow, grow))
+    draw_implant(canvas, values["kind"], geometry.diffusion)
     return Terminals(drain_bus, straps[0], source_bus)
 
 

@@ -2,7 +2,7 @@
 
 Hebrix is a Python library of analog layout primitives written on klayout.db. Each primitive is described by one parameter set, from which Hebrix draws the layout, writes the SPICE subcircuit and writes the xschem symbol, so the three can't drift apart. The kit module maps the parameter set to the kit's devices, layers and rules. Two kits are drawn from the same parameter sets, IHP SG13G2 (`sg13g2`) and SkyWater SKY130A (`sky130a`).
 
-The primitives built so far are the multi-finger MOS and the substrate and well guard rings. They are laid into one test tile for each kit, generated from the same list, and `signoff` judges both tiles after extraction.
+The primitives built so far are the multi-finger MOS, the matched pair, the cascoded current mirror and the substrate and well guard rings. They are laid into one test tile for each kit, generated from the same list, and `signoff` judges both tiles after extraction.
 
 ## Building and testing
 
@@ -59,6 +59,28 @@ The MOS cell has the ports D, G, S and B, labelled on metal in its top cell. An 
 
 More contact columns lower the source and drain resistance at the cost of a wider diffusion. You need three on SKY130A for a wide device to come near the kit device's current, because each diffusion licon there is 185 ohm. The figures are in the MOS drift note in `doc/`.
 
+| Pair parameter | Meaning | Default |
+|---|---|---|
+| `kind` | `nmos` or `pmos` | |
+| `w`, `l` | width of one finger and gate length | |
+| `fingers` | fingers of each device | |
+| `style` | `common_centroid` or `interdigitated` | |
+| `dummies` | dummy gates at each end, 0 to 4 | 1 |
+| `tie_width`, `bus_width` | as for the MOS | 0.5, 1.0 |
+
+A pair cell has the ports D1, D2, G1, G2, S and B. Each device is made of two-finger units that share their sources. The common-centroid style places the units ABBABAAB, which is ABBA followed by its mirror, so it takes a multiple of 8 fingers per device. Then each device ends the row once and every source strip carries the same share of both devices. Plain ABBA puts both row ends on A. On SKY130A a plain ABBA pair of 4 fingers gave 760 uV of offset where the ABBABAAB pair of 8 gives 33 uV. The interdigitated style places ABAB and takes any even count. The drains of A run down to a Metal2 bus and those of B up to another, so both see the same strap length and vias. The sources meet on a Metal3 bus across the middle of the row. Dummies have drain and source on S and gate on B, and the netlist lists them as one device, because the sign-off's LVS does not drop them.
+
+| Mirror parameter | Meaning | Default |
+|---|---|---|
+| `kind` | `nmos` or `pmos` | |
+| `w`, `l` | width of one finger and gate length of a mirror unit | |
+| `ratio` | output units for each reference unit, 1 to 16 | |
+| `cascode_w`, `cascode_l` | the same for the cascodes | |
+| `dummies` | dummy gates at each end of the mirror row, 0 to 4 | 1 |
+| `tie_width`, `bus_width` | as for the MOS | 0.5, 1.0 |
+
+A mirror cell has the ports IN, OUT, CASC, S and B. Every unit is two fingers. The reference unit and the output units share one diffusion and one Metal2 source bus, so each unit sees the same source wiring. IN is diode-connected, as it joins the drain of the reference cascode to the mirror gates. CASC biases both cascodes, which sit below the mirror row on diffusions of their own. The dummies have drain and source on S and gate on IN.
+
 | Ring parameter | Meaning | Default |
 |---|---|---|
 | `kind` | `substrate` (p+ tap) or `well` (n+ tap in NWell) | |
@@ -75,4 +97,4 @@ More contact columns lower the source and drain resistance at the cost of a wide
 | `benches/` | one folder of xschem testbenches for each kit, and the wiring hand check |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
-| `doc/` | the design review and the MOS drift note |
+| `doc/` | the design review, the MOS drift note and the device-size peer check |
