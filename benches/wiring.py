@@ -120,6 +120,73 @@ def drift_pct(gm, gmb, gds, source_ohm, drain_ohm):
     return 100 * (1 - 1 / (1 + (gm + gmb + gds) * source_ohm + gds * drain_ohm))
 
 
+def pair_resistance(path, drains=("D1", "D2"), gates=("G1", "G2"), source="S", bulk="B"):
+    """Mean source and drain wiring resistance in ohm of each device of a pair, both carrying one current shared equally by their fingers."""
+    ports, devices, resistors = read(path)
+    for port in (*drains, *gates, source, bulk):
+        if port not in ports:
+            raise ValueError(f"{path}: no port {port}")
+    reach = {port: _reached(resistors, port) for port in (*drains, *gates, source, bulk)}
+    for one, other in ((drains[0], drains[1]), (drains[0], source), (drains[1], source)):
+        if reach[one] & reach[other]:
+            raise ValueError(f"{path}: the wiring joins {one} to {other}")
+
+    # Sort the fingers by drain, leaving out the dummies
+    fingers = {drain: [] for drain in drains}
+    for name, nets, _ in devices:
+        if all(end in reach[source] for end in (nets[0], nets[2])) and nets[1] in reach[bulk]:
+            continue
+        drain, ends = _finger(reach, nets, drains, gates, source)
+        if drain is None:
+            raise ValueError(f"{path}: {name} is neither a dummy nor a finger between {source} and {' or '.join(drains)} under its own gate")
+        fingers[drain].append(ends)
+    for drain, found in fingers.items():
+        if not found:
+            raise ValueError(f"{path}: no finger on {drain}")
+
+    # Inject one ampere per device, all fingers at once on the shared source
+    rise = drops(resistors, source, _injected(fingers, 0))
+    result = []
+    for drain, found in fingers.items():
+        drop = drops(resistors, drain, _injected({drain: found}, 1))
+        source_ohm = sum(rise[end] for end, _ in found) / len(found)
+        drain_ohm = sum(drop[end] for _, end in found) / len(found)
+        result.append((float(source_ohm), float(drain_ohm)))
+    return tuple(result)
+
+
+def _finger(reach, nets, drains, gates, source):
+    ends = (nets[0], nets[2])
+    for drain, gate in zip(drains, gates):
+        for end, other in (ends, ends[::-1]):
+            if end in reach[source] and other in reach[drain] and nets[1] in reach[gate]:
+                return drain, (end, other)
+    return None, None
+
+
+def _injected(fingers, side):
+    injected = {}
+    for found in fingers.values():
+        for ends in found:
+            injected[ends[side]] = injected.get(ends[side], 0.0) + 1.0 / len(found)
+    return injected
+
+
+def offset_shares(gm, gmb, gds, amps, first, second):
+    """Source and drain shares in volts of the rise of the second gate over the first that balances a pair, from each device's (source_ohm, drain_ohm)."""
+    values = {"gm": gm, "gmb": gmb, "gds": gds, "amps": amps}
+    for device, ohms in (("first", first), ("second", second)):
+        values |= {f"{device} source_ohm": ohms[0], f"{device} drain_ohm": ohms[1]}
+    for name, value in values.items():
+        if not (isinstance(value, float | int) and math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} = {value!r} is not a finite value of at least 0")
+    if not gm > 0:
+        raise ValueError(f"gm = {gm!r} is not above 0")
+    source = (gm + gmb + gds) * amps * (second[0] - first[0]) / gm
+    drain = gds * amps * (second[1] - first[1]) / gm
+    return source, drain
+
+
 if __name__ == "__main__":
     source_ohm, drain_ohm = series_resistance(sys.argv[1])
     print(f"source_ohm = {source_ohm:.6g}")

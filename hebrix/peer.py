@@ -213,17 +213,8 @@ def wire_pcell(kit, case, canvas, device):
     canvas.rect("metal1", strap)
 
     # Join sources to a Metal2 bus above and drains to one below
-    bus_height, bus_space = kit.nm("bus_width", mos.FIELDS["bus_width"].default), kit.rule("metal_wide_space")
-    top = max(diff.top, strap.top)
-    source_bus = box(landings[0].left, top + bus_space, landings[-1].right, top + bus_space + bus_height)
-    drain_bus = box(landings[0].left, diff.bottom - bus_space - bus_height, landings[-1].right, diff.bottom - bus_space)
-    for index, landing in enumerate(landings):
-        if index % 2 == 0:
-            canvas.rect("metal2", box(landing.left, landing.bottom, landing.right, source_bus.bottom))
-        else:
-            canvas.rect("metal2", box(landing.left, drain_bus.top, landing.right, landing.top))
-    canvas.rect("metal2", source_bus)
-    canvas.rect("metal2", drain_bus)
+    height = kit.nm("bus_width", mos.FIELDS["bus_width"].default)
+    drain_bus, source_bus = mos.draw_buses(canvas, landings, max(diff.top, strap.top), diff.bottom, height)
     return mos.Terminals(drain_bus, strap, source_bus)
 
 

@@ -199,10 +199,16 @@ def draw_device(canvas, values):
         for strap in straps:
             canvas.rect("metal1", strap)
 
-    # Join sources to a Metal2 bus above and drains to one below
-    bus_height, bus_space = kit.nm("bus_width", values["bus_width"]), kit.rule("metal_wide_space")
-    source_bus = box(strips[0].left, width + bus_space, strips[-1].right, width + bus_space + bus_height)
-    drain_bus = box(strips[0].left, -bus_space - bus_height, strips[-1].right, -bus_space)
+    drain_bus, source_bus = draw_buses(canvas, strips, width, 0, kit.nm("bus_width", values["bus_width"]))
+    draw_implant(canvas, values["kind"], geometry.diffusion)
+    return Terminals(drain_bus, straps[0], source_bus)
+
+
+def draw_buses(canvas, strips, top, bottom, height):
+    """Join the even strips to a Metal2 source bus above top and the odd ones to a drain bus below bottom."""
+    space = canvas.kit.rule("metal_wide_space")
+    source_bus = box(strips[0].left, top + space, strips[-1].right, top + space + height)
+    drain_bus = box(strips[0].left, bottom - space - height, strips[-1].right, bottom - space)
     for index, strip in enumerate(strips):
         if index % 2 == 0:
             canvas.rect("metal2", box(strip.left, strip.bottom, strip.right, source_bus.bottom))
@@ -210,8 +216,7 @@ def draw_device(canvas, values):
             canvas.rect("metal2", box(strip.left, drain_bus.top, strip.right, strip.top))
     canvas.rect("metal2", source_bus)
     canvas.rect("metal2", drain_bus)
-    draw_implant(canvas, values["kind"], geometry.diffusion)
-    return Terminals(drain_bus, straps[0], source_bus)
+    return drain_bus, source_bus
 
 
 def clearance(kit, kind):

@@ -1,0 +1,161 @@
+# Pair offset against the hand calculation
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+DECK = ROOT / "build" / "sg13g2" / "benches" / "pair.spice"
+LIMITS = ROOT / "signoff" / "sg13_tile.limits.toml"
+MODEL = "sg13_lv_nmos"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import wiring  # noqa: E402
+
+
+# Wiring by hand
+
+def test_first_device_worse_by_hand():
+    print("reading", "pair_first_worse.spice")
+    first, second = wiring.pair_resistance(CASES / "pair_first_worse.spice")
+    print(f"first {first}, second {second}")
+    assert first == pytest.approx((1.875, 2.0))
+    assert second == pytest.approx((1.75, 1.0))
+
+
+def test_second_device_worse_by_hand():
+    print("reading", "pair_second_worse.spice")
+    first, second = wiring.pair_resistance(CASES / "pair_second_worse.spice")
+    print(f"first {first}, second {second}")
+    assert first == pytest.approx((1.0, 1.0))
+    assert second == pytest.approx((2.0, 1.5))
+
+
+def test_offset_formula_by_hand():
+    source, drain = wiring.offset_shares(1e-3, 2.5e-4, 1e-4, 1e-4, (1.875, 2.0), (1.75, 1.0))
+    assert source == pytest.approx(-1.35 * 1e-4 * 0.125)
+    assert drain == pytest.approx(-0.1 * 1e-4)
+    source, drain = wiring.offset_shares(1e-3, 2.5e-4, 1e-4, 1e-4, (1.0, 1.0), (2.0, 1.5))
+    assert source == pytest.approx(1.35 * 1e-4)
+    assert drain == pytest.approx(0.1 * 1e-4 * 0.5)
+
+
+@pytest.mark.parametrize("gm", [0.0, -1e-3, float("nan")])
+def test_offset_formula_refuses(gm):
+    with pytest.raises(ValueError):
+        wiring.offset_shares(gm, 0.0, 0.0, 1e-4, (1.0, 1.0), (1.0, 1.0))
+
+
+def _variant(tmp_path, old, new):
+    text = (CASES / "pair_first_worse.spice").read_text()
+    assert old in text
+    path = tmp_path / "case.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new", [
+    ("RD1 D1 d1 2.0", "RD1 D1 d1 two"),
+    ("RD1 D1 d1 2.0", "RD1 D1 d1 -2.0"),
+    ("X4 d2 g2 s3 B sg13_lv_nmos w=1u l=0.5u", "X4 d2 g2 s3"),
+    ("C1 d1 s1 1f", "L1 d1 s1 1n"),
+    (".subckt pair D1 D2 G1 G2 S B", ".subckt pair D1 D2 G1 G2 S"),
+    (".subckt pair D1 D2 G1 G2 S B", ".subckt pair D1 Q G1 G2 S B"),
+    ("X1 d1 g1 s1 B", "X1 d1 g1 q1 B"),
+    ("X1 d1 g1 s1 B", "X1 d1 g2 s1 B"),
+    ("X5 s0 B s1 B", "X5 s0 g1 s1 B"),
+    ("RD2 D2 d2 1.0", "RD2 D2 d1 1.0"),
+    ("RD2 D2 d2 1.0", "RD2 S d2 1.0"),
+])
+def test_garbled_netlist_fails(tmp_path, old, new):
+    print(f"reading the case with {new!r} in place of {old!r}")
+    with pytest.raises(ValueError):
+        wiring.pair_resistance(_variant(tmp_path, old, new))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        wiring.pair_resistance(tmp_path / "none.spice")
+
+
+# Bench against hand
+
+def _run(command, folder=ROOT):
+    print("running", " ".join(map(str, command)))
+    assert shutil.which(command[0]), f"{command[0]} is not on the PATH"
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+def _device(cell):
+    cards = {}
+    for line in (ROOT / "build" / "sg13g2" / "spice" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("XM1", "XM2"):
+            cards[words[0]] = words[5:]
+    assert set(cards) == {"XM1", "XM2"}, f"{cell} lists no XM1 and XM2"
+    assert cards["XM1"] == cards["XM2"], f"{cell} has unequal devices {cards}"
+    assert cards["XM1"][0] == MODEL, f"{cell} is not made of {MODEL}"
+    values = dict(word.split("=") for word in cards["XM1"][1:])
+    return {key: wiring.number(values[key]) for key in ("w", "l", "ng")}
+
+
+def _small_signal(tmp_path, device, corner):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(kit / ".spiceinit", tmp_path / ".spiceinit")
+    lines = [
+        f".lib {kit / 'models' / 'cornerMOSlv.lib'} mos_{corner['process']}",
+        f".param vdd={corner['vdd']} width={device['w']:g} length={device['l']:g} gates={device['ng']:g}",
+        f".temp {corner['temp']}",
+    ]
+    deck = (CASES / "pair_small_signal.sp").read_text().replace("\n", "\n" + "\n".join(lines) + "\n", 1)
+    (tmp_path / "op.sp").write_text(deck)
+    text = _run(["ngspice", "-b", "op.sp"], tmp_path)
+    values = {}
+    for key, pattern in (("amps", r"i\(vm1\)"), ("other_amps", r"i\(vm2\)"), ("gm", r"\[gm\]"), ("gmb", r"\[gmb\]"), ("gds", r"\[gds\]")):
+        match = re.search(rf"{pattern} = (\S+)", text)
+        assert match, f"ngspice printed no {key}"
+        values[key] = float(match[1])
+    assert values.pop("other_amps") == pytest.approx(values["amps"], rel=1e-6)
+    return values
+
+
+def test_bench_matches_hand_calculation(tmp_path):
+    match = re.search(r"^XDUT( \S+){6} (\S+)$", DECK.read_text(), re.MULTILINE)
+    assert match, f"{DECK} has no XDUT with six nets"
+    cell = match[2]
+    assert (ROOT / "build" / "sg13g2" / "gds" / f"{cell}.gds").exists(), "run make build first"
+    [corner] = [row for row in tomllib.loads(LIMITS.read_text())["corner"] if row["name"] == "typical"]
+    print(f"bench cell {cell}, corner {corner}")
+
+    # Read the wiring of both devices
+    _run(["signoff", "extract", "signoff/sg13_tile.toml", cell])
+    first, second = wiring.pair_resistance(ROOT / "build" / "extracted" / f"{cell}.spice")
+    print(f"device 1 source {first[0]:.4f} ohm, drain {first[1]:.4f} ohm")
+    print(f"device 2 source {second[0]:.4f} ohm, drain {second[1]:.4f} ohm")
+
+    # Work out the offset by hand from the kit device
+    device = _device(cell)
+    print(f"kit device {MODEL} w={device['w']:g} l={device['l']:g} ng={device['ng']:g}")
+    values = _small_signal(tmp_path, device, corner)
+    print(", ".join(f"{key} {value:.4g}" for key, value in values.items()))
+    source, drain = wiring.offset_shares(**values, first=first, second=second)
+    hand = 1e6 * (source + drain)
+    print(f"hand {hand:.3f} uV, source share {1e6 * source:.3f} uV, drain share {1e6 * drain:.3f} uV")
+
+    # Run the bench, which prints the magnitude of the rise of gate 2
+    text = _run(["signoff", "sim", "signoff/sg13_tile.toml", "pair", "--corner", "typical", "-j", "1", "--out", str(tmp_path / "signoff")])
+    match = re.search(r"offset_uv=([-+.0-9e]+)", text)
+    assert match, text
+    bench = float(match[1])
+    print(f"bench {bench:.3f} uV, hand {abs(hand):.3f} uV")
+    assert bench == pytest.approx(abs(hand), rel=0.2)
