@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Ratio error and output resistance of the 1:4 cascoded nmos mirror, output at half supply, cascode gate 0.2 V above the input} -60 -160 0 0 0.4 0.4 {}
+T {Ratio error and output resistance of the 1:4 cascoded nmos mirror, output at half supply, cascode gate 0.3 V above the input} -60 -160 0 0 0.4 0.4 {}
 C {sg13g2_mirror_nmos_w2_l1_r4_cw2_cl0p5_d1.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} 60 0 2 0 {name=l1 lab=in}
 C {lab_pin.sym} 60 20 2 0 {name=l2 lab=out}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 500 -30 0 0 {name=l10 lab=casc}
 C {lab_pin.sym} 500 30 0 0 {name=l11 lab=lift}
 C {lab_pin.sym} 460 -20 0 0 {name=l14 lab=in}
 C {lab_pin.sym} 460 20 0 0 {name=l15 lab=0}
-C {vsource.sym} 500 150 0 0 {name=VLIFT value=0.2 savecurrent=false}
+C {vsource.sym} 500 150 0 0 {name=VLIFT value=0.3 savecurrent=false}
 C {lab_pin.sym} 500 120 0 0 {name=l16 lab=lift}
 C {lab_pin.sym} 500 180 0 0 {name=l17 lab=0}
 C {vsource.sym} 600 0 0 0 {name=VDD value="'vdd'" savecurrent=false}

@@ -8,7 +8,7 @@ def _rule(value, section, name):
 
 
 def mos_card(name, nets, model, width, length, fingers):
-    return f"{name} {' '.join(nets)} {model} w={width:.4g}u l={length:.4g}u ng={fingers}"
+    return f"{name} {' '.join(nets)} {model} w={round(width, 4):.10g}u l={round(length, 4):.10g}u ng={fingers}"
 
 
 KIT = Kit(

@@ -8,7 +8,7 @@ def _rule(value, name):
 
 
 def mos_card(name, nets, model, width, length, fingers):
-    return f"{name} {' '.join(nets)} {model} w={width:.4g} l={length:.4g} nf={fingers}"
+    return f"{name} {' '.join(nets)} {model} w={round(width, 4):.10g} l={round(length, 4):.10g} nf={fingers}"
 
 
 KIT = Kit(

@@ -29,9 +29,13 @@ def check(kit, given):
         raise ValueError(f"ratio = {values['ratio']} is outside 1 to {RATIO} (Hebrix's generator)")
     if not 0 <= values["dummies"] <= DUMMIES:
         raise ValueError(f"dummies = {values['dummies']} is outside 0 to {DUMMIES} per side (Hebrix's generator)")
-    common = {key: values[key] for key in ("kind", "tie_width", "bus_width")}
-    mos.check(kit, {**common, "w": values["w"], "l": values["l"], "fingers": 2 * (1 + values["ratio"]) + 2 * values["dummies"]})
-    mos.check(kit, {**common, "w": values["cascode_w"], "l": values["cascode_l"], "fingers": 2 * values["ratio"]})
+    mos.check(kit, {key: values[key] for key in ("kind", "w", "l", "tie_width", "bus_width")} | {"fingers": 2})
+    for name, limit in (("cascode_w", "mos_w"), ("cascode_l", "mos_l")):
+        kit.nm(name, values[name])
+        kit.check(name, values[name], limit)
+    total, high = 2 * (1 + values["ratio"]) + 2 * values["dummies"], kit.limits["mos_fingers"].high
+    if total > high:
+        raise ValueError(f"ratio = {values['ratio']} with dummies = {values['dummies']} gives {total} gates, over {high:g} on {kit.name}")
     return values
 
 

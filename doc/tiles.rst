@@ -1,0 +1,107 @@
+Test tiles
+==========
+
+Each kit has one test tile, drawn from the parameter sets of ``tiles/tile.toml`` with only the kit changed. The tile holds the MOS, the pairs, the mirrors and the rings, each inside the rings a real block would give it, and each is also its own cell in the sign-off configuration. The tile's benches measure one instance of each primitive after extraction.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Device
+     - Set-up
+     - Figure
+   * - ``mos``
+     - 10-finger nmos, 5 um fingers, minimum length
+     - drawn device beside the kit device of the same size at Vgs = Vds = vdd/2
+     - ``current_drift_pct``
+   * - ``pair``
+     - common-centroid nmos pair, 8 fingers of 2 um, l = 0.5 um
+     - 200 uA tail, 3 kohm loads, both gates at vdd/2, a Newton search of five steps on the second gate
+     - ``offset_uv``
+   * - ``mirror``
+     - 1:4 cascoded nmos mirror, 2 um fingers, l = 1 um, cascodes at l = 0.5 um
+     - 20 uA into IN, OUT at vdd/2, CASC 0.3 V above IN
+     - ``ratio_error_pct``, and ``rout_mohm`` from a 10 mV step of OUT
+
+On SKY130A the ``mos`` bench measures the device with three contact columns, as the MOS drift note explains.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/sg13_tile.toml`` and ``signoff run signoff/sky130_tile.toml`` on the sources of this commit. Every cell of both tiles passes ``drc``, ``lvs`` and ``pex``, and every SG13G2 cell also matches in the kit's KLayout LVS (``make lvs-klayout``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Kit
+     - typical
+     - slow_hot
+     - fast_cold
+   * - ``mos_drift``
+     - 2 %
+     - SG13G2
+     - 0.86
+     - 0.48
+     - 1.47
+   * - 
+     - 
+     - SKY130A
+     - 1.74
+     - 3.27
+     - 2.13
+   * - ``pair_offset``
+     - 300 uV
+     - SG13G2
+     - 6.2
+     - 6.4
+     - 6.2
+   * - 
+     - 
+     - SKY130A
+     - 33.1
+     - 33.2
+     - 32.9
+   * - ``mirror_ratio``
+     - 1 %
+     - SG13G2
+     - 0.45
+     - 0.37
+     - 0.64
+   * - 
+     - 
+     - SKY130A
+     - 0.11
+     - 0.12
+     - 0.12
+
+``mos_drift`` on SKY130A is the one unmet row. It stays in ``signoff/pending`` with its best figure. The resistor and capacitor rows wait for their primitives.
+
+Hand checks
+-----------
+
+Three figures are compared with a hand calculation or a second simulation in pytest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Figure
+     - Bench
+     - Hand
+   * - ``test_mos_drift.py``
+     - SG13G2 drift at typical
+     - 0.855 %
+     - 0.858 %
+   * - ``test_pair_offset.py``
+     - SG13G2 offset at typical, from the extracted source and drain resistances of each device
+     - 6.25 uV
+     - 6.24 uV
+   * - ``test_mirror_rout.py``
+     - SG13G2 output resistance at typical, (gm4 + gmb4)·ro4·ro2 + ro4 + ro2 from the kit's values
+     - 0.592 Mohm
+     - 0.588 Mohm

@@ -97,4 +97,4 @@ A mirror cell has the ports IN, OUT, CASC, S and B. Every unit is two fingers. T
 | `benches/` | one folder of xschem testbenches for each kit, and the wiring hand check |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
-| `doc/` | the design review, the MOS drift note and the device-size peer check |
+| `doc/` | the test tiles and their results, the design review, the MOS drift note and the device-size peer check |
