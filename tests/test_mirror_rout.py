@@ -1,13 +1,12 @@
 # Mirror output resistance against the hand calculation
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import kitspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -41,23 +40,12 @@ def cascode_rout_ohm(gm, gmb, gds, gds_below):
     return ro + below + (gm + gmb) * ro * below
 
 
-def _run(command, folder=ROOT, environment=None):
-    print("running", " ".join(map(str, command)))
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
-
-
 def _cards(text):
     return {line.split()[0]: line.split() for line in text.splitlines() if line.strip() and not line.startswith(("*", "."))}
 
 
 def _kit_deck(tmp_path):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", tmp_path / ".spiceinit")
-    deck = (CASES / "mirror_small_signal.sp").read_text().replace("\n", f"\n.lib {kit / 'models' / 'cornerMOSlv.lib'} mos_tt\n", 1)
-    (tmp_path / "mirror.sp").write_text(deck)
-    text = _run(["ngspice", "-b", "mirror.sp"], tmp_path, dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    text = kitspice.deck(tmp_path, "mirror_small_signal.sp", [kitspice.library()])
 
     # Read each printed value once
     values = {}
@@ -124,8 +112,7 @@ def test_bench_matches_hand_calculation(tmp_path):
     (tmp_path / "kit").mkdir()
     hand = _hand(_kit_deck(tmp_path / "kit"))
     out = tmp_path / "signoff"
-    text = _run(["signoff", "sim", "signoff/sg13_tile.toml", "mirror", "--corner", "typical", "--out", str(out), "-j", "1"],
-                environment=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = kitspice.run(["signoff", "sim", "signoff/sg13_tile.toml", "mirror", "--corner", "typical", "--out", str(out), "-j", "1"])
 
     # Check the run's supply and temperature against the kit deck's
     run = (out / "spec" / "mirror" / "typical" / "run.sp").read_text().splitlines()

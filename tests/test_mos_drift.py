@@ -1,10 +1,7 @@
 # MOS drift against the hand calculation
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +12,7 @@ CASES = ROOT / "tests" / "cases"
 CELL = "sg13g2_nmos_w5_l0p13_f10"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import kitspice  # noqa: E402
 import wiring  # noqa: E402
 
 
@@ -61,19 +59,8 @@ def test_missing_netlist_fails(tmp_path):
         wiring.series_resistance(tmp_path / "none.spice")
 
 
-def _run(command, folder=ROOT, environment=None):
-    print("running", " ".join(map(str, command)))
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
-
-
 def _small_signal(tmp_path):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", tmp_path / ".spiceinit")
-    deck = (CASES / "mos_small_signal.sp").read_text().replace("\n", f"\n.lib {kit / 'models' / 'cornerMOSlv.lib'} mos_tt\n", 1)
-    (tmp_path / "op.sp").write_text(deck)
-    text = _run(["ngspice", "-b", "op.sp"], tmp_path, dict(os.environ, PDK="ihp-sg13g2"))
+    text = kitspice.deck(tmp_path, "mos_small_signal.sp", [kitspice.library()])
     values = {}
     for key in ("gm", "gmb", "gds"):
         match = re.search(rf"\[{key}\] = (\S+)", text)
@@ -84,11 +71,11 @@ def _small_signal(tmp_path):
 
 def test_bench_matches_hand_calculation(tmp_path):
     assert (ROOT / "build" / "sg13g2" / "gds" / f"{CELL}.gds").exists(), "run make build first"
-    _run(["signoff", "extract", "signoff/sg13_tile.toml", CELL])
+    kitspice.run(["signoff", "extract", "signoff/sg13_tile.toml", CELL])
     source, drain = wiring.series_resistance(ROOT / "build" / "extracted" / f"{CELL}.spice")
     print(f"source {source:.4f} ohm, drain {drain:.4f} ohm")
     hand = wiring.drift_pct(**_small_signal(tmp_path), source_ohm=source, drain_ohm=drain)
-    text = _run(["signoff", "sim", "signoff/sg13_tile.toml", "mos", "--corner", "typical"])
+    text = kitspice.run(["signoff", "sim", "signoff/sg13_tile.toml", "mos", "--corner", "typical"])
     match = re.search(r"current_drift_pct=(\S+)", text)
     assert match, text
     bench = float(match[1])

@@ -1,9 +1,6 @@
 # Pair offset against the hand calculation
 
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -17,6 +14,7 @@ LIMITS = ROOT / "signoff" / "sg13_tile.limits.toml"
 MODEL = "sg13_lv_nmos"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import kitspice  # noqa: E402
 import wiring  # noqa: E402
 
 
@@ -87,15 +85,6 @@ def test_missing_netlist_fails(tmp_path):
 
 # Bench against hand
 
-def _run(command, folder=ROOT):
-    print("running", " ".join(map(str, command)))
-    assert shutil.which(command[0]), f"{command[0]} is not on the PATH"
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
-
-
 def _device(cell):
     cards = {}
     for line in (ROOT / "build" / "sg13g2" / "spice" / f"{cell}.spice").read_text().splitlines():
@@ -110,16 +99,12 @@ def _device(cell):
 
 
 def _small_signal(tmp_path, device, corner):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", tmp_path / ".spiceinit")
     lines = [
-        f".lib {kit / 'models' / 'cornerMOSlv.lib'} mos_{corner['process']}",
+        kitspice.library(corner["process"]),
         f".param vdd={corner['vdd']} width={device['w']:g} length={device['l']:g} gates={device['ng']:g}",
         f".temp {corner['temp']}",
     ]
-    deck = (CASES / "pair_small_signal.sp").read_text().replace("\n", "\n" + "\n".join(lines) + "\n", 1)
-    (tmp_path / "op.sp").write_text(deck)
-    text = _run(["ngspice", "-b", "op.sp"], tmp_path)
+    text = kitspice.deck(tmp_path, "pair_small_signal.sp", lines)
     values = {}
     for key, pattern in (("amps", r"i\(vm1\)"), ("other_amps", r"i\(vm2\)"), ("gm", r"\[gm\]"), ("gmb", r"\[gmb\]"), ("gds", r"\[gds\]")):
         match = re.search(rf"{pattern} = (\S+)", text)
@@ -138,7 +123,7 @@ def test_bench_matches_hand_calculation(tmp_path):
     print(f"bench cell {cell}, corner {corner}")
 
     # Read the wiring of both devices
-    _run(["signoff", "extract", "signoff/sg13_tile.toml", cell])
+    kitspice.run(["signoff", "extract", "signoff/sg13_tile.toml", cell])
     first, second = wiring.pair_resistance(ROOT / "build" / "extracted" / f"{cell}.spice")
     print(f"device 1 source {first[0]:.4f} ohm, drain {first[1]:.4f} ohm")
     print(f"device 2 source {second[0]:.4f} ohm, drain {second[1]:.4f} ohm")
@@ -153,7 +138,7 @@ def test_bench_matches_hand_calculation(tmp_path):
     print(f"hand {hand:.3f} uV, source share {1e6 * source:.3f} uV, drain share {1e6 * drain:.3f} uV")
 
     # Run the bench, which prints the magnitude of the rise of gate 2
-    text = _run(["signoff", "sim", "signoff/sg13_tile.toml", "pair", "--corner", "typical", "-j", "1", "--out", str(tmp_path / "signoff")])
+    text = kitspice.run(["signoff", "sim", "signoff/sg13_tile.toml", "pair", "--corner", "typical", "-j", "1", "--out", str(tmp_path / "signoff")])
     match = re.search(r"offset_uv=([-+.0-9e]+)", text)
     assert match, text
     bench = float(match[1])

@@ -91,7 +91,7 @@ def mirror(kit, given, layout=None):
         if net == "S":
             canvas.rect("metal2", box(strip.left, strip.bottom, strip.right, source.bottom))
 
-    # Place the reference cascode under the reference unit and the output cascodes beside it
+    # Place the reference cascode left of the output drains and the output cascodes right of it
     reference, reference_pins = cascode(kit, values, 2, block.layout)
     output, output_pins = cascode(kit, values, 2 * values["ratio"], block.layout)
     top = -space
