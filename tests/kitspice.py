@@ -30,3 +30,12 @@ def deck(folder, case, lines):
     text = (CASES / case).read_text().replace("\n", "\n" + "\n".join(lines) + "\n", 1)
     (folder / "run.sp").write_text(text)
     return run(["ngspice", "-b", "run.sp"], folder)
+
+
+def variant(folder, case, old, new):
+    """A copy of a case in folder with old replaced by new, which must occur in it."""
+    text = (CASES / case).read_text()
+    assert old in text, f"{old!r} is not in {case}"
+    path = folder / "case.spice"
+    path.write_text(text.replace(old, new))
+    return path

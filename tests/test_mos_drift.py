@@ -33,14 +33,6 @@ def test_drift_formula_refuses(value):
         wiring.drift_pct(0.01, 0.0, 0.0, value, 0.0)
 
 
-def _variant(tmp_path, old, new):
-    text = (CASES / "wiring_two_fingers.spice").read_text()
-    assert old in text
-    path = tmp_path / "case.spice"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 @pytest.mark.parametrize("old, new", [
     ("R2 D d1 3.0", "R2 D d1 three"),
     ("R2 D d1 3.0", "R2 D d1 -3.0"),
@@ -51,7 +43,7 @@ def _variant(tmp_path, old, new):
 ])
 def test_garbled_netlist_fails(tmp_path, old, new):
     with pytest.raises(ValueError):
-        wiring.series_resistance(_variant(tmp_path, old, new))
+        wiring.series_resistance(kitspice.variant(tmp_path, "wiring_two_fingers.spice", old, new))
 
 
 def test_missing_netlist_fails(tmp_path):

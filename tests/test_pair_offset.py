@@ -20,20 +20,16 @@ import wiring  # noqa: E402
 
 # Wiring by hand
 
-def test_first_device_worse_by_hand():
-    print("reading", "pair_first_worse.spice")
-    first, second = wiring.pair_resistance(CASES / "pair_first_worse.spice")
+@pytest.mark.parametrize("case, first_ohm, second_ohm", [
+    ("pair_first_worse.spice", (1.875, 2.0), (1.75, 1.0)),
+    ("pair_second_worse.spice", (1.0, 1.0), (2.0, 1.5)),
+])
+def test_device_wiring_by_hand(case, first_ohm, second_ohm):
+    print("reading", case)
+    first, second = wiring.pair_resistance(CASES / case)
     print(f"first {first}, second {second}")
-    assert first == pytest.approx((1.875, 2.0))
-    assert second == pytest.approx((1.75, 1.0))
-
-
-def test_second_device_worse_by_hand():
-    print("reading", "pair_second_worse.spice")
-    first, second = wiring.pair_resistance(CASES / "pair_second_worse.spice")
-    print(f"first {first}, second {second}")
-    assert first == pytest.approx((1.0, 1.0))
-    assert second == pytest.approx((2.0, 1.5))
+    assert first == pytest.approx(first_ohm)
+    assert second == pytest.approx(second_ohm)
 
 
 def test_offset_formula_by_hand():
@@ -49,14 +45,6 @@ def test_offset_formula_by_hand():
 def test_offset_formula_refuses(gm):
     with pytest.raises(ValueError):
         wiring.offset_shares(gm, 0.0, 0.0, 1e-4, (1.0, 1.0), (1.0, 1.0))
-
-
-def _variant(tmp_path, old, new):
-    text = (CASES / "pair_first_worse.spice").read_text()
-    assert old in text
-    path = tmp_path / "case.spice"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 @pytest.mark.parametrize("old, new", [
@@ -75,7 +63,7 @@ def _variant(tmp_path, old, new):
 def test_garbled_netlist_fails(tmp_path, old, new):
     print(f"reading the case with {new!r} in place of {old!r}")
     with pytest.raises(ValueError):
-        wiring.pair_resistance(_variant(tmp_path, old, new))
+        wiring.pair_resistance(kitspice.variant(tmp_path, "pair_first_worse.spice", old, new))
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+import kitspice
+
 from hebrix import kits, peer
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,14 +19,6 @@ def rows():
     found = {row.case: row for row in peer.study(peer.CASES, peer.FOLDER / "study")}
     print(peer.table(found.values()))
     return found
-
-
-def _variant(tmp_path, old, new):
-    text = (CASES / "peer_two_fingers.spice").read_text()
-    assert old in text
-    path = tmp_path / "case.spice"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 # Peers
@@ -79,7 +73,7 @@ def test_three_fingers_by_hand():
 
 
 def test_multiplier_and_gates_count(tmp_path):
-    found = peer.read(_variant(tmp_path, "w=1u l=0.13u pre_layout=0\nX1", "w=1u l=0.13u m=2 ng=3\nX1"), NMOS)
+    found = peer.read(kitspice.variant(tmp_path, "peer_two_fingers.spice", "w=1u l=0.13u pre_layout=0\nX1", "w=1u l=0.13u m=2 ng=3\nX1"), NMOS)
     print(found)
     assert (found.fingers, found.w) == (7, pytest.approx(3.0))
 
@@ -89,7 +83,7 @@ def test_multiplier_and_gates_count(tmp_path):
 @pytest.mark.parametrize("old, new, key", [("w=1u", "w=1.05u", "w"), ("l=0.13u", "l=0.15u", "l")])
 def test_unequal_found_both_ways(tmp_path, old, new, key):
     one = peer.read(CASES / "peer_two_fingers.spice", NMOS)
-    other = peer.read(_variant(tmp_path, old, new), NMOS)
+    other = peer.read(kitspice.variant(tmp_path, "peer_two_fingers.spice", old, new), NMOS)
     for first, second in ((one, other), (other, one)):
         misses = peer.compare(first, second)
         print(f"{key}: {misses}")
@@ -107,7 +101,7 @@ def test_unequal_fingers_found_both_ways():
 
 def test_half_percent_is_equal(tmp_path):
     one = peer.read(CASES / "peer_two_fingers.spice", NMOS)
-    other = peer.read(_variant(tmp_path, "w=1u l=0.13u pre_layout=0\nX1", "w=1.01u l=0.13u pre_layout=0\nX1"), NMOS)
+    other = peer.read(kitspice.variant(tmp_path, "peer_two_fingers.spice", "w=1u l=0.13u pre_layout=0\nX1", "w=1.01u l=0.13u pre_layout=0\nX1"), NMOS)
     print(f"w {one.w:g} and {other.w:g} um")
     assert peer.compare(one, other) == peer.compare(other, one) == []
 
@@ -151,7 +145,7 @@ def test_failed_subprocess_fails(command):
     ("* peer_case_nmos_f2", "+ peer_case_nmos_f2"),
 ])
 def test_garbled_netlist_fails(tmp_path, old, new):
-    path = _variant(tmp_path, old, new)
+    path = kitspice.variant(tmp_path, "peer_two_fingers.spice", old, new)
     with pytest.raises(peer.PeerError) as error:
         peer.read(path, NMOS)
     print(error.value)
