@@ -191,7 +191,7 @@ def wire_pcell(kit, case, canvas, device):
     poly_cut = kit.cut("poly", "metal1")
     bar_height = kit.rule("contact_size") + 2 * kit.rule(poly_cut.below_enclosure)
     bar_length = kit.rule("contact_size") + 2 * max(kit.rule(poly_cut.below_endcap), kit.rule(poly_cut.above_endcap))
-    bottom = max(diff.top + kit.rule("poly_endcap"), max(strip.top for strip in strips) + kit.rule("metal1_wide_space"))
+    bottom = max(diff.top + kit.rule("poly_endcap"), max(strip.top for strip in strips) + kit.wide_space("metal1"))
     left, right = gates[0].left, gates[-1].right
     grow = -(-max(0, bar_length - (right - left)) // 10) * 5
     bar = box(left - grow, bottom, right + grow, bottom + bar_height)

@@ -34,6 +34,20 @@ class Cut:
 
 
 @dataclasses.dataclass(frozen=True)
+class Wide:
+    """A space that holds between lines of a metal where one is wider than width over a parallel run longer than run."""
+
+    width: float
+    run: float
+    space: float
+    source: str
+
+    @property
+    def nm(self):
+        return round(self.width * 1000), round(self.run * 1000), round(self.space * 1000)
+
+
+@dataclasses.dataclass(frozen=True)
 class Limit:
     low: float
     high: float
@@ -55,6 +69,7 @@ class Kit:
     metals: list
     mos_card: object
     local: str = "metal1"
+    wide: dict = dataclasses.field(default_factory=dict)
 
     @property
     def conductors(self):
@@ -66,6 +81,37 @@ class Kit:
 
     def area(self, name):
         return round(self.rules[name].value * 1e6)
+
+    def space(self, layer, width=0, run=0):
+        """The least space in nm beside a line of layer width nm wide over a parallel run of run nm."""
+        plain = f"{layer}_space" if f"{layer}_space" in self.rules else "metal_space"
+        space = self.rule(plain)
+        for rule in self.wide.get(layer, ()):
+            least, length, wide_space = rule.nm
+            if width > least and run > length:
+                space = max(space, wide_space)
+        return space
+
+    def narrow(self, layer):
+        """The widest line of layer in nm that no wide-metal rule reaches."""
+        return min((rule.nm[0] for rule in self.wide.get(layer, ())), default=None)
+
+    def wide_space(self, layer):
+        """The space beside a line of layer just past its first wide-metal width, over any run."""
+        least = self.narrow(layer)
+        return self.space(layer) if least is None else self.space(layer, least + 10, 10**9)
+
+    def widest(self, layer, pitch, run):
+        """The widest of equal lines of layer on a pitch in nm that keeps the space for their width over run."""
+        candidates = [pitch - self.space(layer)]
+        for rule in self.wide.get(layer, ()):
+            least, length, wide_space = rule.nm
+            candidates += [least - 10, pitch - wide_space]
+        fits = [width - width % 10 for width in candidates if width > 0]
+        fits = [width for width in fits if width + self.space(layer, width, run) <= pitch]
+        if not fits:
+            raise ValueError(f"no {layer} line fits on a {pitch / 1000:g} um pitch on {self.name}")
+        return max(fits)
 
     def layer(self, name):
         return self.layers[name]

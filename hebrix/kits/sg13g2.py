@@ -1,10 +1,14 @@
 # SG13G2 kit
 
-from .base import Cut, Kit, Limit, Rule
+from .base import Cut, Kit, Limit, Rule, Wide
 
 
 def _rule(value, section, name):
     return Rule(value, f"SG13G2 Layout Rules, {section} {name}")
+
+
+def _wide(width, run, space, section, name):
+    return Wide(width, run, space, f"SG13G2 Layout Rules, {section} {name}")
 
 
 def mos_card(name, nets, model, width, length, fingers):
@@ -19,7 +23,7 @@ KIT = Kit(
     layers={
         "diff": (1, 0), "tap": (1, 0), "poly": (5, 0), "contact": (6, 0), "pplus": (14, 0), "nwell": (31, 0),
         "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-        "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+        "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topmetal1": (126, 0), "topmetal2": (134, 0),
     },
     labels={"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25), "metal5": (67, 25)},
     pins={"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2), "metal4": (50, 2), "metal5": (67, 2)},
@@ -56,8 +60,6 @@ KIT = Kit(
         "metal1_enclose_contact": _rule(0.0, "5.16", "M1.c"),
         "metal1_endcap_contact": _rule(0.05, "5.16", "M1.c1"),
         "metal1_area": _rule(0.09, "5.16", "M1.d"),
-        "metal1_wide": _rule(0.30, "5.16", "M1.e"),
-        "metal1_wide_space": _rule(0.22, "5.16", "M1.e"),
         "via1_size": _rule(0.19, "5.19", "V1.a"),
         "via1_space": _rule(0.22, "5.19", "V1.b"),
         "via1_array_space": _rule(0.29, "5.19", "V1.b1"),
@@ -67,13 +69,16 @@ KIT = Kit(
         "metal_space": _rule(0.21, "5.17", "Mn.b"),
         "metal_enclose_via": _rule(0.005, "5.17", "Mn.c"),
         "metal_endcap_via": _rule(0.05, "5.17", "Mn.c1"),
-        "metal_wide_space": _rule(0.24, "5.17", "Mn.e"),
         "metal_area": _rule(0.144, "5.17", "Mn.d"),
         "via_size": _rule(0.19, "5.20", "Vn.a"),
         "via_space": _rule(0.22, "5.20", "Vn.b"),
         "via_array_space": _rule(0.29, "5.20", "Vn.b1"),
         "metal_enclose_via_below": _rule(0.005, "5.20", "Vn.c"),
         "metal_endcap_via_below": _rule(0.05, "5.20", "Vn.c1"),
+        "topmetal1_width": _rule(1.64, "5.22", "TM1.a"),
+        "topmetal1_space": _rule(1.64, "5.22", "TM1.b"),
+        "topmetal2_width": _rule(2.00, "5.25", "TM2.a"),
+        "topmetal2_space": _rule(2.00, "5.25", "TM2.b"),
         "tie_extension": _rule(6.0, "7.2", "LU.d"),
     },
     cuts=[
@@ -97,4 +102,9 @@ KIT = Kit(
     },
     metals=["metal1", "metal2", "metal3", "metal4", "metal5"],
     mos_card=mos_card,
+    wide={
+        "metal1": [_wide(0.30, 1.0, 0.22, "5.16", "M1.e"), _wide(10.0, 10.0, 0.60, "5.16", "M1.f")],
+        **{f"metal{level}": [_wide(0.39, 1.0, 0.24, "5.17", "Mn.e"), _wide(10.0, 10.0, 0.60, "5.17", "Mn.f")] for level in range(2, 6)},
+        "topmetal2": [_wide(5.0, 50.0, 5.0, "5.25", "TM2.bR")],
+    },
 )

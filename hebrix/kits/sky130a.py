@@ -1,6 +1,6 @@
 # SKY130A kit
 
-from .base import Cut, Kit, Limit, Rule
+from .base import Cut, Kit, Limit, Rule, Wide
 
 
 def _rule(value, name):
@@ -72,8 +72,6 @@ KIT = Kit(
         "metal1_enclose_contact": _rule(0.03, "m1.4"),
         "metal1_endcap_contact": _rule(0.06, "m1.5"),
         "metal1_area": _rule(0.083, "m1.6"),
-        "metal1_wide": _rule(3.0, "m1.3b"),
-        "metal1_wide_space": _rule(0.28, "m1.3b"),
         "via1_size": _rule(0.15, "via.1a"),
         "via1_space": _rule(0.17, "via.2"),
         "metal1_enclose_via1": _rule(0.055, "via.4a"),
@@ -82,12 +80,13 @@ KIT = Kit(
         "metal_space": _rule(0.14, "m2.2"),
         "metal_enclose_via": _rule(0.055, "m2.4"),
         "metal_endcap_via": _rule(0.085, "m2.5"),
-        "metal_wide_space": _rule(0.28, "m2.3b"),
         "metal_area": _rule(0.0676, "m2.6"),
         "via2_size": _rule(0.20, "via2.1a"),
         "via2_space": _rule(0.20, "via2.2"),
         "metal2_enclose_via2": _rule(0.04, "via2.4"),
         "metal2_endcap_via2": _rule(0.085, "via2.5"),
+        "metal3_width": _rule(0.30, "m3.1"),
+        "metal3_space": _rule(0.30, "m3.2"),
         "metal3_enclose_via2": _rule(0.065, "m3.4"),
         "metal3_endcap_via2": _rule(0.065, "m3.4"),
         "tie_extension": _rule(15.0, "LU.2"),
@@ -116,4 +115,9 @@ KIT = Kit(
     metals=["metal1", "metal2", "metal3"],
     mos_card=mos_card,
     local="li1",
+    wide={
+        "metal1": [Wide(3.0, 0.0, 0.28, "SKY130 Periphery Rules, m1.3b")],
+        "metal2": [Wide(3.0, 0.0, 0.28, "SKY130 Periphery Rules, m2.3b")],
+        "metal3": [Wide(3.0, 0.0, 0.40, "SKY130 Periphery Rules, m3.3d")],
+    },
 )

@@ -70,7 +70,8 @@ def mirror(kit, given, layout=None):
     geometry = mos.row(kit, values, len(nets) - 1)
     width, length = geometry.width, geometry.length
     strips = mos.draw_strips(canvas, geometry)
-    bus_height, space = kit.nm("bus_width", values["bus_width"]), kit.rule("metal_wide_space")
+    bus_height = kit.nm("bus_width", values["bus_width"])
+    space = mos.bus_space(kit, strips, bus_height)
 
     # Draw the mirror gates with one bar above the row, dummies included
     bar_height, bar_length = mos.bar_size(kit)
@@ -103,8 +104,7 @@ def mirror(kit, given, layout=None):
     dy = top - reference_pins.source.top
     canvas.place(reference, dx, dy)
     drops["X1"] = reference_pins.source.moved(dx, dy)
-    clear = max(kit.rule(rule) for rule in ("diff_space", "metal_wide_space", "metal1_wide_space", "poly_space", "pplus_space", "nplus_space")
-                if rule in kit.rules)
+    clear = max(space, kit.wide_space("metal1"), *(kit.rule(rule) for rule in ("diff_space", "poly_space", "pplus_space", "nplus_space") if rule in kit.rules))
     centre = (strips[outputs[0]].center().x + strips[outputs[-1]].center().x) // 2
     odx = max(centre - output.bbox().center().x, reference.bbox().right + dx + clear - output.bbox().left)
     odx -= odx % 5

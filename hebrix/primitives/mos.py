@@ -94,10 +94,11 @@ def row(kit, values, fingers):
     least = max(span + 2 * kit.rule(diff_cut.above_enclosure), least_width(kit, kit.local, "metal2"),
                 *(-(-area // width // 10) * 10 for area in areas))
     # Keep the Metal1 strips just under the wide-metal width, so that the plain space rather than the wide one sets their space to the gate strap
-    strip_width = max(least, min(pitch - kit.rule("metal1_wide_space"), kit.rule("metal1_wide") - 10))
+    strip_width = max(least, min(pitch - kit.wide_space("metal1"), kit.narrow("metal1") - 10))
     strip_width -= strip_width % 10
-    upper_width = max(strip_width, pitch - kit.rule("metal_space"))
-    upper_width -= upper_width % 10
+
+    # Draw the Metal2 strips as wide as their space for that width allows, since they carry the finger current to the buses
+    upper_width = max(strip_width, kit.widest("metal2", pitch, width))
     return Row(width, length, fingers, enclose, span, end, pitch, strip_width, upper_width, inset)
 
 
@@ -134,7 +135,7 @@ def bar_size(kit):
 
 
 def strap_space(kit):
-    return max(kit.rule("metal1_wide_space"), kit.rule(f"{kit.local}_space"))
+    return max(kit.wide_space("metal1"), kit.rule(f"{kit.local}_space"))
 
 
 def draw_strap(canvas, bar, width):
@@ -204,9 +205,15 @@ def draw_device(canvas, values):
     return Terminals(drain_bus, straps[0], source_bus)
 
 
+def bus_space(kit, strips, height):
+    """The space from the ends of strips to a Metal2 bus of this height across them, and from a bus end to a strip's side."""
+    widest = max(max(strip.width() for strip in strips), height)
+    return max(kit.wide_space("metal2"), kit.space("metal2", widest, widest))
+
+
 def draw_buses(canvas, strips, top, bottom, height):
     """Join the even strips to a Metal2 source bus above top and the odd ones to a drain bus below bottom."""
-    space = canvas.kit.rule("metal_wide_space")
+    space = bus_space(canvas.kit, strips, height)
     source_bus = box(strips[0].left, top + space, strips[-1].right, top + space + height)
     drain_bus = box(strips[0].left, bottom - space - height, strips[-1].right, bottom - space)
     for index, strip in enumerate(strips):
@@ -221,12 +228,12 @@ def draw_buses(canvas, strips, top, bottom, height):
 
 def clearance(kit, kind):
     """The space from a device's extent, its own implant included, to the inner edge of its tie ring."""
-    terms = [("diff_space",), ("metal1_wide_space",), ("poly_space_diff",), (f"{kit.local}_space",)]
+    terms = [("diff_space",), ("poly_space_diff",), (f"{kit.local}_space",)]
     if kind == "nmos":
         terms += [("pplus_space_ngate", "pplus_enclose_ptap"), ("pplus_space_ndiff", "pplus_enclose_ptap"), ("pplus_enclose_ptap",)]
     else:
         terms += [("pplus_space_ntap",), ("nplus_enclose_ntap",)]
-    return max(sum(kit.rule(name) for name in term) for term in terms if all(name in kit.rules for name in term))
+    return max(kit.wide_space("metal1"), *(sum(kit.rule(name) for name in term) for term in terms if all(name in kit.rules for name in term)))
 
 
 def device(kit, values, layout):

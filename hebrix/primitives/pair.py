@@ -105,7 +105,8 @@ def pair(kit, given, layout=None):
         canvas.close_gaps("npc", kit.rule("npc_space"))
 
     # Run the drains of A down and those of B up to their Metal2 buses
-    bus_height, bus_space = kit.nm("bus_width", values["bus_width"]), kit.rule("metal_wide_space")
+    bus_height = kit.nm("bus_width", values["bus_width"])
+    bus_space = mos.bus_space(kit, strips, bus_height)
     buses = {
         "D1": box(strips[0].left, -bus_space - bus_height, strips[-1].right, -bus_space),
         "D2": box(strips[0].left, width + bus_space, strips[-1].right, width + bus_space + bus_height),
