@@ -17,7 +17,7 @@ KINDS = {"mos": ("nmos", "pmos"), "ring": ("substrate", "well")}
 STEP = GRID_NM / 1000
 RING = {"kind": "substrate", "width": 0.5, "inner_width": 4.0, "inner_height": 5.0}
 RULE_SOURCES = {
-    "sg13g2": re.compile(r"SG13G2 Layout Rules, (\d+(?:\.\d+)*) ([A-Za-z][A-Za-z0-9]*)\.([a-z][0-9]*)"),
+    "sg13g2": re.compile(r"SG13G2 Layout Rules, (\d+(?:\.\d+)*) ([A-Za-z][A-Za-z0-9]*)\.([a-z][0-9]*R?)"),
     "sky130a": re.compile(r"SKY130 Periphery Rules, ([a-z][a-z0-9]*)\.([0-9][a-z0-9]*)(?: with [a-z][a-z0-9]*\.[0-9][a-z0-9]*)?|"
                           r"SKY130 Periphery Rules, (LU)\.([0-9]+)"),
 }
@@ -75,16 +75,13 @@ KIT_LIMITS = edge_cases([
     ("mos_fingers", "mos", "fingers"),
     ("ring_width", "ring", "width"),
     ("ring_width", "mos", "tie_width"),
+    ("bus_width", "mos", "bus_width"),
 ])
 
 GENERATOR_LIMITS = [
     pytest.param(kit_name, "ring", kind, name, inner_least(kit), round(inner_least(kit) - STEP, 6), inner_least(kit),
                  id=f"{kit_name}-ring-{kind}-{name}-low")
     for kit_name, kit in KITS.items() for name in ("inner_width", "inner_height") for kind in KINDS["ring"]
-] + [
-    pytest.param(kit_name, "mos", kind, "bus_width", bus_least(kit), round(bus_least(kit) - STEP, 6), bus_least(kit),
-                 id=f"{kit_name}-mos-{kind}-bus_width-low")
-    for kit_name, kit in KITS.items() for kind in KINDS["mos"]
 ]
 
 GRID_CASES = [
@@ -244,3 +241,50 @@ def test_kit_cuts_name_known_rules(kit_name):
         for field in ("size", "space", "below_enclosure", "below_endcap", "above_enclosure", "above_endcap"):
             assert getattr(cut, field) in kit.rules, f"{cut.layer} {field}"
         assert cut.layer in kit.layers and cut.below in kit.layers and cut.above in kit.layers
+
+
+# Wide-metal spacing
+
+WIDE = [(kit_name, layer, index) for kit_name, kit in KITS.items() for layer, rules in kit.wide.items() for index in range(len(rules))]
+
+
+@pytest.mark.parametrize("kit_name, layer, index", WIDE)
+def test_wide_rule_names_source(kit_name, layer, index):
+    rule = KITS[kit_name].wide[layer][index]
+    assert RULE_SOURCES[kit_name].fullmatch(rule.source), f"{layer}: {rule.source!r}"
+    assert layer in KITS[kit_name].layers
+
+
+@pytest.mark.parametrize("kit_name, layer, index", WIDE)
+def test_wide_space_starts_just_past_width_and_run(kit_name, layer, index):
+    kit = KITS[kit_name]
+    width, run, space = kit.wide[layer][index].nm
+    assert kit.space(layer, width + 5, run + 5) >= space
+    assert kit.space(layer, width, run + 5) < space or index > 0 and kit.wide[layer][index - 1].nm[2] >= space
+    assert kit.space(layer, width + 5, run) < space or run == 0 and kit.space(layer, width + 5, 0) < space
+
+
+@pytest.mark.parametrize("kit_name, layer", [("sg13g2", "metal2"), ("sg13g2", "metal1"), ("sky130a", "metal2"), ("sky130a", "metal3")])
+def test_widest_line_keeps_its_space(kit_name, layer):
+    kit = KITS[kit_name]
+    for pitch in range(400, 12000, 35):
+        for run in (500, 5000, 20000):
+            width = kit.widest(layer, pitch, run)
+            assert width + kit.space(layer, width, run) <= pitch, (pitch, run, width)
+            assert width + 10 + kit.space(layer, width + 10, run) > pitch, (pitch, run, width)
+
+
+def test_widest_line_by_hand():
+    kit = KITS["sg13g2"]
+    assert kit.widest("metal2", 880, 5000) == 640
+    assert kit.widest("metal2", 880, 800) == 670
+    assert kit.widest("metal2", 10380, 10000) == 10140
+    assert kit.widest("metal2", 10380, 10010) == 10000
+    assert KITS["sky130a"].widest("metal2", 3280, 1000) == 3000
+    assert KITS["sky130a"].widest("metal2", 3780, 1000) == 3500
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_widest_line_on_too_narrow_pitch_raises(kit_name):
+    with pytest.raises(ValueError, match="pitch"):
+        KITS[kit_name].widest("metal2", 100, 1000)

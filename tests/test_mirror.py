@@ -117,6 +117,14 @@ def test_sizes_past_limits_raise(kit_name, key, end):
     refuse(kit_name, rf"^{key} = {value:g} is outside {limit.low:g} to {limit.high:g} on {kit_name}", **{key: value})
 
 
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_bus_width_for_the_metal3_lane(kit_name):
+    limit = kits.load(kit_name).limits["stacked_bus_width"]
+    draw(kit_name, bus_width=limit.low)
+    past = round(limit.low - GRID, 3)
+    refuse(kit_name, rf"^bus_width = {past:g} is outside {limit.low:g} to {limit.high:g} on {kit_name}", bus_width=past)
+
+
 # Kit
 
 def test_unknown_kit_raises():

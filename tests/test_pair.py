@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from hebrix import kits
+from hebrix.draw import least_length
 from hebrix.primitives import mos, pair
 
 KIT_NAMES = ("sg13g2", "sky130a")
@@ -41,6 +42,29 @@ def test_too_many_gates_raise(kit_name):
     assert draw(kit_name, fingers=24, dummies=4).name
     with pytest.raises(ValueError, match=rf"fingers = 32 with dummies = 1 gives 66 gates, over {high:g}"):
         draw(kit_name, fingers=32, dummies=1)
+
+
+# Source landing limits
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("parameter, limit", [("w", "pair_w"), ("bus_width", "stacked_bus_width")])
+def test_landing_limit_inside_draws_and_past_raises(kit_name, parameter, limit):
+    low, high = (getattr(kits.load(kit_name).limits[limit], end) for end in ("low", "high"))
+    print(f"drew {draw(kit_name, **{parameter: low}).name}")
+    past = round(low - 0.005, 3)
+    with pytest.raises(ValueError, match=rf"^{parameter} = {past:g} is outside {low:g} to {high:g} on {kit_name}"):
+        draw(kit_name, **{parameter: past})
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_landing_limits_follow_the_rules(kit_name):
+    kit = kits.load(kit_name)
+    cut = kit.cut("metal2", "metal3")
+    landing = max(kit.rule(cut.above_enclosure), kit.rule(cut.above_endcap))
+    narrowest = mos.row(kit, {"w": 1.0, "l": kit.limits["mos_l"].low}, 2).upper_width
+    area = -(-kit.area("metal_area") // narrowest // 10) * 10
+    assert kit.limits["pair_w"].low * 1000 == max(kit.rule(cut.size) + 2 * landing + 2 * kit.rule(cut.below_endcap), area)
+    assert kit.limits["stacked_bus_width"].low * 1000 == least_length(kit, "metal1", "metal3")
 
 
 # Dummies

@@ -96,6 +96,10 @@ class Kit:
         """The widest line of layer in nm that no wide-metal rule reaches."""
         return min((rule.nm[0] for rule in self.wide.get(layer, ())), default=None)
 
+    def broad(self, layer):
+        """The widest line of layer in nm below its last wide-metal width, or None where it has no wide-metal rule."""
+        return max((rule.nm[0] for rule in self.wide.get(layer, ())), default=None)
+
     def wide_space(self, layer):
         """The space beside a line of layer just past its first wide-metal width, over any run."""
         least = self.narrow(layer)
@@ -106,7 +110,7 @@ class Kit:
         candidates = [pitch - self.space(layer)]
         for rule in self.wide.get(layer, ()):
             least, length, wide_space = rule.nm
-            candidates += [least - 10, pitch - wide_space]
+            candidates += [least, pitch - wide_space]
         fits = [width - width % 10 for width in candidates if width > 0]
         fits = [width for width in fits if width + self.space(layer, width, run) <= pitch]
         if not fits:

@@ -30,6 +30,7 @@ def check(kit, given):
     if not 0 <= values["dummies"] <= DUMMIES:
         raise ValueError(f"dummies = {values['dummies']} is outside 0 to {DUMMIES} per side (Hebrix's generator)")
     mos.check(kit, {key: values[key] for key in ("kind", "w", "l", "tie_width", "bus_width")} | {"fingers": 2})
+    kit.check("bus_width", values["bus_width"], "stacked_bus_width")
     for name, limit in (("cascode_w", "mos_w"), ("cascode_l", "mos_l")):
         kit.nm(name, values[name])
         kit.check(name, values[name], limit)
@@ -60,6 +61,18 @@ def cascode(kit, values, fingers, layout):
     given = {"kind": values["kind"], "w": values["cascode_w"], "l": values["cascode_l"], "fingers": fingers,
              "tie_width": values["tie_width"], "bus_width": values["bus_width"]}
     return mos.device(kit, mos.check(kit, given), layout)
+
+
+def extent(canvas, side):
+    """The top or bottom of the shapes below Metal1 in a canvas."""
+    kit = canvas.kit
+    edges = []
+    for layer in ("diff", "tap", "poly", "contact", "pplus", "nplus", "npc", "nwell"):
+        if layer in kit.layers:
+            shapes = canvas.cell.bbox(canvas.layout.layer(*kit.layer(layer)))
+            if not shapes.empty():
+                edges.append(getattr(shapes, side))
+    return max(edges) if side == "top" else min(edges)
 
 
 def mirror(kit, given, layout=None):
@@ -95,16 +108,19 @@ def mirror(kit, given, layout=None):
     # Place the reference cascode left of the output drains and the output cascodes right of it
     reference, reference_pins = cascode(kit, values, 2, block.layout)
     output, output_pins = cascode(kit, values, 2 * values["ratio"], block.layout)
-    top = -space
+    clear = max(space, kit.wide_space("metal1"), *(kit.rule(rule) for rule in ("diff_space", "poly_space", "pplus_space", "nplus_space", "npc_space") if rule in kit.rules))
     drops = {}
+
+    # Drop the cascodes below the row far enough that their poly and implants clear the row's
+    row_bottom = min(extent(canvas, "bottom"), 0)
+    dy = min(-space - reference_pins.source.top, row_bottom - clear - max(extent(reference, "top"), extent(output, "top")))
+    dy -= dy % 5
     # Keep the reference cascode's source bus clear of the output drains that pass beside it
     outputs = [index for index, net in enumerate(nets) if net == "X2"]
     dx = strips[outputs[0]].left - space - reference_pins.source.right
     dx -= dx % 5
-    dy = top - reference_pins.source.top
     canvas.place(reference, dx, dy)
     drops["X1"] = reference_pins.source.moved(dx, dy)
-    clear = max(space, kit.wide_space("metal1"), *(kit.rule(rule) for rule in ("diff_space", "poly_space", "pplus_space", "nplus_space") if rule in kit.rules))
     centre = (strips[outputs[0]].center().x + strips[outputs[-1]].center().x) // 2
     odx = max(centre - output.bbox().center().x, reference.bbox().right + dx + clear - output.bbox().left)
     odx -= odx % 5

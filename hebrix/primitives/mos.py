@@ -32,8 +32,7 @@ def check(kit, given):
     kit.check("l", values["l"], "mos_l")
     kit.check("fingers", values["fingers"], "mos_fingers")
     kit.check("tie_width", values["tie_width"], "ring_width")
-    if kit.nm("bus_width", values["bus_width"]) < kit.rule("metal_width"):
-        raise ValueError(f"bus_width = {values['bus_width']:g} is under {kit.rule('metal_width') / 1000:g} um on {kit.name} ({kit.rules['metal_width'].source})")
+    kit.check("bus_width", values["bus_width"], "bus_width")
     return values
 
 
@@ -97,8 +96,9 @@ def row(kit, values, fingers):
     strip_width = max(least, min(pitch - kit.wide_space("metal1"), kit.narrow("metal1") - 10))
     strip_width -= strip_width % 10
 
-    # Draw the Metal2 strips as wide as their space for that width allows, since they carry the finger current to the buses
-    upper_width = max(strip_width, kit.widest("metal2", pitch, width))
+    # Draw the Metal2 strips as wide as their space allows, since they carry the finger current, but no wider than the last
+    # wide-metal width, past which SKY130 adds the m2.3a halo around each strip and SG13G2 a 0.6 um space
+    upper_width = max(strip_width, min(kit.widest("metal2", pitch, width), kit.broad("metal2")))
     return Row(width, length, fingers, enclose, span, end, pitch, strip_width, upper_width, inset)
 
 

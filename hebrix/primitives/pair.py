@@ -26,6 +26,10 @@ FIELDS = {
 def check(kit, given):
     values = parse("pair", given, FIELDS)
     mos.check(kit, {key: values[key] for key in ("kind", "w", "l", "fingers", "tie_width", "bus_width")})
+
+    # Check the room for the Metal3 source landing on each source strip
+    kit.check("w", values["w"], "pair_w")
+    kit.check("bus_width", values["bus_width"], "stacked_bus_width")
     pattern, step = STYLES[values["style"]]
     if values["fingers"] < step or values["fingers"] % step:
         raise ValueError(f"fingers = {values['fingers']} can't be split {pattern} by the {values['style']} style, which needs a multiple of {step} per device")
@@ -126,11 +130,15 @@ def pair(kit, given, layout=None):
     height -= height % 10
     middle = width // 2 - (width // 2) % 5
     source = box(strips[0].left - landing, middle - height // 2, strips[-1].right + landing, middle + height // 2)
+
+    # Inset the vias of neighbouring source strips so that two arrays side by side keep the array space
+    array_space = kit.rule(cut.array_space) if cut.array_space else kit.rule(cut.space)
+    inset = max(kit.rule(cut.below_enclosure), -(-(array_space - (geometry.pitch - geometry.upper_width)) // 10) * 5)
     for net, strip in zip(nets, strips):
         if net != "S":
             continue
         canvas.rect("metal2", strip)
-        area = box(strip.left + kit.rule(cut.below_enclosure), source.bottom + landing, strip.right - kit.rule(cut.below_enclosure), source.top - landing)
+        area = box(strip.left + inset, source.bottom + landing, strip.right - inset, source.top - landing)
         cuts = cut_boxes(kit, cut, area) if area.width() > 0 and area.height() > 0 else []
         if not cuts:
             raise ValueError(f"pair: w = {values['w']:g} leaves no room for a {cut.layer} on the source strips on {kit.name}")

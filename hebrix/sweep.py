@@ -1,0 +1,141 @@
+# Parameter sweep
+
+import argparse
+import random
+import sys
+from pathlib import Path
+
+from . import kits, tile
+from .block import new_layout
+from .cli import write_cell
+from .primitives import mirror, mos, pair, ring
+
+LIMITS_FILES = {"sg13g2": "signoff/sg13_tile.limits.toml", "sky130a": "signoff/sky130_tile.limits.toml"}
+
+
+def length(rng, low, high, ends=0.2):
+    """A length on the 5 nm grid between low and high, taking an end of the range with probability ends."""
+    pick = rng.random()
+    if pick < ends / 2:
+        value = low
+    elif pick < ends:
+        value = high
+    else:
+        value = low * (high / low) ** rng.random()
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def limited(rng, kit, name, ends=0.2):
+    limit = kit.limits[name]
+    return length(rng, limit.low, limit.high, ends)
+
+
+def common(rng, kit):
+    return {"tie_width": limited(rng, kit, "ring_width", 0.4), "bus_width": limited(rng, kit, "bus_width", 0.4)}
+
+
+def mos_set(rng, kit):
+    fingers = rng.choice([1, 2, 3, rng.randint(1, 16), rng.randint(1, kit.limits["mos_fingers"].high)])
+    return {"kind": rng.choice(["nmos", "pmos"]), "w": limited(rng, kit, "mos_w"), "l": limited(rng, kit, "mos_l"),
+            "fingers": fingers, "gate": rng.choice(["one", "both"]), "columns": rng.choice([1, 2, 3]), **common(rng, kit)}
+
+
+def pair_set(rng, kit):
+    style = rng.choice(list(pair.STYLES))
+    step = pair.STYLES[style][1]
+    return {"kind": rng.choice(["nmos", "pmos"]), "w": limited(rng, kit, "mos_w"), "l": limited(rng, kit, "mos_l"),
+            "fingers": step * rng.randint(1, 32 // step), "style": style, "dummies": rng.randint(0, pair.DUMMIES), **common(rng, kit)}
+
+
+def mirror_set(rng, kit):
+    return {"kind": rng.choice(["nmos", "pmos"]), "w": limited(rng, kit, "mos_w"), "l": limited(rng, kit, "mos_l"),
+            "ratio": rng.randint(1, mirror.RATIO), "cascode_w": limited(rng, kit, "mos_w"), "cascode_l": limited(rng, kit, "mos_l"),
+            "dummies": rng.randint(0, mirror.DUMMIES), **common(rng, kit)}
+
+
+def ring_set(rng, kit):
+    kind = rng.choice(["substrate", "well"])
+    device = {"w": limited(rng, kit, "mos_w", 0.5), "l": limited(rng, kit, "mos_l", 0.5), "fingers": rng.randint(1, 4)}
+
+    # Size the inner box to hold the device with a margin of up to 5 um
+    values = mos.check(kit, {"kind": "nmos" if kind == "substrate" else "pmos", **device})
+    cell, _ = mos.device(kit, values, new_layout())
+    gap = mos.clearance(kit, values["kind"])
+    extent = cell.bbox().enlarged(gap, gap)
+    inner = [round(size / 1000 + length(rng, 0.005, 5.0, 0.3), 3) for size in (extent.width(), extent.height())]
+    return {"kind": kind, "width": limited(rng, kit, "ring_width", 0.5), "inner_width": inner[0], "inner_height": inner[1], "device": device}
+
+
+SETS = {"mos": mos_set, "pair": pair_set, "mirror": mirror_set, "ring": ring_set}
+CHECKS = {"mos": mos.check, "pair": pair.check, "mirror": mirror.check, "ring": ring.check}
+
+
+def accepted(kit, primitive, values):
+    """Whether the kit module accepts the parameter set, before anything is drawn."""
+    given = {key: value for key, value in values.items() if key != "device"}
+    try:
+        CHECKS[primitive](kit, given)
+        if "device" in values:
+            mos.check(kit, {"kind": "nmos", **values["device"]})
+    except ValueError:
+        return False
+    return True
+
+
+def draw_sets(kit, count, seed):
+    """Draw count accepted parameter sets of each primitive; returns the drawn blocks and the sets that raised."""
+    rng = random.Random(seed)
+    layout = new_layout()
+    blocks, refused, names = [], [], set()
+    for primitive, make in SETS.items():
+        drawn = 0
+        while drawn < count:
+            values = make(rng, kit)
+            if not accepted(kit, primitive, values):
+                continue
+            drawn += 1
+            try:
+                block = tile.guarded(kit, tile.draw_primitive(kit, primitive, values, layout), layout)
+            except ValueError as error:
+                refused.append((primitive, values, str(error)))
+                print(f"{kit.name} {primitive}: raised {error} for {values}", flush=True)
+                continue
+            if block.name not in names:
+                names.add(block.name)
+                blocks.append((primitive, values, block))
+    return blocks, refused
+
+
+def write_config(kit_name, names, folder, path):
+    cells = "".join(f'    "{name}",\n' for name in names)
+    path.write_text(f'include = "{LIMITS_FILES[kit_name]}"\nname = "sweep_{kit_name}"\n\n[library]\ncells = [\n{cells}]\n'
+                    f'layout = "{folder}/gds/{{cell}}.gds"\nschematic = "{folder}/spice/{{cell}}.spice"\nparasitics = "rc"\n')
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hebrix.sweep")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--count", type=int, default=20, help="accepted parameter sets of each primitive")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--out", default="build/sweep")
+    arguments = parser.parse_args(argv)
+    kit = kits.load(arguments.kit)
+    folder = Path(arguments.out) / kit.name
+    blocks, refused = draw_sets(kit, arguments.count, arguments.seed)
+
+    # Write each cell and a configuration for signoff run --only drc,lvs
+    for primitive, values, block in blocks:
+        write_cell(block, folder)
+    with open(folder / "sets.txt", "w") as listing:
+        for primitive, values, block in blocks:
+            listing.write(f"{block.name} {primitive} {values}\n")
+        for primitive, values, error in refused:
+            listing.write(f"raised {primitive} {values}: {error}\n")
+    config = Path(arguments.out) / f"sweep_{kit.name}.toml"
+    write_config(kit.name, [block.name for _, _, block in blocks], folder, config)
+    print(f"{kit.name}: {len(blocks)} cells drawn, {len(refused)} accepted sets raised while drawing; run signoff run {config} --only drc,lvs")
+    return 1 if refused else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
