@@ -61,6 +61,11 @@ test: build
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
+# Check the wide-metal spaces of every SG13G2 cell. The kit's DRC deck does not check them between two wide lines.
+.PHONY: rules
+rules: build
+	$(PY) rules/wide_metal_spacing.py $(BUILD)/sg13g2/gds/*.gds
+
 configs:
 	@echo $(CONFIGS)
 
