@@ -11,7 +11,7 @@ CONFIGS := signoff/sg13_tile.toml signoff/sky130_tile.toml
 
 PHONY_BENCHES := $(addprefix benches-,$(KITS))
 
-.PHONY: all build benches $(PHONY_BENCHES) test pytest lvs-klayout signoff configs clean
+.PHONY: all build benches $(PHONY_BENCHES) test pytest lvs-klayout rules signoff configs clean
 
 all: build
 
@@ -58,11 +58,11 @@ test: build
 	status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory lvs-klayout || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
-# Check the wide-metal spaces of every SG13G2 cell. The kit's DRC deck does not check them between two wide lines.
-.PHONY: rules
+# Check the wide-metal spaces of every SG13G2 cell, which the kit's DRC deck does not check between two wide lines
 rules: build
 	$(PY) rules/wide_metal_spacing.py $(BUILD)/sg13g2/gds/*.gds
 

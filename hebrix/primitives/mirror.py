@@ -104,6 +104,7 @@ def mirror(kit, given, layout=None):
     for net, strip in zip(nets, strips):
         if net == "S":
             canvas.rect("metal2", box(strip.left, strip.bottom, strip.right, source.bottom))
+    mos.join_neighbours(canvas, strips, nets, "S", 0, source.bottom)
 
     # Place the reference cascode left of the output drains and the output cascodes right of it
     reference, reference_pins = cascode(kit, values, 2, block.layout)

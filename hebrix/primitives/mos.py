@@ -211,6 +211,13 @@ def bus_space(kit, strips, height):
     return max(kit.wide_space("metal2"), kit.space("metal2", widest, widest))
 
 
+def join_neighbours(canvas, strips, nets, net, bottom, top):
+    """Fill the Metal2 gap between neighbouring strips of net from bottom to top, so that no notch stays between them."""
+    for index in range(len(strips) - 1):
+        if nets[index] == net and nets[index + 1] == net:
+            canvas.rect("metal2", box(strips[index].right, bottom, strips[index + 1].left, top))
+
+
 def draw_buses(canvas, strips, top, bottom, height):
     """Join the even strips to a Metal2 source bus above top and the odd ones to a drain bus below bottom."""
     space = bus_space(canvas.kit, strips, height)
