@@ -80,7 +80,9 @@ def mirror(kit, given, layout=None):
     block = new_block(kit, name(kit, values), layout)
     canvas = block.canvas
     nets = order(values)
-    geometry = mos.row(kit, values, len(nets) - 1)
+    # Space the strips for the run of two neighbouring source strips, which both reach up to the source bus
+    reach = max(kit.space("metal2", 10**9, 10**9), kit.wide_space("metal2"))
+    geometry = mos.row(kit, values, len(nets) - 1, kit.nm("w", values["w"]) + reach)
     width, length = geometry.width, geometry.length
     strips = mos.draw_strips(canvas, geometry)
     bus_height = kit.nm("bus_width", values["bus_width"])
@@ -104,7 +106,6 @@ def mirror(kit, given, layout=None):
     for net, strip in zip(nets, strips):
         if net == "S":
             canvas.rect("metal2", box(strip.left, strip.bottom, strip.right, source.bottom))
-    mos.join_neighbours(canvas, strips, nets, "S", 0, source.bottom)
 
     # Place the reference cascode left of the output drains and the output cascodes right of it
     reference, reference_pins = cascode(kit, values, 2, block.layout)

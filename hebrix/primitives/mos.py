@@ -79,8 +79,8 @@ class Row:
         return self.enclose + self.span // 2 + index * self.pitch
 
 
-def row(kit, values, fingers):
-    """The pitches and strip widths of a row of fingers drawn from values."""
+def row(kit, values, fingers, run=None):
+    """The pitches and strip widths of a row of fingers drawn from values; run is the longest parallel run of two Metal2 strips."""
     width, length = kit.nm("w", values["w"]), kit.nm("l", values["l"])
     diff_cut = kit.cut("diff", kit.local)
     size, gap, enclose = kit.rule("contact_size"), kit.rule("contact_space_gate"), kit.rule("diff_enclose_contact")
@@ -98,7 +98,7 @@ def row(kit, values, fingers):
 
     # Draw the Metal2 strips as wide as their space allows, since they carry the finger current, but no wider than the last
     # wide-metal width, past which SKY130 adds the m2.3a halo around each strip and SG13G2 a 0.6 um space
-    upper_width = max(strip_width, min(kit.widest("metal2", pitch, width), kit.broad("metal2")))
+    upper_width = max(strip_width, min(kit.widest("metal2", pitch, run or width), kit.broad("metal2")))
     return Row(width, length, fingers, enclose, span, end, pitch, strip_width, upper_width, inset)
 
 
@@ -209,13 +209,6 @@ def bus_space(kit, strips, height):
     """The space from the ends of strips to a Metal2 bus of this height across them, and from a bus end to a strip's side."""
     widest = max(max(strip.width() for strip in strips), height)
     return max(kit.wide_space("metal2"), kit.space("metal2", widest, widest))
-
-
-def join_neighbours(canvas, strips, nets, net, bottom, top):
-    """Fill the Metal2 gap between neighbouring strips of net from bottom to top, so that no notch stays between them."""
-    for index in range(len(strips) - 1):
-        if nets[index] == net and nets[index + 1] == net:
-            canvas.rect("metal2", box(strips[index].right, bottom, strips[index + 1].left, top))
 
 
 def draw_buses(canvas, strips, top, bottom, height):

@@ -134,7 +134,6 @@ def pair(kit, given, layout=None):
     # Inset the vias of neighbouring source strips so that two arrays side by side keep the array space
     array_space = kit.rule(cut.array_space) if cut.array_space else kit.rule(cut.space)
     inset = max(kit.rule(cut.below_enclosure), -(-(array_space - (geometry.pitch - geometry.upper_width)) // 10) * 5)
-    mos.join_neighbours(canvas, strips, nets, "S", 0, width)
     for net, strip in zip(nets, strips):
         if net != "S":
             continue
