@@ -3,6 +3,8 @@ Test tiles
 
 Each kit has one test tile, drawn from the parameter sets of ``tiles/tile.toml`` with only the kit changed. The tile holds the MOS, the pairs, the mirrors and the rings, each inside the rings a real block would give it, and each is also its own cell in the sign-off configuration. The tile's benches measure one instance of each primitive after extraction.
 
+Beside the cells that the benches measure, each tile holds MOS cells at the largest width and length that the kit modules accept, and MOS, pair and mirror cells with long gates and wide fingers, whose strips pass the wide-metal widths. The generator limits note explains them.
+
 Benches
 -------
 
@@ -57,9 +59,9 @@ The figures below come from ``signoff run signoff/sg13_tile.toml`` and ``signoff
    * - ``pair_offset``
      - 300 uV
      - SG13G2
-     - 6.2
-     - 6.4
-     - 6.2
+     - 8.3
+     - 8.4
+     - 8.2
    * - 
      - 
      - SKY130A
@@ -99,9 +101,9 @@ Three figures are compared with a hand calculation or a second simulation in pyt
      - 0.858 %
    * - ``test_pair_offset.py``
      - SG13G2 offset at typical, from the extracted source and drain resistances of each device
-     - 6.25 uV
-     - 6.24 uV
+     - 8.28 uV
+     - 8.26 uV
    * - ``test_mirror_rout.py``
      - SG13G2 output resistance at typical, (gm4 + gmb4)·ro4·ro2 + ro4 + ro2 from the kit's values
-     - 0.592 Mohm
+     - 0.590 Mohm
      - 0.588 Mohm

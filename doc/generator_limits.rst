@@ -1,0 +1,141 @@
+Generator limits
+================
+
+Every parameter that a kit module accepts should draw a cell that is clean in the kit's DRC and in LVS. This note lists the limits that each kit module sets, explains how the generators keep the wide-metal rules, and gives the sweep that checks the limits against what draws clean.
+
+Limits
+------
+
+A parameter outside its limit raises a ``ValueError`` that names the parameter, the value, the limit and the rule behind it. The lower limits come from the kit's rules. The upper limits of ``bus_width`` come from latch-up. The others are set by the generators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Used for
+     - SG13G2
+     - SKY130A
+   * - ``mos_w``
+     - ``w`` and ``cascode_w``
+     - 0.30 to 10 um
+     - 0.42 to 10 um
+   * - ``mos_l``
+     - ``l`` and ``cascode_l``
+     - 0.13 to 10 um
+     - 0.15 to 10 um
+   * - ``mos_fingers``
+     - gates in one row, dummies included
+     - 1 to 64
+     - 1 to 64
+   * - ``bus_width``
+     - the MOS buses
+     - 0.20 to 8 um
+     - 0.14 to 3 um
+   * - ``stacked_bus_width``
+     - the pair and mirror buses, which carry a Metal3 landing
+     - 0.29 to 8 um
+     - 0.37 to 3 um
+   * - ``pair_w``
+     - ``w`` of a pair
+     - 0.48 to 10 um
+     - 0.50 to 10 um
+   * - ``ring_width``
+     - ``tie_width`` and the ring's ``width``
+     - 0.30 to 6 um
+     - 0.25 to 6 um
+
+The buses are limited from above because a tall bus pushes the diffusion away from the tie ring. The worst case is a mirror with 10 um cascodes under a 10 um row. There the farthest diffusion lies 13.7 um from a tap contact on SKY130A with 3 um buses, against 15 um in LU.2 and LU.3, and 18.6 um from the substrate tie on SG13G2 with 8 um buses, against 20 um in LU.b. On SKY130A a bus of more than 3 um is also a large Metal2 shape, and the Metal2 next to it falls under the m2.3a spacing.
+
+A pair needs room on each source strip for the Metal3 source landing, and on SG13G2 its source strips at the least length need the Metal2 area of Mn.d, which sets ``pair_w``.
+
+Wide metal
+----------
+
+Each kit module carries the wide-metal spacing rules of every metal the generators draw, each with its width, its parallel run and its space. ``Kit.space`` gives the space beside a line of a given width over a given run, and ``Kit.widest`` gives the widest lines on a pitch that keep that space.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Rule
+     - Layers
+     - Wider than
+     - Run over
+     - Space
+   * - SG13G2
+     - M1.e
+     - Metal1
+     - 0.30 um
+     - 1 um
+     - 0.22 um
+   * - SG13G2
+     - M1.f
+     - Metal1
+     - 10 um
+     - 10 um
+     - 0.60 um
+   * - SG13G2
+     - Mn.e
+     - Metal2 to Metal5
+     - 0.39 um
+     - 1 um
+     - 0.24 um
+   * - SG13G2
+     - Mn.f
+     - Metal2 to Metal5
+     - 10 um
+     - 10 um
+     - 0.60 um
+   * - SG13G2
+     - TM2.bR
+     - TopMetal2
+     - 5 um
+     - 50 um
+     - 5 um
+   * - SKY130A
+     - m1.3b, m2.3b
+     - met1, met2
+     - 3 um
+     - any
+     - 0.28 um
+   * - SKY130A
+     - m3.3d
+     - met3
+     - 3 um
+     - any
+     - 0.40 um
+
+The generators keep the Metal1 source and drain strips just under the first wide width, so that the gate strap needs only the plain space. The Metal2 strips carry the finger current, so they are drawn as wide as their space allows for their width and run. They stop at the last wide width, because past it SKY130A adds the m2.3a space around every large shape and SG13G2 asks for 0.6 um. A long-gate device on SKY130A therefore has 3 um strips, and one on SG13G2 has strips up to 10 um wide at 0.24 um. The buses keep the wide space from the strip ends.
+
+The kit's KLayout deck for SG13G2 does not flag M1.e, M1.f, Mn.e or Mn.f between two lines that are both wide. You can see this with two 0.67 um Metal2 lines 0.21 um apart, which pass the deck. ``make rules`` therefore runs ``rules/wide_metal_spacing.py`` on every SG13G2 cell, and ``signoff/pending`` carries a ``tool:`` row that says so.
+
+Sweep
+-----
+
+``python -m hebrix.sweep --kit KIT --count N --seed S`` draws N parameter sets of each primitive that the kit module accepts, with at least a fifth of the values at the ends of their limits. It writes the cells and a configuration under ``build/sweep/``, and ``signoff run build/sweep/sweep_KIT.toml --only drc,lvs`` judges them. A set that the kit module accepts but that raises while drawing is reported and fails the command.
+
+The first sweep ran with seed 1 and 25 sets of each primitive on the generators before these limits. It found Metal2 strips wider than 3 um spaced by the plain rule, Via2 arrays of neighbouring source strips closer than V2.b1, a pair source strip under Mn.d, mirror cascodes whose poly and implant came too close to the mirror row on thin buses, m2.3a spaces and LU.2 and LU.3 distances on buses over 3 um, and via landings that did not fit on thin buses. Each led to a limit or a change above. The parameter sets of the wide-metal failure report that started this work are cells of both test tiles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Kit
+     - Cells
+     - drc
+     - lvs
+     - Wide-metal rule
+   * - seed 3, 40 sets of each primitive
+     - SG13G2
+     - 160
+     - 160 pass
+     - 160 pass
+     - clean
+   * - seed 3, 40 sets of each primitive
+     - SKY130A
+     - 160
+     - 160 pass, both decks
+     - 160 pass
+     - not run, SG13G2 only
+
+The figures come from the sweep of the sources of this commit, judged by ``signoff run build/sweep/sweep_KIT.toml --only drc,lvs``. The sweep is not part of CI, since it takes about ten minutes.

@@ -11,9 +11,9 @@ You need the tools below on your PATH and the kits under `$PDK_ROOT`. Then two c
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv`, installs the Python packages and builds every GDS, netlist, symbol and bench deck under `build/` |
-| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs `signoff run` on every configuration and prints `signoff/pending` |
+| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs the wide-metal spacing rule on every SG13G2 cell (`make rules`), runs `signoff run` on every configuration and prints `signoff/pending` |
 
-`make test` fails when a test fails, when a cell does not match in the KLayout LVS, or when a sign-off verdict is FAIL or ERROR. `.ci/run` runs `make test` with an empty HOME and checks each verdict again.
+`make test` fails when a test fails, when a cell does not match in the KLayout LVS, when a cell breaks the wide-metal spacing rule, or when a sign-off verdict is FAIL or ERROR. `.ci/run` runs `make test` with an empty HOME and checks each verdict again.
 
 ## Tools
 
@@ -42,7 +42,7 @@ block.cell.write("nmos.gds")
 print(netlist.write(block))
 ```
 
-Lengths are in um and must lie on the kit's 5 nm grid. A parameter that the kit can't draw raises a `ValueError` that names the parameter, the value and the limit. Nothing is snapped.
+Lengths are in um and must lie on the kit's 5 nm grid. A parameter that the kit can't draw raises a `ValueError` that names the parameter, the value and the limit. Nothing is snapped. The limits of each kit, and the sweep that checks them against DRC and LVS, are in the generator limits note in `doc/`.
 
 | MOS parameter | Meaning | Default |
 |---|---|---|
@@ -97,4 +97,5 @@ A mirror cell has the ports IN, OUT, CASC, S and B. Every unit is two fingers. T
 | `benches/` | one folder of xschem testbenches for each kit, and the wiring hand check |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
-| `doc/` | the test tiles and their results, the design review, the MOS drift note and the device-size peer check |
+| `rules/` | the project's own KLayout rule scripts |
+| `doc/` | the test tiles and their results, the generator limits, the design review, the MOS drift note and the device-size peer check |
