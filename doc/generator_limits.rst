@@ -114,7 +114,7 @@ Sweep
 
 ``python -m hebrix.sweep --kit KIT --count N --seed S`` draws N parameter sets of each primitive that the kit module accepts, with at least a fifth of the values at the ends of their limits. It writes the cells and a configuration under ``build/sweep/``, and ``signoff run build/sweep/sweep_KIT.toml --only drc,lvs`` judges them. A set that the kit module accepts but that raises while drawing is reported and fails the command.
 
-The first sweep ran with seed 1 and 25 sets of each primitive on the generators before these limits. It found Metal2 strips wider than 3 um spaced by the plain rule, Via2 arrays of neighbouring source strips closer than V2.b1, a pair source strip under Mn.d, mirror cascodes whose poly and implant came too close to the mirror row on thin buses, m2.3a spaces and LU.2 and LU.3 distances on buses over 3 um, and via landings that did not fit on thin buses. Each led to a limit or a change above. The parameter sets of the wide-metal failure report that started this work are cells of both test tiles.
+The first sweep ran with seed 1 and 25 sets of each primitive, after the strips were spaced by the wide-metal rules but before the limits above. It found Via2 arrays of neighbouring source strips closer than V2.b1, a pair source strip under Mn.d, mirror cascodes whose poly and implant came too close to the mirror row on thin buses, m2.3a spaces and LU.2 and LU.3 distances on buses over 3 um, and via landings that did not fit on thin buses. A second sweep with seed 2 and 40 sets passed both decks, but the wide-metal rule found a notch between two neighbouring source strips of a mirror that ran longer than the finger. Each led to a limit or a change above. The parameter sets of the wide-metal failure report that started this work are cells of both test tiles.
 
 .. list-table::
    :header-rows: 1
