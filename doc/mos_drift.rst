@@ -147,4 +147,4 @@ The netlist that ``signoff sim`` runs at slow_hot carries the typical wiring, wi
 
 A fourth layout, with four contact columns from a scratch copy of the generator, was extracted and run with ``signoff sim`` under the bench device's name. Its source wiring reads 2.36 ohm and its drift 2.01 % at typical, 3.41 % at slow_hot and 2.60 % at fast_cold, worse than three columns through the growth of the diffusion branch. Metal1 straps with vias over the whole finger are already drawn by the generator, since li1, Metal1 and Metal2 cover each strip with full mcon and via1 arrays.
 
-A ``tool:`` reason can quote what was seen. Magic's extresist, as ``signoff extract`` runs it, joins each finger's terminal to the middle of a three-column contact array through 11.52 ohm of n+ sheet that the array's own cuts short. A shared finger reads 22.0 ohm against 14.4 ohm from a distributed solution with the same kit values. For a one-column strip that faces one gate it feeds the finger's current in at one point and reads 95.8 ohm against 18.1 ohm.
+``signoff/pending`` therefore holds two rows. The row ``mos_drift`` stays unmet with its best figure and all four attempts, since the layout misses it even with exact wiring. A ``tool:`` row records what the extraction does. Magic's extresist, as ``signoff extract`` runs it, joins each finger's terminal to the middle of a three-column contact array through 11.52 ohm of n+ sheet that the array's own cuts short. A shared finger reads 22.0 ohm against 14.4 ohm from a distributed solution with the same kit values. For a one-column strip that faces one gate it feeds the finger's current in at one point and reads 95.8 ohm against 18.1 ohm.
