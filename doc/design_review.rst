@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding of the design review of the plan and the two cases of the second review. For each you find the failing case, its severity, the fix in the design or the reason for none, and the test or run that covers it. The Status column says whether the covering part is built. Most findings concern the LNA, which is not built yet. Their fixes are written into the pending rows of ``signoff/pending`` so that they stay in sight until the part lands.
+These tables carry every finding of the design review of the plan, the findings on its revised benches and checks, and the two cases of the second review. For each you find the failing case, its severity, the fix in the design or the reason for none, and the test or run that covers it. The Status column says whether the covering part is built. Most findings concern the LNA, which is not built yet. Their fixes are written into the pending rows of ``signoff/pending`` so that they stay in sight until the part lands.
 
 Findings of the design review
 -----------------------------
@@ -71,6 +71,62 @@ Findings of the design review
      - ``signoff sim --schematic`` at all seven corners, kept as the schematic column of the datasheet.
      - not built, comes with the LNA
 
+Findings on the revised benches and checks
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 10
+     - The start-up row can't fail as first planned. A self-biased reference with no start-up device, ramped from 0 V with every node at 0 V, still settles to its operating current at every corner, because the ramp's displacement currents start it. Started from the dead state at full VDD it stays off.
+     - high
+     - The ``startup`` bench also starts from the zero-current state at full VDD, with the reference gates held at their dead values until the ramp ends.
+     - The ``startup`` project row, and a planted patch that removes the start-up device, which must fail it at slow_cold.
+     - not built, comes with the LNA bias
+   * - 11
+     - Headroom probes in the ``sparam`` deck void it after extraction. Extraction renumbers the devices, and a probe of a missing device is an ngspice error that loses every row of the run at every corner.
+     - high
+     - Headroom is taken by its own ``command`` bench, which reads the extracted netlist and finds each device by its nets.
+     - The ``headroom`` bench, checked on an extracted tile cell against the schematic's operating-point probe.
+     - not built, comes with the LNA benches
+   * - 12
+     - ``cancel_off`` would measure the normal LNA. The sign-off drops a deck's own copy of a cell and no deck line reaches a net inside a cell, so the figure with the cancellation defeated would equal the normal noise figure.
+     - high
+     - A ``command`` bench copies the extracted netlist, adds a large capacitor from M3's gate net to VSS and runs the noise analysis.
+     - A test that ``nf_cancel_off_db`` differs from ``nf_db`` at typical, and the hand analysis with the M1 share uncancelled.
+     - not built, comes with the LNA benches
+   * - 13
+     - Neither planted fault rebuilds after its patch. The sign-off plants a fault in a copy of the project and its build, and only a ``build`` entry remakes what the patch touches.
+     - high
+     - Every ``[[fault]]`` has a ``build`` that remakes its output with relative paths.
+     - Tests that the rebuilt netlist has half of M2's fingers and the rebuilt GDS has no ring around the core.
+     - not built, comes with the LNA faults
+   * - 14
+     - A resistor-size check can't see series or parallel wiring. netgen merges series and parallel resistors and does not compare bodies, so four units in parallel match four in series at 16 times less resistance. An M3 gate resistor wired that way would unbalance the cancellation by about 24 % with no row to flag it.
+     - medium
+     - The project's own check computes the resistance between each group's ends in the extracted netlist from each resistor's w and l with the kit's sheet and end resistance, and holds it to the schematic's within 1 %.
+     - ``tests/test_resistor_network.py`` on the tile's arrays, with a case whose layout wires a series group in parallel and one whose schematic lengthens one unit by 10 %, both of which must fail.
+     - built
+   * - 15
+     - Removing the buffer from the noise figure with the Friis sum and the voltage gain is off by about 0.9 dB, because the LNA's available gain into its output resistance is far below its voltage gain.
+     - medium
+     - The Friis sum takes the available gain and the buffer's noise figure from a source equal to the LNA's output resistance.
+     - The de-embedded noise figure compared with the one taken directly at the LNA output.
+     - not built, comes with the LNA benches
+   * - 16
+     - The kit deck's message for SG13G2 M2.f prints a 5 um width, where the rule and the deck's sizing use 10 um. A kit module that copied the message would space too widely or cite the wrong value.
+     - low
+     - The kit modules take each rule value from the kit's rule values, not from deck messages.
+     - The long-gate, wide-finger cells of both tiles, judged by ``signoff run`` in CI, and the wide-metal tests of ``tests/test_kits.py``.
+     - built
+
 Cases of the second review
 --------------------------
 
@@ -84,13 +140,13 @@ Cases of the second review
      - Fix
      - Test or run that covers it
      - Status
-   * - 10
+   * - 1
      - A self-biased reference has a second stable state at zero current. The ``.op``, ``.sp``, ``.ac``, ``.noise`` and two-tone runs all start from the operating point that the solver finds, so an LNA whose start-up device is too weak at ss and -40 °C passes every row while the real circuit stays off.
      - high
      - A transient bench ramps VDD from 0 V with every node at 0 V, fast and slow, at every corner. A project row requires the supply current to settle at its ``.op`` value.
      - The start-up bench and its row, held as ``hebrix:lna:startup`` in ``signoff/pending`` until the bias circuit exists.
      - not built, comes with the LNA bias
-   * - 11
+   * - 2
      - A DC-coupled NMOS follower sits a gate-source voltage below OUT, near 0.2 V, and lower at slow and cold. If its current sink collapses there the gain to the port falls while the gain, NF, IIP3 and current rows, taken at the LNA pins, hardly move. K rises as \|S21\| falls, so a dead buffer improves that row, and the chain figures have no limit.
      - high
      - Project rows at every LNA corner after extraction for the buffer's voltage gain into 50 ohm and for its current sink's headroom. The buffer's datasheet states whether its input is AC- or DC-coupled.
