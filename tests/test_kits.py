@@ -17,7 +17,7 @@ KINDS = {"mos": ("nmos", "pmos"), "ring": ("substrate", "well")}
 STEP = GRID_NM / 1000
 RING = {"kind": "substrate", "width": 0.5, "inner_width": 4.0, "inner_height": 5.0}
 RULE_SOURCES = {
-    "sg13g2": re.compile(r"SG13G2 Layout Rules, (\d+(?:\.\d+)*) ([A-Za-z][A-Za-z0-9]*)\.([a-z][0-9]*R?)"),
+    "sg13g2": re.compile(r"SG13G2 Layout Rules, (?:(\d+(?:\.\d+)*) )?([A-Za-z][A-Za-z0-9]*)\.([a-z][0-9]*R?)"),
     "sky130a": re.compile(r"SKY130 Periphery Rules, ([a-z][a-z0-9]*)\.([0-9][a-z0-9]*)(?: with [a-z][a-z0-9]*\.[0-9][a-z0-9]*)?|"
                           r"SKY130 Periphery Rules, (LU)\.([0-9]+)"),
 }

@@ -70,6 +70,9 @@ class Kit:
     mos_card: object
     local: str = "metal1"
     wide: dict = dataclasses.field(default_factory=dict)
+    resistor_card: object = None
+    resistor_widths: tuple = ()
+    capacitor_card: object = None
 
     @property
     def conductors(self):

@@ -11,6 +11,14 @@ def _wide(width, run, space, section, name):
     return Wide(width, run, space, f"SG13G2 Layout Rules, {section} {name}")
 
 
+def resistor_card(name, nets, width, length):
+    return f"{name} {' '.join(nets)} rppd w={round(width, 4):.10g}u l={round(length, 4):.10g}u b=0"
+
+
+def capacitor_card(name, nets, width, length):
+    return f"{name} {' '.join(nets)} cap_cmim w={round(width, 4):.10g}u l={round(length, 4):.10g}u"
+
+
 def mos_card(name, nets, model, width, length, fingers):
     return f"{name} {' '.join(nets)} {model} w={round(width, 4):.10g}u l={round(length, 4):.10g}u ng={fingers}"
 
@@ -24,6 +32,7 @@ KIT = Kit(
         "diff": (1, 0), "tap": (1, 0), "poly": (5, 0), "contact": (6, 0), "pplus": (14, 0), "nwell": (31, 0),
         "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
         "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topmetal1": (126, 0), "topmetal2": (134, 0),
+        "salblock": (28, 0), "extblock": (111, 0), "polyres": (128, 0), "mim": (36, 0), "vmim": (129, 0), "topvia1": (125, 0),
     },
     labels={"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25), "metal5": (67, 25)},
     pins={"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2), "metal4": (50, 2), "metal5": (67, 2)},
@@ -75,6 +84,18 @@ KIT = Kit(
         "via_array_space": _rule(0.29, "5.20", "Vn.b1"),
         "metal_enclose_via_below": _rule(0.005, "5.20", "Vn.c"),
         "metal_endcap_via_below": _rule(0.05, "5.20", "Vn.c1"),
+        "contbar_width": _rule(0.16, "5.15", "CntB.a"),
+        "contbar_length": _rule(0.34, "5.15", "CntB.a1"),
+        "contbar_space": _rule(0.28, "5.15", "CntB.b"),
+        "poly_enclose_contbar": _rule(0.07, "5.15", "CntB.d"),
+        "metal1_enclose_contbar": _rule(0.05, "5.15", "CntB.h1"),
+        "salblock_extension": Rule(0.20, "SG13G2 Layout Rules, Sal.c"),
+        "salblock_space_poly": Rule(0.20, "SG13G2 Layout Rules, Sal.d"),
+        "extblock_space_pplus": Rule(0.31, "SG13G2 Layout Rules, EXTB.c"),
+        "resistor_pplus_enclose": Rule(0.18, "SG13G2 Layout Rules, Rppd.b"),
+        "resistor_contact_space": Rule(0.20, "SG13G2 Layout Rules, Rppd.c"),
+        "resistor_extblock_enclose": Rule(0.18, "SG13G2 Layout Rules, Rppd.d"),
+        "resistor_space": _rule(0.18, "5.8", "Gat.b"),
         "topmetal1_width": _rule(1.64, "5.22", "TM1.a"),
         "topmetal1_space": _rule(1.64, "5.22", "TM1.b"),
         "topmetal2_width": _rule(2.00, "5.25", "TM2.a"),
@@ -93,11 +114,13 @@ KIT = Kit(
         *(Cut(f"via{level}", f"metal{level}", f"metal{level + 1}", "via_size", "via_space", "metal_enclose_via_below",
               "metal_endcap_via_below", "metal_enclose_via", "metal_endcap_via", "via_array_space", 3) for level in (2, 3, 4)),
     ],
-    devices={"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
+    devices={"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "resistor": "rppd", "capacitor": "cap_cmim"},
     limits={
         "mos_l": Limit(0.13, 10.0, "Gat.a1 and Gat.a2 below, Hebrix's generator above"),
         "mos_w": Limit(0.30, 10.0, "Cnt.a with Cnt.c on both sides below, Hebrix's generator above"),
         "mos_fingers": Limit(1, 64, "Hebrix's generator"),
+        "resistor_w": Limit(0.50, 20.0, "Rppd.a below, Hebrix's generator above"),
+        "resistor_l": Limit(0.50, 100.0, "Rppd.e below, Hebrix's generator above"),
         "bus_width": Limit(0.20, 8.0, "Mn.a below, LU.b above"),
         "stacked_bus_width": Limit(0.29, 8.0, "Vn.a with Mn.c1 at both ends below, LU.b above"),
         "pair_w": Limit(0.48, 10.0, "Mn.d on a source strip at the least length below, Hebrix's generator above"),
@@ -105,6 +128,8 @@ KIT = Kit(
     },
     metals=["metal1", "metal2", "metal3", "metal4", "metal5"],
     mos_card=mos_card,
+    resistor_card=resistor_card,
+    capacitor_card=capacitor_card,
     wide={
         "metal1": [_wide(0.30, 1.0, 0.22, "5.16", "M1.e"), _wide(10.0, 10.0, 0.60, "5.16", "M1.f")],
         **{f"metal{level}": [_wide(0.39, 1.0, 0.24, "5.17", "Mn.e"), _wide(10.0, 10.0, 0.60, "5.17", "Mn.f")] for level in range(2, 6)},

@@ -7,6 +7,18 @@ def _rule(value, name):
     return Rule(value, f"SKY130 Periphery Rules, {name}")
 
 
+WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
+def resistor_card(name, nets, width, length):
+    size = f"{width:.2f}".replace(".", "p")
+    return f"{name} {' '.join(nets)} sky130_fd_pr__res_xhigh_po_{size} l={round(length, 4):.10g}"
+
+
+def capacitor_card(name, nets, width, length):
+    return f"{name} {' '.join(nets)} sky130_fd_pr__cap_mim_m3_1 w={round(width, 4):.10g} l={round(length, 4):.10g}"
+
+
 def mos_card(name, nets, model, width, length, fingers):
     return f"{name} {' '.join(nets)} {model} w={round(width, 4):.10g} l={round(length, 4):.10g} nf={fingers}"
 
@@ -20,6 +32,7 @@ KIT = Kit(
         "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "contact": (66, 44), "npc": (95, 20),
         "nplus": (93, 44), "pplus": (94, 20), "li1": (67, 20), "mcon": (67, 44),
         "metal1": (68, 20), "via1": (68, 44), "metal2": (69, 20), "via2": (69, 44), "metal3": (70, 20),
+        "polyres": (66, 13), "urpm": (79, 20), "capm": (89, 44), "via3": (70, 44), "metal4": (71, 20),
     },
     labels={"li1": (67, 5), "metal1": (68, 5), "metal2": (69, 5), "metal3": (70, 5)},
     pins={"li1": (67, 16), "metal1": (68, 16), "metal2": (69, 16), "metal3": (70, 16)},
@@ -89,6 +102,16 @@ KIT = Kit(
         "metal3_space": _rule(0.30, "m3.2"),
         "metal3_enclose_via2": _rule(0.065, "m3.4"),
         "metal3_endcap_via2": _rule(0.065, "m3.4"),
+        "resistor_space": _rule(0.21, "poly.2"),
+        "resistor_pplus_enclose": _rule(0.11, "rpm.4"),
+        "resistor_npc_enclose": _rule(0.095, "npc.5"),
+        "resistor_implant_enclose": _rule(0.20, "rpm.3"),
+        "resistor_implant_width": _rule(1.27, "urpm.1a"),
+        "resistor_space_diff": _rule(0.525, "rpm.3 with rpm.6"),
+        "slot_width": _rule(0.19, "licon.1b"),
+        "slot_length": _rule(2.00, "licon.1c"),
+        "slot_space": _rule(0.51, "licon.2c"),
+        "slot_endcap": _rule(0.08, "licon.1c with li.5"),
         "tie_extension": _rule(15.0, "LU.2"),
     },
     cuts=[
@@ -105,11 +128,13 @@ KIT = Kit(
         Cut("via2", "metal2", "metal3", "via2_size", "via2_space", "metal2_enclose_via2", "metal2_endcap_via2",
             "metal3_enclose_via2", "metal3_endcap_via2"),
     ],
-    devices={"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"},
+    devices={"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8", "resistor": "sky130_fd_pr__res_xhigh_po", "capacitor": "sky130_fd_pr__cap_mim_m3_1"},
     limits={
         "mos_l": Limit(0.15, 10.0, "poly.1a below, Hebrix's generator above"),
         "mos_w": Limit(0.42, 10.0, "difftap.2 below, Hebrix's generator above"),
         "mos_fingers": Limit(1, 64, "Hebrix's generator"),
+        "resistor_w": Limit(0.35, 5.73, "the widths of sky130_fd_pr__res_xhigh_po"),
+        "resistor_l": Limit(0.51, 100.0, "poly.1a on the body between the heads below, Hebrix's generator above"),
         "bus_width": Limit(0.14, 3.0, "m2.1 below, m2.3a and LU.2 above"),
         "stacked_bus_width": Limit(0.37, 3.0, "via2.1a with via2.5 at both ends below, m2.3a and LU.2 above"),
         "pair_w": Limit(0.50, 10.0, "via2.1a with m3.4 and via2.5 at both ends below, Hebrix's generator above"),
@@ -117,6 +142,9 @@ KIT = Kit(
     },
     metals=["metal1", "metal2", "metal3"],
     mos_card=mos_card,
+    resistor_card=resistor_card,
+    resistor_widths=WIDTHS,
+    capacitor_card=capacitor_card,
     local="li1",
     wide={
         "metal1": [Wide(3.0, 0.0, 0.28, "SKY130 Periphery Rules, m1.3b")],
