@@ -66,7 +66,7 @@ def cdl(kit, text, cell):
         elif line.strip() and not line.lstrip().startswith("*"):
             cards.append((number, line.strip()))
 
-    # Call kit devices as M elements; the deck's reader takes an X card for a subcircuit and finds none
+    # Call kit devices as M, R and C elements; the deck's reader takes an X card for a subcircuit and finds none
     lines = [f"* {cell}, converted by hebrix for the KLayout LVS deck"]
     defined, inside = set(), None
     for number, card in cards:
@@ -86,8 +86,13 @@ def cdl(kit, text, cell):
             if len(positional) < 2:
                 raise ValueError(f"line {number}: {words[0]} has no nets or no cell")
             model = positional[-1].lower()
-            if model in kit.devices.values():
-                card = "M" + card[1:]
+            kinds = [kind for kind, device in kit.devices.items() if device == model]
+            if kinds:
+                card = {"resistor": "R", "capacitor": "C"}.get(kinds[0], "M") + card[1:]
+
+                # Leave out a resistor or capacitor with both ends on one net, since the deck drops it from the layout
+                if kinds[0] in ("resistor", "capacitor") and positional[0] == positional[1]:
+                    continue
             elif model not in defined:
                 raise ValueError(f"line {number}: {words[0]} calls {positional[-1]}, which is neither a kit device nor a .subckt above it")
         elif head != ".end":

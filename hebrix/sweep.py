@@ -8,7 +8,7 @@ from pathlib import Path
 from . import kits, tile
 from .block import new_layout
 from .cli import write_cell
-from .primitives import mirror, mos, pair, ring
+from .primitives import mirror, mos, pair, resistor, ring
 
 LIMITS_FILES = {"sg13g2": "signoff/sg13_tile.limits.toml", "sky130a": "signoff/sky130_tile.limits.toml"}
 
@@ -66,8 +66,16 @@ def ring_set(rng, kit):
     return {"kind": kind, "width": limited(rng, kit, "ring_width", 0.5), "inner_width": inner[0], "inner_height": inner[1], "device": device}
 
 
-SETS = {"mos": mos_set, "pair": pair_set, "mirror": mirror_set, "ring": ring_set}
-CHECKS = {"mos": mos.check, "pair": pair.check, "mirror": mirror.check, "ring": ring.check}
+def resistor_set(rng, kit):
+    width = rng.choice(kit.resistor_widths) if kit.resistor_widths else limited(rng, kit, "resistor_w")
+    groups = rng.randint(1, resistor.GROUPS)
+    return {"w": width, "l": limited(rng, kit, "resistor_l"), "units": [rng.randint(1, 6) for _ in range(groups)],
+            "wiring": rng.choice(["series", "parallel"]), "order": rng.choice(resistor.ORDERS),
+            "dummies": rng.randint(0, resistor.DUMMIES), "tie_width": limited(rng, kit, "ring_width", 0.4)}
+
+
+SETS = {"mos": mos_set, "pair": pair_set, "mirror": mirror_set, "resistor": resistor_set, "ring": ring_set}
+CHECKS = {"mos": mos.check, "pair": pair.check, "mirror": mirror.check, "resistor": resistor.check, "ring": ring.check}
 
 
 def accepted(kit, primitive, values):

@@ -100,6 +100,7 @@ KIT = Kit(
         "metal2_endcap_via2": _rule(0.085, "via2.5"),
         "metal3_width": _rule(0.30, "m3.1"),
         "metal3_space": _rule(0.30, "m3.2"),
+        "metal3_area": _rule(0.24, "m3.6"),
         "metal3_enclose_via2": _rule(0.065, "m3.4"),
         "metal3_endcap_via2": _rule(0.065, "m3.4"),
         "resistor_space": _rule(0.21, "poly.2"),
