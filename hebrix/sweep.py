@@ -90,12 +90,14 @@ def accepted(kit, primitive, values):
     return True
 
 
-def draw_sets(kit, count, seed):
+def draw_sets(kit, count, seed, primitives=None):
     """Draw count accepted parameter sets of each primitive; returns the drawn blocks and the sets that raised."""
     rng = random.Random(seed)
     layout = new_layout()
     blocks, refused, names = [], [], set()
     for primitive, make in SETS.items():
+        if primitives and primitive not in primitives:
+            continue
         drawn = 0
         while drawn < count:
             values = make(rng, kit)
@@ -126,10 +128,11 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=20, help="accepted parameter sets of each primitive")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--out", default="build/sweep")
+    parser.add_argument("--primitives", nargs="*", choices=sorted(SETS), help="only these primitives")
     arguments = parser.parse_args(argv)
     kit = kits.load(arguments.kit)
     folder = Path(arguments.out) / kit.name
-    blocks, refused = draw_sets(kit, arguments.count, arguments.seed)
+    blocks, refused = draw_sets(kit, arguments.count, arguments.seed, arguments.primitives)
 
     # Write each cell and a configuration for signoff run --only drc,lvs
     for primitive, values, block in blocks:

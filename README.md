@@ -2,7 +2,7 @@
 
 Hebrix is a Python library of analog layout primitives written on klayout.db. Each primitive is described by one parameter set, from which Hebrix draws the layout, writes the SPICE subcircuit and writes the xschem symbol, so the three can't drift apart. The kit module maps the parameter set to the kit's devices, layers and rules. Two kits are drawn from the same parameter sets, IHP SG13G2 (`sg13g2`) and SkyWater SKY130A (`sky130a`).
 
-The primitives built so far are the multi-finger MOS, the matched pair, the cascoded current mirror and the substrate and well guard rings. They are laid into one test tile for each kit, generated from the same list, and `signoff` judges both tiles after extraction.
+The primitives built so far are the multi-finger MOS, the matched pair, the cascoded current mirror, the resistor array and the substrate and well guard rings. They are laid into one test tile for each kit, generated from the same list, and `signoff` judges both tiles after extraction.
 
 ## Building and testing
 
@@ -80,6 +80,17 @@ A pair cell has the ports D1, D2, G1, G2, S and B. Each device is made of two-fi
 | `tie_width`, `bus_width` | as for the MOS | 0.5, 1.0 |
 
 A mirror cell has the ports IN, OUT, CASC, S and B. Every unit is two fingers. The reference unit and the output units share one diffusion and one Metal2 source bus, so each unit sees the same source wiring. IN is diode-connected, as it joins the drain of the reference cascode to the mirror gates. CASC biases both cascodes, which sit below the mirror row on diffusions of their own. The dummies have drain and source on S and gate on IN.
+
+| Resistor parameter | Meaning | Default |
+|---|---|---|
+| `w`, `l` | body width and length of one unit | |
+| `units` | units of each group, for example `[1, 2]` | |
+| `wiring` | the units of a group in `series` or in `parallel` | `series` |
+| `order` | `common_centroid` or `interdigitated` | `common_centroid` |
+| `dummies` | dummy units at each end of the row, 0 to 4 | 1 |
+| `tie_width` | width of the substrate ring | 0.5 |
+
+A resistor array is one row of equal straight units, `rppd` on SG13G2 and `sky130_fd_pr__res_xhigh_po` on SKY130A, all in one orientation. SKY130A offers only the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um. The cell has a pair of ends for each group, A1 and B1, A2 and B2 and so on, on Metal3 tracks above and below the row, and B on the substrate ring. The dummies have both ends on B. The common-centroid order mirrors the row about its middle, so it takes at most one group with an odd count. The interdigitated order spreads each group evenly along the row.
 
 | Ring parameter | Meaning | Default |
 |---|---|---|
