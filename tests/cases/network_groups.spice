@@ -1,0 +1,7 @@
+* network_groups, two in series and two in parallel, in the form hebrix writes
+.subckt network_groups A1 B1 A2 B2 B
+XR1 A1 mid B rppd w=1u l=5u b=0
+XR2 mid B1 B rppd w=1u l=5u b=0
+XR3 A2 B2 B rppd w=1u l=5u b=0
+XR4 A2 B2 B rppd w=1u l=5u b=0
+.ends network_groups
