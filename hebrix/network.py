@@ -470,8 +470,22 @@ def resistance(netlist, node_a, node_b):
 
 # Comparison
 
-def compare(schematic_path, extracted_path, ends, kit_name, tolerance=TOLERANCE):
-    """Both netlists' resistance between each pair of ends. The failures name each pair off by more than tolerance and each unmatched resistor."""
+def devices_only(netlist):
+    """The netlist with the extracted wiring of each net shorted and the float resistors dropped.
+
+    Magic splits one net into pieces joined by Rw resistors and ties floating nets to ground through Rfloat ones. Both
+    are wiring, not devices, and the bench measures the wiring. With the contact back in each unit, as postsim had
+    moved it into the wiring, the network holds the kit resistors alone."""
+    wires = [dataclasses.replace(wire, ohms=0.0) if wire.name.lower().startswith("rw") else wire
+             for wire in netlist.wires if not wire.name.lower().startswith("rfloat")]
+    units = [dataclasses.replace(unit, postsim=False) for unit in netlist.units]
+    return dataclasses.replace(netlist, units=units, wires=wires)
+
+
+def compare(schematic_path, extracted_path, ends, kit_name, tolerance=TOLERANCE, wiring=False):
+    """Both netlists' resistance between each pair of ends. The failures name each pair off by more than tolerance and each unmatched resistor.
+
+    Without wiring, the extracted network holds the kit resistors alone, as an LVS comparison would."""
     kit = _kit(kit_name)
     if not 0 < tolerance < 1:
         raise NetworkError(f"tolerance = {tolerance!r} is not a fraction between 0 and 1")
@@ -479,6 +493,8 @@ def compare(schematic_path, extracted_path, ends, kit_name, tolerance=TOLERANCE)
     if not ends or any(len(pair) != 2 for pair in ends):
         raise NetworkError(f"ends = {ends!r} is not a list of node pairs")
     schematic, extracted = read(schematic_path), read(extracted_path)
+    if not wiring:
+        extracted = devices_only(extracted)
 
     # Check both netlists hold this kit's resistors
     if not schematic.units:

@@ -239,8 +239,22 @@ def test_sg13g2_groups_match():
     show(comparison)
     assert comparison.passed
     assert [pair.ends for pair in comparison.pairs] == GROUP_ENDS
+    assert [pair.error for pair in comparison.pairs] == [0.0, 0.0]
+
+
+def test_sg13g2_groups_match_with_wiring():
+    comparison = network.compare(GROUPS, GROUPS_EXTRACTED, GROUP_ENDS, "sg13g2", wiring=True)
+    show(comparison)
+    assert comparison.passed
     assert comparison.pairs[0].error == pytest.approx((2 * RPPD_5_POSTSIM + 20) / (2 * RPPD_5) - 1, rel=1e-9)
     assert comparison.pairs[1].error == pytest.approx((1 + (RPPD_5_POSTSIM + 10) / 2) / (RPPD_5 / 2) - 1, rel=1e-9)
+
+
+def test_float_resistors_leave_the_device_network():
+    extracted = network.devices_only(network.read(GROUPS_EXTRACTED))
+    assert all(not wire.name.lower().startswith("rfloat") for wire in extracted.wires)
+    assert all(wire.ohms == 0 for wire in extracted.wires if wire.name.lower().startswith("rw"))
+    assert not any(unit.postsim for unit in extracted.units)
 
 
 def test_sky130_series_matches():
