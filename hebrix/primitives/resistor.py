@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..block import new_block
-from ..draw import box, cut_boxes, least_length, stack
+from ..draw import box, least_length, snap_down, stack
 from ..params import Field, parse, tag
 from . import ring
 
@@ -216,13 +216,12 @@ def resistor(kit, given, layout=None):
     for side, nets in (("bottom", bottom), ("top", top)):
         spans = {}
         for position, net in nets.items():
-            centre = position * pitch + width // 2
+            centre = position * pitch + snap_down(width // 2)
             left, right = spans.get(net, (centre, centre))
             spans[net] = (min(left, centre), max(right, centre))
         rows = []
         for net, (left, right) in spans.items():
-            half = max(landing, least - (right - left)) // 2
-            half += half % 5
+            half = -(-max(landing, least - (right - left)) // 10) * 5
             rows.append((net, left - half, right + half))
         order_of = assign_tracks(rows, track_space)
         edge = max(head[1].top for head in heads) if side == "top" else min(head[0].bottom for head in heads)
@@ -234,7 +233,7 @@ def resistor(kit, given, layout=None):
         for position, net in nets.items():
             head = heads[position][1 if side == "top" else 0]
             stack(canvas, head, conductor, "metal2")
-            centre = position * pitch + width // 2
+            centre = position * pitch + snap_down(width // 2)
             track = tracks[net]
             stub = box(centre - landing // 2, min(track.bottom, head.bottom), centre + landing // 2, max(track.top, head.top))
             canvas.rect("metal2", stub)
