@@ -145,10 +145,14 @@ def fingers(card):
 @pytest.mark.parametrize("index", range(len(TILES["sg13g2"][1])), ids=[block.name for block in TILES["sg13g2"][1]])
 def test_kits_agree_on_ports_and_devices(index):
     first, second = (TILES[name][1][index] for name in KIT_NAMES)
-    assert {key: value for key, value in first.values.items() if key != "l"} == {key: value for key, value in second.values.items() if key != "l"}
+
+    # Leave out the sizes that the tile gives each kit, the lengths and the resistor widths
+    per_kit = {"l", "w"} if "_res_" in first.name else {"l"}
+    assert {key: value for key, value in first.values.items() if key not in per_kit} == {key: value for key, value in second.values.items() if key not in per_kit}
     assert first.ports == second.ports
-    assert [card.split()[1:5] for card in first.devices] == [card.split()[1:5] for card in second.devices]
-    assert [fingers(card) for card in first.devices] == [fingers(card) for card in second.devices]
+    terminals = 3 if "_res_" in first.name else 4
+    assert [card.split()[1:1 + terminals] for card in first.devices] == [card.split()[1:1 + terminals] for card in second.devices]
+    assert [fingers(card) for card in first.devices if card.startswith("XM")] == [fingers(card) for card in second.devices if card.startswith("XM")]
 
 
 def test_kits_give_tiles_of_equal_size():
