@@ -27,6 +27,10 @@ Benches
      - 1:4 cascoded nmos mirror, 2 um fingers, l = 1 um, cascodes at l = 0.5 um
      - 20 uA into IN, OUT at vdd/2, CASC 0.3 V above IN
      - ``ratio_error_pct``, and ``rout_mohm`` from a 10 mV step of OUT
+   * - ``resistor_array``
+     - array of one unit against two in series, rppd w = 1 um on SG13G2 and res_xhigh_po w = 1.41 um on SKY130A, l = 5 um
+     - both low ends at vdd/2, 10 uA into the one-unit group and 5 uA into the two-unit group, so that both groups see the same voltage
+     - ``ratio_error_pct``, and each group's resistance
 
 On SKY130A the ``mos`` bench measures the device with three contact columns, as the MOS drift note explains.
 
@@ -81,12 +85,25 @@ The figures below come from ``signoff run signoff/sg13_tile.toml`` and ``signoff
      - 0.12
      - 0.12
 
-``mos_drift`` on SKY130A is the one unmet row. It stays in ``signoff/pending`` with its best figure. The resistor and capacitor rows wait for their primitives.
+   * - ``resistor_ratio``
+     - 0.5 %
+     - SG13G2
+     - 0.015
+     - 0.013
+     - 0.017
+   * - 
+     - 
+     - SKY130A
+     - 0.067
+     - 0.058
+     - 0.078
+
+``mos_drift`` on SKY130A is the one unmet row. It stays in ``signoff/pending`` with its best figure. The capacitor row waits for its primitive.
 
 Hand checks
 -----------
 
-Three figures are compared with a hand calculation or a second simulation in pytest.
+Four figures are compared with a hand calculation or a second simulation in pytest.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +124,7 @@ Three figures are compared with a hand calculation or a second simulation in pyt
      - SG13G2 output resistance at typical, (gm4 + gmb4)·ro4·ro2 + ro4 + ro2 from the kit's values
      - 0.590 Mohm
      - 0.588 Mohm
+   * - ``test_resistor_bench.py``
+     - SG13G2 resistance of the one-unit group at typical, from the kit's sheet and end resistance at the drawn w and l with the extracted wiring
+     - 1383.0 ohm
+     - 1383.03 ohm
