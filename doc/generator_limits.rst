@@ -6,7 +6,7 @@ Every parameter that a kit module accepts should draw a cell that is clean in th
 Limits
 ------
 
-A parameter outside its limit raises a ``ValueError`` that names the parameter, the value, the limit and the rule behind it. The lower limits come from the kit's rules. The upper limits of ``bus_width`` come from latch-up. The others are set by the generators.
+A parameter outside its limit raises a ``ValueError`` that names the parameter, the value, the limit and the rule behind it. The lower limits come from the kit's rules. The shortest res_xhigh_po body is 0.51 um, because Magic trims 0.08 um off each end of the body before it checks poly.1a. The upper limits of ``bus_width`` come from latch-up. The others are set by the generators.
 
 .. list-table::
    :header-rows: 1
@@ -39,6 +39,14 @@ A parameter outside its limit raises a ``ValueError`` that names the parameter, 
      - ``w`` of a pair
      - 0.48 to 10 um
      - 0.50 to 10 um
+   * - ``resistor_w``
+     - ``w`` of a resistor unit
+     - 0.50 to 20 um
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 um
+   * - ``resistor_l``
+     - ``l`` of a resistor unit
+     - 0.50 to 100 um
+     - 0.51 to 100 um
    * - ``ring_width``
      - ``tie_width`` and the ring's ``width``
      - 0.30 to 6 um
@@ -137,5 +145,7 @@ The first sweep ran with seed 1 and 25 sets of each primitive, after the strips 
      - 160 pass, both decks
      - 160 pass
      - not run, SG13G2 only
+
+A sweep of the resistor array alone, with seed 4 and 30 sets on each kit, first found the stubs and tracks of units with a width of an odd number of 5 nm steps off the 5 nm grid. With that mended, all 30 cells of each kit pass ``drc`` and ``lvs``, and the SG13G2 cells pass the wide-metal rule.
 
 The figures come from the sweep of the sources of this commit, judged by ``signoff run build/sweep/sweep_KIT.toml --only drc,lvs``. The sweep is not part of CI, since it takes about ten minutes.
