@@ -7,13 +7,13 @@ from pathlib import Path
 from . import kits
 from .block import Instance, new_block, new_layout
 from .draw import box
-from .primitives import mirror, mos, pair, ring
+from .primitives import capacitor, mirror, mos, pair, ring
 
 TILE = Path(__file__).resolve().parent.parent / "tiles" / "tile.toml"
 GAP_NM = 2000
 ROW_NM = 120000
 SUBSTRATE = "VSS"
-PRIMITIVES = ("mos", "pair", "mirror", "ring")
+PRIMITIVES = ("mos", "pair", "mirror", "capacitor", "ring")
 
 
 def _pick(value, kit, lengths):
@@ -94,6 +94,8 @@ def draw_primitive(kit, primitive, values, layout):
         return pair.pair(kit, values, layout)
     if primitive == "mirror":
         return mirror.mirror(kit, values, layout)
+    if primitive == "capacitor":
+        return capacitor.capacitor(kit, values, layout)
     return ring_test(kit, values, layout)
 
 

@@ -1,0 +1,340 @@
+# MIM capacitor array
+
+import dataclasses
+import math
+
+import klayout.db as db
+
+from ..block import new_block
+from ..draw import Canvas, box, cut_boxes, least_length, least_width, snap_down, stack
+from ..params import Field, parse, tag
+from . import ring
+
+GROUPS = 4
+UNITS = 16
+DUMMY = "B"
+
+FIELDS = {
+    "w": Field(float),
+    "l": Field(float),
+    "units": Field(list),
+    "dummy_tie": Field(str, "substrate", ("substrate", "bot")),
+    "tie_width": Field(float, 0.5),
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Stack:
+    """The layers of one kit's MIM unit and its wiring, and the rules that space them."""
+
+    dielectric: str
+    bottom: str
+    top: str
+    upright: str
+    across: str
+    enclose: str
+    dielectric_space: str
+    plate_space: str = ""
+    top_space_dielectric: str = ""
+    metal_space_dielectric: str = ""
+
+
+# Run the unit straps upright on the metal just below the bottom plate and the tracks across on the one below that
+STACKS = {
+    "sg13g2": Stack("mim", "metal5", "topmetal1", "metal4", "metal3", "metal5_enclose_mim", "mim_space",
+                    top_space_dielectric="topmetal1_space_mim"),
+    "sky130a": Stack("capm", "metal3", "metal4", "metal2", "metal1", "metal3_enclose_capm", "capm_space",
+                     plate_space="capm_space_plate", metal_space_dielectric="capm_space_metal3"),
+}
+
+
+def check(kit, given):
+    values = parse("capacitor", given, FIELDS)
+    if kit.name not in STACKS or kit.capacitor_card is None:
+        raise ValueError(f"capacitor: no MIM capacitor is set up for {kit.name}")
+    for name in ("w", "l", "tie_width"):
+        kit.nm(name, values[name])
+    kit.check("w", values["w"], "capacitor_w")
+    kit.check("l", values["l"], "capacitor_l")
+    kit.check("tie_width", values["tie_width"], "ring_width")
+
+    # Check the groups
+    units = values["units"]
+    if not all(isinstance(count, int) and not isinstance(count, bool) for count in units):
+        raise ValueError(f"units = {units!r} is not a list of whole unit counts")
+    if not 1 <= len(units) <= GROUPS:
+        raise ValueError(f"units = {units} asks for {len(units)} groups, outside 1 to {GROUPS} (Hebrix's generator)")
+    for count in units:
+        if not 1 <= count <= UNITS:
+            raise ValueError(f"units = {units} asks for {count} units in a group, outside 1 to {UNITS} (Hebrix's generator)")
+    odd = [str(group) for group, count in enumerate(units, 1) if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"units = {units} has an odd count in groups {', '.join(odd)}, and only one group can take the centre unit")
+    return values
+
+
+def name(kit, values):
+    text = f"{kit.short}_cap_w{tag(values['w'])}_l{tag(values['l'])}_u{'x'.join(map(str, values['units']))}"
+    for key, short in (("dummy_tie", "d"), ("tie_width", "t")):
+        if values[key] != FIELDS[key].default:
+            text += f"_{short}{values[key] if key == 'dummy_tie' else tag(values[key])}"
+    return text
+
+
+def placement(units):
+    """The group of each unit of the core, by row and column, None for a dummy; each group keeps its centroid at the centre."""
+    total = sum(units)
+    size = 1
+    while size * size < total:
+        size += 2
+    middle = size // 2
+    core = [[None] * size for _ in range(size)]
+
+    # Pair each position with its mirror through the centre, innermost first
+    def key(position):
+        row, column = position[0] - middle, position[1] - middle
+        return row * row + column * column, math.atan2(row, column) % (2 * math.pi)
+
+    pairs, seen = [], {(middle, middle)}
+    for position in sorted(((row, column) for row in range(size) for column in range(size)), key=key):
+        if position in seen:
+            continue
+        mirror = (2 * middle - position[0], 2 * middle - position[1])
+        seen.update((position, mirror))
+        pairs.append((position, mirror))
+
+    # Give the centre to the odd group and deal the pairs out, each to the group with the largest share still to place
+    for group, count in enumerate(units, 1):
+        if count % 2:
+            core[middle][middle] = group
+    wanted = {group: count // 2 for group, count in enumerate(units, 1)}
+    placed = dict.fromkeys(wanted, 0)
+    for position, mirror in pairs[:sum(wanted.values())]:
+        group = max((group for group in wanted if placed[group] < wanted[group]),
+                    key=lambda group: ((wanted[group] - placed[group]) / wanted[group], -group))
+        placed[group] += 1
+        for row, column in (position, mirror):
+            core[row][column] = group
+    return core
+
+
+def arrangement(units):
+    """The core in a ring of dummies."""
+    core = placement(units)
+    size = len(core) + 2
+    return [[None] * size] + [[None, *row, None] for row in core] + [[None] * size]
+
+
+def round_up(value, step=10):
+    return -(-value // step) * step
+
+
+def least_area(kit, layer):
+    return kit.area(f"{layer}_area" if f"{layer}_area" in kit.rules else "metal_area")
+
+
+@dataclasses.dataclass
+class Unit:
+    """One unit and its drop into the channel below it; y from the dielectric's bottom edge, in nm."""
+
+    dielectric: db.Box
+    bottom: db.Region
+    top: db.Region
+    pad: db.Box
+    pad_cut: db.Box
+    top_landing: db.Box
+    bottom_landing: db.Box
+    line: int
+    pitch: int
+    row_pitch: int
+    slots: list
+    upright: tuple
+
+
+def slot_nets(values):
+    """The net of each track of a channel, from the top down; the dummies use B, or BOT1 when tied there."""
+    groups = range(1, len(values["units"]) + 1)
+    middle = [DUMMY] if values["dummy_tie"] == "substrate" else []
+    return [*(f"TOP{group}" for group in groups), *middle, *(f"BOT{group}" for group in groups)]
+
+
+def unit_geometry(kit, values):
+    layers = STACKS[kit.name]
+    width, length = kit.nm("w", values["w"]), kit.nm("l", values["l"])
+    enclose = kit.rule(layers.enclose)
+    plate_cut, pad_cut = kit.cut(layers.dielectric, layers.top), kit.cut(layers.bottom, layers.top)
+    dielectric = box(0, 0, width, length)
+
+    # Size the lines, the pad that takes the top plate down and the strap that reaches it
+    line = round_up(max(least_length(kit, layers.across, layers.upright), least_width(kit, layers.upright, layers.bottom)))
+    cut = kit.rule(pad_cut.size)
+    pad_size = round_up(max(cut + 2 * max(kit.rule(pad_cut.below_enclosure), kit.rule(pad_cut.below_endcap)),
+                            least_length(kit, layers.upright, layers.bottom), math.isqrt(least_area(kit, layers.bottom) - 1) + 1))
+    strap_width = round_up(max(kit.rule(f"{layers.top}_width"), cut + 2 * kit.rule(pad_cut.above_enclosure), pad_size))
+
+    # Put the bottom plate's tab at its right edge and the pad left of it, under the middle where it fits
+    bottom_space = kit.space(layers.bottom, max(pad_size, line), pad_size)
+    tab_left, tab_right = width + enclose - line, width + enclose
+    centre = snap_down(min(width // 2, tab_left - bottom_space - pad_size // 2))
+
+    # Keep the pad's cut the plate enclosures and a bottom-metal space below the dielectric.
+    # Magic's SG13G2 rules hold a TopVia1 that far from the Vmim region, though the KLayout deck does not check it.
+    reach = enclose + kit.rule(plate_cut.below_enclosure) + kit.space(layers.bottom)
+    pad_top = min(-reach + (pad_size - cut) // 2, -enclose - kit.space(layers.bottom, width + 2 * enclose, pad_size))
+    if layers.metal_space_dielectric:
+        pad_top = min(pad_top, -kit.rule(layers.metal_space_dielectric))
+    pad = box(centre - pad_size // 2, pad_top - pad_size, centre + pad_size // 2, pad_top)
+    offset = (pad_size - cut) // 2
+    pad_cut_box = box(pad.left + offset, pad.bottom + offset, pad.left + offset + cut, pad.bottom + offset + cut)
+    strap_bottom = pad_cut_box.bottom - kit.rule(pad_cut.above_enclosure)
+
+    # Grow the top plate to its contacts' enclosure, its least width and the strap
+    grow = kit.rule(plate_cut.above_enclosure) - kit.rule(plate_cut.below_enclosure)
+    plate = dielectric.enlarged(grow, grow)
+    least = round_up(kit.rule(f"{layers.top}_width"))
+    if plate.width() < least:
+        left = snap_down(width // 2 - least // 2)
+        plate = box(left, plate.bottom, left + least, plate.top)
+    if plate.height() < least:
+        bottom = snap_down(length // 2 - least // 2)
+        plate = box(plate.left, bottom, plate.right, bottom + least)
+    strap = box(centre - strap_width // 2, strap_bottom, centre + strap_width // 2, plate.bottom)
+    plate = box(min(plate.left, strap.left), plate.bottom, max(plate.right, strap.right), plate.top)
+    top = (db.Region(plate) + db.Region(strap)).merged()
+    tab = box(tab_left, pad.bottom, tab_right, -enclose)
+    bottom = (db.Region(dielectric.enlarged(enclose, enclose)) + db.Region(tab)).merged()
+
+    # Space the rows for the tracks and the pads, straps and plates of the row below
+    nets = slot_nets(values)
+    across_space = kit.space(layers.across, line, 10**9)
+    tracks = len(nets) * line + (len(nets) - 1) * across_space
+    over = plate.top - length
+    gaps = [2 * enclose + tracks,
+            -pad.bottom + enclose + kit.space(layers.bottom, width + 2 * enclose, pad_size),
+            -strap_bottom + over + kit.space(layers.top, plate.width(), strap.width()),
+            kit.rule(layers.dielectric_space),
+            2 * enclose + kit.space(layers.bottom, width + 2 * enclose, width + 2 * enclose)]
+    if layers.top_space_dielectric:
+        gaps.append(-strap_bottom + kit.rule(layers.top_space_dielectric))
+    if layers.metal_space_dielectric:
+        gaps.append(-pad.bottom + kit.rule(layers.metal_space_dielectric))
+    if layers.plate_space:
+        gaps.append(2 * enclose + kit.rule(layers.plate_space))
+    channel = round_up(max(gaps))
+
+    # Space the columns for the plates, the straps and the upright lines
+    plate_width = width + 2 * enclose
+    pitches = [plate_width + kit.space(layers.bottom, plate_width, length + 2 * enclose),
+               plate.width() + kit.space(layers.top, plate.width(), plate.height()),
+               width + kit.rule(layers.dielectric_space),
+               tab.right - (centre - line // 2) + kit.space(layers.upright, line, channel)]
+    if layers.top_space_dielectric:
+        pitches.append(max(width - plate.left, plate.right) + kit.rule(layers.top_space_dielectric))
+    if layers.metal_space_dielectric:
+        pitches.append(width + enclose + kit.rule(layers.metal_space_dielectric))
+    if layers.plate_space:
+        pitches.append(plate_width + kit.rule(layers.plate_space))
+    pitch = round_up(max(pitches))
+
+    # Stack the tracks in the middle of the channel, between the plates
+    upper = -enclose - snap_down((channel - 2 * enclose - tracks) // 2)
+    slots = []
+    for index in range(len(nets)):
+        slot_top = upper - index * (line + across_space)
+        slots.append((slot_top - line, slot_top))
+    top_landing = box(centre - line // 2, pad.bottom, centre + line // 2, pad.top)
+    bottom_landing = box(tab.left, pad.bottom, tab.right, pad.top)
+    low, high = min(slots[-1][0], pad.bottom), max(slots[0][1], pad.top)
+    return Unit(dielectric, bottom, top, pad, pad_cut_box, top_landing, bottom_landing, line, pitch, length + channel,
+                slots, (low, high))
+
+
+def draw_unit(kit, unit, layout, cell_name):
+    """The unit cell: both plates, the plate contacts, the pad and the two upright straps."""
+    layers = STACKS[kit.name]
+    canvas = Canvas(kit, layout, cell_name)
+    canvas.rect(layers.dielectric, unit.dielectric)
+    canvas.region(layers.bottom, unit.bottom)
+    canvas.region(layers.top, unit.top)
+    plate_cut = kit.cut(layers.dielectric, layers.top)
+    inset = kit.rule(plate_cut.below_enclosure)
+    for shape in cut_boxes(kit, plate_cut, unit.dielectric.enlarged(-inset, -inset)):
+        canvas.rect(plate_cut.layer, shape)
+    canvas.rect(layers.bottom, unit.pad)
+    canvas.rect(kit.cut(layers.bottom, layers.top).layer, unit.pad_cut)
+    for landing in (unit.top_landing, unit.bottom_landing):
+        stack(canvas, landing, layers.upright, layers.bottom)
+        canvas.rect(layers.upright, box(landing.left, unit.upright[0], landing.right, unit.upright[1]))
+    return canvas
+
+
+def capacitor(kit, given, layout=None):
+    values = check(kit, given)
+    layers = STACKS[kit.name]
+    block = new_block(kit, name(kit, values), layout)
+    canvas = block.canvas
+    unit = unit_geometry(kit, values)
+    cell = draw_unit(kit, unit, block.layout, f"{block.name}_unit")
+    grid = arrangement(values["units"])
+    dummy = DUMMY if values["dummy_tie"] == "substrate" else "BOT1"
+    nets = slot_nets(values)
+    line = unit.line
+    upright_space = kit.space(layers.upright, line, 10**9)
+
+    def slot(row, net):
+        low, high = unit.slots[nets.index(net)]
+        return row * unit.row_pitch + low, row * unit.row_pitch + high
+
+    # Place the units and join each upright strap to its net's track in the channel below the row
+    cards, dummies, ends = [], [], {}
+    for row, groups in enumerate(grid):
+        for column, group in enumerate(groups):
+            x = column * unit.pitch
+            canvas.place(cell, x, row * unit.row_pitch)
+            top, bottom = (f"TOP{group}", f"BOT{group}") if group else (dummy, dummy)
+            (cards if group else dummies).append((group, top, bottom))
+            for net, landing in ((top, unit.top_landing), (bottom, unit.bottom_landing)):
+                low, high = slot(row, net)
+                stack(canvas, box(x + landing.left, low, x + landing.right, high), layers.across, layers.upright)
+                ends[row, net] = max(ends.get((row, net), 0), x + landing.right)
+
+    # List one card per unit, the groups in order and the dummies last
+    for index, (_, top, bottom) in enumerate(sorted(cards, key=lambda card: card[0]) + dummies, 1):
+        block.devices.append(kit.capacitor_card(f"XC{index}", [top, bottom], values["w"], values["l"]))
+
+    # Run one trunk per group net left of the array, and each row's track from its trunk to the row's last strap of that net
+    trunks = {}
+    for index, net in enumerate(net for net in nets if net != DUMMY):
+        right = unit.top_landing.left - upright_space - index * (line + upright_space)
+        rows = [row for row in range(len(grid)) if (row, net) in ends]
+        low, high = min(slot(row, net)[0] for row in rows), max(slot(row, net)[1] for row in rows)
+        grow = round_up(max(0, -(-least_area(kit, layers.upright) // line) - (high - low))) // 2
+        trunks[net] = box(right - line, low - grow, right, high + grow)
+        canvas.rect(layers.upright, trunks[net])
+        for row in rows:
+            low, high = slot(row, net)
+            canvas.rect(layers.across, box(right - line, low, ends[row, net], high))
+            stack(canvas, box(right - line, low, right, high), layers.across, layers.upright)
+
+    # Ring the array and run each dummy track out to the ring's sides, dropping to Metal1 there
+    gap = 2 * max(kit.space(layers.across), upright_space)
+    tie_width = kit.nm("tie_width", values["tie_width"])
+    inner = canvas.bbox().enlarged(gap, gap)
+    if DUMMY in nets:
+        drop = ["metal1", *(step.above for step in kit.route("metal1", layers.across))]
+        height = max(line, round_up(-(-max(least_area(kit, layer) for layer in drop) // tie_width)))
+        for row in range(len(grid)):
+            low, high = slot(row, DUMMY)
+            middle = (low + high) // 2
+            canvas.rect(layers.across, box(inner.left - tie_width, low, inner.right + tie_width, high))
+            for left in (inner.left - tie_width, inner.right):
+                stack(canvas, box(left, middle - height // 2, left + tie_width, middle + height // 2), "metal1", layers.across)
+    tie = ring.draw(canvas, "substrate", inner, tie_width)
+
+    for group in range(1, len(values["units"]) + 1):
+        for net in (f"TOP{group}", f"BOT{group}"):
+            block.port(net, layers.upright, trunks[net])
+    block.port(DUMMY, "metal1", tie)
+    block.values = values
+    block.substrate = {DUMMY}
+    return block

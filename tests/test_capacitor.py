@@ -1,0 +1,298 @@
+# MIM capacitor array generator
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from hebrix import kits, symbol, tile
+from hebrix.kits.base import GRID_NM
+from hebrix.primitives import capacitor
+
+KIT_NAMES = ("sg13g2", "sky130a")
+STEP = GRID_NM / 1000
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def values(**change):
+    return {"w": 5.0, "l": 5.0, "units": [1, 4], **change}
+
+
+def draw(kit_name, **change):
+    return capacitor.capacitor(kits.load(kit_name), values(**change))
+
+
+def card_nets(block):
+    return [card.split()[1:3] for card in block.devices]
+
+
+def card_size(card):
+    found = dict(re.findall(r"\b([wl])=([0-9.]+)", card))
+    return float(found["w"]), float(found["l"])
+
+
+# Unit size limits
+
+LIMIT_CASES = [(kit_name, parameter, side) for kit_name in KIT_NAMES for parameter in ("w", "l") for side in ("low", "high")]
+
+
+@pytest.mark.parametrize("kit_name, parameter, side", LIMIT_CASES)
+def test_size_inside_draws(kit_name, parameter, side):
+    end = getattr(kits.load(kit_name).limits[f"capacitor_{parameter}"], side)
+    block = draw(kit_name, **{parameter: end})
+    print(f"drew {block.name}")
+    assert all(card_size(card)[parameter == "l"] == end for card in block.devices)
+
+
+@pytest.mark.parametrize("kit_name, parameter, side", LIMIT_CASES)
+def test_size_past_raises(kit_name, parameter, side):
+    limit = kits.load(kit_name).limits[f"capacitor_{parameter}"]
+    end = getattr(limit, side)
+    past = round(end - STEP if side == "low" else end + STEP, 6)
+    print(f"{kit_name} {parameter} = {past:g}")
+    with pytest.raises(ValueError, match=rf"^{parameter} = {past:g} is outside {limit.low:g} to {limit.high:g} on {kit_name}"):
+        draw(kit_name, **{parameter: past})
+
+
+def test_sg13g2_least_unit_keeps_the_area_rule():
+    kit = kits.load("sg13g2")
+    low = kit.limits["capacitor_w"].low
+    assert low * low >= kit.rules["mim_area"].value
+    assert round(low - STEP, 3) ** 2 < kit.rules["mim_area"].value
+    assert low >= kit.rules["mim_width"].value
+
+
+def test_sky130a_least_unit_is_the_width_rule():
+    kit = kits.load("sky130a")
+    assert kit.limits["capacitor_w"].low == kit.limits["capacitor_l"].low == 1.0
+    assert "capm.1" in kit.limits["capacitor_w"].source
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_off_grid_size_raises(kit_name):
+    with pytest.raises(ValueError, match=r"^w = 5.001 um is off the 5 nm grid"):
+        draw(kit_name, w=5.001)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("past", [0.2, 6.5])
+def test_tie_width_past_raises(kit_name, past):
+    with pytest.raises(ValueError, match=rf"^tie_width = {past:g} is outside"):
+        draw(kit_name, tie_width=past)
+
+
+# Unit and group counts
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("units", [[1], [capacitor.UNITS], [2] * capacitor.GROUPS, [capacitor.UNITS] * capacitor.GROUPS, [1, 16, 2, 4]])
+def test_counts_inside_draw(kit_name, units):
+    block = draw(kit_name, units=units)
+    print(f"drew {block.name}, {len(block.devices)} units")
+    groups = len(units)
+    assert block.ports == [net for group in range(1, groups + 1) for net in (f"TOP{group}", f"BOT{group}")] + ["B"]
+    size = len(capacitor.arrangement(units))
+    assert len(block.devices) == size * size
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("units, message", [
+    ([0], r"0 units in a group, outside 1 to 16"),
+    ([4, capacitor.UNITS + 1], r"17 units in a group, outside 1 to 16"),
+    ([], r"0 groups, outside 1 to 4"),
+    ([2] * (capacitor.GROUPS + 1), r"5 groups, outside 1 to 4"),
+])
+def test_counts_past_raise(kit_name, units, message):
+    print(f"{kit_name} units = {units}")
+    with pytest.raises(ValueError, match=rf"^units = \[.*\] asks for {message}"):
+        draw(kit_name, units=units)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("units", [[1, 3], [3, 2, 5], [1, 1]])
+def test_two_odd_groups_raise(kit_name, units):
+    with pytest.raises(ValueError, match=r"^units = .* odd count in groups .*only one group can take the centre"):
+        draw(kit_name, units=units)
+
+
+# Garbled parameter sets
+
+@pytest.mark.parametrize("change, parameter", [
+    ({"units": 4}, "units"), ({"units": "1x4"}, "units"), ({"units": [1.0, 4.0]}, "units"), ({"units": [True, 4]}, "units"),
+    ({"units": [[1], [4]]}, "units"), ({"w": "5"}, "w"), ({"l": None}, "l"), ({"w": float("nan")}, "w"),
+    ({"dummy_tie": "top"}, "dummy_tie"), ({"tie_width": "wide"}, "tie_width"), ({"colour": "red"}, "colour"),
+])
+def test_garbled_parameter_raises(change, parameter):
+    with pytest.raises(ValueError, match=rf"(?<![\w]){parameter}(?![\w])"):
+        draw("sg13g2", **change)
+
+
+@pytest.mark.parametrize("missing", ["w", "l", "units"])
+def test_missing_parameter_raises(missing):
+    given = {key: value for key, value in values().items() if key != missing}
+    with pytest.raises(ValueError, match=rf"parameter '{missing}' is missing"):
+        capacitor.capacitor(kits.load("sg13g2"), given)
+
+
+@pytest.mark.parametrize("given", [[("w", 5.0)], "w=5", None], ids=["list", "string", "none"])
+def test_parameter_set_not_a_table_raises(given):
+    with pytest.raises(ValueError, match="table"):
+        capacitor.capacitor(kits.load("sg13g2"), given)
+
+
+def test_unknown_kit_raises():
+    with pytest.raises(ValueError, match="nokit"):
+        capacitor.capacitor(kits.load("nokit"), values())
+
+
+# Common-centroid placement
+
+def centroids(units):
+    core = capacitor.placement(units)
+    found = {}
+    for row, cells in enumerate(core):
+        for column, group in enumerate(cells):
+            if group:
+                found.setdefault(group, []).append((row, column))
+    return len(core), found
+
+
+@pytest.mark.parametrize("units", [[1, 4], [4, 1], [2, 2], [1, 2, 4, 8], [8, 4, 2, 1], [16, 16, 16, 16], [3, 16], [16, 3], [5]])
+def test_each_group_centroid_is_the_centre(units):
+    size, found = centroids(units)
+    middle = (size - 1) / 2
+    for group, positions in found.items():
+        rows = sum(row for row, _ in positions) / len(positions)
+        columns = sum(column for _, column in positions) / len(positions)
+        print(f"{units}: group {group} of {len(positions)} at ({rows:g}, {columns:g}) in a {size} x {size} core")
+        assert (rows, columns) == (middle, middle)
+    assert {group: len(positions) for group, positions in found.items()} == {group: count for group, count in enumerate(units, 1)}
+
+
+@pytest.mark.parametrize("units, size", [([1], 1), ([1, 4], 3), ([4, 4], 3), ([5, 4], 3), ([6, 4], 5), ([16] * 4, 9), ([16, 16, 16, 15], 9)])
+def test_core_is_the_least_odd_square(units, size):
+    assert len(capacitor.placement(units)) == size
+
+
+@pytest.mark.parametrize("units, centre", [([1, 4], 1), ([4, 1], 2), ([2, 2], None), ([4, 3], 2)])
+def test_odd_group_takes_the_centre(units, centre):
+    core = capacitor.placement(units)
+    assert core[len(core) // 2][len(core) // 2] == centre
+
+
+def test_ring_of_dummies_surrounds_the_core():
+    grid = capacitor.arrangement([1, 4])
+    assert len(grid) == 5
+    assert all(group is None for group in grid[0] + grid[-1] + [row[0] for row in grid] + [row[-1] for row in grid])
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("units", [[1, 4], [4, 1]])
+def test_drawn_units_keep_the_centroid(kit_name, units):
+    block = draw(kit_name, units=units)
+    kit, layout = block.kit, block.layout
+    dielectric = capacitor.STACKS[kit_name].dielectric
+    shapes = db.Region(block.cell.begin_shapes_rec(layout.find_layer(*kit.layers[dielectric])))
+    centres = sorted((shape.bbox().center().x, shape.bbox().center().y) for shape in shapes.each())
+    grid = capacitor.arrangement(units)
+    assert len(centres) == len(grid) ** 2
+    middle = ((min(x for x, _ in centres) + max(x for x, _ in centres)) / 2, (min(y for _, y in centres) + max(y for _, y in centres)) / 2)
+    columns = sorted({x for x, _ in centres})
+    rows = sorted({y for _, y in centres})
+    for group in range(1, len(units) + 1):
+        found = [(columns[column], rows[row]) for row in range(len(grid)) for column in range(len(grid)) if grid[row][column] == group]
+        centroid = (sum(x for x, _ in found) / len(found), sum(y for _, y in found) / len(found))
+        print(f"{block.name}: group {group} centroid {centroid}, array centre {middle}")
+        assert centroid == middle
+
+
+# Wiring
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("units, dummy_tie", [([1, 4], "substrate"), ([4, 1], "bot"), ([1, 2, 4, 8], "substrate")])
+def test_each_strap_lands_once(kit_name, units, dummy_tie):
+    block = draw(kit_name, units=units, dummy_tie=dummy_tie)
+    kit, layout = block.kit, block.layout
+    layers = capacitor.STACKS[kit_name]
+    cut = kit.cut(layers.across, layers.upright).layer
+    found = block.cell.shapes(layout.find_layer(*kit.layers[cut])).size()
+    grid = capacitor.arrangement(units)
+    rows = {group: sum(1 for row in grid if group in row) for group in range(1, len(units) + 1)}
+    crossings = 2 * sum(rows.values())
+    if dummy_tie == "bot":
+        crossings += len(grid) - rows[1]
+    print(f"{block.name}: {found} strap and trunk cuts for {len(grid) ** 2} units and {crossings} trunk crossings")
+    assert found == 2 * len(grid) ** 2 + crossings
+
+
+# Netlist
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("units", [[1, 4], [4, 1]])
+def test_one_card_per_unit_top_plate_first(kit_name, units):
+    block = draw(kit_name, units=units)
+    kit = block.kit
+    nets = card_nets(block)
+    size = len(capacitor.arrangement(units))
+    print(f"{block.name}: {len(nets)} cards")
+    assert [card.split()[0] for card in block.devices] == [f"XC{index}" for index in range(1, size * size + 1)]
+    expected = [[f"TOP{group}", f"BOT{group}"] for group, count in enumerate(units, 1) for _ in range(count)]
+    assert nets == expected + [["B", "B"]] * (size * size - sum(units))
+    assert block.devices[0] == kit.capacitor_card("XC1", ["TOP1", "BOT1"], 5.0, 5.0)
+    assert not any(re.search(r"\bm=", card) for card in block.devices)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_dummies_tie_to_bot1(kit_name):
+    block = draw(kit_name, units=[2, 2], dummy_tie="bot")
+    nets = card_nets(block)
+    assert nets[4:] == [["BOT1", "BOT1"]] * (len(nets) - 4)
+    assert "B" in block.ports and block.name.endswith("_u2x2_dbot")
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_names_start_with_the_kit(kit_name):
+    kit = kits.load(kit_name)
+    assert draw(kit_name).name == f"{kit.short}_cap_w5_l5_u1x4"
+    assert draw(kit_name, w=1.5, l=2.25, units=[2, 1], tie_width=1.0).name == f"{kit.short}_cap_w1p5_l2p25_u2x1_t1"
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_ports_are_labelled_on_metal(kit_name):
+    block = draw(kit_name, units=[1, 2, 4])
+    kit, layout = block.kit, block.layout
+    for port in block.ports:
+        metal, shape = block.shapes[port]
+        drawn = db.Region(block.cell.begin_shapes_rec(layout.find_layer(*kit.layers[metal])))
+        assert (db.Region(shape) - drawn).is_empty(), port
+        texts = [text.text for text in block.cell.shapes(layout.find_layer(*kit.labels[metal])).each() if text.is_text()]
+        assert any(text.string == port and shape.contains(text.trans.disp) for text in texts), port
+    print(f"{block.name}: ports {block.ports}")
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_symbol_has_a_pin_per_port(kit_name):
+    block = draw(kit_name, units=[1, 2])
+    text = symbol.write(block)
+    pins = re.findall(r"\{name=(\w+) dir=inout\}", text)
+    print(f"{block.name}: symbol pins {pins}")
+    assert pins == block.ports
+
+
+# Tile lists
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_tile_list_draws_capacitors(kit_name):
+    kit = kits.load(kit_name)
+    blocks = tile.instances(kit, CASES / "tile_capacitor.toml")
+    names = [block.name for block in blocks]
+    print(f"{kit_name}: {names}")
+    length = "5" if kit_name == "sg13g2" else "4"
+    assert names == [f"{kit.short}_cap_w5_l{length}_u{units}{tie}" for units in ("1x4", "4x1") for tie in ("", "_dbot")]
+    assert all(block.substrate == {"B"} and block.ports[-1] == "B" for block in blocks)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_tile_list_with_flat_units_raises(kit_name):
+    with pytest.raises(ValueError, match=r"units = 1 is not a list"):
+        tile.instances(kits.load(kit_name), CASES / "tile_capacitor_flat_units.toml")
