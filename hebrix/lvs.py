@@ -90,8 +90,8 @@ def cdl(kit, text, cell):
             if kinds:
                 card = {"resistor": "R", "capacitor": "C"}.get(kinds[0], "M") + card[1:]
 
-                # Leave out a resistor or capacitor with both ends on one net, since the deck drops it from the layout
-                if kinds[0] in ("resistor", "capacitor") and positional[0] == positional[1]:
+                # Leave out a resistor with both ends on one net, since the deck drops it from the layout
+                if kinds[0] == "resistor" and positional[0] == positional[1]:
                     continue
             elif model not in defined:
                 raise ValueError(f"line {number}: {words[0]} calls {positional[-1]}, which is neither a kit device nor a .subckt above it")

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import kits, tile
 from .block import new_layout
 from .cli import write_cell
-from .primitives import mirror, mos, pair, resistor, ring
+from .primitives import capacitor, mirror, mos, pair, resistor, ring
 
 LIMITS_FILES = {"sg13g2": "signoff/sg13_tile.limits.toml", "sky130a": "signoff/sky130_tile.limits.toml"}
 
@@ -74,8 +74,16 @@ def resistor_set(rng, kit):
             "dummies": rng.randint(0, resistor.DUMMIES), "tie_width": limited(rng, kit, "ring_width", 0.4)}
 
 
-SETS = {"mos": mos_set, "pair": pair_set, "mirror": mirror_set, "resistor": resistor_set, "ring": ring_set}
-CHECKS = {"mos": mos.check, "pair": pair.check, "mirror": mirror.check, "resistor": resistor.check, "ring": ring.check}
+def capacitor_set(rng, kit):
+    groups = rng.randint(1, 3)
+    return {"w": limited(rng, kit, "capacitor_w", 0.3), "l": limited(rng, kit, "capacitor_l", 0.3),
+            "units": [rng.randint(1, 6) for _ in range(groups)], "dummy_tie": rng.choice(["substrate", "bot"]),
+            "tie_width": limited(rng, kit, "ring_width", 0.4)}
+
+
+SETS = {"mos": mos_set, "pair": pair_set, "mirror": mirror_set, "resistor": resistor_set, "capacitor": capacitor_set, "ring": ring_set}
+CHECKS = {"mos": mos.check, "pair": pair.check, "mirror": mirror.check, "resistor": resistor.check, "capacitor": capacitor.check,
+          "ring": ring.check}
 
 
 def accepted(kit, primitive, values):

@@ -98,3 +98,23 @@ def test_unfinished_log_fails(copy):
     (folder / f"{CELL}.lvsdb").unlink()
     log.write_text("".join(lines))
     assert lvs.verdict(folder, CELL, CELL) == f"the deck wrote no {CELL}.lvsdb"
+
+
+# Cards for the deck
+
+def test_kit_devices_become_elements():
+    text = "\n".join([
+        ".subckt cell A B T S",
+        "XM1 A T S S sg13_lv_nmos w=1u l=0.13u ng=1",
+        "XR1 A B S rppd w=1u l=5u b=0",
+        "XR2 S S S rppd w=1u l=5u b=0",
+        "XC1 T B cap_cmim w=5u l=5u",
+        "XC2 S S cap_cmim w=5u l=5u",
+        ".ends cell",
+    ])
+    cards = lvs.cdl(kits.load("sg13g2"), text, "cell").splitlines()
+    print("\n".join(cards))
+    assert "MM1 A T S S sg13_lv_nmos w=1u l=0.13u ng=1" in cards
+    assert "RR1 A B S rppd w=1u l=5u b=0" in cards
+    assert not any(card.startswith("RR2") for card in cards)
+    assert "CC1 T B cap_cmim w=5u l=5u" in cards and "CC2 S S cap_cmim w=5u l=5u" in cards
