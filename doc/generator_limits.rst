@@ -6,7 +6,7 @@ Every parameter that a kit module accepts should draw a cell that is clean in th
 Limits
 ------
 
-A parameter outside its limit raises a ``ValueError`` that names the parameter, the value, the limit and the rule behind it. The lower limits come from the kit's rules. The shortest res_xhigh_po body is 0.51 um, because Magic trims 0.08 um off each end of the body before it checks poly.1a. The upper limits of ``bus_width`` come from latch-up. The others are set by the generators.
+A parameter outside its limit raises a ``ValueError`` that names the parameter, the value, the limit and the rule behind it. The lower limits come from the kit's rules. On SG13G2 the least MIM side is 1.145 um, because a square of 1.14 um stays under the 1.30 um² of MIM.f. The shortest res_xhigh_po body is 0.51 um, because Magic trims 0.08 um off each end of the body before it checks poly.1a. The upper limits of ``bus_width`` come from latch-up. The others are set by the generators.
 
 .. list-table::
    :header-rows: 1
@@ -47,6 +47,10 @@ A parameter outside its limit raises a ``ValueError`` that names the parameter, 
      - ``l`` of a resistor unit
      - 0.50 to 100 um
      - 0.51 to 100 um
+   * - ``capacitor_w``, ``capacitor_l``
+     - ``w`` and ``l`` of a MIM unit
+     - 1.145 to 50 um
+     - 1 to 30 um
    * - ``ring_width``
      - ``tie_width`` and the ring's ``width``
      - 0.30 to 6 um
@@ -147,5 +151,7 @@ The first sweep ran with seed 1 and 25 sets of each primitive, after the strips 
      - not run, SG13G2 only
 
 A sweep of the resistor array alone, with seed 4 and 30 sets on each kit, first found the stubs and tracks of units with a width of an odd number of 5 nm steps off the 5 nm grid. With that mended, all 30 cells of each kit pass ``drc`` and ``lvs``, and the SG13G2 cells pass the wide-metal rule.
+
+A sweep of the capacitor array alone, with seed 5 and 12 sets on each kit, passes ``drc`` and ``lvs`` in every cell.
 
 The figures come from the sweep of the sources of this commit, judged by ``signoff run build/sweep/sweep_KIT.toml --only drc,lvs``. The sweep is not part of CI, since it takes about ten minutes.

@@ -1,7 +1,7 @@
 Test tiles
 ==========
 
-Each kit has one test tile, drawn from the parameter sets of ``tiles/tile.toml`` with only the kit changed. The tile holds the MOS, the pairs, the mirrors and the rings, each inside the rings a real block would give it, and each is also its own cell in the sign-off configuration. The tile's benches measure one instance of each primitive after extraction.
+Each kit has one test tile, drawn from the parameter sets of ``tiles/tile.toml`` with only the kit changed. The tile holds the MOS, the pairs, the mirrors, the resistor and capacitor arrays and the rings, each inside the rings a real block would give it, and each is also its own cell in the sign-off configuration. The tile's benches measure one instance of each primitive after extraction.
 
 Beside the cells that the benches measure, each tile holds MOS cells at the largest width and length that the kit modules accept, and MOS, pair and mirror cells with long gates and wide fingers, whose strips pass the wide-metal widths. The generator limits note explains them.
 
@@ -31,6 +31,10 @@ Benches
      - array of one unit against two in series, rppd w = 1 um on SG13G2 and res_xhigh_po w = 1.41 um on SKY130A, l = 5 um
      - both low ends at vdd/2, 10 uA into the one-unit group and 5 uA into the two-unit group, so that both groups see the same voltage
      - ``ratio_error_pct``, and each group's resistance
+   * - ``cap_array``
+     - array of one 15 by 15 um MIM unit against four, inside a ring of dummy units
+     - each group driven in turn with 1 V of AC at 1 MHz on vdd/2, every other net at AC ground, the capacitance taken from the current
+     - ``ratio_error_pct``, and each group's capacitance
 
 On SKY130A the ``mos`` bench measures the device with three contact columns, as the MOS drift note explains.
 
@@ -98,12 +102,46 @@ The figures below come from ``signoff run signoff/sg13_tile.toml`` and ``signoff
      - 0.058
      - 0.078
 
-``mos_drift`` on SKY130A is the one unmet row. It stays in ``signoff/pending`` with its best figure. The capacitor row waits for its primitive.
+   * - ``capacitor_ratio``
+     - 1 %
+     - SG13G2
+     - 0.46
+     - 0.42
+     - 0.51
+   * - 
+     - 
+     - SKY130A
+     - 0.23
+     - 0.20
+     - 0.25
+
+``mos_drift`` on SKY130A is the one unmet row. It stays in ``signoff/pending`` with its best figure. The SG13G2 tile ends SIGNOFF PASS, and the SKY130A tile ends SIGNOFF OPEN on that row alone.
+
+Capacitor unit size
+-------------------
+
+The wiring and the coupling between neighbouring top plates add about the same capacitance to every unit, so they weigh less on larger units. Three unit sizes were run with ``signoff sim`` on the ``cap_array`` bench, and the tile keeps the largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - SG13G2 at fast_cold
+     - SKY130A at fast_cold
+   * - 5 by 5 um
+     - 1.68 %
+     - 0.89 %
+   * - 10 by 10 um
+     - 0.78 %
+     - 0.39 %
+   * - 15 by 15 um
+     - 0.51 %
+     - 0.25 %
 
 Hand checks
 -----------
 
-Four figures are compared with a hand calculation or a second simulation in pytest.
+Five figures are compared with a hand calculation or a second simulation in pytest.
 
 .. list-table::
    :header-rows: 1
@@ -128,3 +166,7 @@ Four figures are compared with a hand calculation or a second simulation in pyte
      - SG13G2 resistance of the one-unit group at typical, from the kit's sheet and end resistance at the drawn w and l with the extracted wiring
      - 1383.0 ohm
      - 1383.03 ohm
+   * - ``test_cap_bench.py``
+     - SG13G2 capacitance of the one-unit group at typical, from the model's area and perimeter capacitance at the drawn size with the extracted wiring capacitance
+     - 356.49 fF
+     - 356.49 fF

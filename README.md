@@ -2,7 +2,7 @@
 
 Hebrix is a Python library of analog layout primitives written on klayout.db. Each primitive is described by one parameter set, from which Hebrix draws the layout, writes the SPICE subcircuit and writes the xschem symbol, so the three can't drift apart. The kit module maps the parameter set to the kit's devices, layers and rules. Two kits are drawn from the same parameter sets, IHP SG13G2 (`sg13g2`) and SkyWater SKY130A (`sky130a`).
 
-The primitives built so far are the multi-finger MOS, the matched pair, the cascoded current mirror, the resistor array and the substrate and well guard rings. They are laid into one test tile for each kit, generated from the same list, and `signoff` judges both tiles after extraction.
+The primitives built so far are the multi-finger MOS, the matched pair, the cascoded current mirror, the resistor array, the MIM capacitor array and the substrate and well guard rings. They are laid into one test tile for each kit, generated from the same list, and `signoff` judges both tiles after extraction.
 
 ## Building and testing
 
@@ -91,6 +91,15 @@ A mirror cell has the ports IN, OUT, CASC, S and B. Every unit is two fingers. T
 | `tie_width` | width of the substrate ring | 0.5 |
 
 A resistor array is one row of equal straight units, `rppd` on SG13G2 and `sky130_fd_pr__res_xhigh_po` on SKY130A, all in one orientation. SKY130A offers only the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um. The cell has a pair of ends for each group, A1 and B1, A2 and B2 and so on, on Metal3 tracks above and below the row, and B on the substrate ring. The dummies have both ends on B. The common-centroid order mirrors the row about its middle, so it takes at most one group with an odd count. The interdigitated order spreads each group evenly along the row.
+
+| Capacitor parameter | Meaning | Default |
+|---|---|---|
+| `w`, `l` | the dielectric of one unit, which is the extracted size | |
+| `units` | units of each group, for example `[1, 4]` | |
+| `dummy_tie` | the dummies' plates on the substrate ring (`substrate`) or on BOT1 (`bot`) | `substrate` |
+| `tie_width` | width of the substrate ring | 0.5 |
+
+A capacitor array is a square grid of equal MIM units, `cap_cmim` on SG13G2 and `sky130_fd_pr__cap_mim_m3_1` on SKY130A, inside a ring of dummy units. The core is the smallest odd square that holds every unit. Its units are placed in pairs about the centre, so each group's centroid is the centre and at most one group may have an odd count. The cell has TOP and BOT for each group, TOP1, BOT1, TOP2, BOT2 and so on, and B on the substrate ring. Each unit drops its top plate to a pad beside it, and straps run from both plates across the channel below its row, where each net has its own track. Every unit, dummies included, has the same straps, so each sees the same wiring.
 
 | Ring parameter | Meaning | Default |
 |---|---|---|
