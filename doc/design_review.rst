@@ -112,7 +112,7 @@ Findings on the revised benches and checks
      - A resistor-size check can't see series or parallel wiring. netgen merges series and parallel resistors and does not compare bodies, so four units in parallel match four in series at 16 times less resistance. An M3 gate resistor wired that way would unbalance the cancellation by about 24 % with no row to flag it.
      - medium
      - The project's own check computes the resistance between each group's ends in the extracted netlist from each resistor's w and l with the kit's sheet and end resistance, and holds it to the schematic's within 1 %.
-     - ``tests/test_resistor_network.py`` on the tile's arrays, with a case whose layout wires a series group in parallel and one whose schematic lengthens one unit by 10 %, both of which must fail.
+     - ``tests/test_resistor_network.py`` on the tile's arrays. Its cases lengthen one unit of the schematic by 10 %, split a series group into a longer and a shorter unit of the same sum, and wire a series group in parallel in the layout. The last is refused by the sign-off's own extraction, whose merged sizes differ, and the split lengths pass the sign-off's LVS, so only the project's check finds them.
      - built
    * - 15
      - Removing the buffer from the noise figure with the Friis sum and the voltage gain is off by about 0.9 dB, because the LNA's available gain into its output resistance is far below its voltage gain.
