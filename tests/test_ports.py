@@ -150,7 +150,7 @@ def test_kits_agree_on_ports_and_devices(index):
     per_kit = {"l", "w"} if "_res_" in first.name else {"l"}
     assert {key: value for key, value in first.values.items() if key not in per_kit} == {key: value for key, value in second.values.items() if key not in per_kit}
     assert first.ports == second.ports
-    terminals = {"_res_": 3, "_cap_": 2}.get(next((key for key in ("_res_", "_cap_") if key in first.name), ""), 4)
+    terminals = 3 if "_res_" in first.name else 2 if "_cap_" in first.name else 4
     assert [card.split()[1:1 + terminals] for card in first.devices] == [card.split()[1:1 + terminals] for card in second.devices]
     assert [fingers(card) for card in first.devices if card.startswith("XM")] == [fingers(card) for card in second.devices if card.startswith("XM")]
 
