@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 from . import kits
+from .spice import number
 
 TOLERANCE = 0.01
 
@@ -50,8 +51,6 @@ WIRE_PARAMETERS = {"r", "m"}
 IGNORED = set("cmdqj")
 IGNORED_DOTS = {".param", ".global", ".option", ".options", ".temp"}
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18, "": 1.0}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)(?:ohms?|m)?")
 
 # signoff extract keeps the schematic's port names on the .subckt line. Where it splits
 # a net into wiring it names the points NET__labelKxtN at device terminals and
@@ -198,12 +197,6 @@ def _kit(name):
 
 
 # Reading
-
-def number(text):
-    match = NUMBER.fullmatch(text.strip().lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    return float(match[1]) * SCALE[match[2]]
 
 
 def cards(path):

@@ -4,7 +4,6 @@ import argparse
 import dataclasses
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -17,6 +16,7 @@ from .block import new_block, new_layout
 from .draw import box, cut_area, cut_boxes, least_width, stack
 from .params import tag
 from .primitives import mos, ring
+from .spice import number
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "peer"
@@ -54,8 +54,6 @@ for cell in job["cells"]:
 layout.write(job["gds"], options)
 '''
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)")
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
 
 
@@ -327,12 +325,6 @@ def extracted(path):
 
 
 # Netlist reading
-
-def number(text):
-    match = NUMBER.fullmatch(text.strip().lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    return float(match[1]) * SCALE[match[2]]
 
 
 def cards(path):

@@ -1,6 +1,7 @@
 # Kit decks for the hand checks
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -39,3 +40,13 @@ def variant(folder, case, old, new):
     path = folder / "case.spice"
     path.write_text(text.replace(old, new))
     return path
+
+
+def figures(text, names):
+    """The named figures that a bench printed as name=value; a missing or garbled one fails."""
+    found = {}
+    for name in names:
+        match = re.search(rf"\b{name}=([-+0-9.eE]+)(?![\w.])", text)
+        assert match, f"the bench printed no {name}: {text[-1000:]}"
+        found[name] = float(match[1])
+    return found

@@ -1,7 +1,6 @@
 # Capacitor bench against a hand calculation
 
 import collections
-import re
 import sys
 from pathlib import Path
 
@@ -58,13 +57,7 @@ def group_capacitance(path, net):
     return total
 
 
-def bench_figures(text):
-    found = {}
-    for name in ("c_one_ff", "c_two_ff", "ratio_error_pct"):
-        match = re.search(rf"\b{name}=([-+0-9.eE]+)", text)
-        assert match, f"the bench printed no {name}: {text[-1000:]}"
-        found[name] = float(match[1])
-    return found
+FIGURES = ("c_one_ff", "c_two_ff", "ratio_error_pct")
 
 
 def test_bench_matches_hand_calculation(tmp_path):
@@ -79,8 +72,8 @@ def test_bench_matches_hand_calculation(tmp_path):
     # Run the bench at the typical corner
     text = kitspice.run(["signoff", "sim", "signoff/sg13_tile.toml", "cap_array", "--corner", "typical", "-j", "1",
                          "--out", str(tmp_path / "signoff")])
-    bench = bench_figures(text)
-    for name in ("c_one_ff", "c_two_ff", "ratio_error_pct"):
+    bench = kitspice.figures(text, FIGURES)
+    for name in FIGURES:
         print(f"{name}: bench {bench[name]:.6g}, hand {hand[name]:.6g}")
     assert bench["c_one_ff"] == pytest.approx(hand["c_one_ff"], rel=0.01)
     assert bench["c_two_ff"] == pytest.approx(hand["c_two_ff"], rel=0.01)
@@ -105,7 +98,7 @@ def test_hand_capacitance_of_a_small_netlist(tmp_path):
 @pytest.mark.parametrize("text", ["", "c_one_ff=1 c_two_ff=2", "c_one_ff=x c_two_ff=2 ratio_error_pct=1"])
 def test_missing_or_garbled_figures_fail(text):
     with pytest.raises(AssertionError):
-        bench_figures(text)
+        kitspice.figures(text, FIGURES)
 
 
 def test_netlist_without_devices_fails(tmp_path):

@@ -1,6 +1,5 @@
 # Resistor bench against a hand calculation
 
-import re
 import sys
 from pathlib import Path
 
@@ -16,13 +15,7 @@ import kitspice  # noqa: E402
 CELL = "sg13g2_res_w1_l5_u1x2_s_cc_d1"
 
 
-def bench_figures(text):
-    found = {}
-    for name in ("r_one_ohm", "r_two_ohm", "ratio_error_pct"):
-        match = re.search(rf"\b{name}=([-+0-9.eE]+)", text)
-        assert match, f"the bench printed no {name}: {text[-1000:]}"
-        found[name] = float(match[1])
-    return found
+FIGURES = ("r_one_ohm", "r_two_ohm", "ratio_error_pct")
 
 
 def test_bench_matches_hand_calculation(tmp_path):
@@ -37,8 +30,8 @@ def test_bench_matches_hand_calculation(tmp_path):
     # Run the bench at the typical corner
     text = kitspice.run(["signoff", "sim", "signoff/sg13_tile.toml", "resistor_array", "--corner", "typical", "-j", "1",
                          "--out", str(tmp_path / "signoff")])
-    bench = bench_figures(text)
-    for name in ("r_one_ohm", "r_two_ohm", "ratio_error_pct"):
+    bench = kitspice.figures(text, FIGURES)
+    for name in FIGURES:
         print(f"{name}: bench {bench[name]:.6g}, hand {hand[name]:.6g}")
     assert bench["r_one_ohm"] == pytest.approx(hand["r_one_ohm"], rel=0.005)
     assert bench["r_two_ohm"] == pytest.approx(hand["r_two_ohm"], rel=0.005)
@@ -48,4 +41,4 @@ def test_bench_matches_hand_calculation(tmp_path):
 @pytest.mark.parametrize("text", ["", "r_one_ohm=1 r_two_ohm=2", "r_one_ohm=x r_two_ohm=2 ratio_error_pct=1"])
 def test_missing_or_garbled_figures_fail(text):
     with pytest.raises(AssertionError):
-        bench_figures(text)
+        kitspice.figures(text, FIGURES)

@@ -47,6 +47,19 @@ def extract(config, cell, folder):
     return netlist
 
 
+def scaled(schematic, folder, scales):
+    """A copy of the schematic whose units of group 2 have their bodies lengthened by the given factors in turn."""
+    lines = schematic.read_text().splitlines()
+    members = [number for number, line in enumerate(lines) if line.startswith("XR") and re.search(r" (A2|B2|N2_\d+) ", f" {line} ")]
+    assert len(members) >= len(scales), members
+    for number, scale in zip(members, scales):
+        length = float(re.search(r" l=([0-9.]+)", lines[number])[1])
+        lines[number] = re.sub(r" l=[0-9.]+", f" l={round(length * scale, 4):g}", lines[number])
+    copy = folder / schematic.name
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     """Every resistor cell of both tiles, extracted once."""
@@ -73,12 +86,7 @@ def test_longer_unit_in_the_schematic_fails(extracted, tmp_path, kit_name):
     schematic = ROOT / "build" / kit_name / "spice" / f"{cell}.spice"
 
     # Lengthen the body of the first unit of group 2 by 10 %
-    lines = schematic.read_text().splitlines()
-    index = next(number for number, line in enumerate(lines) if line.startswith("XR") and " A2 " in f" {line} ")
-    length = float(re.search(r" l=([0-9.]+)", lines[index])[1])
-    lines[index] = re.sub(r" l=[0-9.]+", f" l={round(length * 1.1, 4):g}", lines[index])
-    copy = tmp_path / schematic.name
-    copy.write_text("\n".join(lines) + "\n")
+    copy = scaled(schematic, tmp_path, [1.1])
 
     comparison = network.compare(copy, extracted[kit_name, cell], group_ends(schematic), kit_name)
     print(comparison.failures)
@@ -130,14 +138,7 @@ def test_series_units_of_split_lengths_fail(extracted, tmp_path, kit_name):
     schematic = ROOT / "build" / kit_name / "spice" / f"{cell}.spice"
 
     # Draw group 2 in the schematic as one unit 10 % longer and one 10 % shorter, whose series sum is unchanged
-    lines = schematic.read_text().splitlines()
-    members = [number for number, line in enumerate(lines) if line.startswith("XR") and re.search(r" (A2|B2|N2_\d+) ", f" {line} ")]
-    assert len(members) == 2, members
-    for number, scale in zip(members, (1.1, 0.9)):
-        length = float(re.search(r" l=([0-9.]+)", lines[number])[1])
-        lines[number] = re.sub(r" l=[0-9.]+", f" l={round(length * scale, 4):g}", lines[number])
-    copy = tmp_path / schematic.name
-    copy.write_text("\n".join(lines) + "\n")
+    copy = scaled(schematic, tmp_path, [1.1, 0.9])
 
     comparison = network.compare(copy, extracted[kit_name, cell], group_ends(schematic), kit_name)
     print(comparison.failures)
