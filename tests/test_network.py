@@ -78,7 +78,7 @@ def test_xhigh_generic_name_equals_the_named_width():
 @pytest.mark.parametrize("kit, model, w, l, postsim", [
     ("sky130a", "rppd", 1.0, 5.0, False),
     ("sg13g2", "sky130_fd_pr__res_xhigh_po_0p35", None, 5.0, False),
-    ("gf180", "rppd", 1.0, 5.0, False),
+    ("nokit", "rppd", 1.0, 5.0, False),
     ("sg13g2", "rhigh", 1.0, 5.0, False),
     ("sky130a", "sky130_fd_pr__res_xhigh_po_0p35", None, 5.0, True),
     ("sky130a", "sky130_fd_pr__res_xhigh_po_0p35", 0.69, 5.0, False),
