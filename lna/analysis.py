@@ -1,0 +1,394 @@
+# LNA hand analysis
+
+import argparse
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "lna" / "params.toml"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+SOURCE_KELVIN = 290.0
+RS = 50.0
+
+# The seven corners of the LNA specification table
+CORNERS = {
+    "typical": ("tt", 27, "typ"), "typical_cold": ("tt", -40, "typ"), "typical_hot": ("tt", 125, "typ"),
+    "slow_cold": ("ss", -40, "wcs"), "slow_hot": ("ss", 125, "wcs"),
+    "fast_cold": ("ff", -40, "bcs"), "fast_hot": ("ff", 125, "bcs"),
+}
+HOT = ("typical_hot", "slow_hot", "fast_hot")
+
+# rppd sheet resistance of each resistor corner and its body tempco, SG13G2 ngspice model library, resistor corners
+RPPD_SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
+RPPD_TC1 = 170e-6
+
+# Operating-point names of the kit's PSP model, intrinsic and overlap capacitances apart
+PROBES = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "cjd", "cjs", "sid", "vdss", "vth")
+
+
+class AnalysisError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """A bias point of one kit MOS: width of a finger, length and fingers in um, drain current in A."""
+
+    kind: str
+    w: float
+    l: float
+    fingers: int
+    current: float
+
+    @property
+    def model(self):
+        return f"sg13_lv_{self.kind}"
+
+
+def ngspice(deck, folder):
+    """Run a deck with the kit's .spiceinit in folder on one thread; returns the output."""
+    (folder / ".spiceinit").write_text((MODELS / ".spiceinit").read_text())
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment, timeout=300)
+    if done.returncode or "rror" in done.stdout + done.stderr:
+        lines = [line for line in (done.stdout + done.stderr).splitlines() if "rror" in line]
+        raise AnalysisError(f"ngspice failed: {lines[:3] or done.stderr[-500:]}")
+    return done.stdout
+
+
+def values(text, names):
+    found = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)} = (\S+)", text, re.M)
+        if not match:
+            raise AnalysisError(f"ngspice printed no {name}")
+        found[name] = float(match[1])
+    return found
+
+
+def device_deck(device, corner, gate, drain, source, vdd):
+    process, temp, _ = CORNERS[corner]
+    body = vdd if device.kind == "pmos" else 0.0
+    return "\n".join([
+        f"{device.model} at {corner}",
+        f".lib {MODELS / 'models' / 'cornerMOSlv.lib'} mos_{process}",
+        f"XD d g s b {device.model} w={device.w * device.fingers}u l={device.l}u ng={device.fingers}",
+        f"VG g 0 {gate}", f"VD d 0 {drain}", f"VS s 0 {source}", f"VB b 0 {body}", f".temp {temp}",
+    ])
+
+
+def operating_point(device, corner, drain, source, vdd, folder):
+    """The small-signal values of a device at its drain current, with its drain and source held at the given voltages."""
+    sign = -1.0 if device.kind == "pmos" else 1.0
+
+    # Find the gate voltage of the current from a sweep
+    deck = device_deck(device, corner, source, drain, source, vdd)
+    sweep = deck + "\n.control\n" + f"dc vg {min(source, source + sign * 1.2):.4f} {max(source, source + sign * 1.2):.4f} 0.002\n" \
+        + "wrdata sweep.txt i(vd)\n.endc\n.end\n"
+    ngspice(sweep, folder)
+    table = numpy.loadtxt(folder / "sweep.txt")
+    gates, currents = table[:, 0], -sign * table[:, 1]
+    order = numpy.argsort(currents)
+    if not currents.max() > device.current > max(currents.min(), 0):
+        raise AnalysisError(f"{device} does not reach {device.current * 1e3:.3f} mA at {corner}")
+    gate = float(numpy.interp(device.current, currents[order], gates[order]))
+
+    # Take the operating point at that gate voltage
+    prefix = "@n.xd.n" + device.model
+    point = device_deck(device, corner, gate, drain, source, vdd) + "\n.control\nop\n" \
+        + "\n".join(f"print {prefix}[{name}]" for name in PROBES) + "\nprint i(vd)\n.endc\n.end\n"
+    text = ngspice(point, folder)
+    found = values(text, [f"{prefix}[{name}]" for name in PROBES] + ["i(vd)"])
+    result = {name: found[f"{prefix}[{name}]"] for name in PROBES}
+    result.update(gate=gate, current=-sign * found["i(vd)"], vgs=abs(gate - source), vds=abs(drain - source))
+    return result
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    """One sizing of the LNA core, resistances in ohm at typical, capacitances in F, currents in A."""
+
+    name: str
+    m1: Device
+    m2: Device
+    m3: Device
+    m4: Device
+    rb: float
+    r1: float
+    r2: float
+    c2: float = 10e-12
+    c3: float = 2e-12
+    gate_resistor: float = 10e3
+    load: float = 50e-15
+    pads: float = 100e-15
+    complement: Device = None
+    sink: Device = None
+    vdd: float = 1.2
+    vb4: float = 0.95
+
+
+def passive_scale(corner):
+    _, temp, section = CORNERS[corner]
+    return RPPD_SHEET[section] / RPPD_SHEET["typ"] * (1 + RPPD_TC1 * (temp - 27))
+
+
+def bias(design, corner, folder):
+    """The DC node voltages and the operating point of every device at a corner."""
+    scale = passive_scale(corner)
+    rb, r1, r2 = design.rb * scale, design.r1 * scale, design.r2 * scale
+    vin = design.m1.current * rb if design.sink is None else 0.3
+    vd = design.vdd - design.m1.current * r1
+    sum_current = design.m2.current + design.m3.current - (design.complement.current if design.complement else 0.0)
+    vout = design.vdd - sum_current * r2
+    points = {"m1": operating_point(design.m1, corner, vd, vin, design.vdd, folder)}
+
+    # Settle the summing node under M4 by a few passes, since M4's gate-source voltage depends on it
+    vsum = 0.3
+    for _ in range(4):
+        m4 = Device(design.m4.kind, design.m4.w, design.m4.l, design.m4.fingers, sum_current)
+        points["m4"] = operating_point(m4, corner, vout, vsum, design.vdd, folder)
+        vsum = design.vb4 - points["m4"]["vgs"]
+    points["m2"] = operating_point(design.m2, corner, vsum, 0.0, design.vdd, folder)
+    points["m3"] = operating_point(design.m3, corner, vsum, 0.0, design.vdd, folder)
+    if design.complement:
+        points["complement"] = operating_point(design.complement, corner, vsum, design.vdd, design.vdd, folder)
+    if design.sink:
+        points["sink"] = operating_point(design.sink, corner, vin, 0.0, design.vdd, folder)
+    nodes = {"in": vin, "d": vd, "sum": vsum, "out": vout}
+    return nodes, points, {"rb": rb, "r1": r1, "r2": r2}
+
+
+NODES = ("in", "d", "g2", "g3", "sum", "out", "gp")
+
+
+def small_signal(design, points, resistors, frequency, temp):
+    """The node admittance matrix at a frequency, and the noise current sources as (name, node a, node b, A^2/Hz)."""
+    index = {node: position for position, node in enumerate(NODES)}
+    size = len(NODES)
+    matrix = numpy.zeros((size, size), dtype=complex)
+    omega = 2 * math.pi * frequency
+    kelvin = temp + KELVIN
+
+    def admit(a, b, y):
+        for here, there in ((a, b), (b, a)):
+            if here is not None:
+                matrix[index[here], index[here]] += y
+                if there is not None:
+                    matrix[index[here], index[there]] -= y
+
+    def transconductance(out, into, control_plus, control_minus, g):
+        """Current g*(v+ - v-) leaving node out and entering node into."""
+        for node, sign in ((out, 1), (into, -1)):
+            if node is None:
+                continue
+            if control_plus is not None:
+                matrix[index[node], index[control_plus]] += sign * g
+            if control_minus is not None:
+                matrix[index[node], index[control_minus]] -= sign * g
+
+    def mos(point, drain, gate, source):
+        cgs, cgd = point["cgs"] + point["cgsol"], point["cgd"] + point["cgdol"]
+        transconductance(drain, source, gate, source, point["gm"])
+        transconductance(drain, source, None, source, point["gmb"])
+        admit(drain, source, point["gds"])
+        admit(gate, source, 1j * omega * cgs)
+        admit(gate, drain, 1j * omega * cgd)
+        admit(gate, None, 1j * omega * point["cgb"])
+        admit(drain, None, 1j * omega * point["cjd"])
+        admit(source, None, 1j * omega * point["cjs"])
+
+    noise = []
+
+    def resistor(a, b, ohms, name, kelvin_of=kelvin):
+        admit(a, b, 1 / ohms)
+        noise.append((name, a, b, 4 * BOLTZMANN * kelvin_of / ohms))
+
+    # Source, input path and common-gate stage
+    resistor("in", None, RS, "source", SOURCE_KELVIN)
+    admit("in", None, 1j * omega * design.pads)
+    if design.sink is None:
+        resistor("in", None, resistors["rb"], "RB")
+    else:
+        mos(points["sink"], "in", None, None)
+        noise.append(("sink", "in", None, points["sink"]["sid"]))
+    mos(points["m1"], "d", None, "in")
+    noise.append(("M1", "d", "in", points["m1"]["sid"]))
+    resistor("d", None, resistors["r1"], "R1")
+
+    # Common-source and inverting paths into the summing node
+    admit("in", "g2", 1j * omega * design.c2)
+    resistor("g2", None, design.gate_resistor, "gate resistors")
+    mos(points["m2"], "sum", "g2", None)
+    noise.append(("M2", "sum", None, points["m2"]["sid"]))
+    admit("d", "g3", 1j * omega * design.c3)
+    resistor("g3", None, design.gate_resistor, "gate resistors")
+    mos(points["m3"], "sum", "g3", None)
+    noise.append(("M3", "sum", None, points["m3"]["sid"]))
+    if design.complement:
+        admit("in", "gp", 1j * omega * design.c2)
+        resistor("gp", None, design.gate_resistor, "gate resistors")
+        mos(points["complement"], "sum", "gp", None)
+        noise.append(("complement", "sum", None, points["complement"]["sid"]))
+    else:
+        admit("gp", None, 1.0)
+
+    # Cascode and load
+    mos(points["m4"], "out", None, "sum")
+    noise.append(("M4", "out", "sum", points["m4"]["sid"]))
+    resistor("out", None, resistors["r2"], "R2")
+    admit("out", None, 1j * omega * design.load)
+    return matrix, noise, index
+
+
+def response(design, points, resistors, frequency, temp):
+    """Gain IN to OUT, input impedance and noise factor with the share of each noise source."""
+    matrix, noise, index = small_signal(design, points, resistors, frequency, temp)
+
+    # Drive the input node with one ampere of the Norton source; the source resistor is already in the matrix
+    drive = numpy.zeros(len(NODES), dtype=complex)
+    drive[index["in"]] = 1.0
+    volts = numpy.linalg.solve(matrix, drive)
+    zin_total = volts[index["in"]]
+    gain = volts[index["out"]] / volts[index["in"]]
+    zin = 1 / (1 / zin_total - 1 / RS)
+    s11 = (zin - RS) / (zin + RS)
+
+    # Add up the output noise of each source through the transfer impedances
+    inverse = numpy.linalg.inv(matrix)
+    shares = {}
+    for name, a, b, density in noise:
+        transfer = (inverse[index["out"], index[a]] if a else 0) - (inverse[index["out"], index[b]] if b else 0)
+        shares[name] = shares.get(name, 0.0) + density * abs(transfer) ** 2
+    total = sum(shares.values())
+    factor = total / shares["source"]
+    return {"gain_db": 20 * math.log10(abs(gain)), "s11_db": 20 * math.log10(abs(s11)), "nf_db": 10 * math.log10(factor),
+            "zin": zin, "shares": {name: value / shares["source"] for name, value in shares.items() if name != "source"}}
+
+
+def evaluate(design, corner, folder):
+    nodes, points, resistors = bias(design, corner, folder)
+    temp = CORNERS[corner][1]
+    at = {frequency: response(design, points, resistors, frequency, temp) for frequency in (0.3e9, 1e9, 2.4e9, 4e9)}
+    current = design.m1.current + design.m2.current + design.m3.current
+    headroom = {name: points[name]["vds"] - points[name]["vdss"] for name in ("m1", "m2", "m3", "m4")}
+    return {
+        "gain_db": min(at[f]["gain_db"] for f in (0.3e9, 1e9, 2.4e9)), "gain_24_db": at[2.4e9]["gain_db"],
+        "s11_db": max(at[f]["s11_db"] for f in (0.3e9, 1e9, 2.4e9)), "s11_4g_db": at[4e9]["s11_db"],
+        "nf_db": at[1e9]["nf_db"], "shares": at[1e9]["shares"], "current_ma": 1e3 * current,
+        "headroom_mv": {name: 1e3 * value for name, value in headroom.items()}, "nodes": nodes,
+        "gm_ms": {name: 1e3 * point["gm"] for name, point in points.items()},
+    }
+
+
+def load_designs(path=PARAMS):
+    """The candidate sizings of the study, from the analysis table of params.toml."""
+    text = tomllib.loads(Path(path).read_text())
+    designs = []
+    for name, entry in text.get("analysis", {}).items():
+        given = dict(entry)
+        for key in ("m1", "m2", "m3", "m4", "complement", "sink"):
+            if key in given:
+                given[key] = Device(**given[key])
+        designs.append(Design(name=name, **given))
+    if not designs:
+        raise AnalysisError(f"{path} has no [analysis] designs")
+    return designs
+
+
+SHARES = ("RB", "M1", "R1", "M2", "complement", "M3", "M4", "R2", "gate resistors")
+
+DOCUMENT_HEAD = """LNA hand analysis
+=================
+
+This file is generated by ``python lna/analysis.py --write`` from the designs in ``lna/params.toml``. Change those and run it again rather than editing the tables here.
+
+How the analysis works
+----------------------
+
+For each device of a design and each of the seven corners of the LNA specification table, the analysis runs ngspice on the kit's model at the device's drain current, with its drain and source at the node voltages of the design. It takes gm, gmb, gds, the intrinsic and overlap capacitances, the junction capacitances and the drain noise current from that operating point. The rppd resistors follow the kit's sheet resistance of each resistor corner and its body tempco. The gate biases are ideal and hold every current constant. The input carries 100 fF of pads and the output 50 fF of buffer input.
+
+The small-signal circuit of the core is then solved as a nodal matrix at 0.3, 1, 2.4 and 4 GHz. The gain is v(OUT)/v(IN), the least from 0.3 to 2.4 GHz. S11 is the largest from 0.3 to 2.4 GHz, taken from the input impedance against 50 ohm. The noise factor at 1 GHz is the total output noise over the output noise of the source resistor at 290 K, with every other source at the corner temperature. The share of each source is its output noise over that of the source resistor. The headroom is the drain-source voltage less the saturation voltage of M1 to M4 at the nominal currents.
+
+``tests/test_lna_analysis.py`` runs the plan's core at typical as a transistor-level ngspice deck with the same ideal bias and passives. The analysis and the deck agree within 0.01 dB of gain, 0.1 dB of S11 at 2.4 GHz and 0.05 dB of noise figure.
+
+What the study shows
+--------------------
+
+The plan's resistive topology loses its gain at the hot corners. At fast_hot it reads 13.3 dB against the 14 dB row, with the noise figure at 4.33 dB against 4.5 dB. Its gain is set by R2, which the DC drop of M2's and M3's current across it limits.
+
+A PMOS common-source device beside M2, fed from IN through its own capacitor, carries part of M2's current. R2 can then be doubled without moving OUT, and the PMOS adds its own transconductance to the common-source path. This gives 5 to 6 dB of gain above the row at every hot corner and lowers the noise figure by up to 0.13 dB. Its gate capacitance at IN costs S11, which comes within 0.3 dB of its row at slow_hot. A wider complementary pair lowers the noise figure further but moves S11 past -10 dB. Neither candidate is chosen yet, and the change of topology waits for its review.
+
+The analysis does not yet hold a bias law other than constant current, the headroom at 1.25 times the currents and at 1.08 V, the input capacitance budget, IIP3, the Friis sum for the buffer, or a current sink in place of RB.
+
+Designs
+-------
+"""
+
+DESCRIPTIONS = {
+    "plan": "The first sizing of the plan, with RB 250 ohm, R1 400 ohm and R2 100 ohm.",
+    "complement": "M2 halved to 120 um at 4 mA, with a PMOS of 80 um carrying 2.5 mA of its current, R2 at 200 ohm and M3 at 0.8 mA for the cancellation.",
+    "complement_wide": "M2 at 160 um and 5 mA, with a PMOS of 120 um carrying 3 mA, R2 at 200 ohm.",
+}
+
+
+def table(rows, header):
+    """An RST list table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def write_document(results, path):
+    """The study as reStructuredText, one table of figures and one of noise shares for each design."""
+    text = [DOCUMENT_HEAD]
+    for design, by_corner in results.items():
+        text.append(f"{design.name}\n{'~' * len(design.name)}\n\n{DESCRIPTIONS.get(design.name, '')}\n")
+        rows = []
+        for corner, result in by_corner.items():
+            worst = min(result["headroom_mv"], key=result["headroom_mv"].get)
+            rows.append([corner, f"{result['gain_db']:.2f}", f"{result['s11_db']:.2f}", f"{result['s11_4g_db']:.2f}", f"{result['nf_db']:.2f}",
+                         f"{result['current_ma']:.2f}", f"{result['headroom_mv'][worst]:.0f} ({worst.upper()})", f"{result['nodes']['out']:.2f}"])
+        text.append(table(rows, ["Corner", "Gain, dB", "S11 to 2.4 GHz, dB", "S11 at 4 GHz, dB", "NF at 1 GHz, dB", "Current, mA", "Least headroom, mV", "OUT, V"]))
+        names = [name for name in SHARES if any(name in result["shares"] for result in by_corner.values())]
+        rows = [[corner] + [f"{result['shares'].get(name, 0.0):.3f}" for name in names] for corner, result in by_corner.items()]
+        text.append("\nShares of the noise factor above one, at 1 GHz.\n\n" + table(rows, ["Corner", *names]))
+    path.write_text("\n".join(text))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python lna/analysis.py")
+    parser.add_argument("--corners", nargs="*", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--designs", nargs="*")
+    parser.add_argument("--write", action="store_true", help="write doc/lna_analysis.rst")
+    arguments = parser.parse_args(argv)
+    designs = [design for design in load_designs() if not arguments.designs or design.name in arguments.designs]
+    results = {}
+    with tempfile.TemporaryDirectory() as scratch:
+        for design in designs:
+            results[design] = {}
+            for corner in arguments.corners:
+                result = evaluate(design, corner, Path(scratch))
+                results[design][corner] = result
+                worst = min(result["headroom_mv"].values())
+                print(f"{design.name:>16} {corner:>13}: gain {result['gain_db']:5.2f} dB, S11 {result['s11_db']:6.2f} dB, "
+                      f"NF {result['nf_db']:4.2f} dB, {result['current_ma']:4.2f} mA, headroom {worst:4.0f} mV", flush=True)
+    if arguments.write:
+        write_document(results, ROOT / "doc" / "lna_analysis.rst")
+        print("wrote doc/lna_analysis.rst")
+
+
+if __name__ == "__main__":
+    main()

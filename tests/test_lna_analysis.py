@@ -1,0 +1,96 @@
+# LNA hand analysis against a transistor-level simulation
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "lna"))
+
+import analysis  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "lna_core.sp"
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return next(design for design in analysis.load_designs() if design.name == "plan")
+
+
+def simulate(design, nodes, points, folder):
+    """The plan's core in ngspice with the kit's models, ideal bias and the hand analysis's passives."""
+    fill = {
+        "models": analysis.MODELS / "models", "dtemp": 16.85 - 27,
+        "rb": design.rb, "r1": design.r1, "r2": design.r2, "vb4": design.vb4,
+        "vb1": nodes["in"] + points["m1"]["vgs"], "vb2": points["m2"]["vgs"], "vb3": points["m3"]["vgs"],
+    }
+    for index, name in enumerate(("m1", "m2", "m3", "m4"), start=1):
+        device = getattr(design, name)
+        fill[f"w{index}"], fill[f"f{index}"] = device.w * device.fingers, device.fingers
+    text = analysis.ngspice(CASE.read_text().format(**fill), folder)
+    found = {}
+    for name in ("-i(vdd)", "gain[0]", "gain[2]", "s11[2]", "nf"):
+        match = re.search(rf"^{re.escape(name)} = (\S+)", text, re.M)
+        assert match, f"ngspice printed no {name}"
+        found[name] = float(match[1])
+    return found
+
+
+def test_hand_analysis_matches_simulation_at_typical(plan, tmp_path):
+    nodes, points, resistors = analysis.bias(plan, "typical", tmp_path)
+    hand = {frequency: analysis.response(plan, points, resistors, frequency, 27) for frequency in (1e9, 2.4e9)}
+    sim = simulate(plan, nodes, points, tmp_path)
+    pairs = {
+        "supply current, mA": (1e3 * (plan.m1.current + plan.m2.current + plan.m3.current), 1e3 * sim["-i(vdd)"]),
+        "gain at 1 GHz, dB": (hand[1e9]["gain_db"], 20 * math.log10(sim["gain[0]"])),
+        "gain at 2.4 GHz, dB": (hand[2.4e9]["gain_db"], 20 * math.log10(sim["gain[2]"])),
+        "S11 at 2.4 GHz, dB": (hand[2.4e9]["s11_db"], 20 * math.log10(sim["s11[2]"])),
+        "NF at 1 GHz, dB": (hand[1e9]["nf_db"], 10 * math.log10(sim["nf"])),
+    }
+    for name, (by_hand, simulated) in pairs.items():
+        print(f"{name}: hand {by_hand:.3f}, simulation {simulated:.3f}")
+    assert pairs["supply current, mA"][1] == pytest.approx(pairs["supply current, mA"][0], rel=0.05)
+    assert abs(pairs["gain at 1 GHz, dB"][0] - pairs["gain at 1 GHz, dB"][1]) < 1.0
+    assert abs(pairs["gain at 2.4 GHz, dB"][0] - pairs["gain at 2.4 GHz, dB"][1]) < 1.0
+    assert abs(pairs["S11 at 2.4 GHz, dB"][0] - pairs["S11 at 2.4 GHz, dB"][1]) < 2.0
+    assert abs(pairs["NF at 1 GHz, dB"][0] - pairs["NF at 1 GHz, dB"][1]) < 0.5
+
+
+def test_cancelling_path_sign_matters(plan, tmp_path):
+    nodes, points, resistors = analysis.bias(plan, "typical", tmp_path)
+    normal = analysis.response(plan, points, resistors, 1e9, 27)
+
+    # Turn the inverting path round, as a swapped sign of M3 would, and expect the gain to fall and the noise to rise
+    flipped = dict(points)
+    flipped["m3"] = dict(points["m3"], gm=-points["m3"]["gm"])
+    wrong = analysis.response(plan, flipped, resistors, 1e9, 27)
+    print(f"normal gain {normal['gain_db']:.2f} dB, NF {normal['nf_db']:.2f} dB; flipped {wrong['gain_db']:.2f} dB, {wrong['nf_db']:.2f} dB")
+    assert wrong["gain_db"] < normal["gain_db"] - 1 and wrong["nf_db"] > normal["nf_db"] + 0.5
+
+
+def test_device_current_out_of_reach_fails(tmp_path):
+    device = analysis.Device("nmos", 5.0, 0.13, 1, 1.0)
+    with pytest.raises(analysis.AnalysisError, match="does not reach"):
+        analysis.operating_point(device, "typical", 0.6, 0.0, 1.2, tmp_path)
+
+
+def test_designs_without_analysis_table_fail(tmp_path):
+    path = tmp_path / "params.toml"
+    path.write_text("[other]\nkey = 1\n")
+    with pytest.raises(analysis.AnalysisError, match="no \\[analysis\\]"):
+        analysis.load_designs(path)
+
+
+def test_document_tables_carry_each_figure(tmp_path):
+    design = analysis.Design("plan", *(analysis.Device("nmos", 5.0, 0.13, 1, 1e-3) for _ in range(4)), rb=250.0, r1=400.0, r2=100.0)
+    result = {"gain_db": 15.25, "s11_db": -11.5, "s11_4g_db": -8.25, "nf_db": 3.125, "current_ma": 6.5,
+              "headroom_mv": {"m1": 120.0, "m4": 71.0}, "nodes": {"out": 0.65}, "shares": {"RB": 0.2, "M2": 0.25}}
+    path = tmp_path / "analysis.rst"
+    analysis.write_document({design: {"typical": result, "fast_hot": dict(result, nf_db=4.5)}}, path)
+    text = path.read_text()
+    print(text[-800:])
+    for figure in ("15.25", "-11.50", "-8.25", "3.12", "4.50", "6.50", "71 (M4)", "0.65", "0.200", "0.250"):
+        assert figure in text, figure
