@@ -114,8 +114,9 @@ A capacitor array is a square grid of equal MIM units, `cap_cmim` on SG13G2 and 
 |---|---|
 | `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles and the KLayout LVS runner |
 | `tiles/tile.toml` | the parameter sets of both test tiles, with per-kit values where the kits differ |
-| `benches/` | one folder of xschem testbenches for each kit, and the wiring hand check |
+| `benches/` | one folder of xschem testbenches for each kit, the wiring hand check, the headroom command bench and the LNA's S-parameter post script |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
 | `rules/` | the project's own KLayout rule scripts |
-| `doc/` | the test tiles and their results, the generator limits, the design review, the MOS drift note and the device-size peer check |
+| `lna/` | the LNA's parameter sets and its hand analysis, `python lna/analysis.py --write`, which writes the LNA hand analysis note in `doc/` |
+| `doc/` | the test tiles and their results, the generator limits, the design review, the MOS drift note, the device-size peer check and the LNA hand analysis |
