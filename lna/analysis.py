@@ -273,7 +273,26 @@ def response(design, points, resistors, frequency, temp):
     total = sum(shares.values())
     factor = total / shares["source"]
     return {"gain_db": 20 * math.log10(abs(gain)), "s11_db": 20 * math.log10(abs(s11)), "nf_db": 10 * math.log10(factor),
-            "zin": zin, "shares": {name: value / shares["source"] for name, value in shares.items() if name != "source"}}
+            "zin": zin, "cin_ff": 1e15 * (1 / zin).imag / (2 * math.pi * frequency), "shares": {name: value / shares["source"] for name, value in shares.items() if name != "source"}}
+
+
+def scaled(design, factor, vdd):
+    """The design with every current multiplied by factor and the supply at vdd."""
+    devices = {key: dataclasses.replace(getattr(design, key), current=getattr(design, key).current * factor)
+               for key in ("m1", "m2", "m3", "m4", "complement", "sink") if getattr(design, key)}
+    return dataclasses.replace(design, vdd=vdd, **devices)
+
+
+def headroom(points):
+    return {name: 1e3 * (point["vds"] - point["vdss"]) for name, point in points.items() if name != "sink"}
+
+
+def stressed_headroom(design, corner, folder, factor, vdd):
+    """The headroom with the currents and supply of a budget case; a case with no operating point says so."""
+    try:
+        return headroom(bias(scaled(design, factor, vdd), corner, folder)[1])
+    except AnalysisError as error:
+        return str(error)
 
 
 def evaluate(design, corner, folder):
@@ -281,12 +300,13 @@ def evaluate(design, corner, folder):
     temp = CORNERS[corner][1]
     at = {frequency: response(design, points, resistors, frequency, temp) for frequency in (0.3e9, 1e9, 2.4e9, 4e9)}
     current = design.m1.current + design.m2.current + design.m3.current
-    headroom = {name: points[name]["vds"] - points[name]["vdss"] for name in ("m1", "m2", "m3", "m4")}
     return {
         "gain_db": min(at[f]["gain_db"] for f in (0.3e9, 1e9, 2.4e9)), "gain_24_db": at[2.4e9]["gain_db"],
         "s11_db": max(at[f]["s11_db"] for f in (0.3e9, 1e9, 2.4e9)), "s11_4g_db": at[4e9]["s11_db"],
-        "nf_db": at[1e9]["nf_db"], "shares": at[1e9]["shares"], "current_ma": 1e3 * current,
-        "headroom_mv": {name: 1e3 * value for name, value in headroom.items()}, "nodes": nodes,
+        "nf_db": at[1e9]["nf_db"], "shares": at[1e9]["shares"], "current_ma": 1e3 * current, "cin_ff": at[2.4e9]["cin_ff"],
+        "headroom_mv": headroom(points), "nodes": nodes,
+        "headroom_high_mv": stressed_headroom(design, corner, folder, 1.25, design.vdd),
+        "headroom_low_supply_mv": stressed_headroom(design, corner, folder, 1.0, 1.08),
         "gm_ms": {name: 1e3 * point["gm"] for name, point in points.items()},
     }
 
@@ -318,7 +338,7 @@ How the analysis works
 
 For each device of a design and each of the seven corners of the LNA specification table, the analysis runs ngspice on the kit's model at the device's drain current, with its drain and source at the node voltages of the design. It takes gm, gmb, gds, the intrinsic and overlap capacitances, the junction capacitances and the drain noise current from that operating point. The rppd resistors follow the kit's sheet resistance of each resistor corner and its body tempco. The gate biases are ideal and hold every current constant. The input carries 100 fF of pads and the output 50 fF of buffer input.
 
-The small-signal circuit of the core is then solved as a nodal matrix at 0.3, 1, 2.4 and 4 GHz. The gain is v(OUT)/v(IN), the least from 0.3 to 2.4 GHz. S11 is the largest from 0.3 to 2.4 GHz, taken from the input impedance against 50 ohm. The noise factor at 1 GHz is the total output noise over the output noise of the source resistor at 290 K, with every other source at the corner temperature. The share of each source is its output noise over that of the source resistor. The headroom is the drain-source voltage less the saturation voltage of M1 to M4 at the nominal currents.
+The small-signal circuit of the core is then solved as a nodal matrix at 0.3, 1, 2.4 and 4 GHz. The gain is v(OUT)/v(IN), the least from 0.3 to 2.4 GHz. S11 is the largest from 0.3 to 2.4 GHz, taken from the input impedance against 50 ohm. The noise factor at 1 GHz is the total output noise over the output noise of the source resistor at 290 K, with every other source at the corner temperature. The share of each source is its output noise over that of the source resistor. The headroom is the drain-source voltage less the saturation voltage of every device, the least of them in the tables, at the nominal currents, at 1.25 times every current and at a supply of 1.08 V with VB4 held at 0.95 V. A budget case in which a device can't carry its current says so in its cell. The input capacitance is the imaginary part of the input admittance at 2.4 GHz over the angular frequency, against a budget of 880 fF.
 
 ``tests/test_lna_analysis.py`` runs the plan's core at typical as a transistor-level ngspice deck with the same ideal bias and passives. The analysis and the deck agree within 0.01 dB of gain, 0.1 dB of S11 at 2.4 GHz and 0.05 dB of noise figure.
 
@@ -327,9 +347,9 @@ What the study shows
 
 The plan's resistive topology loses its gain at the hot corners. At fast_hot it reads 13.3 dB against the 14 dB row, with the noise figure at 4.33 dB against 4.5 dB. Its gain is set by R2, which the DC drop of M2's and M3's current across it limits.
 
-A PMOS common-source device beside M2, fed from IN through its own capacitor, carries part of M2's current. R2 can then be doubled without moving OUT, and the PMOS adds its own transconductance to the common-source path. This gives 5 to 6 dB of gain above the row at every hot corner and lowers the noise figure by up to 0.13 dB. Its gate capacitance at IN costs S11, which comes within 0.3 dB of its row at slow_hot. A wider complementary pair lowers the noise figure further but moves S11 past -10 dB. Neither candidate is chosen yet, and the change of topology waits for its review.
+A PMOS common-source device beside M2, fed from IN through its own capacitor, carries part of M2's current. R2 can then be doubled without moving OUT, and the PMOS adds its own transconductance to the common-source path. This gives 5 to 6 dB of gain above the row at every hot corner and lowers the noise figure by up to 0.13 dB. Its gate capacitance at IN costs S11, which comes within 0.3 dB of its row at slow_hot. A wider complementary pair lowers the noise figure further but moves S11 past -10 dB. Neither candidate keeps every device in saturation at 1.25 times the currents. With the drop I1·(RB + R1) grown by a quarter, M1 loses 140 mV below saturation at slow_hot, and with every current grown M4 runs out of drain-source voltage at the hot corners. The budget case multiplies the currents at each corner's own passives, so it is harsher than the 1.25 that fast passives and 125 °C give together, but it shows that the drops across RB, R1 and R2 have to shrink before the sizing is fixed. Neither candidate is chosen yet, and the change of topology waits for its review.
 
-The analysis does not yet hold a bias law other than constant current, the headroom at 1.25 times the currents and at 1.08 V, the input capacitance budget, IIP3, the Friis sum for the buffer, or a current sink in place of RB.
+The analysis does not yet hold a bias law other than constant current, IIP3, the Friis sum for the buffer, or a current sink in place of RB.
 
 Designs
 -------
@@ -351,6 +371,14 @@ def table(rows, header):
     return "\n".join(lines) + "\n"
 
 
+def least(headrooms):
+    """The least headroom and its device, or the reason that a budget case has none."""
+    if isinstance(headrooms, str):
+        return f"none, {headrooms}"
+    worst = min(headrooms, key=headrooms.get)
+    return f"{headrooms[worst]:.0f} ({worst.upper()})"
+
+
 def write_document(results, path):
     """The study as reStructuredText, one table of figures and one of noise shares for each design."""
     text = [DOCUMENT_HEAD]
@@ -358,10 +386,11 @@ def write_document(results, path):
         text.append(f"{design.name}\n{'~' * len(design.name)}\n\n{DESCRIPTIONS.get(design.name, '')}\n")
         rows = []
         for corner, result in by_corner.items():
-            worst = min(result["headroom_mv"], key=result["headroom_mv"].get)
             rows.append([corner, f"{result['gain_db']:.2f}", f"{result['s11_db']:.2f}", f"{result['s11_4g_db']:.2f}", f"{result['nf_db']:.2f}",
-                         f"{result['current_ma']:.2f}", f"{result['headroom_mv'][worst]:.0f} ({worst.upper()})", f"{result['nodes']['out']:.2f}"])
-        text.append(table(rows, ["Corner", "Gain, dB", "S11 to 2.4 GHz, dB", "S11 at 4 GHz, dB", "NF at 1 GHz, dB", "Current, mA", "Least headroom, mV", "OUT, V"]))
+                         f"{result['current_ma']:.2f}", f"{result['cin_ff']:.0f}", least(result["headroom_mv"]),
+                         least(result["headroom_high_mv"]), least(result["headroom_low_supply_mv"]), f"{result['nodes']['out']:.2f}"])
+        text.append(table(rows, ["Corner", "Gain, dB", "S11 to 2.4 GHz, dB", "S11 at 4 GHz, dB", "NF at 1 GHz, dB", "Current, mA",
+                                 "Input capacitance at 2.4 GHz, fF", "Least headroom, mV", "At 1.25 times the currents, mV", "At 1.08 V, mV", "OUT, V"]))
         names = [name for name in SHARES if any(name in result["shares"] for result in by_corner.values())]
         rows = [[corner] + [f"{result['shares'].get(name, 0.0):.3f}" for name in names] for corner, result in by_corner.items()]
         text.append("\nShares of the noise factor above one, at 1 GHz.\n\n" + table(rows, ["Corner", *names]))

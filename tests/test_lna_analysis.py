@@ -87,10 +87,20 @@ def test_designs_without_analysis_table_fail(tmp_path):
 def test_document_tables_carry_each_figure(tmp_path):
     design = analysis.Design("plan", *(analysis.Device("nmos", 5.0, 0.13, 1, 1e-3) for _ in range(4)), rb=250.0, r1=400.0, r2=100.0)
     result = {"gain_db": 15.25, "s11_db": -11.5, "s11_4g_db": -8.25, "nf_db": 3.125, "current_ma": 6.5,
-              "headroom_mv": {"m1": 120.0, "m4": 71.0}, "nodes": {"out": 0.65}, "shares": {"RB": 0.2, "M2": 0.25}}
+              "headroom_mv": {"m1": 120.0, "m4": 71.0}, "nodes": {"out": 0.65}, "shares": {"RB": 0.2, "M2": 0.25}, "cin_ff": 612.0,
+              "headroom_high_mv": {"m1": 95.0, "m2": 40.0}, "headroom_low_supply_mv": "M4 does not reach 5 mA"}
     path = tmp_path / "analysis.rst"
     analysis.write_document({design: {"typical": result, "fast_hot": dict(result, nf_db=4.5)}}, path)
     text = path.read_text()
     print(text[-800:])
-    for figure in ("15.25", "-11.50", "-8.25", "3.12", "4.50", "6.50", "71 (M4)", "0.65", "0.200", "0.250"):
+    for figure in ("15.25", "-11.50", "-8.25", "3.12", "4.50", "6.50", "71 (M4)", "0.65", "0.200", "0.250", "612", "40 (M2)",
+                   "none, M4 does not reach 5 mA"):
         assert figure in text, figure
+
+
+@pytest.mark.parametrize("headrooms, expected", [
+    ({"m1": 50.0, "m2": 20.0}, "20 (M2)"), ({"m2": 20.0, "m1": 50.0}, "20 (M2)"), ({"m1": 20.0, "m2": 50.0}, "20 (M1)"),
+    ({"m1": -5.0, "m4": 3.0}, "-5 (M1)"), ("M1 does not reach 2 mA", "none, M1 does not reach 2 mA"),
+])
+def test_least_headroom_picks_the_smallest(headrooms, expected):
+    assert analysis.least(headrooms) == expected
