@@ -127,6 +127,70 @@ Findings on the revised benches and checks
      - The long-gate, wide-finger cells of both tiles, judged by ``signoff run`` in CI, and the wide-metal tests of ``tests/test_kits.py``.
      - built
 
+Review of the complementary common-source change
+-------------------------------------------------
+
+The hand analysis proposed a PMOS common-source device beside M2 that carries part of M2's current, so that R2 can be doubled. One reviewer who had no part in the change read only the requirements and the changed plan and ran it with the kit's models, ideal passives and two bias schemes. The reviewer found that the change does not hold as written. It is not adopted, and the findings below stand against any sizing that uses it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 17
+     - The noise figure with the complementary common-source path reads 4.51 dB at ff and 125 °C on the reviewer's bench, over the 4.5 dB row, and only 0.09 dB below the plan's topology.
+     - high
+     - The noise figure is shown at the hot corners at the design currents with 0.5 dB of margin within 8.8 mA before the sizing is fixed. The hand analysis reads 4.20 dB for the same sizing, and the difference is not explained yet.
+     - The noise figure at all seven corners with the drawn bias circuit.
+     - open, the sizing is not chosen
+   * - 18
+     - The DC current of M4 and R2 is the difference of the currents of M2 and the PMOS. With replica bias M4 carries 1.43 to 1.56 mA instead of 2.30 mA and OUT sits 0.14 V high, and over 30 seeds M4's current spreads by 11 % against 5 % for the plan.
+     - high
+     - Replicas whose drain voltage matches each main device, from one reference and one bias law, or a slow loop that sets the PMOS gate from OUT against a copy of R2's drop.
+     - DC at the seven corners, at 1.0 and 1.25 times the currents and at 1.2 and 1.08 V, and a 30-seed mismatch run with limits on M4's current and OUT.
+     - open, the bias is not drawn
+   * - 19
+     - A PMOS gate bias referenced to ground fails at 1.08 V. The PMOS falls to 0.95 mA, M4 takes 3.86 mA and leaves saturation, OUT drops to 0.31 V and the gain to 14.0 dB, and at 1.32 V M4 cuts off.
+     - high
+     - The PMOS bias is referenced to VDD through a PMOS diode decoupled to VDD.
+     - The 1.08 V run on the drawn bias.
+     - open, the bias is not drawn
+   * - 20
+     - The changed plan gave M4 4.8 mA, where its current is that of M2 and M3 less the PMOS, 2.3 mA.
+     - medium
+     - The parameter set gives M4 its real current, and the hand analysis refuses a cascode current that breaks the summing node's balance.
+     - ``test_cascode_current_must_follow_the_summing_node`` in ``tests/test_lna_analysis.py``.
+     - fixed
+   * - 21
+     - Doubling R2 leaves little IIP3 margin, -7.33 dBm at ss and -40 °C against the -8 dBm row, where the plan reaches -5.06 dBm. R2 of 150 ohm gives -4.55 dBm but raises the noise figure at ff and 125 °C to 4.58 dB.
+     - medium
+     - IIP3 is budgeted against the output swing and R2 is chosen for noise figure and IIP3 together.
+     - The two-tone IIP3 at every corner at two input levels with the 3:1 slope.
+     - open, the two-tone bench is not written
+   * - 22
+     - The supply reaches OUT with 7.7 dB of gain at 1 GHz, against -4.6 dB for the plan. No row covers it.
+     - low
+     - The plan states it and the block carries supply decoupling.
+     - An AC run from VDD to OUT.
+     - open
+   * - 23
+     - The balance formula gm3·R1 = (gm2 + gmp)·(Rs ∥ RB) does not give the least noise. Sizing M3 to it worsens the noise figure to 4.79 dB at ff and 125 °C.
+     - low
+     - M3 is sized at the noise optimum found by simulation, not by the formula.
+     - A noise figure sweep over the size of M3.
+     - open
+   * - 24
+     - M2 keeps only 61 mV of headroom at ff and 125 °C, and 46 mV at 1.25 times the currents.
+     - low
+     - The summing node is raised or M2 widened.
+     - The headroom table of the hand analysis across corners and currents.
+     - open
+
 Cases of the second review
 --------------------------
 

@@ -150,14 +150,15 @@ def bias(design, corner, folder):
     vin = design.m1.current * rb if design.sink is None else 0.3
     vd = design.vdd - design.m1.current * r1
     sum_current = design.m2.current + design.m3.current - (design.complement.current if design.complement else 0.0)
+    if abs(design.m4.current - sum_current) > 0.01 * sum_current:
+        raise AnalysisError(f"{design.name}: M4 is given {design.m4.current * 1e3:.3f} mA, but M2 and M3 less the complement leave it {sum_current * 1e3:.3f} mA")
     vout = design.vdd - sum_current * r2
     points = {"m1": operating_point(design.m1, corner, vd, vin, design.vdd, folder)}
 
     # Settle the summing node under M4 by a few passes, since M4's gate-source voltage depends on it
     vsum = 0.3
     for _ in range(4):
-        m4 = Device(design.m4.kind, design.m4.w, design.m4.l, design.m4.fingers, sum_current)
-        points["m4"] = operating_point(m4, corner, vout, vsum, design.vdd, folder)
+        points["m4"] = operating_point(design.m4, corner, vout, vsum, design.vdd, folder)
         vsum = design.vb4 - points["m4"]["vgs"]
     points["m2"] = operating_point(design.m2, corner, vsum, 0.0, design.vdd, folder)
     points["m3"] = operating_point(design.m3, corner, vsum, 0.0, design.vdd, folder)
@@ -347,7 +348,7 @@ What the study shows
 
 The plan's resistive topology loses its gain at the hot corners. At fast_hot it reads 13.3 dB against the 14 dB row, with the noise figure at 4.33 dB against 4.5 dB. Its gain is set by R2, which the DC drop of M2's and M3's current across it limits.
 
-A PMOS common-source device beside M2, fed from IN through its own capacitor, carries part of M2's current. R2 can then be doubled without moving OUT, and the PMOS adds its own transconductance to the common-source path. This gives 5 to 6 dB of gain above the row at every hot corner and lowers the noise figure by up to 0.13 dB. Its gate capacitance at IN costs S11, which comes within 0.3 dB of its row at slow_hot. A wider complementary pair lowers the noise figure further but moves S11 past -10 dB and uses up the input capacitance budget. Neither candidate keeps every device in saturation at 1.25 times the currents. With the drop I1·(RB + R1) grown by a quarter, M1 loses 140 mV below saturation at slow_hot, and with every current grown M4 runs out of drain-source voltage at the hot corners. The budget case multiplies the currents at each corner's own passives, so it is harsher than the 1.25 that fast passives and 125 °C give together, but it shows that the drops across RB, R1 and R2 have to shrink before the sizing is fixed. Cutting RB to 200 ohm and R1 to 300 ohm, with VB4 lowered to 0.9 V, keeps every device in saturation at 1.25 times the currents and brings S11 below -11.7 dB, but RB and R1 then add enough noise to put the noise figure at 4.3 to 4.7 dB at the hot corners. No candidate yet holds gain, S11, noise figure and headroom with margin at every hot corner together. The next study is a quieter DC path for the input than RB, so that the input match and the headroom no longer trade against the noise. No sizing is chosen yet, and the change of topology waits for its review.
+A PMOS common-source device beside M2, fed from IN through its own capacitor, carries part of M2's current. R2 can then be doubled without moving OUT, and the PMOS adds its own transconductance to the common-source path. This gives 5 to 6 dB of gain above the row at every hot corner and lowers the noise figure by up to 0.13 dB. Its gate capacitance at IN costs S11, which comes within 0.3 dB of its row at slow_hot. A wider complementary pair lowers the noise figure further but moves S11 past -10 dB and uses up the input capacitance budget. Neither candidate keeps every device in saturation at 1.25 times the currents. With the drop I1·(RB + R1) grown by a quarter, M1 loses 140 mV below saturation at slow_hot, and with every current grown M4 runs out of drain-source voltage at the hot corners. The budget case multiplies the currents at each corner's own passives, so it is harsher than the 1.25 that fast passives and 125 °C give together, but it shows that the drops across RB, R1 and R2 have to shrink before the sizing is fixed. Cutting RB to 200 ohm and R1 to 300 ohm, with VB4 lowered to 0.9 V, keeps every device in saturation at 1.25 times the currents and brings S11 below -11.7 dB, but RB and R1 then add enough noise to put the noise figure at 4.3 to 4.7 dB at the hot corners. No candidate yet holds gain, S11, noise figure and headroom with margin at every hot corner together. The next study is a quieter DC path for the input than RB, so that the input match and the headroom no longer trade against the noise. A reviewer who had no part in the change ran it with the kit's models and found that it doesn't hold as written. The DC current of M4 and R2 is the difference of M2's and the PMOS's currents, so replica bias moves OUT by 0.14 V and mismatch spreads M4's current by 11 %. A PMOS gate bias referenced to ground fails at 1.08 V, the doubled R2 leaves little IIP3 margin, and the supply reaches OUT with gain. The reviewer's bench reads a noise figure of 4.51 dB at fast_hot, where this analysis reads 4.20 dB and a transistor-level deck of the same sizing 4.27 dB; that difference is not explained yet. The findings are in the design review note. The change is not adopted as drawn, and no sizing is chosen yet.
 
 The analysis does not yet hold a bias law other than constant current, IIP3, the Friis sum for the buffer, or a current sink in place of RB.
 
@@ -357,7 +358,7 @@ Designs
 
 DESCRIPTIONS = {
     "plan": "The first sizing of the plan, with RB 250 ohm, R1 400 ohm and R2 100 ohm.",
-    "complement": "M2 halved to 120 um at 4 mA, with a PMOS of 80 um carrying 2.5 mA of its current, R2 at 200 ohm and M3 at 0.8 mA for the cancellation.",
+    "complement": "M2 halved to 120 um at 4 mA, with a PMOS of 80 um carrying 2.5 mA of its current, R2 at 200 ohm, M3 at 0.8 mA for the cancellation and M4 at the 2.3 mA left.",
     "complement_wide": "M2 at 160 um and 5 mA, with a PMOS of 120 um carrying 3 mA, R2 at 200 ohm.",
     "complement_low_drop": "The complement design with the drops across RB and R1 cut to 200 and 300 ohm, M3 at 60 um and 1 mA to keep the balance, and VB4 at 0.9 V.",
 }

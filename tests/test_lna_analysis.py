@@ -104,3 +104,9 @@ def test_document_tables_carry_each_figure(tmp_path):
 ])
 def test_least_headroom_picks_the_smallest(headrooms, expected):
     assert analysis.least(headrooms) == expected
+
+
+def test_cascode_current_must_follow_the_summing_node(plan, tmp_path):
+    wrong = analysis.Design("wrong", plan.m1, plan.m2, plan.m3, analysis.Device("nmos", 5.0, 0.13, 48, 4.8e-3), rb=250.0, r1=400.0, r2=100.0)
+    with pytest.raises(analysis.AnalysisError, match="M4 is given 4.800 mA"):
+        analysis.bias(wrong, "typical", tmp_path)
