@@ -20,17 +20,25 @@ def plan():
     return next(design for design in analysis.load_designs() if design.name == "plan")
 
 
-def simulate(design, nodes, points, folder):
-    """The plan's core in ngspice with the kit's models, ideal bias and the hand analysis's passives."""
+COMPLEMENT = "CL out 0 50f\nCP in gp 10p\nRGP gp vbp 10k\nVBP vbp 0 {vbp}\nXMP sum gp vdd vdd sg13_lv_pmos w={wp}u l=0.13u ng={fp}"
+
+
+def simulate(design, nodes, points, resistors, folder, corner="typical"):
+    """The core in ngspice with the kit's models, ideal bias and the hand analysis's passives at a corner."""
+    process, temp, _ = analysis.CORNERS[corner]
     fill = {
-        "models": analysis.MODELS / "models", "dtemp": 16.85 - 27,
-        "rb": design.rb, "r1": design.r1, "r2": design.r2, "vb4": design.vb4,
+        "models": analysis.MODELS / "models", "dtemp": 16.85 - temp,
+        "rb": resistors["rb"], "r1": resistors["r1"], "r2": resistors["r2"], "vb4": design.vb4,
         "vb1": nodes["in"] + points["m1"]["vgs"], "vb2": points["m2"]["vgs"], "vb3": points["m3"]["vgs"],
     }
     for index, name in enumerate(("m1", "m2", "m3", "m4"), start=1):
         device = getattr(design, name)
         fill[f"w{index}"], fill[f"f{index}"] = device.w * device.fingers, device.fingers
-    text = analysis.ngspice(CASE.read_text().format(**fill), folder)
+    deck = CASE.read_text().replace("mos_tt", f"mos_{process}").replace(".temp 27", f".temp {temp}")
+    if design.complement:
+        deck = deck.replace("CL out 0 50f", COMPLEMENT)
+        fill.update(vbp=design.vdd - points["complement"]["vgs"], wp=design.complement.w * design.complement.fingers, fp=design.complement.fingers)
+    text = analysis.ngspice(deck.format(**fill), folder)
     found = {}
     for name in ("-i(vdd)", "gain[0]", "gain[2]", "s11[2]", "nf"):
         match = re.search(rf"^{re.escape(name)} = (\S+)", text, re.M)
@@ -42,7 +50,7 @@ def simulate(design, nodes, points, folder):
 def test_hand_analysis_matches_simulation_at_typical(plan, tmp_path):
     nodes, points, resistors = analysis.bias(plan, "typical", tmp_path)
     hand = {frequency: analysis.response(plan, points, resistors, frequency, 27) for frequency in (1e9, 2.4e9)}
-    sim = simulate(plan, nodes, points, tmp_path)
+    sim = simulate(plan, nodes, points, resistors, tmp_path)
     pairs = {
         "supply current, mA": (1e3 * (plan.m1.current + plan.m2.current + plan.m3.current), 1e3 * sim["-i(vdd)"]),
         "gain at 1 GHz, dB": (hand[1e9]["gain_db"], 20 * math.log10(sim["gain[0]"])),
@@ -110,3 +118,14 @@ def test_cascode_current_must_follow_the_summing_node(plan, tmp_path):
     wrong = analysis.Design("wrong", plan.m1, plan.m2, plan.m3, analysis.Device("nmos", 5.0, 0.13, 48, 4.8e-3), rb=250.0, r1=400.0, r2=100.0)
     with pytest.raises(analysis.AnalysisError, match="M4 is given 4.800 mA"):
         analysis.bias(wrong, "typical", tmp_path)
+
+
+def test_complement_matches_simulation_at_fast_hot(tmp_path):
+    design = next(design for design in analysis.load_designs() if design.name == "complement")
+    nodes, points, resistors = analysis.bias(design, "fast_hot", tmp_path)
+    hand = analysis.response(design, points, resistors, 1e9, 125)
+    sim = simulate(design, nodes, points, resistors, tmp_path, "fast_hot")
+    gain, noise = 20 * math.log10(sim["gain[0]"]), 10 * math.log10(sim["nf"])
+    print(f"gain at 1 GHz: hand {hand['gain_db']:.3f}, simulation {gain:.3f}; NF: hand {hand['nf_db']:.3f}, simulation {noise:.3f}")
+    assert abs(hand["gain_db"] - gain) < 1.0
+    assert abs(hand["nf_db"] - noise) < 0.5
