@@ -1,10 +1,11 @@
 # Capacitor bench against a hand calculation
 
-import collections
 import sys
 from pathlib import Path
 
 import pytest
+
+from hebrix import network
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
@@ -24,7 +25,7 @@ def cmim_ff(w, l):
 
 def group_capacitance(path, net):
     """The capacitance in fF from every piece of net to all other nets, held at AC ground."""
-    cards = [line.split() for line in Path(path).read_text().splitlines() if line and line[0] in "XCR"]
+    cards = [text.split() for _, text in network.cards(path) if text[0] in "XCR"]
     assert cards, f"{path} holds no devices"
 
     # Join the pieces of each net through the extracted wiring
