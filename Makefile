@@ -7,11 +7,12 @@ BUILD := build
 KITS := sg13g2 sky130a
 XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEMRC_sky130a := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CONFIGS := signoff/sg13_tile.toml signoff/sky130_tile.toml
+CONFIGS := signoff/sg13_tile.toml signoff/sky130_tile.toml signoff/lna.toml
+XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC_sg13g2)
 
 PHONY_BENCHES := $(addprefix benches-,$(KITS))
 
-.PHONY: all build benches $(PHONY_BENCHES) test pytest lvs-klayout rules signoff configs clean
+.PHONY: all build benches $(PHONY_BENCHES) lna test pytest lvs-klayout rules signoff configs clean
 
 all: build
 
@@ -24,6 +25,7 @@ $(VENV)/installed: pyproject.toml
 build: $(VENV)/installed
 	for kit in $(KITS); do $(PY) -m hebrix build --kit $$kit --out $(BUILD) || exit 1; done
 	$(MAKE) benches
+	$(MAKE) lna
 
 # Netlist each kit's benches with its xschemrc; xschem needs $HOME/.xschem to exist.
 benches: $(addprefix benches-,$(KITS))
@@ -37,6 +39,25 @@ $(addprefix benches-,$(KITS)): benches-%:
 	    --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(BUILD)/$*/symbols; set undo_type memory" \
 	    -o $(CURDIR)/$(BUILD)/$*/benches -N $$bench.spice $$source || exit 1; \
 	  grep -q '^\.end' $(BUILD)/$*/benches/$$bench.spice || { echo "xschem wrote no deck for $$source"; exit 1; }; \
+	done
+
+# Draw the LNA's cells, netlist both blocks as subcircuits with the cells under them, then netlist the LNA benches
+lna: $(VENV)/installed
+	$(PY) lna/cells.py --out $(BUILD)
+	mkdir -p "$(HOME)/.xschem" $(BUILD)/lna/xschem $(BUILD)/lna/benches
+	for block in lna lna_buffer; do \
+	  echo "netlisting lna/$$block.sch"; \
+	  $(XSCHEM) --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(BUILD)/lna/symbols; set undo_type memory; set lvs_netlist 1; set top_subckt 1" \
+	    -o $(CURDIR)/$(BUILD)/lna/xschem -N $$block.spice lna/$$block.sch || exit 1; \
+	  grep -q "^\.subckt $$block " $(BUILD)/lna/xschem/$$block.spice || { echo "xschem wrote no subcircuit for $$block"; exit 1; }; \
+	  grep -v '^\.end$$' $(BUILD)/lna/xschem/$$block.spice | cat - $(BUILD)/lna/spice/$${block}_cells.spice > $(BUILD)/lna/spice/$$block.spice; \
+	done
+	for source in benches/lna/*.sch; do \
+	  bench=$$(basename $$source .sch); \
+	  echo "netlisting $$source"; \
+	  $(XSCHEM) --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/lna; set undo_type memory" \
+	    -o $(CURDIR)/$(BUILD)/lna/benches -N $$bench.spice $$source || exit 1; \
+	  grep -q '^\.end' $(BUILD)/lna/benches/$$bench.spice || { echo "xschem wrote no deck for $$source"; exit 1; }; \
 	done
 
 pytest: build
