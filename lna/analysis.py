@@ -31,6 +31,12 @@ HOT = ("typical_hot", "slow_hot", "fast_hot")
 # rppd sheet resistance of each resistor corner and its body tempco, SG13G2 ngspice model library, resistor corners
 RPPD_SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
 RPPD_TC1 = 170e-6
+RPPD_END = 35.0
+RPPD_WIDEN = 0.012
+
+# cap_cmim area and perimeter capacitance at typical, SG13G2 ngspice model library, capacitor corners
+CMIM_AREA = 1.5e-15
+CMIM_PERIMETER = 0.04e-15
 
 # Operating-point names of the kit's PSP model, intrinsic and overlap capacitances apart
 PROBES = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "cjd", "cjs", "sid", "vdss", "vth")
@@ -136,6 +142,19 @@ class Design:
     sink: Device = None
     vdd: float = 1.2
     vb4: float = 0.95
+    bias: "Bias" = None
+
+
+@dataclasses.dataclass(frozen=True)
+class Bias:
+    """The drawn reference and the mirror ratios that carry its current to each device, resistances in ohm at typical."""
+
+    reference: Device
+    rref: float
+    current: float
+    branches: float
+    cascode: Device
+    rsum: float
 
 
 def passive_scale(corner):
@@ -273,8 +292,12 @@ def response(design, points, resistors, frequency, temp):
         shares[name] = shares.get(name, 0.0) + density * abs(transfer) ** 2
     total = sum(shares.values())
     factor = total / shares["source"]
+
+    # Take the available gain from the Thevenin source that OUT presents, one ampere of Norton drive being RS volts
+    zout = inverse[index["out"], index["out"]]
+    available = abs(volts[index["out"]]) ** 2 / (4 * zout.real) / (RS ** 2 / (4 * RS))
     return {"gain_db": 20 * math.log10(abs(gain)), "s11_db": 20 * math.log10(abs(s11)), "nf_db": 10 * math.log10(factor),
-            "zin": zin, "cin_ff": 1e15 * (1 / zin).imag / (2 * math.pi * frequency), "shares": {name: value / shares["source"] for name, value in shares.items() if name != "source"}}
+            "factor": factor, "zout": zout, "available_gain": available, "zin": zin, "cin_ff": 1e15 * (1 / zin).imag / (2 * math.pi * frequency), "shares": {name: value / shares["source"] for name, value in shares.items() if name != "source"}}
 
 
 def scaled(design, factor, vdd):
@@ -296,12 +319,69 @@ def stressed_headroom(design, corner, folder, factor, vdd):
         return str(error)
 
 
+def reference_current(bias, corner, folder):
+    """The current at which the reference's gate-source voltage equals its drop across RREF at a corner."""
+    rref = bias.rref * passive_scale(corner)
+    current = bias.current
+    for _ in range(8):
+        point = operating_point(dataclasses.replace(bias.reference, current=current), corner, 1.0, 0.0, 1.2, folder)
+        current = 0.5 * (current + point["vgs"] / rref)
+    return current
+
+
+def at_corner(design, corner, folder):
+    """The design with the currents and cascode bias that its drawn bias gives at a corner."""
+    if design.bias is None:
+        return design
+    current = reference_current(design.bias, corner, folder)
+    moved = scaled(design, current / design.bias.current, design.vdd)
+    branch = design.bias.cascode.current * current / design.bias.current
+    rsum = design.bias.rsum * passive_scale(corner)
+
+    # Settle VB4, the diode's gate-source voltage above the drop across RSUM
+    vb4 = branch * rsum + 0.5
+    for _ in range(4):
+        cascode = operating_point(dataclasses.replace(design.bias.cascode, current=branch), corner, vb4, branch * rsum, design.vdd, folder)
+        vb4 = branch * rsum + cascode["vgs"]
+    return dataclasses.replace(moved, vb4=vb4)
+
+
+BUFFER_NETLIST = ROOT / "build" / "lna" / "spice" / "lna_buffer.spice"
+
+
+def buffer_noise_factor(resistance, corner, folder, netlist=BUFFER_NETLIST):
+    """The noise factor of lna_buffer at 1 GHz from a source resistance at 290 K into a noiseless 50 ohm load."""
+    if not Path(netlist).is_file():
+        raise AnalysisError(f"{netlist} is missing; run make lna")
+    process, temp, section = CORNERS[corner]
+    deck = "\n".join([
+        f"lna_buffer from {resistance:.1f} ohm at {corner}",
+        f".lib {MODELS / 'models' / 'cornerMOSlv.lib'} mos_{process}", f".lib {MODELS / 'models' / 'cornerRES.lib'} res_{section}",
+        f".lib {MODELS / 'models' / 'cornerCAP.lib'} cap_{section}", f".include {netlist}", f".temp {temp}",
+        "VS src 0 dc 0 ac 1", f"RS src in {resistance} dtemp={SOURCE_KELVIN - KELVIN - temp}", "XBUF in out vddb 0 lna_buffer",
+        "VDDB vddb 0 1.2", "COUT out port 1u", "RL port 0 50 noisy=0",
+        ".control", "noise v(port) vs lin 3 0.9g 1.1g", "setplot noise1",
+        f"let buffer_factor = inoise_spectrum[1]^2/(4*{BOLTZMANN}*{SOURCE_KELVIN}*{resistance})", "print buffer_factor", ".endc", ".end",
+    ])
+    return values(ngspice(deck + "\n", folder), ["buffer_factor"])["buffer_factor"]
+
+
 def evaluate(design, corner, folder):
+    design = at_corner(design, corner, folder)
     nodes, points, resistors = bias(design, corner, folder)
     temp = CORNERS[corner][1]
     at = {frequency: response(design, points, resistors, frequency, temp) for frequency in (0.3e9, 1e9, 2.4e9, 4e9)}
     current = design.m1.current + design.m2.current + design.m3.current
-    return {
+    chain = {}
+    if design.bias:
+        current += design.bias.branches * reference_current(design.bias, corner, folder)
+
+        # Add the buffer by Friis, from the LNA's available gain into the resistance that OUT presents without the buffer
+        bare = response(dataclasses.replace(design, load=0.0), points, resistors, 1e9, temp)
+        buffer = buffer_noise_factor(bare["zout"].real, corner, folder)
+        chain = {"nf_chain_db": 10 * math.log10(at[1e9]["factor"] + (buffer - 1) / bare["available_gain"]),
+                 "buffer_nf_db": 10 * math.log10(buffer), "available_gain_db": 10 * math.log10(bare["available_gain"])}
+    return {**chain,
         "gain_db": min(at[f]["gain_db"] for f in (0.3e9, 1e9, 2.4e9)), "gain_24_db": at[2.4e9]["gain_db"],
         "s11_db": max(at[f]["s11_db"] for f in (0.3e9, 1e9, 2.4e9)), "s11_4g_db": at[4e9]["s11_db"],
         "nf_db": at[1e9]["nf_db"], "shares": at[1e9]["shares"], "current_ma": 1e3 * current, "cin_ff": at[2.4e9]["cin_ff"],
@@ -325,6 +405,78 @@ def load_designs(path=PARAMS):
     if not designs:
         raise AnalysisError(f"{path} has no [analysis] designs")
     return designs
+
+
+def resistance(entry):
+    """The typical resistance of a Hebrix rppd array's first group."""
+    unit = RPPD_SHEET["typ"] * entry["l"] / (entry["w"] + RPPD_WIDEN) + 2 * RPPD_END / entry["w"]
+    count = entry["units"][0]
+    return unit * count if entry.get("wiring", "series") == "series" else unit / count
+
+
+def capacitance(entry):
+    """The typical capacitance of a Hebrix cap_cmim array's first group."""
+    return entry["units"][0] * (CMIM_AREA * entry["w"] * entry["l"] + CMIM_PERIMETER * 2 * (entry["w"] + entry["l"]))
+
+
+def buffer_load(cells, folder, corner="typical", vdd=1.2):
+    """The input capacitance of lna_buffer's follower into 50 ohm, with its sink's current from the replica and RSINK."""
+    def device(role, current):
+        entry = cells[role]
+        return Device(entry["kind"], entry["w"], entry["l"], entry["fingers"], current)
+
+    # Settle the replica's current, which RSINK sets from the buffer supply
+    rsink = resistance(cells["rsink"]) * passive_scale(corner)
+    current = 100e-6
+    for _ in range(8):
+        replica = operating_point(device("sink_replica", current), corner, vdd - current * rsink, 0.0, vdd, folder)
+        current = 0.5 * (current + (vdd - replica["vgs"]) / rsink)
+    sink = current * cells["sink"]["fingers"] * cells["sink"]["w"] / (cells["sink_replica"]["fingers"] * cells["sink_replica"]["w"])
+
+    # Take the follower at that current with its gate at the divider's voltage
+    gate = vdd * resistance(cells["rbottom"]) / (resistance(cells["rtop"]) + resistance(cells["rbottom"]))
+    source = gate - 0.5
+    for _ in range(4):
+        follower = operating_point(device("follower", sink), corner, vdd, source, vdd, folder)
+        source = gate - follower["vgs"]
+    load = 1 / (1 / 50.0 + operating_point(device("sink", sink), corner, source, 0.0, vdd, folder)["gds"])
+    gain = follower["gm"] * load / (1 + (follower["gm"] + follower["gmb"] + follower["gds"]) * load)
+    return follower["cgd"] + follower["cgdol"] + follower["cgb"] + (follower["cgs"] + follower["cgsol"]) * (1 - gain)
+
+
+def drawn_design(path=PARAMS):
+    """The LNA as lna/params.toml draws it, each current set by the reference and the mirror ratios at typical."""
+    text = tomllib.loads(Path(path).read_text())
+    cells, buffer = text.get("lna"), text.get("lna_buffer")
+    if not cells or not buffer:
+        raise AnalysisError(f"{path} has no [lna] or [lna_buffer] table")
+
+    def device(role, current=0.0):
+        entry = cells[role]
+        return Device(entry["kind"], entry["w"], entry["l"], entry["fingers"], current)
+
+    def width(role):
+        return cells[role]["w"] * cells[role]["fingers"]
+
+    # Carry the reference current through each mirror output into its replica
+    unit = width("ref_p2")
+    for role in ("ref_p1", "p_vb1", "p_vb2", "p_vb3", "p_vb4"):
+        if (cells[role]["w"], cells[role]["l"]) != (cells["ref_p2"]["w"], cells["ref_p2"]["l"]):
+            raise AnalysisError(f"{role} differs from ref_p2 in finger width or length, so its ratio is not a finger count")
+    rref = resistance(cells["rref"])
+    with tempfile.TemporaryDirectory() as scratch:
+        reference = Bias(device("ref_n1"), rref, 1e-6 * 50, 0.0, device("m4_bias"), 0.0)
+        current = reference_current(reference, "typical", Path(scratch))
+        load = buffer_load(buffer, Path(scratch))
+    branch = {role: current * width(role) / unit for role in ("p_vb1", "p_vb2", "p_vb3", "p_vb4")}
+    i1 = branch["p_vb1"] * width("m1") / width("m1_replica")
+    i2 = branch["p_vb2"] * width("m2") / width("m2_replica")
+    i3 = branch["p_vb3"] * width("m3") / width("m3_replica")
+    bias = Bias(device("ref_n1"), rref, current, 1.0 + width("ref_p1") / unit + sum(branch.values()) / current,
+                device("m4_bias", branch["p_vb4"]), resistance(cells["rsum"]))
+    return Design(name="lna", m1=device("m1", i1), m2=device("m2", i2), m3=device("m3", i3), m4=device("m4", i2 + i3),
+                  rb=resistance(cells["rb"]), r1=resistance(cells["r1"]), r2=resistance(cells["r2"]),
+                  c2=capacitance(cells["c2"]), c3=capacitance(cells["c3"]), gate_resistor=resistance(cells["rg2"]), load=load, bias=bias)
 
 
 SHARES = ("RB", "M1", "R1", "M2", "complement", "M3", "M4", "R2", "gate resistors")
@@ -393,6 +545,9 @@ def write_document(results, path):
                          least(result["headroom_high_mv"]), least(result["headroom_low_supply_mv"]), f"{result['nodes']['out']:.2f}"])
         text.append(table(rows, ["Corner", "Gain, dB", "S11 to 2.4 GHz, dB", "S11 at 4 GHz, dB", "NF at 1 GHz, dB", "Current, mA",
                                  "Input capacitance at 2.4 GHz, fF", "Least headroom, mV", "At 1.25 times the currents, mV", "At 1.08 V, mV", "OUT, V"]))
+        if all("nf_chain_db" in result for result in by_corner.values()):
+            rows = [[corner, f"{result['available_gain_db']:.2f}", f"{result['buffer_nf_db']:.2f}", f"{result['nf_chain_db']:.2f}"] for corner, result in by_corner.items()]
+            text.append("\nThe buffer added by the Friis sum at 1 GHz.\n\n" + table(rows, ["Corner", "Available gain, dB", "Buffer NF, dB", "Chain NF, dB"]))
         names = [name for name in SHARES if any(name in result["shares"] for result in by_corner.values())]
         rows = [[corner] + [f"{result['shares'].get(name, 0.0):.3f}" for name in names] for corner, result in by_corner.items()]
         text.append("\nShares of the noise factor above one, at 1 GHz.\n\n" + table(rows, ["Corner", *names]))
@@ -405,7 +560,7 @@ def main(argv=None):
     parser.add_argument("--designs", nargs="*")
     parser.add_argument("--write", action="store_true", help="write doc/lna_analysis.rst")
     arguments = parser.parse_args(argv)
-    designs = [design for design in load_designs() if not arguments.designs or design.name in arguments.designs]
+    designs = [design for design in [*load_designs(), drawn_design()] if not arguments.designs or design.name in arguments.designs]
     results = {}
     with tempfile.TemporaryDirectory() as scratch:
         for design in designs:

@@ -40,6 +40,11 @@ C {lna_buffer_coupling.sym} 400 240 0 0 {name=XCB}
 C {lab_pin.sym} 460 240 2 0 {name=l25 lab=gf}
 C {lab_pin.sym} 460 260 2 0 {name=l26 lab=IN}
 C {lab_pin.sym} 460 280 2 0 {name=l27 lab=VSS}
+C {lna_buffer_decap_vbf.sym} 800 240 0 0 {name=XDBF}
+C {lab_pin.sym} 860 240 2 0 {name=l28 lab=VSS}
+C {lab_pin.sym} 740 240 0 0 {name=l29 lab=vbf}
+C {lab_pin.sym} 860 260 2 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 860 280 2 0 {name=l31 lab=VSS}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=IN}
 C {opin.sym} -300 40 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=VDDB}

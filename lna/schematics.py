@@ -62,6 +62,7 @@ BUFFER = {
         ("XRBT", "rbottom", {"A1": "vbf", "B1": "VSS", "B": "VSS"}),
         ("XRG", "rgate", {"A1": "vbf", "B1": "gf", "B": "VSS"}),
         ("XCB", "coupling", {"TOP1": "gf", "BOT1": "IN", "B": "VSS"}),
+        ("XDBF", "decap_vbf", {"D": "VSS", "G": "vbf", "S": "VSS", "B": "VSS"}),
     ],
 }
 

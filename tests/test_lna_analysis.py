@@ -5,12 +5,17 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
+
+import kitspice
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "lna"))
+sys.path.insert(0, str(ROOT / "benches" / "lna"))
 
 import analysis  # noqa: E402
+import sparam_post  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "lna_core.sp"
 
@@ -129,3 +134,60 @@ def test_complement_matches_simulation_at_fast_hot(tmp_path):
     print(f"gain at 1 GHz: hand {hand['gain_db']:.3f}, simulation {gain:.3f}; NF: hand {hand['nf_db']:.3f}, simulation {noise:.3f}")
     assert abs(hand["gain_db"] - gain) < 1.0
     assert abs(hand["nf_db"] - noise) < 0.5
+
+
+def test_drawn_design_matches_benches_at_typical(tmp_path):
+    design = analysis.drawn_design()
+    hand = analysis.evaluate(design, "typical", tmp_path)
+    at_band_top = analysis.response(analysis.at_corner(design, "typical", tmp_path),
+                                    *analysis.bias(analysis.at_corner(design, "typical", tmp_path), "typical", tmp_path)[1:], 2.4e9, 27)
+
+    # Run the benches at typical on the schematic
+    bench = {}
+    for name in ("sparam", "noise"):
+        output = kitspice.run(["signoff", "sim", "signoff/lna.toml", name, "--corner", "typical", "--samples", "0"])
+        bench.update(kitspice.figures(output, {"sparam": ["idd_ma", "av_min_db"], "noise": ["nf_db", "nf_chain_db"]}[name]))
+    frequencies, s = sparam_post.load(ROOT / "build" / "signoff" / "lna.sim.sparam" / "spec" / "sparam" / "typical" / "lna.s2p")
+    band_top = int(numpy.argmin(abs(frequencies - 2.4e9)))
+    assert frequencies[band_top] == pytest.approx(2.4e9)
+    s11 = 20 * math.log10(abs(s[band_top, 0, 0]))
+
+    pairs = {
+        "supply current, mA": (hand["current_ma"], bench["idd_ma"]),
+        "gain, dB": (hand["gain_db"], bench["av_min_db"]),
+        "NF at 1 GHz, dB": (hand["nf_db"], bench["nf_db"]),
+        "S11 at 2.4 GHz, dB": (at_band_top["s11_db"], s11),
+        "NF of the chain, dB": (hand["nf_chain_db"], bench["nf_chain_db"]),
+        "NF the buffer adds, dB": (hand["nf_chain_db"] - hand["nf_db"], bench["nf_chain_db"] - bench["nf_db"]),
+    }
+    for name, (by_hand, simulated) in pairs.items():
+        print(f"{name}: hand {by_hand:.3f}, bench {simulated:.3f}")
+    assert pairs["supply current, mA"][0] == pytest.approx(pairs["supply current, mA"][1], rel=0.05)
+    assert abs(pairs["gain, dB"][0] - pairs["gain, dB"][1]) < 1.0
+    assert abs(pairs["NF at 1 GHz, dB"][0] - pairs["NF at 1 GHz, dB"][1]) < 0.5
+    assert abs(pairs["S11 at 2.4 GHz, dB"][0] - pairs["S11 at 2.4 GHz, dB"][1]) < 2.0
+
+    # The Friis sum with the voltage gain in place of the available gain would put the buffer's share near zero
+    assert abs(pairs["NF of the chain, dB"][0] - pairs["NF of the chain, dB"][1]) < 0.5
+    assert abs(pairs["NF the buffer adds, dB"][0] - pairs["NF the buffer adds, dB"][1]) < 0.15
+
+
+def test_buffer_noise_needs_its_netlist(tmp_path):
+    with pytest.raises(analysis.AnalysisError, match="run make lna"):
+        analysis.buffer_noise_factor(100.0, "typical", tmp_path, tmp_path / "none.spice")
+
+
+def test_drawn_design_needs_its_tables(tmp_path):
+    path = tmp_path / "params.toml"
+    path.write_text("[lna.m1]\nprimitive = \"mos\"\n")
+    with pytest.raises(analysis.AnalysisError, match="no \\[lna\\] or \\[lna_buffer\\]"):
+        analysis.drawn_design(path)
+
+
+@pytest.mark.parametrize("entry, ohms", [
+    ({"w": 1.0, "l": 5.0, "units": [1]}, 260 * 5 / 1.012 + 70),
+    ({"w": 1.0, "l": 5.0, "units": [2], "wiring": "series"}, 2 * (260 * 5 / 1.012 + 70)),
+    ({"w": 1.0, "l": 5.0, "units": [2], "wiring": "parallel"}, (260 * 5 / 1.012 + 70) / 2),
+])
+def test_resistance_of_an_array(entry, ohms):
+    assert analysis.resistance(entry) == pytest.approx(ohms)

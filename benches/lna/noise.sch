@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Noise figure of the LNA at its output and of the chain at the buffer output, from a 50 ohm source held at 290 K into a noiseless 50 ohm load} -60 -220 0 0 0.4 0.4 {}
+T {Noise figure of the LNA at its output and of the chain at the buffer output, from a 50 ohm source held at 290 K into a noiseless 50 ohm load. CPAD stands for the input pad with its ESD protection.} -60 -220 0 0 0.4 0.4 {}
 C {lna.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} 60 0 2 0 {name=l1 lab=in}
 C {lab_pin.sym} 60 20 2 0 {name=l2 lab=out}
@@ -36,6 +36,9 @@ C {lab_pin.sym} 300 280 0 0 {name=l20 lab=port2}
 C {res.sym} 400 250 0 0 {name=RL value="50 noisy=0"}
 C {lab_pin.sym} 400 220 0 0 {name=l21 lab=port2}
 C {lab_pin.sym} 400 280 0 0 {name=l22 lab=0}
+C {capa.sym} 500 250 0 0 {name=CPAD value=100f}
+C {lab_pin.sym} 500 220 0 0 {name=lpad1 lab=in}
+C {lab_pin.sym} 500 280 0 0 {name=lpad2 lab=0}
 C {devices/code_shown.sym} -60 400 0 0 {name=control only_toplevel=false value=".control
 * Hold the source resistor at 290 K whatever the corner temperature
 op

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {S-parameters of the LNA with its buffer between 50 ohm ports, the supply current, and the voltage gain at the LNA pins with only the input driven. The DC blocks stand for the off-chip ones at both ports.} -60 -220 0 0 0.4 0.4 {}
+T {S-parameters of the LNA with its buffer between 50 ohm ports, the supply current, and the voltage gain at the LNA pins with only the input driven. The DC blocks stand for the off-chip ones at both ports, and CPAD for the input pad with its ESD protection.} -60 -220 0 0 0.4 0.4 {}
 C {lna.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} 60 0 2 0 {name=l1 lab=in}
 C {lab_pin.sym} 60 20 2 0 {name=l2 lab=out}
@@ -33,6 +33,9 @@ C {lab_pin.sym} 300 280 0 0 {name=l18 lab=0}
 C {capa.sym} 400 250 0 0 {name=COUT value=1u}
 C {lab_pin.sym} 400 220 0 0 {name=l19 lab=port2}
 C {lab_pin.sym} 400 280 0 0 {name=l20 lab=buffered}
+C {capa.sym} 500 250 0 0 {name=CPAD value=100f}
+C {lab_pin.sym} 500 220 0 0 {name=lpad1 lab=in}
+C {lab_pin.sym} 500 280 0 0 {name=lpad2 lab=0}
 C {devices/code_shown.sym} -60 400 0 0 {name=control only_toplevel=false value=".control
 * Take the supply current of the LNA alone
 op
@@ -40,13 +43,14 @@ let idd_ma = -1000*i(vdd)
 print idd_ma
 
 * Write the two-port between the 50 ohm ports
-sp dec 40 10meg 10g
+* Step 10 MHz, so that the band edges of every figure are points of the sweep
+sp lin 1000 10meg 10g
 let Rbase = 50
 wrs2p lna.s2p
 
 * Drive only the input for the voltage gain at the LNA pins
 alter vp2 acmag=0
-ac dec 100 300meg 2.4g
+ac lin 211 300meg 2.4g
 let av_db = db(v(out)/v(in))
 let buffer_db = db(v(port2)/v(out))
 let av_min_db = vecmin(av_db)

@@ -4,13 +4,15 @@ Hebrix is a Python library of analog layout primitives written on klayout.db. Ea
 
 The primitives built so far are the multi-finger MOS, the matched pair, the cascoded current mirror, the resistor array, the MIM capacitor array and the substrate and well guard rings. They are laid into one test tile for each kit, generated from the same list, and `signoff` judges both tiles after extraction.
 
+The proving block is a wideband inductorless noise-cancelling LNA on SG13G2 at 1.2 V, with its output buffer, drawn from these primitives. Its guide is `doc/lna.rst`. `signoff/lna.toml` holds it to its specification at seven corners, on the schematic until its layout exists.
+
 ## Building and testing
 
 You need the tools below on your PATH and the kits under `$PDK_ROOT`. Then two commands do everything.
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv`, installs the Python packages and builds every GDS, netlist, symbol and bench deck under `build/` |
+| `make` | creates `.venv`, installs the Python packages and builds every GDS, netlist, symbol and bench deck under `build/`, the LNA's with `make lna` |
 | `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs the wide-metal spacing rule on every SG13G2 cell (`make rules`), runs `signoff run` on every configuration and prints `signoff/pending` |
 
 `make test` fails when a test fails, when a cell does not match in the KLayout LVS, when a cell breaks the wide-metal spacing rule, or when a sign-off verdict is FAIL or ERROR. `.ci/run` runs `make test` with an empty HOME and checks each verdict again.
@@ -114,9 +116,9 @@ A capacitor array is a square grid of equal MIM units, `cap_cmim` on SG13G2 and 
 |---|---|
 | `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles and the KLayout LVS runner |
 | `tiles/tile.toml` | the parameter sets of both test tiles, with per-kit values where the kits differ |
-| `benches/` | one folder of xschem testbenches for each kit, the wiring hand check, the headroom command bench and the LNA's S-parameter post script |
+| `benches/` | one folder of xschem testbenches for each kit, the wiring hand check, the headroom command bench, and in `benches/lna/` the LNA's testbenches, headroom descriptions and S-parameter post script |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
 | `rules/` | the project's own KLayout rule scripts |
-| `lna/` | the LNA's parameter sets and its hand analysis, `python lna/analysis.py --write`, which writes the LNA hand analysis note in `doc/` |
-| `doc/` | the test tiles and their results, the generator limits, the design review, the MOS drift note, the device-size peer check and the LNA hand analysis |
+| `lna/` | the LNA: its parameter sets, the cell builder `lna/cells.py`, the schematics and their writer `lna/schematics.py`, the symbols of both blocks, the hand analysis `lna/analysis.py` and the corner table writer `lna/corner_table.py` |
+| `doc/` | the test tiles and their results, the generator limits, the design review, the MOS drift note, the device-size peer check, the LNA guide, its hand analysis and its figures on the schematic |
