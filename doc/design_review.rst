@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables carry every finding of the design review of the plan, the findings on its revised benches and checks, and the two cases of the second review. For each you find the failing case, its severity, the fix in the design or the reason for none, and the test or run that covers it. The Status column says whether the covering part is built. Most findings concern the LNA, which is not built yet. Their fixes are written into the pending rows of ``signoff/pending`` so that they stay in sight until the part lands.
+These tables carry every finding of the design review of the plan, the findings on its revised benches and checks, the two cases of the second review, the review of the complementary common-source change and the review of the LNA's bias and output buffer. For each you find the failing case, its severity, the fix in the design or the reason for none, and the test or run that covers it. The Status column says whether the covering part is built. The LNA is drawn on the schematic but has no layout yet, so the fixes that wait for it are written into the pending rows of ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -21,37 +21,37 @@ Findings of the design review
      - high
      - A cascode M4 at the summing node, biased below VDD, and M2 sized against an input-capacitance budget from the kit's Cgg and Cgd.
      - ``sparam`` row ``s11``, and the capacitance budget of ``lna/analysis.py`` compared with the input impedance of the ``.ac`` run at 2.4 GHz.
-     - not built, comes with the LNA
+     - built on the schematic. With the 100 fF pad the ``sparam`` bench reads S11 at -10.27 dB at worst, and at typical the analysis's S11 at 2.4 GHz lies 0.05 dB from the bench's in ``tests/test_lna_analysis.py``.
    * - 2
      - The gain is 12 to 14 dB, because the balance rule ignored RB and the budget ignored gds of M1 and M2 and the C2 divider.
      - high
      - Gain written as (gm2·k2 + gm3·Acg)·(R2 ∥ rout) with the kit's gm, gmb and gds, the cascode, R2 of 100 ohm and C2 of 10 pF, with a 16 dB target on the schematic at 2.4 GHz.
      - ``sparam`` row ``gain``, and the hand gain compared with the ``.ac`` run at 1 GHz.
-     - not built, comes with the LNA
+     - built on the schematic. The ``.ac`` gain is at least 14.74 dB at the seven corners and 16.7 dB at typical, and at typical the hand gain lies 0.43 dB above it.
    * - 3
      - The noise figure is read against a source at the deck temperature, so the hot corners read 0.7 to 0.9 dB low and pass falsely. ``temp=16.85`` on the source resistor gives 317 K in ngspice 45.
      - high
      - The source noise is held at 290 K by ``dtemp`` set to 16.85 minus the corner temperature, or F - 1 is scaled by T/290 in the post script. The hand analysis takes device noise at the corner temperature.
      - A pytest case in which a matched 6.02 dB pad reads 6.13 dB at 27 °C and 7.09 dB at 125 °C through the ``noise`` bench.
-     - not built, comes with the LNA benches
+     - built. ``tests/test_lna_benches.py`` reads the pad at 6.13 and 7.09 dB.
    * - 4
      - Halving the common-source width does not push the noise figure past 4.5 dB at most corners, so the planted fault may go uncaught.
      - high
      - The patch halves the fingers of M2 and leaves its bias replica alone. Its noise figure is computed at every corner beside the nominal one. If no corner crosses 4.5 dB the entry stays, the miss is listed with its figure, and the design is not weakened.
      - ``[[fault]]`` ``halved_cs_width`` with ``fails = "spec:nf"``, and the patched column of the sizing study.
-     - not built, comes with the LNA schematic
+     - not built. The fault is part of the noise-cancelling study that follows the schematic.
    * - 5
      - ``av_min_db`` can't come from the ``.sp`` run, because port 2 sits after the buffer and the node vectors kept after ``.sp`` belong to the last port excited.
      - medium
      - A separate ``.ac`` run with only the input driven gives \|v(OUT)/v(IN)\| at the ``lna`` pins.
      - ``sparam`` row ``gain``, and a pytest case on a resistive divider of known ratio.
-     - not built, comes with the LNA benches
+     - built. ``tests/test_lna_benches.py`` reads a divider of 1 to 3 and RC sections whose least gain lies at either band edge within 0.01 dB.
    * - 6
      - M1 runs out of headroom at fast and hot, where the currents grow by up to 1.35 and M1's Vds falls to 0.23 V, and to 0.11 V at 1.08 V.
      - high
      - Every DC drop is budgeted at 1.25 times the typical current and at 1.08 V, the typical current is held at or below 8.8 mA, and the DC headroom of M1 to M4 becomes a row of the project's own configuration.
      - Project rows on the ``sparam`` operating point, and the crossing study.
-     - not built, comes with the LNA
+     - built on the schematic as the rows ``headroom_m1`` to ``headroom_m4`` of ``signoff/lna.toml``, at least 55 mV at the seven corners. The crossing study waits for the layout.
    * - 7
      - The LU.b rule as worded passes a 60 um active strip tied at one end, because a whole-shape rule sees its near end within 20 um. The kit's own deck has this whole-shape form.
      - medium
@@ -69,7 +69,7 @@ Findings of the design review
      - high
      - The hand analysis sizes at the hot corners first and chooses the bias law there. It carries 1 dB of gain margin and 0.5 dB of noise-figure margin into extraction.
      - ``signoff sim --schematic`` at all seven corners, kept as the schematic column of the datasheet.
-     - not built, comes with the LNA
+     - partly built. The schematic column is ``doc/lna_schematic.rst``. The drawn design carries 0.74 dB of gain margin and 0.35 dB of noise-figure margin at fast_hot, short of 1 and 0.5 dB.
 
 Findings on the revised benches and checks
 ------------------------------------------
@@ -89,25 +89,25 @@ Findings on the revised benches and checks
      - high
      - The ``startup`` bench also starts from the zero-current state at full VDD, with the reference gates held at their dead values until the ramp ends.
      - The ``startup`` project row, and a planted patch that removes the start-up device, which must fail it at slow_cold.
-     - not built, comes with the LNA bias
+     - built. The ``startup`` bench starts from the dead state, and ``tests/faults/no_startup.patch`` fails it at every corner as a ``[[fault]]`` of ``signoff/lna.toml``.
    * - 11
      - Headroom probes in the ``sparam`` deck void it after extraction. Extraction renumbers the devices, and a probe of a missing device is an ngspice error that loses every row of the run at every corner.
      - high
      - Headroom is taken by its own ``command`` bench, which reads the extracted netlist and finds each device by its nets.
      - The ``headroom`` bench, checked on an extracted tile cell against the schematic's operating-point probe.
-     - not built, comes with the LNA benches
+     - built. ``benches/headroom.py`` runs on the LNA's netlist with ``benches/lna/headroom_lna.toml``, and ``tests/test_headroom.py`` checks it on an extracted tile cell.
    * - 12
      - ``cancel_off`` would measure the normal LNA. The sign-off drops a deck's own copy of a cell and no deck line reaches a net inside a cell, so the figure with the cancellation defeated would equal the normal noise figure.
      - high
      - A ``command`` bench copies the extracted netlist, adds a large capacitor from M3's gate net to VSS and runs the noise analysis.
      - A test that ``nf_cancel_off_db`` differs from ``nf_db`` at typical, and the hand analysis with the M1 share uncancelled.
-     - not built, comes with the LNA benches
+     - not built. The ``cancel_off`` bench is part of the noise-cancelling study that follows the schematic.
    * - 13
      - Neither planted fault rebuilds after its patch. The sign-off plants a fault in a copy of the project and its build, and only a ``build`` entry remakes what the patch touches.
      - high
      - Every ``[[fault]]`` has a ``build`` that remakes its output with relative paths.
      - Tests that the rebuilt netlist has half of M2's fingers and the rebuilt GDS has no ring around the core.
-     - not built, comes with the LNA faults
+     - partly built. The ``no_startup`` fault has ``build = "make lna"``, and ``tests/test_lna_benches.py`` checks that its rebuilt netlist lost the start-up device. The halved-width and ring faults come later.
    * - 14
      - A resistor-size check can't see series or parallel wiring. netgen merges series and parallel resistors and does not compare bodies, so four units in parallel match four in series at 16 times less resistance. An M3 gate resistor wired that way would unbalance the cancellation by about 24 % with no row to flag it.
      - medium
@@ -119,7 +119,7 @@ Findings on the revised benches and checks
      - medium
      - The Friis sum takes the available gain and the buffer's noise figure from a source equal to the LNA's output resistance.
      - The de-embedded noise figure compared with the one taken directly at the LNA output.
-     - not built, comes with the LNA benches
+     - built. At typical the analysis's chain noise figure lies 0.12 dB from the ``noise`` bench's, and the part that the buffer adds 0.005 dB from it.
    * - 16
      - The kit deck's message for SG13G2 M2.f prints a 5 um width, where the rule and the deck's sizing use 10 um. A kit module that copied the message would space too widely or cite the wrong value.
      - low
@@ -147,7 +147,7 @@ The hand analysis proposed a PMOS common-source device beside M2 that carries pa
      - high
      - The noise figure is shown at the hot corners at the design currents with 0.5 dB of margin within 8.8 mA before the sizing is fixed. The hand analysis reads 4.20 dB for the same sizing, and the difference is not explained yet.
      - The noise figure at all seven corners with the drawn bias circuit.
-     - open, the sizing is not chosen
+     - open. The complementary path is not adopted. The drawn design keeps the plan's topology and reads 4.15 dB at fast_hot on the ``noise`` bench with its drawn bias, 0.35 dB below the row.
    * - 18
      - The DC current of M4 and R2 is the difference of the currents of M2 and the PMOS. With replica bias M4 carries 1.43 to 1.56 mA instead of 2.30 mA and OUT sits 0.14 V high, and over 30 seeds M4's current spreads by 11 % against 5 % for the plan.
      - high
@@ -183,7 +183,7 @@ The hand analysis proposed a PMOS common-source device beside M2 that carries pa
      - low
      - M3 is sized at the noise optimum found by simulation, not by the formula.
      - A noise figure sweep over the size of M3.
-     - open
+     - applied to the plan's topology, whose M3 of 14 fingers gives gm3·R1 about 1.8 times gm2·(Rs ∥ RB) at fast_hot
    * - 24
      - M2 keeps only 61 mV of headroom at ff and 125 °C, and 46 mV at 1.25 times the currents.
      - low
@@ -208,11 +208,93 @@ Cases of the second review
      - A self-biased reference has a second stable state at zero current. The ``.op``, ``.sp``, ``.ac``, ``.noise`` and two-tone runs all start from the operating point that the solver finds, so an LNA whose start-up device is too weak at ss and -40 °C passes every row while the real circuit stays off.
      - high
      - A transient bench ramps VDD from 0 V with every node at 0 V, fast and slow, at every corner. A project row requires the supply current to settle at its ``.op`` value.
-     - The start-up bench and its row, held as ``hebrix:lna:startup`` in ``signoff/pending`` until the bias circuit exists.
-     - not built, comes with the LNA bias
+     - The ``startup`` bench and row in ``signoff/lna.toml``, and the fault ``tests/faults/no_startup.patch``.
+     - built. The bench holds the reference's nodes in the zero-current state for the initial point and lets them go, because a plain ramp from 0 V starts the reference through displacement currents. Without the start-up device the settled current is zero at slow_cold while ``.op`` finds 6.8 mA.
    * - 2
      - A DC-coupled NMOS follower sits a gate-source voltage below OUT, near 0.2 V, and lower at slow and cold. If its current sink collapses there the gain to the port falls while the gain, NF, IIP3 and current rows, taken at the LNA pins, hardly move. K rises as \|S21\| falls, so a dead buffer improves that row, and the chain figures have no limit.
      - high
      - Project rows at every LNA corner after extraction for the buffer's voltage gain into 50 ohm and for its current sink's headroom. The buffer's datasheet states whether its input is AC- or DC-coupled.
-     - The buffer rows, held as ``hebrix:lna:buffer_drive`` in ``signoff/pending`` until ``lna_buffer`` exists.
-     - not built, comes with the LNA buffer
+     - The rows ``buffer_gain`` and ``buffer_sink_headroom`` in ``signoff/lna.toml``.
+     - built on the schematic and held after extraction once ``lna_buffer`` is drawn. The buffer's input is AC-coupled, and its sink keeps at least 106 mV of headroom.
+
+Review of the LNA bias and output buffer
+----------------------------------------
+
+The bias and the buffer were drawn before they were reviewed, since the plan left their circuits open. One reviewer who had no part in them ran the schematic netlists with the kit's models at the seven corners, at the crossed corners (slow transistors with fast passives and the reverse) and at 1.08 and 1.32 V. The fixes were then made, and the reviewer's own decks were run again on the new netlist. The crossed corners and 1.08 V belong to the crossing study, which runs once the layout exists, so the findings that stand only there stay open under ``hebrix:lna:crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 25
+     - At 1.08 V and 125 °C the gain fell to 13.6 to 13.9 dB, with M4 up to 78 mV out of saturation, and moving the summing node moved the shortage from M4 to M2.
+     - high
+     - The drop across R2 is budgeted at the low supply, or the specification states a gain at 1.08 V.
+     - The reviewer's corner deck at 1.08 V and the crossing study.
+     - open. On the new sizing, without the input pad, the gain at 1.08 V reads 14.2 to 15.0 dB at tt, ss and ff at 125 °C and 13.8 dB with fast transistors and slow passives. M4 is 17 mV out of saturation at ss and 125 °C and 61 mV with slow transistors and fast passives.
+   * - 26
+     - Each replica of M2 and M3 was one finger, so mismatch spread the currents by 6 to 8 % and took the gain below 14 dB in 3 of 30 samples at the slow-transistor, fast-passive hot corner.
+     - high
+     - Replicas of several fingers at the same current density.
+     - The rows ``nf_mismatch`` and ``gain_mismatch``, 30 samples at typical.
+     - partly fixed. Every replica now has two fingers, which the current budget allows. Over 30 samples at typical the gain is at least 16.54 dB. The crossed corner with mismatch is part of the crossing study.
+   * - 27
+     - Below about 0.98 V at -40 °C and slow transistors the start-up device stayed on and sank more current than the reference, raising the supply current to 10.5 mA.
+     - medium
+     - A weaker start-up device and a stronger sense device.
+     - The reviewer's quasi-static supply sweep from 0.7 to 1.32 V.
+     - fixed. With the start-up device 4 um long and the sense device 4 um wide, it lets go by 0.84 V at ss and at slow transistors with fast passives, both at -40 °C.
+   * - 28
+     - The reference's devices left saturation at 1.08 V, ref_n2 by up to 157 mV and ref_p1 by 99 mV.
+     - medium
+     - A wider ref_n1, so that the drop across RREF falls.
+     - The reviewer's corner deck at 1.08 V.
+     - partly fixed. The PMOS of the reference and of every mirror output are 2.5 times wider. A ref_n1 of W/L 20 put it in weak inversion, where the current fell 30 % from -40 to 125 °C, so ref_n1 keeps W/L 4 near its zero-temperature-coefficient point. At 1.2 V ref_p1 keeps at least 126 mV at the seven corners, and at 1.08 V it is up to 46 mV out of saturation with slow transistors and fast passives. ref_n2 was not measured again.
+   * - 29
+     - The mirror outputs into VB1 and VB4 fell into triode at the slow-transistor, fast-passive hot corner and at 1.08 V, so I1 moved by -7.5 to +5 % with the supply.
+     - medium
+     - Wider PMOS mirrors for a lower saturation voltage.
+     - The reviewer's corner deck at 1.08, 1.2 and 1.32 V.
+     - partly fixed by the wider PMOS. At 1.2 V the VB1 output keeps at least 35 mV at the seven corners, and it is 18 mV out of saturation at the crossed hot corner.
+   * - 30
+     - The current is Vgs/R only while transistors and resistors move together. At the crossed corners the reference current moves by +24 to +34 % and -22 %, and the supply current reaches 9.8 mA.
+     - medium
+     - The crossed corners at 1.32 V in the crossing study.
+     - The crossing study.
+     - open, under ``hebrix:lna:crossings``. The supply current stays under the 12 mA row at every crossed corner tried.
+   * - 31
+     - The buffer's sink current is (VDDB - Vgs)/RSINK, so it spans 5.1 to 11.2 mA over the corners and supplies, and the divider passes VDDB to the follower's gate.
+     - medium
+     - Feed the sink from the LNA's reference and decouple the follower's gate bias.
+     - The buffer rows at every corner and a supply-rejection run on VDDB.
+     - partly fixed. The follower's gate bias is decoupled by a MOS capacitor of 400 um² of gate. Feeding the sink from the reference needs a bias port between the two blocks, which the plan's ports don't have, so the sink stays on its own resistor and VDDB, and the buffer rows hold at the seven corners.
+   * - 32
+     - The supply current peaks at 13.4 to 14.1 mA for about 30 ns when the reference starts.
+     - low
+     - None unless the supply is current-limited.
+     - The reviewer's start-up decks.
+     - recorded, no change
+   * - 33
+     - The supply reaches OUT at -4.0 dB at 1 MHz and -1.7 dB at worst over the band, set by R2 and not by the bias.
+     - low
+     - A clean, decoupled VDD at system level.
+     - The reviewer's supply-noise deck.
+     - recorded in the LNA guide, no change
+   * - 34
+     - The bias adds 0.01 dB of noise figure at 1 GHz, and start-up from the dead state and from 1 ns, 1 us and 1 ms ramps succeeds at every corner tried.
+     - low
+     - none
+     - The ``startup`` row.
+     - passes
+   * - 35
+     - ``lna.spice`` and ``lna_buffer.spice`` both define the primitive subcircuits that both blocks use, and ngspice keeps the first.
+     - low
+     - Prefix the primitive names with the block's name.
+     - none
+     - no change. A primitive's name carries every one of its parameters, and both netlists come from one run of ``lna/cells.py``, so two definitions of one name are equal.

@@ -1,0 +1,140 @@
+The LNA
+=======
+
+``lna`` is a wideband inductorless noise-cancelling LNA on SG13G2 at 1.2 V, and ``lna_buffer`` is the source follower that carries its output to a 50 ohm port. Both are drawn only from Hebrix cells. Every device is one entry of ``lna/params.toml``, and the schematics, the netlists and later the layouts are all drawn from that file.
+
+Design
+------
+
+M1 is a common-gate stage that matches the input together with RB. M2 senses the input as a common-source device, and M3 turns the common-gate output at node D into a current. Both drain into the summing node, where the noise of M1 cancels and the signal adds. The cascode M4 carries the sum to OUT and keeps the Miller capacitance of M2 small. R2 is the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Cell
+     - Size
+     - Current at typical
+   * - M1
+     - ``lna_m1``
+     - 28 fingers of 5 x 0.13 um
+     - 1.3 mA
+   * - RB
+     - ``lna_rb``
+     - rppd, 300 ohm
+     -
+   * - R1
+     - ``lna_r1``
+     - rppd, 310 ohm
+     -
+   * - M2
+     - ``lna_m2``
+     - 46 fingers of 4.75 x 0.13 um
+     - 4.5 mA
+   * - M3
+     - ``lna_m3``
+     - 14 fingers of 5 x 0.13 um
+     - 1.3 mA
+   * - M4
+     - ``lna_m4``
+     - 64 fingers of 5 x 0.13 um
+     - 5.8 mA
+   * - R2
+     - ``lna_r2``
+     - rppd, two units in parallel, 98.5 ohm
+     -
+   * - C2, C3
+     - ``lna_c2``, ``lna_c3``
+     - cap_cmim, 9.9 pF and 1.95 pF
+     -
+   * - RG2, RG3
+     - ``lna_rg2``, ``lna_rg3``
+     - rppd, 30 kohm
+     -
+
+M3 is sized for the least noise figure, not for exact cancellation. At fast_hot its gm3·R1 is about 1.8 times gm2·(Rs ∥ RB), which lifts the combined transconductance at the summing node. M1's noise is then only partly cancelled, but M2's share falls by a third.
+
+The plan's topology meets every row on the schematic, but it does not carry the margins that the hand analysis aimed at into extraction. At fast_hot the gain is 0.74 dB above its row and the noise figure 0.35 dB below it. The hand analysis note in ``doc/`` gives the study behind this sizing.
+
+Bias
+----
+
+A self-biased reference sets every current to the gate-source voltage of ref_n1 over the rppd resistor RREF, about 50 uA. The currents therefore go as 1/R of the rppd resistors, and the drops across RB, R1 and R2, which set IN, D and OUT, hold over the resistor corners. ref_n1 sits near its zero-temperature-coefficient point, so the current moves by only a few percent from -40 to 125 °C. A constant gm would raise the currents by about 40 % at 125 °C and pull OUT into M4, and a constant current would move every node with the ±10 % of the resistor corners.
+
+PMOS mirror outputs carry the reference current into a replica of each main device at the main device's current density. M1's replica sits on a replica of RB and gives VB1. The replicas of M2 and M3 sit under replicas of the cascode, so that their drains see the summing node's voltage, and they reach the gates of M2 and M3 through RG2 and RG3. M4's bias device sits on RSUM and sets the summing node near 0.3 V. The PMOS mirrors are not cascoded, because VB1 is only about 0.25 V below VDD.
+
+The reference also has a stable state at zero current. The start-up device pulls the PMOS gate node down while the reference is dead and turns off once RREF carries current. The ``startup`` bench starts from that dead state.
+
+Output buffer
+-------------
+
+``lna_buffer`` is an NMOS follower on its own supply pin VDDB with an NMOS current sink of about 8 mA. Its input is AC-coupled through 1.95 pF, and a divider from VDDB sets the follower's gate near 1.09 V. A DC-coupled follower would sit a gate-source voltage below OUT, near 0.15 V, and leave its sink no headroom. The sink's current comes from its own replica and RSINK on VDDB, so it follows VDDB. The buffer's output sits near 0.39 V and needs a DC block at the port.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Port
+     - Direction
+     - Description
+   * - ``lna``
+     - IN
+     - input
+     - RF input, 50 ohm, DC level about 0.4 V, needs an external DC block
+   * - ``lna``
+     - OUT
+     - output
+     - LNA output, DC level about 0.63 V, drives ``lna_buffer``
+   * - ``lna``
+     - VDD
+     - supply
+     - 1.2 V
+   * - ``lna``, ``lna_buffer``
+     - VSS
+     - ground
+     - substrate and ground
+   * - ``lna_buffer``
+     - IN
+     - input
+     - from OUT of ``lna``
+   * - ``lna_buffer``
+     - OUT
+     - output
+     - into a 50 ohm port through a DC block
+   * - ``lna_buffer``
+     - VDDB
+     - supply
+     - 1.2 V, the buffer's own
+
+The supply reaches OUT through R2 with little loss, so VDD must be clean and decoupled at the system level.
+
+Benches and rows
+----------------
+
+``make lna`` builds the cells, netlists both schematics as subcircuits with xschem and netlists the benches in ``benches/lna/``. ``signoff run signoff/lna.toml`` runs them at all seven corners. While you design, ``signoff sim signoff/lna.toml BENCH --samples 0`` prints one bench's figures in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - ``sparam``
+     - ``.op``, ``.sp`` between 50 ohm ports at IN and at the buffer output, and ``.ac`` with only the input driven
+     - ``idd_ma``, ``k_min``, ``delta_max``, ``s11_worst_db``, ``s11_worst_4g_db`` from ``benches/lna/sparam_post.py``, ``av_min_db``, ``buffer_gain_min_db``
+   * - ``noise``
+     - ``.noise`` at OUT and at the buffer's port, the source held at 290 K
+     - ``nf_db``, ``nf_band_db``, ``nf_chain_db``
+   * - ``startup``
+     - a transient from the reference's zero-current state at full supply
+     - ``startup_ratio``
+   * - ``headroom``, ``buffer_headroom``
+     - ``benches/headroom.py`` on the netlist that signoff simulates, with the descriptions in ``benches/lna/``
+     - ``headroom_M1_mv`` to ``headroom_M4_mv``, ``headroom_sink_mv``
+
+The ``sparam`` and ``noise`` benches carry 100 fF at IN for the input pad and its ESD protection. Besides the locked rows, ``signoff/lna.toml`` holds the project's rows for the headroom of M1 to M4, the start-up, and the buffer's gain and sink headroom, each with its reason. The fault ``tests/faults/no_startup.patch`` removes the start-up device, and the ``startup`` row catches it.
+
+The figures of every row at every corner are in the LNA-on-the-schematic table in ``doc/``, written by ``python lna/corner_table.py`` after a run. Rows that wait for the layout, and targets not met, are listed in ``signoff/pending``.
