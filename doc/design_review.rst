@@ -39,7 +39,7 @@ Findings of the design review
      - high
      - The patch halves the fingers of M2 and leaves its bias replica alone. Its noise figure is computed at every corner beside the nominal one. If no corner crosses 4.5 dB the entry stays, the miss is listed with its figure, and the design is not weakened.
      - ``[[fault]]`` ``halved_cs_width`` with ``fails = "spec:nf"``, and the patched column of the sizing study.
-     - not built. The fault is part of the noise-cancelling study that follows the schematic.
+     - built. ``tests/faults/halved_cs_width.patch`` is a ``[[fault]]`` of ``signoff/lna.toml`` with ``build = "make lna"``, and the ``nf`` row catches it at the three hot corners, at 4.83 to 5.10 dB.
    * - 5
      - ``av_min_db`` can't come from the ``.sp`` run, because port 2 sits after the buffer and the node vectors kept after ``.sp`` belong to the last port excited.
      - medium
@@ -101,13 +101,13 @@ Findings on the revised benches and checks
      - high
      - A ``command`` bench copies the extracted netlist, adds a large capacitor from M3's gate net to VSS and runs the noise analysis.
      - A test that ``nf_cancel_off_db`` differs from ``nf_db`` at typical, and the hand analysis with the M1 share uncancelled.
-     - not built. The ``cancel_off`` bench is part of the noise-cancelling study that follows the schematic.
+     - built. ``benches/lna/cancel_off.py`` reads 5.92 to 8.23 dB over the seven corners against 2.43 to 4.16 dB with the cancellation working, and the hand analysis lies within 0.05 dB of it at typical. The project row ``nf_cancel_off`` fails a bench that defeats nothing.
    * - 13
      - Neither planted fault rebuilds after its patch. The sign-off plants a fault in a copy of the project and its build, and only a ``build`` entry remakes what the patch touches.
      - high
      - Every ``[[fault]]`` has a ``build`` that remakes its output with relative paths.
      - Tests that the rebuilt netlist has half of M2's fingers and the rebuilt GDS has no ring around the core.
-     - partly built. The ``no_startup`` fault has ``build = "make lna"``, and ``tests/test_lna_benches.py`` checks that its rebuilt netlist lost the start-up device. The halved-width and ring faults come later.
+     - partly built. The ``no_startup`` and ``halved_cs_width`` faults have ``build = "make lna"``, and ``tests/test_lna_benches.py`` checks that their rebuilt netlists lost the start-up device and half of M2's fingers. The ring fault comes with the layout.
    * - 14
      - A resistor-size check can't see series or parallel wiring. netgen merges series and parallel resistors and does not compare bodies, so four units in parallel match four in series at 16 times less resistance. An M3 gate resistor wired that way would unbalance the cancellation by about 24 % with no row to flag it.
      - medium

@@ -121,6 +121,17 @@ def operating_point(device, corner, drain, source, vdd, folder):
     return result
 
 
+def coefficients(device, corner, point, folder, span=0.06):
+    """The first- and third-order coefficients of an NMOS drain current in its gate voltage about its operating point, in A/V and A/V^3."""
+    drain, source, gate = point["vds"], 0.0, point["gate"]
+    deck = device_deck(device, corner, gate, drain, source, 1.2) + "\n.control\n" \
+        + f"dc vg {gate - span:.5f} {gate + span:.5f} 0.001\nwrdata coefficients.txt i(vd)\n.endc\n.end\n"
+    ngspice(deck, folder)
+    table = numpy.loadtxt(folder / "coefficients.txt")
+    fit = numpy.polynomial.polynomial.polyfit(table[:, 0] - gate, -table[:, 1], 5)
+    return fit[1], fit[3]
+
+
 @dataclasses.dataclass(frozen=True)
 class Design:
     """One sizing of the LNA core, resistances in ohm at typical, capacitances in F, currents in A."""
@@ -143,6 +154,7 @@ class Design:
     vdd: float = 1.2
     vb4: float = 0.95
     bias: "Bias" = None
+    cancel_off: bool = False
 
 
 @dataclasses.dataclass(frozen=True)
@@ -252,6 +264,8 @@ def small_signal(design, points, resistors, frequency, temp):
     mos(points["m2"], "sum", "g2", None)
     noise.append(("M2", "sum", None, points["m2"]["sid"]))
     admit("d", "g3", 1j * omega * design.c3)
+    if design.cancel_off:
+        admit("g3", None, 1j * omega * 1e-9)
     resistor("g3", None, design.gate_resistor, "gate resistors")
     mos(points["m3"], "sum", "g3", None)
     noise.append(("M3", "sum", None, points["m3"]["sid"]))
@@ -297,6 +311,7 @@ def response(design, points, resistors, frequency, temp):
     zout = inverse[index["out"], index["out"]]
     available = abs(volts[index["out"]]) ** 2 / (4 * zout.real) / (RS ** 2 / (4 * RS))
     return {"gain_db": 20 * math.log10(abs(gain)), "s11_db": 20 * math.log10(abs(s11)), "nf_db": 10 * math.log10(factor),
+            "gates": {name: abs(volts[index[name]] / volts[index["in"]]) for name in ("g2", "g3")}, "input": abs(volts[index["in"]] / RS),
             "factor": factor, "zout": zout, "available_gain": available, "zin": zin, "cin_ff": 1e15 * (1 / zin).imag / (2 * math.pi * frequency), "shares": {name: value / shares["source"] for name, value in shares.items() if name != "source"}}
 
 
@@ -346,6 +361,23 @@ def at_corner(design, corner, folder):
     return dataclasses.replace(moved, vb4=vb4)
 
 
+def iip3(design, points, response_1ghz, corner, folder):
+    """IIP3 in dBm of available power per tone, from the third-order coefficients of M2 and M3 at the gate swings of each."""
+    first = third = 0.0
+    for name, gate in (("m2", "g2"), ("m3", "g3")):
+        a1, a3 = coefficients(getattr(design, name), corner, points[name], folder)
+        swing = response_1ghz["gates"][gate]
+        first += a1 * swing
+        third += a3 * swing ** 3
+    if third == 0:
+        raise AnalysisError(f"M2 and M3 give no third-order current at {corner}")
+
+    # Refer the intercept at IN back to the source's EMF, which one ampere of Norton drive sets to RS volts
+    at_input = math.sqrt(4 / 3 * abs(first / third))
+    source = at_input / response_1ghz["input"]
+    return 10 * math.log10(source ** 2 / (8 * RS) / 1e-3)
+
+
 BUFFER_NETLIST = ROOT / "build" / "lna" / "spice" / "lna_buffer.spice"
 
 
@@ -380,7 +412,9 @@ def evaluate(design, corner, folder):
         bare = response(dataclasses.replace(design, load=0.0), points, resistors, 1e9, temp)
         buffer = buffer_noise_factor(bare["zout"].real, corner, folder)
         chain = {"nf_chain_db": 10 * math.log10(at[1e9]["factor"] + (buffer - 1) / bare["available_gain"]),
-                 "buffer_nf_db": 10 * math.log10(buffer), "available_gain_db": 10 * math.log10(bare["available_gain"])}
+                 "buffer_nf_db": 10 * math.log10(buffer), "available_gain_db": 10 * math.log10(bare["available_gain"]),
+                 "nf_cancel_off_db": response(dataclasses.replace(design, cancel_off=True), points, resistors, 1e9, temp)["nf_db"],
+                 "iip3_dbm": iip3(design, points, at[1e9], corner, folder)}
     return {**chain,
         "gain_db": min(at[f]["gain_db"] for f in (0.3e9, 1e9, 2.4e9)), "gain_24_db": at[2.4e9]["gain_db"],
         "s11_db": max(at[f]["s11_db"] for f in (0.3e9, 1e9, 2.4e9)), "s11_4g_db": at[4e9]["s11_db"],
@@ -479,6 +513,13 @@ def drawn_design(path=PARAMS):
                   c2=capacitance(cells["c2"]), c3=capacitance(cells["c3"]), gate_resistor=resistance(cells["rg2"]), load=load, bias=bias)
 
 
+def halved(design):
+    """The drawn design with M2's fingers halved and its replica left alone, so that M2's current halves too."""
+    m2 = dataclasses.replace(design.m2, fingers=design.m2.fingers // 2, current=design.m2.current * (design.m2.fingers // 2) / design.m2.fingers)
+    m4 = dataclasses.replace(design.m4, current=m2.current + design.m3.current)
+    return dataclasses.replace(design, name=f"{design.name}_halved_cs", m2=m2, m4=m4)
+
+
 SHARES = ("RB", "M1", "R1", "M2", "complement", "M3", "M4", "R2", "gate resistors")
 
 DOCUMENT_HEAD = """LNA hand analysis
@@ -511,11 +552,16 @@ The plan's resistive topology loses its gain at the hot corners. Its first sizin
 
 A PMOS common-source device beside M2 carries part of M2's current, so that R2 can be doubled, and adds its own transconductance. It gives 5 to 6 dB of gain above the row at every hot corner, but a reviewer found that it doesn't hold as written. The DC current of M4 and R2 is the difference of two currents, the PMOS bias must follow VDD, and the doubled R2 leaves little IIP3 margin. The design review note holds the findings, and the change is not adopted. Cutting RB to 200 ohm and R1 to 300 ohm keeps every device in saturation at 1.25 times the currents but puts the noise figure at 4.4 to 4.7 dB at the hot corners.
 
-The drawn design keeps the plan's topology and takes its margin from three places. RB is raised from 250 to 300 ohm, which lowers its noise, and R1 is cut from 400 to 310 ohm, which keeps D high enough for M1 at 1.3 mA. M1 of 28 fingers keeps the match. M3 above the cancellation condition, at gm3·R1 about 1.8 times gm2·(Rs ∥ RB), lifts the transconductance at the summing node and cuts M2's share by a third. The bias law holds the node voltages over the resistor corners. A sweep of 149 sizings on the schematic without the input pad found the best trade at 15.1 dB of gain and 3.99 dB of noise figure at fast_hot with S11 at -11.0 dB. With the 100 fF pad, M2 had to shrink from 52 to 46 fingers to keep S11 inside its row, and the benches read 14.74 dB of gain and 4.15 dB of noise figure at fast_hot and -10.27 dB of S11 at slow_hot.
+The drawn design keeps the plan's topology and takes its margin from three places. RB is raised from 250 to 300 ohm, which lowers its noise, and R1 is cut from 400 to 310 ohm, which keeps D high enough for M1 at 1.3 mA. M1 of 28 fingers keeps the match. M3 above the cancellation condition, at gm3·R1 about 1.8 times gm2·(Rs ∥ RB), lifts the transconductance at the summing node and cuts M2's share by a third. The bias law holds the node voltages over the resistor corners. A sweep of 149 sizings on the schematic without the input pad found the best trade at 15.1 dB of gain and 3.99 dB of noise figure at fast_hot with S11 at -11.0 dB. With the 100 fF pad, M2 had to shrink from 52 to 46 fingers to keep S11 inside its row. The two-tone bench then read IIP3 at -8.28 dBm at slow_hot against the -8 dBm row, set there by the output swing against M4's headroom. Cutting R2 from 98.5 to 95.7 ohm raised it to -7.24 dBm and lowered the least gain from 14.74 to 14.57 dB, and a cut to 93 ohm would have raised it to -6.84 dBm at 14.40 dB.
 
-So the drawn design meets every row on the schematic but not the margins that this analysis aims at. Its gain at 2.4 GHz at typical is 16.7 dB, above the 16 dB target, but at fast_hot it is 0.74 dB above the row where the target is 1 dB, and its noise figure is 0.35 dB below the row where the target is 0.5 dB. S11 binds the rest. The input carries about 0.8 pF, and every finger more on M2 or M1 that would lower the noise moves S11 at slow_hot past its row. A PMOS at the summing node that bleeds about 3 mA of M2's current past M4 and R2, with R2 doubled, was also tried on the schematic of an earlier sizing. It raised the least gain by 2.6 dB, raised the noise figure by 0.13 dB at fast_hot and left M4 out of saturation at slow_hot, so it was not adopted and needed no review.
+So the drawn design meets every row on the schematic but not the margins that this analysis aims at. Its gain at 2.4 GHz at typical is 16.6 dB, above the 16 dB target, but at fast_hot it is 0.57 dB above the row where the target is 1 dB, and its noise figure is 0.34 dB below the row where the target is 0.5 dB. S11 binds the rest. The input carries about 0.8 pF, and every finger more on M2 or M1 that would lower the noise moves S11 at slow_hot past its row. A PMOS at the summing node that bleeds about 3 mA of M2's current past M4 and R2, with R2 doubled, was also tried on the schematic of an earlier sizing. It raised the least gain by 2.6 dB, raised the noise figure by 0.13 dB at fast_hot and left M4 out of saturation at slow_hot, so it was not adopted and needed no review.
 
-The analysis does not yet hold IIP3.
+IIP3 and the cancellation
+-------------------------
+
+IIP3 is taken from the first- and third-order coefficients of M2 and M3. Each is fitted to the kit model's drain current over 60 mV of gate voltage either side of its bias, and weighted by the gate swing that the nodal solution gives it at 1 GHz. The intercept at IN is then referred back to the available power of the source. It leaves out M4 and the output swing, so it reads 1.8 dB above the ``two_tone`` bench at typical and far above it at slow_hot, where the bench finds the output stage in charge. The cascade formula that removes the buffer from the port's figure is in the two-tone post script, where the measured products are, and it agrees with the figure at the LNA output within 0.21 dB at every corner of the run on the schematic.
+
+The noise figure with the cancellation defeated puts 1 nF from M3's gate to ground in the nodal matrix, as the ``cancel_off`` bench does in its copy of the netlist. The two agree within 0.05 dB at typical. Cancellation buys 3.5 to 4.1 dB of noise figure. The design ``lna_halved_cs`` is the planted fault halved_cs_width, M2 with half its fingers and half its current, and its noise figure passes the row at the three hot corners.
 
 Designs
 -------
@@ -523,6 +569,7 @@ Designs
 
 DESCRIPTIONS = {
     "lna": "The drawn design, from the cells of lna/params.toml, with its currents from the reference and the mirror ratios at each corner.",
+    "lna_halved_cs": "The drawn design with the fingers of M2 halved and its replica left alone, the planted fault halved_cs_width.",
     "plan": "The first sizing of the plan, with RB 250 ohm, R1 400 ohm and R2 100 ohm.",
     "complement": "M2 halved to 120 um at 4 mA, with a PMOS of 80 um carrying 2.5 mA of its current, R2 at 200 ohm, M3 at 0.8 mA for the cancellation and M4 at the 2.3 mA left.",
     "complement_wide": "M2 at 160 um and 5 mA, with a PMOS of 120 um carrying 3 mA, R2 at 200 ohm.",
@@ -560,8 +607,11 @@ def write_document(results, path):
         text.append(table(rows, ["Corner", "Gain, dB", "S11 to 2.4 GHz, dB", "S11 at 4 GHz, dB", "NF at 1 GHz, dB", "Current, mA",
                                  "Input capacitance at 2.4 GHz, fF", "Least headroom, mV", "At 1.25 times the currents, mV", "At 1.08 V, mV", "OUT, V"]))
         if all("nf_chain_db" in result for result in by_corner.values()):
-            rows = [[corner, f"{result['available_gain_db']:.2f}", f"{result['buffer_nf_db']:.2f}", f"{result['nf_chain_db']:.2f}"] for corner, result in by_corner.items()]
-            text.append("\nThe buffer added by the Friis sum at 1 GHz.\n\n" + table(rows, ["Corner", "Available gain, dB", "Buffer NF, dB", "Chain NF, dB"]))
+            rows = [[corner, f"{result['nf_db']:.2f}", f"{result['nf_cancel_off_db']:.2f}", f"{result['iip3_dbm']:.1f}", f"{result['available_gain_db']:.2f}",
+                     f"{result['buffer_nf_db']:.2f}", f"{result['nf_chain_db']:.2f}"] for corner, result in by_corner.items()]
+            text.append("\nThe noise figure with the cancellation defeated, IIP3 from M2 and M3, and the buffer added by the Friis sum, all at 1 GHz.\n\n"
+                        + table(rows, ["Corner", "NF, dB", "NF with M3's gate grounded, dB", "IIP3 of M2 and M3, dBm", "Available gain, dB",
+                                       "Buffer NF, dB", "Chain NF, dB"]))
         names = [name for name in SHARES if any(name in result["shares"] for result in by_corner.values())]
         rows = [[corner] + [f"{result['shares'].get(name, 0.0):.3f}" for name in names] for corner, result in by_corner.items()]
         text.append("\nShares of the noise factor above one, at 1 GHz.\n\n" + table(rows, ["Corner", *names]))
@@ -574,7 +624,8 @@ def main(argv=None):
     parser.add_argument("--designs", nargs="*")
     parser.add_argument("--write", action="store_true", help="write doc/lna_analysis.rst")
     arguments = parser.parse_args(argv)
-    designs = [design for design in [*load_designs(), drawn_design()] if not arguments.designs or design.name in arguments.designs]
+    drawn = drawn_design()
+    designs = [design for design in [*load_designs(), drawn, halved(drawn)] if not arguments.designs or design.name in arguments.designs]
     results = {}
     with tempfile.TemporaryDirectory() as scratch:
         for design in designs:

@@ -3,11 +3,13 @@
 import argparse
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build" / "signoff" / "lna" / "spec" / "values.csv"
+LOGS = ("run.log", "post.log", "command.log")
 CORNERS = ("typical", "typical_cold", "typical_hot", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
@@ -51,6 +53,28 @@ def read(path, netlist="schematic"):
     return rows, units
 
 
+def figure(spec, name, corner):
+    """A figure that a bench printed at a corner but no row holds, from the logs of signoff's run folder."""
+    bench, _, printed = name.partition(".")
+    if not bench or not printed:
+        raise TableError(f"{name} is not BENCH.FIGURE")
+    folder = Path(spec) / bench / corner
+    found = []
+    for log in LOGS:
+        path = folder / log
+        if path.is_file():
+            found += re.findall(rf"^{re.escape(printed)} = (\S+)\s*$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise TableError(f"{folder} prints {printed} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise TableError(f"{folder}: {printed} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TableError(f"{folder}: {printed} is {found[0]}")
+    return value
+
+
 def document(rows, units, run):
     """The corner table as reStructuredText."""
     lines = [
@@ -70,9 +94,15 @@ def main(argv=None):
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--run", required=True, help="the run that made the values, in words")
     parser.add_argument("--out", default=str(ROOT / "doc" / "lna_schematic.rst"))
+    parser.add_argument("--figure", action="append", default=[], help="BENCH.FIGURE that no row holds, with its unit after a colon")
     arguments = parser.parse_args(argv)
     try:
         rows, units = read(arguments.values)
+        spec = Path(arguments.values).parent
+        for given in arguments.figure:
+            name, _, unit = given.partition(":")
+            rows[name] = {corner: figure(spec, name, corner) for corner in CORNERS}
+            units[name] = unit
     except TableError as error:
         print(f"lna/corner_table.py: {error}", file=sys.stderr)
         return 1

@@ -50,3 +50,39 @@ def test_garbled_values_fail(tmp_path, change, message):
 def test_missing_values_fail(tmp_path):
     assert corner_table.main(["--values", str(tmp_path / "none.csv"), "--run", "x", "--out", str(tmp_path / "t.rst")]) == 1
     assert not (tmp_path / "t.rst").exists()
+
+
+def logs(tmp_path, printed):
+    """A values file and one bench's logs at every corner, each printing the text that printed gives for its corner."""
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text(CASE.read_text())
+    for index, corner in enumerate(corner_table.CORNERS):
+        folder = spec / "noise" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(printed(index))
+    return spec
+
+
+def test_figures_that_no_row_holds_come_from_the_logs(tmp_path):
+    spec = logs(tmp_path, lambda index: f"nf_db = 3.0\nnf_chain_db = {3.25 + index / 4}\n")
+    out = tmp_path / "table.rst"
+    assert corner_table.main(["--values", str(spec / "values.csv"), "--run", "x", "--out", str(out), "--figure", "noise.nf_chain_db:dB"]) == 0
+    text = out.read_text()
+    assert "noise.nf_chain_db" in text and "     - 3.25\n" in text and "     - 4.75\n" in text
+
+
+@pytest.mark.parametrize("printed, message", [
+    (lambda index: "nf_db = 3.0\n", "prints nf_chain_db 0 times"),
+    (lambda index: "nf_chain_db = 3.0\nnf_chain_db = 3.1\n", "prints nf_chain_db 2 times"),
+    (lambda index: "nf_chain_db = nan\n", "nf_chain_db is nan"),
+])
+def test_figures_missing_twice_or_garbled_fail(tmp_path, printed, message):
+    spec = logs(tmp_path, printed)
+    with pytest.raises(corner_table.TableError, match=message):
+        corner_table.figure(spec, "noise.nf_chain_db", "typical")
+
+
+def test_figure_needs_a_bench(tmp_path):
+    with pytest.raises(corner_table.TableError, match="is not BENCH.FIGURE"):
+        corner_table.figure(tmp_path, "nf_chain_db", "typical")

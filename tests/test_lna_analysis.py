@@ -144,9 +144,11 @@ def test_drawn_design_matches_benches_at_typical(tmp_path):
 
     # Run the benches at typical on the schematic
     bench = {}
-    for name in ("sparam", "noise"):
+    wanted = {"sparam": ["idd_ma", "av_min_db"], "noise": ["nf_db", "nf_chain_db"], "cancel_off": ["nf_cancel_off_db"],
+              "two_tone": ["iip3_dbm", "iip3_deembedded_dbm"]}
+    for name, figures in wanted.items():
         output = kitspice.run(["signoff", "sim", "signoff/lna.toml", name, "--corner", "typical", "--samples", "0"])
-        bench.update(kitspice.figures(output, {"sparam": ["idd_ma", "av_min_db"], "noise": ["nf_db", "nf_chain_db"]}[name]))
+        bench.update(kitspice.figures(output, figures))
     frequencies, s = sparam_post.load(ROOT / "build" / "signoff" / "lna.sim.sparam" / "spec" / "sparam" / "typical" / "lna.s2p")
     band_top = int(numpy.argmin(abs(frequencies - 2.4e9)))
     assert frequencies[band_top] == pytest.approx(2.4e9)
@@ -159,6 +161,9 @@ def test_drawn_design_matches_benches_at_typical(tmp_path):
         "S11 at 2.4 GHz, dB": (at_band_top["s11_db"], s11),
         "NF of the chain, dB": (hand["nf_chain_db"], bench["nf_chain_db"]),
         "NF the buffer adds, dB": (hand["nf_chain_db"] - hand["nf_db"], bench["nf_chain_db"] - bench["nf_db"]),
+        "NF with M3's gate grounded, dB": (hand["nf_cancel_off_db"], bench["nf_cancel_off_db"]),
+        "IIP3, dBm": (hand["iip3_dbm"], bench["iip3_dbm"]),
+        "IIP3 with the buffer removed by the cascade formula, dBm": (bench["iip3_deembedded_dbm"], bench["iip3_dbm"]),
     }
     for name, (by_hand, simulated) in pairs.items():
         print(f"{name}: hand {by_hand:.3f}, bench {simulated:.3f}")
@@ -170,6 +175,12 @@ def test_drawn_design_matches_benches_at_typical(tmp_path):
     # The Friis sum with the voltage gain in place of the available gain would put the buffer's share near zero
     assert abs(pairs["NF of the chain, dB"][0] - pairs["NF of the chain, dB"][1]) < 0.5
     assert abs(pairs["NF the buffer adds, dB"][0] - pairs["NF the buffer adds, dB"][1]) < 0.15
+
+    # Grounding M3's gate leaves M1's noise uncancelled, and the hand analysis does the same in its nodal matrix
+    assert bench["nf_cancel_off_db"] > bench["nf_db"] + 1.0
+    assert abs(pairs["NF with M3's gate grounded, dB"][0] - pairs["NF with M3's gate grounded, dB"][1]) < 0.5
+    assert abs(pairs["IIP3, dBm"][0] - pairs["IIP3, dBm"][1]) < 2.0
+    assert abs(pairs["IIP3 with the buffer removed by the cascade formula, dBm"][0] - pairs["IIP3 with the buffer removed by the cascade formula, dBm"][1]) < 1.0
 
 
 def test_buffer_noise_needs_its_netlist(tmp_path):

@@ -4,11 +4,16 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from kitspice import CASES, ROOT, run
+
+sys.path.insert(0, str(ROOT / "benches" / "lna"))
+
+import cancel_off  # noqa: E402
 
 BENCHES = ROOT / "build" / "lna" / "benches"
 
@@ -64,21 +69,43 @@ def test_supply_current_of_a_stand_in_is_zero(tmp_path):
     assert bench(tmp_path, "sparam", "lna_divider.spice")["idd_ma"] == pytest.approx(0.0, abs=1e-9)
 
 
-# Start-up fault
+# Faults
 
-def test_startup_patch_removes_the_start_up_device(tmp_path):
+def patched(tmp_path, name):
+    """A copy of the project with a fault patch applied and the LNA rebuilt; returns the rebuilt netlist of lna."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".venv", ".git"), symlinks=True)
     (copy / ".venv").symlink_to(ROOT / ".venv")
-    patch = ROOT / "tests" / "faults" / "no_startup.patch"
+    patch = ROOT / "tests" / "faults" / name
     assert patch.read_text().startswith("Deliberate test bug")
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     run(["make", "lna"], copy)
-    built = (copy / "build" / "lna" / "spice" / "lna.spice").read_text()
+    return (copy / "build" / "lna" / "spice" / "lna.spice").read_text()
+
+
+def fingers(netlist, cell):
+    """The finger count of the one MOS under a role cell of the netlist."""
+    inner = re.search(rf"^\.subckt {cell} .*\n(X1 .* (\S+))$", netlist, re.M)
+    assert inner, f"no {cell} in the netlist"
+    card = re.search(rf"^\.subckt {inner[2]} .*\n.* ng=(\d+)$", netlist, re.M)
+    assert card, f"no {inner[2]} in the netlist"
+    return int(card[1])
+
+
+def test_startup_patch_removes_the_start_up_device(tmp_path):
+    built = patched(tmp_path, "no_startup.patch")
     assert re.search(r"^XSK ", (ROOT / "build" / "lna" / "spice" / "lna.spice").read_text(), re.M)
     assert not re.search(r"^XSK ", built, re.M)
     assert "lna_start_pull" in built
+
+
+def test_halved_width_patch_halves_m2_alone(tmp_path):
+    nominal = (ROOT / "build" / "lna" / "spice" / "lna.spice").read_text()
+    built = patched(tmp_path, "halved_cs_width.patch")
+    print(f"M2 has {fingers(nominal, 'lna_m2')} fingers, {fingers(built, 'lna_m2')} after the patch")
+    assert 2 * fingers(built, "lna_m2") == fingers(nominal, "lna_m2")
+    assert fingers(built, "lna_m2_replica") == fingers(nominal, "lna_m2_replica")
 
 
 # Schematics
@@ -106,3 +133,43 @@ def test_schematic_fails_without_symbols(tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert "lna_m1.sym" in done.stderr
+
+
+# Cancellation defeated
+
+NETLIST = """* two cells
+.subckt inner A B
+R1 A B 1k
+.ends inner
+.subckt lna IN OUT VDD VSS
+XM3 sum g3 VSS VSS inner_mos
+R1 g3
++ VSS 10k
+.ends lna
+"""
+
+
+def test_defeat_adds_the_capacitor_inside_the_cell():
+    text = cancel_off.defeat(NETLIST, "lna", "g3", "1n")
+    lines = text.splitlines()
+    assert lines.index("CDEFEAT g3 VSS 1n") == lines.index(".ends lna") - 1
+    assert text.count("CDEFEAT") == 1
+
+
+@pytest.mark.parametrize("netlist, cell, net, message", [
+    (NETLIST, "lna", "g9", "no card of lna reaches the net g9"),
+    (NETLIST, "lna_buffer", "g3", "defines lna_buffer 0 times"),
+    (NETLIST + NETLIST.split("\n", 1)[1], "lna", "g3", "defines lna 2 times"),
+    (NETLIST.replace("VDD VSS\n", "VDD GND\n"), "lna", "g3", "no port VSS"),
+    (NETLIST.replace(".ends lna\n", ""), "lna", "g3", "has no .ends"),
+])
+def test_defeat_refuses_what_it_cannot_place(netlist, cell, net, message):
+    with pytest.raises(cancel_off.Failure, match=message):
+        cancel_off.defeat(netlist, cell, net, "1n")
+
+
+def test_cancel_off_needs_signoff_environment(monkeypatch):
+    for name in cancel_off.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(cancel_off.Failure, match="is not set"):
+        cancel_off.main([])

@@ -1,0 +1,89 @@
+# Noise figure with the cancellation defeated
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+NOISE = ROOT / "build" / "lna" / "benches" / "noise.spice"
+BUFFER = ROOT / "build" / "lna" / "spice" / "lna_buffer.spice"
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+TIMEOUT = 600
+
+
+class Failure(Exception):
+    pass
+
+
+def defeat(text, cell, net, farad):
+    """The netlist with a capacitor from net to the cell's VSS added inside the cell's subcircuit."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)]
+    if len(starts) != 1:
+        raise Failure(f"the netlist defines {cell} {len(starts)} times, not once")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)]
+    if not ends:
+        raise Failure(f"the subcircuit {cell} has no .ends")
+    end = ends[0]
+    ports = lines[start].split()[2:]
+    if "VSS" not in ports:
+        raise Failure(f"{cell} has no port VSS among {' '.join(ports)}")
+
+    # Find the net on a card of the cell, joined lines included
+    body = re.sub(r"\n\+", " ", "\n".join(lines[start + 1:end]))
+    nodes = {word for card in body.splitlines() if card.strip() and not card.startswith("*") for word in card.split()[1:]}
+    if net not in nodes:
+        raise Failure(f"no card of {cell} reaches the net {net}")
+    return "\n".join([*lines[:end], f"CDEFEAT {net} VSS {farad}", *lines[end:]]) + "\n"
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="noise figure of the LNA with the gate of M3 shorted to VSS at RF")
+    parser.add_argument("--cell", default="lna")
+    parser.add_argument("--net", default="g3", help="the gate net of M3 inside the cell")
+    parser.add_argument("--farad", default="1n")
+    parser.add_argument("--noise", default=str(NOISE), help="the netlisted noise bench")
+    parser.add_argument("--buffer", default=str(BUFFER), help="the netlist of lna_buffer that the noise bench places")
+    options = parser.parse_args(arguments)
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise Failure(f"{', '.join(missing)} is not set; signoff runs this bench")
+    header, netlist, folder = (Path(os.environ[name]) for name in ENVIRONMENT)
+    for path in (header, netlist, Path(options.noise), Path(options.buffer)):
+        if not path.is_file():
+            raise Failure(f"{path} is missing")
+
+    # Copy the netlist with the defeat and run the noise bench's analysis on it
+    copy = folder / "cancel_off_netlist.spice"
+    copy.write_text(defeat(netlist.read_text(), options.cell, options.net, options.farad))
+    title, body = Path(options.noise).read_text().split("\n", 1)
+    deck = folder / "cancel_off.sp"
+    deck.write_text("\n".join([f"* noise of {options.cell} with {options.net} shorted to VSS", f'.include "{header}"', f'.include "{copy}"',
+                               f'.include "{options.buffer}"', body]))
+    print(f"cancel_off: {options.net} of {options.cell} held to VSS by {options.farad}F, running {deck}")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, env=environment, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise Failure(f"ngspice ran past {TIMEOUT} s on {deck}")
+    (folder / "cancel_off.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
+    if done.returncode or errors:
+        raise Failure(f"ngspice failed on {deck}: {(errors or [done.stderr.strip()[-300:]])[0]}")
+    printed = re.findall(r"^nf_db = (\S+)\s*$", done.stdout, re.M)
+    if len(printed) != 1:
+        raise Failure(f"ngspice printed nf_db {len(printed)} times in {folder / 'cancel_off.log'}")
+    print(f"nf_cancel_off_db = {float(printed[0]):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except Failure as error:
+        print(f"cancel_off: {error}", file=sys.stderr)
+        sys.exit(1)
