@@ -41,7 +41,7 @@ M1 is a common-gate stage that matches the input together with RB. M2 senses the
      - 5.8 mA
    * - R2
      - ``lna_r2``
-     - rppd, two units in parallel, 98.5 ohm
+     - rppd, two units in parallel, 95.7 ohm
      -
    * - C2, C3
      - ``lna_c2``, ``lna_c3``
@@ -54,7 +54,7 @@ M1 is a common-gate stage that matches the input together with RB. M2 senses the
 
 M3 is sized for the least noise figure, not for exact cancellation. At fast_hot its gm3·R1 is about 1.8 times gm2·(Rs ∥ RB), which lifts the combined transconductance at the summing node. M1's noise is then only partly cancelled, but M2's share falls by a third.
 
-The plan's topology meets every row on the schematic, but it does not carry the margins that the hand analysis aimed at into extraction. At fast_hot the gain is 0.74 dB above its row and the noise figure 0.35 dB below it. The hand analysis note in ``doc/`` gives the study behind this sizing.
+The plan's topology meets every row on the schematic, but it does not carry the margins that the hand analysis aimed at into extraction. At fast_hot the gain is 0.57 dB above its row and the noise figure 0.34 dB below it, S11 is 0.26 dB inside its row at slow_hot, and IIP3 is 0.76 dB above its row there. R2 sets the trade between gain and IIP3, because the output swing meets M4's headroom first at slow_hot. The hand analysis note in ``doc/`` gives the study behind this sizing.
 
 Bias
 ----
@@ -128,6 +128,12 @@ Benches and rows
    * - ``noise``
      - ``.noise`` at OUT and at the buffer's port, the source held at 290 K
      - ``nf_db``, ``nf_band_db``, ``nf_chain_db``
+   * - ``two_tone``
+     - two transients with tones at 1.000 and 1.010 GHz, at -40 and -35 dBm available per tone, each written for ``benches/lna/two_tone_post.py``
+     - ``iip3_dbm`` at OUT, ``iip3_chain_dbm`` at the port, ``iip3_deembedded_dbm`` with the buffer removed by the cascade formula, and the slopes
+   * - ``cancel_off``
+     - ``benches/lna/cancel_off.py``, the ``noise`` bench on a copy of the netlist with 1 nF from M3's gate to VSS
+     - ``nf_cancel_off_db``
    * - ``startup``
      - a transient from the reference's zero-current state at full supply
      - ``startup_ratio``
@@ -135,6 +141,8 @@ Benches and rows
      - ``benches/headroom.py`` on the netlist that signoff simulates, with the descriptions in ``benches/lna/``
      - ``headroom_M1_mv`` to ``headroom_M4_mv``, ``headroom_sink_mv``
 
-The ``sparam`` and ``noise`` benches carry 100 fF at IN for the input pad and its ESD protection. Besides the locked rows, ``signoff/lna.toml`` holds the project's rows for the headroom of M1 to M4, the start-up, and the buffer's gain and sink headroom, each with its reason. The fault ``tests/faults/no_startup.patch`` removes the start-up device, and the ``startup`` row catches it.
+The ``sparam``, ``noise`` and ``two_tone`` benches carry 100 fF at IN for the input pad and its ESD protection. The two-tone post script takes the FFT of a coherent 100 ns window without a window function, and it fails unless the worse third-order product grows by 3 ± 0.3 dB for each dB of input between the two levels. Besides the locked rows, ``signoff/lna.toml`` holds the project's rows for the headroom of M1 to M4, the start-up, the noise figure with the cancellation defeated, and the buffer's gain and sink headroom, each with its reason.
+
+Two planted faults guard the benches. ``tests/faults/no_startup.patch`` removes the start-up device, and the ``startup`` row catches it. ``tests/faults/halved_cs_width.patch`` halves the fingers of M2 and leaves its replica alone, and the ``nf`` row catches it at the hot corners.
 
 The figures of every row at every corner are in the LNA-on-the-schematic table in ``doc/``, written by ``python lna/corner_table.py`` after a run. Rows that wait for the layout, and targets not met, are listed in ``signoff/pending``.

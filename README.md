@@ -116,7 +116,7 @@ A capacitor array is a square grid of equal MIM units, `cap_cmim` on SG13G2 and 
 |---|---|
 | `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles and the KLayout LVS runner |
 | `tiles/tile.toml` | the parameter sets of both test tiles, with per-kit values where the kits differ |
-| `benches/` | one folder of xschem testbenches for each kit, the wiring hand check, the headroom command bench, and in `benches/lna/` the LNA's testbenches, headroom descriptions and S-parameter post script |
+| `benches/` | one folder of xschem testbenches for each kit, the wiring hand check, the headroom command bench, and in `benches/lna/` the LNA's testbenches, headroom descriptions, post scripts and the `cancel_off` command bench |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
 | `rules/` | the project's own KLayout rule scripts |
