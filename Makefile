@@ -83,9 +83,11 @@ test: build
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
-# Check the wide-metal spaces of every SG13G2 cell, which the kit's DRC deck does not check between two wide lines
+# Check the wide-metal spaces of every SG13G2 cell, which the kit's DRC deck does not check between two wide lines,
+# and that a closed substrate ring holds every cell's core
 rules: build
 	$(PY) rules/wide_metal_spacing.py $(BUILD)/sg13g2/gds/*.gds
+	$(PY) rules/ring_presence.py $(BUILD)/sg13g2/gds/*.gds
 
 configs:
 	@echo $(CONFIGS)
