@@ -9,10 +9,11 @@ XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEMRC_sky130a := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := signoff/sg13_tile.toml signoff/sky130_tile.toml signoff/lna.toml
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC_sg13g2)
+LNA_LAYOUTS := build/lna/gds/{cell}.gds
 
 PHONY_BENCHES := $(addprefix benches-,$(KITS))
 
-.PHONY: all build benches $(PHONY_BENCHES) lna test pytest lvs-klayout rules signoff configs clean
+.PHONY: all build benches $(PHONY_BENCHES) lna test pytest lvs-klayout rules signoff signoff-layout configs clean
 
 all: build
 
@@ -41,9 +42,10 @@ $(addprefix benches-,$(KITS)): benches-%:
 	  grep -q '^\.end' $(BUILD)/$*/benches/$$bench.spice || { echo "xschem wrote no deck for $$source"; exit 1; }; \
 	done
 
-# Draw the LNA's cells, netlist both blocks as subcircuits with the cells under them, then netlist the LNA benches
+# Draw the LNA's cells and both blocks, netlist the blocks as subcircuits with the cells under them, then netlist the LNA benches
 lna: $(VENV)/installed
 	$(PY) lna/cells.py --out $(BUILD)
+	$(PY) lna/layout.py --out $(BUILD)
 	mkdir -p "$(HOME)/.xschem" $(BUILD)/lna/xschem $(BUILD)/lna/benches
 	for block in lna lna_buffer; do \
 	  echo "netlisting lna/$$block.sch"; \
@@ -66,8 +68,11 @@ pytest: build
 lvs-klayout: build
 	$(PY) -m hebrix lvs --kit sg13g2 --out $(BUILD)
 
+# Hold the LNA's layouts to DRC and LVS first, since the full run of signoff/lna.toml holds its rows on the schematic
 signoff: build
 	status=0; \
+	echo "signoff run signoff/lna.toml on the layouts, drc and lvs"; \
+	signoff run signoff/lna.toml -D drawn=$(LNA_LAYOUTS) --only drc,lvs || status=1; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -86,8 +91,12 @@ test: build
 # Check the wide-metal spaces of every SG13G2 cell, which the kit's DRC deck does not check between two wide lines,
 # and that a closed substrate ring holds every cell's core
 rules: build
-	$(PY) rules/wide_metal_spacing.py $(BUILD)/sg13g2/gds/*.gds
-	$(PY) rules/ring_presence.py $(BUILD)/sg13g2/gds/*.gds
+	$(PY) rules/wide_metal_spacing.py $(BUILD)/sg13g2/gds/*.gds $(BUILD)/lna/gds/lna.gds $(BUILD)/lna/gds/lna_buffer.gds
+	$(PY) rules/ring_presence.py $(BUILD)/sg13g2/gds/*.gds $(BUILD)/lna/gds/lna.gds $(BUILD)/lna/gds/lna_buffer.gds
+
+# Sign off the LNA's layouts after extraction; this takes about 85 CPU minutes, more than CI has
+signoff-layout: build
+	signoff run signoff/lna.toml -D drawn=$(LNA_LAYOUTS)
 
 configs:
 	@echo $(CONFIGS)

@@ -50,16 +50,21 @@ def role_cell(kit, block, role, inner, layout):
     return outer
 
 
-def build(out, path=PARAMS):
-    kit = kits.load(KIT)
-    layout = new_layout()
+def draw(kit, layout, path=PARAMS):
+    """Every role cell of both blocks as (block, role, cell), the primitives drawn once each into layout."""
     drawn, cells = {}, []
     for block, role, primitive, values in roles(path):
         module = PRIMITIVES[primitive]
         key = module.name(kit, module.check(kit, values))
         if key not in drawn:
             drawn[key] = getattr(module, primitive)(kit, values, layout)
-        cells.append((block, role_cell(kit, block, role, drawn[key], layout)))
+        cells.append((block, role, role_cell(kit, block, role, drawn[key], layout)))
+    return cells
+
+
+def build(out, path=PARAMS):
+    kit = kits.load(KIT)
+    cells = [(block, cell) for block, _, cell in draw(kit, new_layout(), path)]
 
     # Write every role cell with the primitive it places
     folder = Path(out) / "lna"

@@ -38,8 +38,8 @@ C {lab_pin.sym} 60 240 2 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 60 260 2 0 {name=l24 lab=OUT}
 C {lab_pin.sym} 60 280 2 0 {name=l25 lab=VSS}
 C {lna_c2.sym} 400 240 0 0 {name=XC2}
-C {lab_pin.sym} 460 240 2 0 {name=l26 lab=g2}
-C {lab_pin.sym} 460 260 2 0 {name=l27 lab=IN}
+C {lab_pin.sym} 460 240 2 0 {name=l26 lab=IN}
+C {lab_pin.sym} 460 260 2 0 {name=l27 lab=g2}
 C {lab_pin.sym} 460 280 2 0 {name=l28 lab=VSS}
 C {lna_c3.sym} 800 240 0 0 {name=XC3}
 C {lab_pin.sym} 860 240 2 0 {name=l29 lab=g3}

@@ -37,8 +37,8 @@ C {lab_pin.sym} 60 240 2 0 {name=l22 lab=vbf}
 C {lab_pin.sym} 60 260 2 0 {name=l23 lab=gf}
 C {lab_pin.sym} 60 280 2 0 {name=l24 lab=VSS}
 C {lna_buffer_coupling.sym} 400 240 0 0 {name=XCB}
-C {lab_pin.sym} 460 240 2 0 {name=l25 lab=gf}
-C {lab_pin.sym} 460 260 2 0 {name=l26 lab=IN}
+C {lab_pin.sym} 460 240 2 0 {name=l25 lab=IN}
+C {lab_pin.sym} 460 260 2 0 {name=l26 lab=gf}
 C {lab_pin.sym} 460 280 2 0 {name=l27 lab=VSS}
 C {lna_buffer_decap_vbf.sym} 800 240 0 0 {name=XDBF}
 C {lab_pin.sym} 860 240 2 0 {name=l28 lab=VSS}

@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = 6
 
-# Connections of each role cell, pin to net
+# Connections of each role cell, pin to net. The MIM's bottom plate, whose capacitance to the substrate is the larger,
+# goes on the gate side of C2 and of the buffer's coupling capacitor, away from the low-impedance input and output.
 LNA = {
     "title": "Noise-cancelling LNA core with its bias",
     "ports": [("IN", "ipin"), ("OUT", "opin"), ("VDD", "iopin"), ("VSS", "iopin")],
@@ -20,7 +21,7 @@ LNA = {
         ("XRB", "rb", {"A1": "IN", "B1": "VSS", "B": "VSS"}),
         ("XR1", "r1", {"A1": "VDD", "B1": "d", "B": "VSS"}),
         ("XR2", "r2", {"A1": "VDD", "B1": "OUT", "B": "VSS"}),
-        ("XC2", "c2", {"TOP1": "g2", "BOT1": "IN", "B": "VSS"}),
+        ("XC2", "c2", {"TOP1": "IN", "BOT1": "g2", "B": "VSS"}),
         ("XC3", "c3", {"TOP1": "g3", "BOT1": "d", "B": "VSS"}),
         ("XRG2", "rg2", {"A1": "vb2", "B1": "g2", "B": "VSS"}),
         ("XRG3", "rg3", {"A1": "vb3", "B1": "g3", "B": "VSS"}),
@@ -61,7 +62,7 @@ BUFFER = {
         ("XRT", "rtop", {"A1": "VDDB", "B1": "vbf", "B": "VSS"}),
         ("XRBT", "rbottom", {"A1": "vbf", "B1": "VSS", "B": "VSS"}),
         ("XRG", "rgate", {"A1": "vbf", "B1": "gf", "B": "VSS"}),
-        ("XCB", "coupling", {"TOP1": "gf", "BOT1": "IN", "B": "VSS"}),
+        ("XCB", "coupling", {"TOP1": "IN", "BOT1": "gf", "B": "VSS"}),
         ("XDBF", "decap_vbf", {"D": "VSS", "G": "vbf", "S": "VSS", "B": "VSS"}),
     ],
 }

@@ -86,3 +86,15 @@ def test_figures_missing_twice_or_garbled_fail(tmp_path, printed, message):
 def test_figure_needs_a_bench(tmp_path):
     with pytest.raises(corner_table.TableError, match="is not BENCH.FIGURE"):
         corner_table.figure(tmp_path, "nf_chain_db", "typical")
+
+
+def test_extracted_values_make_their_own_table(tmp_path):
+    path = tmp_path / "values.csv"
+    lines = CASE.read_text().splitlines()
+    kept = [line.replace(",schematic", ",extracted") for line in lines[1:] if not line.endswith(",extracted")]
+    path.write_text("\n".join([lines[0], *kept]) + "\n")
+    out = tmp_path / "table.rst"
+    assert corner_table.main(["--values", str(path), "--run", "x", "--out", str(out), "--netlist", "extracted", "--title", "LNA after extraction"]) == 0
+    text = out.read_text()
+    assert text.startswith("LNA after extraction\n====================\n") and "     - 15.75" in text
+    assert corner_table.main(["--values", str(path), "--run", "x", "--out", str(tmp_path / "none.rst")]) == 1
