@@ -298,3 +298,49 @@ The bias and the buffer were drawn before they were reviewed, since the plan lef
      - Prefix the primitive names with the block's name.
      - none
      - no change. A primitive's name carries every one of its parameters, and both netlists come from one run of ``lna/cells.py``, so two definitions of one name are equal.
+
+Findings on the first layout
+----------------------------
+
+The first layout of ``lna`` and ``lna_buffer`` is DRC and LVS clean, but after rc extraction it misses gain, noise figure, IIP3 and the headroom of M2 to M4. The cases below come from probes of the extracted netlist at typical, each node's AC voltage over that at IN, against the schematic at 20 MHz, 1.21 GHz and 2.4 GHz. Magic's extraction for SG13G2 gives each via 9 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 36
+     - M4's gate moves with 0.10, 0.22 and 0.26 of the input where the schematic's moves with 0.13, 0.12 and 0.10, although its decoupling sits beside it. From that swing about 27 ohm, of via stacks on the 0.22 um gate side bar and of Metal4 and Metal5 lie between the gate and the decoupling, and M4's gate capacitance sees the summing node's swing.
+     - high
+     - A gate access with room for many vias, or decoupling drawn inside the cascode's cell, and a smaller M4.
+     - The ``gain`` and ``nf`` rows on the layouts.
+     - open
+   * - 37
+     - M2's source moves with 0.059, 0.046 and 0.032 of the input, so the ground's impedance degenerates M2. The VSS pieces join its source bus through via stacks to Metal5 trunks and TopMetal1 spines.
+     - high
+     - A ground strap that meets M2's and M3's sources on the lower metals across their whole width.
+     - The ``gain`` and ``nf`` rows on the layouts.
+     - open
+   * - 38
+     - M2's gate follows C2 with 0.93, 0.86 and 0.74 of the input, against 0.95 to 0.96 on the schematic, through C2's escape on Metal4 and the gate's narrow pads.
+     - medium
+     - A wider escape and gate access, and C2 beside M2.
+     - The ``gain`` row on the layouts.
+     - open
+   * - 39
+     - The supply current falls by 8 % and M2's headroom from 96 to 52 mV at typical, because the ground of the replicas and that of M2 differ by the IR drop of the signal path's current.
+     - medium
+     - Return the replicas' sources to M2's source, not to the nearest trunk.
+     - The ``headroom_m2`` row on the layouts.
+     - open
+   * - 40
+     - With the bottom plate of C2 on IN, the wiring and plate capacitance at IN reached 221 fF to VSS and S11 -8.4 dB with capacitance alone extracted.
+     - high
+     - The bottom plate of C2 and of the buffer's coupling capacitor goes on the gate side.
+     - The ``s11`` row on the layouts.
+     - fixed, -10.26 dB at worst after rc extraction

@@ -54,7 +54,7 @@ M1 is a common-gate stage that matches the input together with RB. M2 senses the
 
 M3 is sized for the least noise figure, not for exact cancellation. At fast_hot its gm3·R1 is about 1.8 times gm2·(Rs ∥ RB), which lifts the combined transconductance at the summing node. M1's noise is then only partly cancelled, but M2's share falls by a third.
 
-The plan's topology meets every row on the schematic, but it does not carry the margins that the hand analysis aimed at into extraction. At fast_hot the gain is 0.57 dB above its row and the noise figure 0.34 dB below it, S11 is 0.26 dB inside its row at slow_hot, and IIP3 is 0.76 dB above its row there. R2 sets the trade between gain and IIP3, because the output swing meets M4's headroom first at slow_hot. The hand analysis note in ``doc/`` gives the study behind this sizing.
+The plan's topology meets every row on the schematic, but it does not carry the margins that the hand analysis aimed at into extraction. At fast_hot the gain is 0.73 dB above its row and the noise figure 0.38 dB below it, S11 is 0.42 dB inside its row at slow_hot, and IIP3 is 0.64 dB above its row there. R2 sets the trade between gain and IIP3, because the output swing meets M4's headroom first at slow_hot. The hand analysis note in ``doc/`` gives the study behind this sizing.
 
 Bias
 ----
@@ -110,6 +110,13 @@ Ports
      - 1.2 V, the buffer's own
 
 The supply reaches OUT through R2 with little loss, so VDD must be clean and decoupled at the system level.
+
+Layout
+------
+
+``lna/layout.py`` draws both blocks from the role cells of ``lna/params.toml``, which ``make lna`` runs after the cells. The cells are placed in rows from the bottom up, the signal path first and the bias above it, with C3 mirrored in a column on the left and C2 in a column on the right, so that both arrays' ports face the rows. Every port is stacked up to Metal4 where nothing else lies and dropped to a Metal5 trunk of its net in the channel between two rows. A signal whose ports span rows gets a trunk in each channel, joined by a riser on Metal4. VDD and VSS have a trunk in every channel, joined by TopMetal1 spines. The decoupling of VB1 and VB4 sits beside M1 and M4. A closed substrate ring surrounds each block, and ``rules/ring_presence.py`` checks it in ``make rules``.
+
+Both blocks are DRC and LVS clean, and ``make signoff`` holds them to both. ``make signoff-layout`` signs them off after extraction, where they miss their rows. At typical the gain falls from 16.8 to 10.9 dB and the noise figure rises from 3.1 to 6.0 dB. The cascode's gate and M1's gate are joined to their decoupling through via stacks on the 0.22 um gate side bars, so M4's gate moves with a quarter of the input at 2.4 GHz, and M2's source sees the ground's impedance. The design review note holds these findings. The extracted figures are in the LNA-after-extraction table in ``doc/``, and ``signoff/lna.toml`` holds its rows on the schematic until a layout meets them, since the extracted run also takes 83 CPU minutes.
 
 Benches and rows
 ----------------

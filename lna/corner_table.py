@@ -96,7 +96,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the values, in words")
     parser.add_argument("--out", default=str(ROOT / "doc" / "lna_schematic.rst"))
     parser.add_argument("--figure", action="append", default=[], help="BENCH.FIGURE that no row holds, with its unit after a colon")
-    parser.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
+    parser.add_argument("--netlist", default="schematic", choices=("schematic", "layout"))
     parser.add_argument("--title", default="LNA on the schematic")
     arguments = parser.parse_args(argv)
     try:

@@ -91,10 +91,10 @@ def test_figure_needs_a_bench(tmp_path):
 def test_extracted_values_make_their_own_table(tmp_path):
     path = tmp_path / "values.csv"
     lines = CASE.read_text().splitlines()
-    kept = [line.replace(",schematic", ",extracted") for line in lines[1:] if not line.endswith(",extracted")]
+    kept = [line.replace(",schematic", ",layout") for line in lines[1:] if not line.endswith(",extracted")]
     path.write_text("\n".join([lines[0], *kept]) + "\n")
     out = tmp_path / "table.rst"
-    assert corner_table.main(["--values", str(path), "--run", "x", "--out", str(out), "--netlist", "extracted", "--title", "LNA after extraction"]) == 0
+    assert corner_table.main(["--values", str(path), "--run", "x", "--out", str(out), "--netlist", "layout", "--title", "LNA after extraction"]) == 0
     text = out.read_text()
     assert text.startswith("LNA after extraction\n====================\n") and "     - 15.75" in text
     assert corner_table.main(["--values", str(path), "--run", "x", "--out", str(tmp_path / "none.rst")]) == 1

@@ -13,7 +13,8 @@ You need the tools below on your PATH and the kits under `$PDK_ROOT`. Then two c
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv`, installs the Python packages and builds every GDS, netlist, symbol and bench deck under `build/`, the LNA's with `make lna` |
-| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs the wide-metal spacing rule and the substrate ring rule on every SG13G2 cell (`make rules`), runs `signoff run` on every configuration and prints `signoff/pending` |
+| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs the wide-metal spacing rule and the substrate ring rule on every SG13G2 cell (`make rules`), runs `signoff run` on the LNA's layouts for DRC and LVS and then on every configuration, and prints `signoff/pending` |
+| `make signoff-layout` | signs off the LNA's layouts after extraction, which takes about 83 CPU minutes and is left out of `make test` |
 
 `make test` fails when a test fails, when a cell does not match in the KLayout LVS, when a cell breaks the wide-metal spacing rule or has no closed substrate ring around its core, or when a sign-off verdict is FAIL or ERROR. `.ci/run` runs `make test` with an empty HOME and checks each verdict again.
 
@@ -120,5 +121,5 @@ A capacitor array is a square grid of equal MIM units, `cap_cmim` on SG13G2 and 
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
 | `rules/` | the project's own KLayout rule scripts |
-| `lna/` | the LNA: its parameter sets, the cell builder `lna/cells.py`, the schematics and their writer `lna/schematics.py`, the symbols of both blocks, the hand analysis `lna/analysis.py` and the corner table writer `lna/corner_table.py` |
-| `doc/` | the test tiles and their results, the generator limits, the design review, the MOS drift note, the device-size peer check, the LNA guide, its hand analysis and its figures on the schematic |
+| `lna/` | the LNA: its parameter sets, the cell builder `lna/cells.py`, the schematics and their writer `lna/schematics.py`, the symbols of both blocks, the layout script `lna/layout.py`, the hand analysis `lna/analysis.py` and the corner table writer `lna/corner_table.py` |
+| `doc/` | the test tiles and their results, the generator limits, the design review, the MOS drift note, the device-size peer check, the LNA guide, its hand analysis and its figures on the schematic and after extraction |
