@@ -94,7 +94,7 @@ rules: build
 	$(PY) rules/wide_metal_spacing.py $(BUILD)/sg13g2/gds/*.gds $(BUILD)/lna/gds/lna.gds $(BUILD)/lna/gds/lna_buffer.gds
 	$(PY) rules/ring_presence.py $(BUILD)/sg13g2/gds/*.gds $(BUILD)/lna/gds/lna.gds $(BUILD)/lna/gds/lna_buffer.gds
 
-# Sign off the LNA's layouts after extraction; this takes about 85 CPU minutes, more than CI has
+# Sign off the LNA's layouts after extraction; this takes about 83 CPU minutes, more than CI has
 signoff-layout: build
 	signoff run signoff/lna.toml -D drawn=$(LNA_LAYOUTS)
 
