@@ -21,13 +21,13 @@ Findings of the design review
      - high
      - A cascode M4 at the summing node, biased below VDD, and M2 sized against an input-capacitance budget from the kit's Cgg and Cgd.
      - ``sparam`` row ``s11``, and the capacitance budget of ``lna/analysis.py`` compared with the input impedance of the ``.ac`` run at 2.4 GHz.
-     - built on the schematic. With the 100 fF pad the ``sparam`` bench reads S11 at -10.27 dB at worst, and at typical the analysis's S11 at 2.4 GHz lies 0.05 dB from the bench's in ``tests/test_lna_analysis.py``.
+     - built on the schematic. With the 100 fF pad the ``sparam`` bench reads S11 at -10.27 dB at worst, and at typical the analysis's S11 at 2.4 GHz lies 0.12 dB from the bench's in ``tests/test_lna_analysis.py``.
    * - 2
      - The gain is 12 to 14 dB, because the balance rule ignored RB and the budget ignored gds of M1 and M2 and the C2 divider.
      - high
      - Gain written as (gm2·k2 + gm3·Acg)·(R2 ∥ rout) with the kit's gm, gmb and gds, the cascode, R2 of 100 ohm and C2 of 10 pF, with a 16 dB target on the schematic at 2.4 GHz.
      - ``sparam`` row ``gain``, and the hand gain compared with the ``.ac`` run at 1 GHz.
-     - built on the schematic. The ``.ac`` gain is at least 14.74 dB at the seven corners and 16.7 dB at typical, and at typical the hand gain lies 0.43 dB above it.
+     - built on the schematic. The ``.ac`` gain is at least 14.74 dB at the seven corners and 16.7 dB at typical, and at typical the hand gain lies 0.24 dB above it.
    * - 3
      - The noise figure is read against a source at the deck temperature, so the hot corners read 0.7 to 0.9 dB low and pass falsely. ``temp=16.85`` on the source resistor gives 317 K in ngspice 45.
      - high
@@ -119,7 +119,7 @@ Findings on the revised benches and checks
      - medium
      - The Friis sum takes the available gain and the buffer's noise figure from a source equal to the LNA's output resistance.
      - The de-embedded noise figure compared with the one taken directly at the LNA output.
-     - built. At typical the analysis's chain noise figure lies 0.12 dB from the ``noise`` bench's, and the part that the buffer adds 0.005 dB from it.
+     - built. At typical the analysis's chain noise figure lies 0.07 dB from the ``noise`` bench's, and the part that the buffer adds lies within 0.001 dB of it.
    * - 16
      - The kit deck's message for SG13G2 M2.f prints a 5 um width, where the rule and the deck's sizing use 10 um. A kit module that copied the message would space too widely or cite the wrong value.
      - low
