@@ -338,10 +338,13 @@ def reference_current(bias, corner, folder):
     """The current at which the reference's gate-source voltage equals its drop across RREF at a corner."""
     rref = bias.rref * passive_scale(corner)
     current = bias.current
-    for _ in range(8):
+    for _ in range(12):
         point = operating_point(dataclasses.replace(bias.reference, current=current), corner, 1.0, 0.0, 1.2, folder)
-        current = 0.5 * (current + point["vgs"] / rref)
-    return current
+        settled = point["vgs"] / rref
+        if abs(settled - current) < 1e-4 * current:
+            return settled
+        current = 0.5 * (current + settled)
+    raise AnalysisError(f"the reference current did not settle at {corner}, last {current * 1e6:.2f} uA")
 
 
 def at_corner(design, corner, folder):

@@ -274,7 +274,7 @@ def open_trunk(top, router, kit, net, metal, found, channels, trunks, wide):
     return False
 
 
-def report(router, net, metal, pad, trunk, wide):
+def report(router, net, pad, trunk, wide):
     """What stands in the way of one wire, for the error message."""
     centre = (pad.left + pad.right) // 2
     wire = box(centre - wide // 2, min(pad.bottom, trunk.bottom), centre + wide // 2, max(pad.top, trunk.top))
@@ -342,7 +342,7 @@ def place(top, plan, role_cells, router, by_role, heights):
     return placed, channels, (start - 3 * ESCAPE, right - GAP + 3 * ESCAPE)
 
 
-def route(kit, block_name, role_cells, out):
+def route(kit, block_name, role_cells):
     """Place and route a block, widening a channel and starting again whenever one runs out of room."""
     heights = [16 * UM] * (len(PLANS[block_name]["rows"]) + 1)
     for _ in range(40):
@@ -390,7 +390,7 @@ def attempt(kit, block_name, role_cells, heights):
                 raise ChannelFull(channels.index((low, high)), f"{block_name}: channel {low / UM:g} to {high / UM:g} um has no room for {net}")
             trunks[net].append(found)
             router.draw("metal5", found, net)
-        middle = (core[0] + core[1]) // 2
+        middle, before = (core[0] + core[1]) // 2, len(spines)
         for x in (core[0] + SPINE + offset * 2 * SPINE, middle + (2 * offset - 1) * SPINE, core[1] - SPINE - offset * 2 * SPINE):
             spine = box(x - SPINE // 2, trunks[net][0].bottom, x + SPINE // 2, trunks[net][-1].top)
             if any(spine.enlarged(2 * SPACE, 0).overlaps(other) for other in spines) or spine.left < core[0] or spine.right > core[1]:
@@ -399,6 +399,8 @@ def attempt(kit, block_name, role_cells, heights):
             top.canvas.rect("topmetal1", spine)
             for trunk in trunks[net]:
                 stack(top.canvas, box(spine.left, trunk.bottom, spine.right, trunk.top), "metal5", "topmetal1")
+        if len(spines) == before:
+            raise LayoutError(f"{block_name}: no TopMetal1 spine of {net} fits between the arrays")
 
     # Lead each port of a capacitor array out of its side towards the channel nearest the array's ports; the port whose
     # wire the others would cross runs furthest out
@@ -481,7 +483,7 @@ def attempt(kit, block_name, role_cells, heights):
         if net not in SUPPLIES and open_trunk(top, router, kit, net, metal, found, channels, trunks, wide):
             continue
         raise LayoutError(f"{block_name}: no free way from {port} of {role} to a trunk of {net}; "
-                          f"{report(router, net, metal, *tried[len(found) // 2], wide)}")
+                          f"{report(router, net, *tried[len(found) // 2], wide)}")
 
     # Draw the trunks that a pad reached, drop the others, and join those of each signal by risers on Metal4
     for net in sorted(set(trunks) - set(SUPPLIES)):
@@ -528,7 +530,7 @@ def main(argv=None):
     for block_name in PLANS:
         role_cells = {role: cell for block, role, cell in drawn if block == block_name}
         try:
-            top, *_ = route(kit, block_name, role_cells, arguments.out)
+            top, *_ = route(kit, block_name, role_cells)
         except LayoutError as error:
             print(f"lna/layout.py: {error}", file=sys.stderr)
             return 1

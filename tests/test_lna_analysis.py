@@ -202,3 +202,11 @@ def test_drawn_design_needs_its_tables(tmp_path):
 ])
 def test_resistance_of_an_array(entry, ohms):
     assert analysis.resistance(entry) == pytest.approx(ohms)
+
+
+def test_reference_that_does_not_settle_fails(tmp_path):
+    # A one-ohm RREF asks ref_n1 for amperes, which no gate voltage reaches
+    design = analysis.drawn_design()
+    unsettled = analysis.dataclasses.replace(design.bias, rref=1.0)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.reference_current(unsettled, "typical", tmp_path)
