@@ -154,4 +154,6 @@ A sweep of the resistor array alone, with seed 4 and 30 sets on each kit, first 
 
 A sweep of the capacitor array alone, with seed 5 and 12 sets on each kit, passes ``drc`` and ``lvs`` in every cell.
 
+The resistor's stubs from head to track were then drawn as wide as the head allows, with a row of Via2 cuts, so that a head that carries milliamperes meets its track through more than one cut. The stub keeps the wide-metal space from the next unit's head over the stub's whole run and stays under the last wide-metal width, past which SKY130 adds the m2.3a halo. A sweep of the resistor array alone with seed 6 and 30 sets on each kit first found Mn.e between neighbouring stubs of SG13G2, measured over the head's height only, and m2.3a around SKY130 stubs of 5.7 um. With both mended, all 30 cells of each kit pass ``drc`` and ``lvs``, and the SG13G2 cells pass the wide-metal rule.
+
 The figures come from the sweep of the sources of this commit, judged by ``signoff run build/sweep/sweep_KIT.toml --only drc,lvs``. The sweep is not part of CI, since it takes about ten minutes.

@@ -46,17 +46,21 @@ HEAVY = {("m2", "S"), ("m3", "S"), ("r1", "A1"), ("r2", "A1"), ("rb", "B1"), ("f
 # Ports tapped at several places along their bus: the heavy ones and the signal path's
 TAPPED = HEAVY | {("m1", "S"), ("m1", "D"), ("m2", "D"), ("m3", "D"), ("m4", "D"), ("m4", "S"), ("follower", "S"), ("sink", "D"),
                   ("m1", "G"), ("m4", "G"), ("decap_vb1", "G"), ("decap_vb4", "G")}
-WIDTHS = {"VDD": 6 * UM, "VSS": 6 * UM, "VDDB": 6 * UM, "OUT": 2 * UM, "sum": 2 * UM, "IN": 1500, "d": 1 * UM, "vb1": 2 * UM, "vb4": 2 * UM}
+# Pins where their ports are labelled, so that the bench's ground meets M2's source, its input M1's source and its
+# supply the cascode's load; every other port is labelled on its lowest trunk
+ANCHORS = {("m1", "S"), ("m2", "S"), ("r2", "A1"), ("sink", "S"), ("follower", "D")}
+WIDTHS = {"VDD": 6 * UM, "VSS": 6 * UM, "VDDB": 6 * UM, "OUT": 4 * UM, "sum": 6 * UM, "IN": 1500, "d": 2 * UM, "vb1": 2 * UM, "vb4": 2 * UM}
 DEFAULT_WIDTH = 600
 
 # Rows of each block from the bottom up, and the arrays in a column on either side. The decoupling of VB1 and VB4 sits
-# beside M1 and M4, whose gates must be grounded at RF through a short wire.
+# beside M1 and M4, whose gates must be grounded at RF through a short wire, and each decoupling is mirrored so that
+# its gate side bar faces the device's.
 PLANS = {
     "lna": {
         "table": schematics.LNA,
         "rows": [
-            ["rb", "m1", "decap_vb1", "r1", "m3", "m2"],
-            ["r2", "m4", "decap_vb4", "rg2", "rg3"],
+            ["decap_vb1", "m1", "rb", "r1", "m3", "m2"],
+            ["rg2", "rg3", "decap_vb4", "m4", "r2"],
             ["m1_replica", "rb_replica", "m2_replica", "m4_replica2", "m3_replica", "m4_replica3", "m4_bias", "rsum"],
             ["ref_n1", "ref_n2", "rref", "start_pull", "start_sense", "start_kick", "ref_p1", "ref_p2"],
             ["p_vb1", "p_vb2", "p_vb3"],
@@ -64,6 +68,7 @@ PLANS = {
         ],
         "left": ["c3"],
         "right": ["c2"],
+        "bridges": [("decap_vb1", "m1"), ("decap_vb4", "m4")],
     },
     "lna_buffer": {
         "table": schematics.BUFFER,
@@ -74,6 +79,7 @@ PLANS = {
         ],
         "left": [],
         "right": ["coupling"],
+        "bridges": [],
     },
 }
 
@@ -173,24 +179,57 @@ def access(block, port, trans, net):
     return metal, found
 
 
-def gate_pad(kit, block, trans):
-    """The pad on the side bar of a gate strap, the height of the device, where the side bar joins both straps."""
+def gate_bar(kit, block, trans):
+    """The side bar that joins both gate straps, the height of the device, on whichever side a mirror left it."""
     metal, strap = block.shapes["G"]
     strap = strap.transformed(trans)
     layout = block.layout
     index = layout.find_layer(*kit.layer("metal1"))
     region = db.Region(block.cell.begin_shapes_rec(index)).merged().transformed(trans)
-    bar = db.Region(box(strap.left, strap.bottom - 100 * UM, strap.left + strap.height(), strap.top))
-    side = (region & bar).merged()
     bus = block.shapes["S"][1].transformed(trans)
-    bars = [polygon.bbox() for polygon in side.each() if polygon.bbox().right <= bus.left - NOTCH]
+    bars = []
+    for side in (box(strap.left, strap.bottom - 100 * UM, strap.left + strap.height(), strap.top),
+                 box(strap.right - strap.height(), strap.bottom - 100 * UM, strap.right, strap.top)):
+        bars += [polygon.bbox() for polygon in (region & db.Region(side)).merged().each()
+                 if polygon.bbox().right <= bus.left - NOTCH or polygon.bbox().left >= bus.right + NOTCH]
     tall = max(bars, key=lambda shape: shape.height(), default=None)
     if tall is None or tall.height() < UM:
         raise LayoutError(f"{block.name}: no gate side bar to reach; draw its MOS with gate = \"both\"")
-    # Cut the bar into pads a micron tall, since a longer Metal2 pad beside the strips would need the wide-metal space
+    return tall
+
+
+def bar_pads(bar, low=None, high=None):
+    """Pads a micron tall along a gate side bar, from the middle out, since a longer Metal2 pad beside the strips would
+    need the wide-metal space."""
+    low, high = bar.bottom if low is None else low, bar.top if high is None else high
+    middle = (low + high) // 2
+    pads = [box(bar.left, y, bar.right, y + UM) for y in range(low + UM // 2, high - 3 * UM // 2 + 1, 3 * UM // 2)]
+    return sorted(pads, key=lambda pad: abs(pad.center().y - middle))
+
+
+def gate_pad(kit, block, trans):
+    """The pads on the side bar of a gate strap."""
+    tall = gate_bar(kit, block, trans)
     middle = (tall.bottom + tall.top) // 2
-    pads = [box(tall.left, y, tall.right, y + UM) for y in range(tall.bottom + UM // 2, tall.top - 3 * UM // 2 + 1, 3 * UM // 2)]
-    return sorted(pads, key=lambda pad: abs(pad.center().y - middle)) or [box(tall.left, middle - UM // 2, tall.right, middle + UM // 2)]
+    return bar_pads(tall) or [box(tall.left, middle - UM // 2, tall.right, middle + UM // 2)]
+
+
+def bridge(top, router, kit, placed, nets, left, right):
+    """Join the gate side bars of two cells of a row, the left one mirrored so that the bars face each other across the
+    gap, by Metal2 bridges where both bars run; a gate then meets its decoupling through two cut levels instead of six."""
+    cells = {role: (cell, trans) for role, cell, trans in placed}
+    bars = [gate_bar(kit, *cells[role]) for role in (left, right)]
+    low, high = max(bar.bottom for bar in bars), min(bar.top for bar in bars)
+    start, end = min(bar.left for bar in bars), max(bar.right for bar in bars)
+    pads = sorted(bar_pads(bars[0], low, high), key=lambda pad: pad.bottom)
+    if not pads:
+        raise LayoutError(f"{left} and {right}: their gate bars share no micron of height to bridge")
+    net = nets[left]["G"]
+    for pad in pads:
+        for bar in bars:
+            stack(top.canvas, box(bar.left, pad.bottom, bar.right, pad.top), "metal1", "metal2")
+        router.draw("metal2", box(start, pad.bottom, end, pad.top), net)
+    return pads[0].bottom, pads[-1].top
 
 
 def escape(router, block, port, trans, net, extra=0, target=None):
@@ -307,6 +346,7 @@ def place(top, plan, role_cells, router, by_role, heights):
     """Place the mirrored left column, the rows from the bottom up and the right column; returns the placed (role, cell, trans)."""
     channel = heights[0]
     placed, channels = [], [(0, channel)]
+    mirrored = {left for left, _ in plan["bridges"]}
 
     # Mirror the left column about its own left edge, so that its ports face the rows
     x = 0
@@ -323,7 +363,10 @@ def place(top, plan, role_cells, router, by_role, heights):
         x, tall = start, 0
         for role in row:
             extent = role_cells[role].cell.bbox()
-            placed.append((role, role_cells[role], db.Trans(x - extent.left, y - extent.bottom)))
+            if role in mirrored:
+                placed.append((role, role_cells[role], db.Trans(db.Trans.M90, x + extent.right, y - extent.bottom)))
+            else:
+                placed.append((role, role_cells[role], db.Trans(x - extent.left, y - extent.bottom)))
             x += extent.width() + GAP
             tall = max(tall, extent.height())
         right = max(right, x)
@@ -362,6 +405,9 @@ def attempt(kit, block_name, role_cells, heights):
     router = Router(top)
     by_role = {role: nets for _, role, nets in plan["table"]["cells"]}
     placed, channels, core = place(top, plan, role_cells, router, by_role, heights)
+    bridged = {}
+    for left, right in plan["bridges"]:
+        bridged[left] = bridged[right] = bridge(top, router, kit, placed, by_role, left, right)
 
     # Collect the pads of every port
     pins = {}
@@ -371,6 +417,13 @@ def attempt(kit, block_name, role_cells, heights):
             metal, found = access(cell, port, trans, net)
             if metal == "metal1" and port == "G":
                 found = gate_pad(kit, cell, trans)
+
+            # Keep the gate pads of a bridged bar clear of its bridges; a gate with none left is joined by them alone
+            if port == "G" and role in bridged:
+                low, high = bridged[role]
+                found = [pad for pad in found if pad.bottom >= high + UM or pad.top <= low - UM]
+                if not found:
+                    continue
             if metal == "metal4":
                 found = [cell.shapes[port][1].transformed(trans)]
             pins.setdefault(net, []).append((role, port, metal, found))
@@ -412,11 +465,13 @@ def attempt(kit, block_name, role_cells, heights):
         low, high = min(channels, key=lambda channel: min(abs(channel[0] - middle), abs(channel[1] - middle)))
         upward = low > middle
         ordered = sorted(ports, key=lambda port: cell.shapes[port][1].transformed(trans).top, reverse=upward)
-        for rank, port in enumerate(ordered):
+        extra = 0
+        for port in ordered:
             net = by_role[role][port]
             others = sorted((found[0].bottom + found[0].top) // 2 for entry_role, _, metal, found in pins[net] if metal != "metal4")
             target = others[len(others) // 2] if others else None
-            pad = escape(router, cell, port, trans, net, rank * (DEFAULT_WIDTH + 2 * SPACE), target)
+            pad = escape(router, cell, port, trans, net, extra, target)
+            extra += DEFAULT_WIDTH + 2 * SPACE
             entries = pins[net]
             index = next(index for index, entry in enumerate(entries) if entry[:2] == (role, port))
             entries[index] = (role, port, "metal4", [pad])
@@ -467,8 +522,8 @@ def attempt(kit, block_name, role_cells, heights):
         joined = next(((pad, trunk) for pad, trunk in tried if connect(top, router, kit, net, metal, pad, trunk, sized(pad),
                                                                          extent if port == "G" else None)), None)
         if joined is not None:
-            if (role, port) in HEAVY:
-                router.anchors.setdefault(net, joined)
+            if (role, port) in ANCHORS:
+                router.anchors[net] = joined
             # Tap a heavy bus at several places, so that its current spreads over several wires and stacks
             taps = [joined[0]]
             for pad, trunk in tried:
@@ -503,8 +558,7 @@ def attempt(kit, block_name, role_cells, heights):
     if not any(connect(top, router, kit, "VSS", "metal1", pad, lowest, DEFAULT_WIDTH) for pad in pads):
         raise LayoutError(f"{block_name}: no free way from the substrate ring to VSS")
 
-    # Label the ports on their lowest trunks
-    # Put a supply's label on its trunk where its heaviest pin joins, so that the bench's source meets the current there
+    # Label the ports on their trunks where their anchors join, or else on their lowest trunks
     for port, _ in plan["table"]["ports"]:
         if port in router.anchors:
             pad, trunk = router.anchors[port]

@@ -51,6 +51,68 @@ def test_gate_without_side_bar_is_refused():
         layout.gate_pad(kit, block, db.Trans())
 
 
+@pytest.mark.parametrize("trans", [db.Trans(), db.Trans(db.Trans.M90, 0, 0)], ids=["upright", "mirrored"])
+def test_gate_bar_is_found_on_either_side(trans):
+    kit = kits.load("sg13g2")
+    block = mos.mos(kit, {"kind": "nmos", "w": 5.0, "l": 0.13, "fingers": 4, "gate": "both"})
+    bar = layout.gate_bar(kit, block, trans)
+    bus = block.shapes["S"][1].transformed(trans)
+    print(f"bar {bar}, bus {bus}")
+    assert bar.height() > 5000 and bar.width() == 220
+    assert (bar.right < bus.left) == (trans == db.Trans())
+    assert (bar.left > bus.right) == (trans != db.Trans())
+
+
+def placed_pair(kit, lower, upper):
+    """Two gate cells of a row, the left one mirrored, raised so that their bars overlap from lower to upper nm."""
+    left = mos.mos(kit, {"kind": "nmos", "w": 5.0, "l": 0.13, "fingers": 4, "gate": "both"})
+    right = mos.mos(kit, {"kind": "nmos", "w": 10.0, "l": 1.0, "fingers": 2, "gate": "both"}, left.layout)
+    top = layout.new_block(kit, "pair", left.layout)
+    router = layout.Router(top)
+    left_bar = layout.gate_bar(kit, left, db.Trans())
+    right_bar = layout.gate_bar(kit, right, db.Trans())
+    shift = lower - right_bar.bottom + (upper - lower) - left_bar.height()
+    placed = [("left", left, db.Trans(db.Trans.M90, left.cell.bbox().right, 0)),
+              ("right", right, db.Trans(left.cell.bbox().width() + layout.GAP - right.cell.bbox().left, shift))]
+    nets = {"left": {"G": "g"}, "right": {"G": "g"}}
+    return top, router, placed, nets
+
+
+def test_bridge_joins_facing_bars_on_metal2():
+    kit = kits.load("sg13g2")
+    top, router, placed, nets = placed_pair(kit, 0, 0)
+    low, high = layout.bridge(top, router, kit, placed, nets, "left", "right")
+    bridges = [shape for shape, net in router.taken["metal2"] if net == "g"]
+    bars = [layout.gate_bar(kit, cell, trans) for _, cell, trans in placed]
+    print(f"{len(bridges)} bridges from {low} to {high} nm across bars {bars}")
+    assert len(bridges) >= 3
+    assert all(bridge.left == bars[0].left and bridge.right == bars[1].right for bridge in bridges)
+    assert all(bridge.height() == layout.UM for bridge in bridges)
+
+
+def test_bridge_refuses_bars_that_share_no_height():
+    kit = kits.load("sg13g2")
+    top, router, placed, nets = placed_pair(kit, 0, 0)
+    role, cell, trans = placed[1]
+    placed[1] = (role, cell, db.Trans(trans.disp.x, 40 * layout.UM))
+    with pytest.raises(layout.LayoutError, match="share no micron"):
+        layout.bridge(top, router, kit, placed, nets, "left", "right")
+
+
+def label(top, built, name):
+    return next(shape.text for index in built.layer_indexes() if built.get_info(index).datatype == 25
+                for shape in top.shapes(index).each() if shape.is_text() and shape.text.string == name)
+
+
+@pytest.mark.parametrize("port, role", [("VSS", "m2"), ("IN", "m1"), ("VDD", "r2")])
+def test_port_is_labelled_beside_its_anchor(port, role):
+    built, top = top_cell(GDS / "lna.gds", "lna")
+    extent = next(instance.bbox() for instance in top.each_inst() if built.cell(instance.cell_index).name == f"lna_{role}")
+    x = label(top, built, port).x
+    print(f"{port} labelled at x {x / 1000:g} um, {role} from {extent.left / 1000:g} to {extent.right / 1000:g} um")
+    assert extent.left <= x <= extent.right
+
+
 def test_port_on_an_unrouted_metal_is_refused():
     kit = kits.load("sg13g2")
     block = mos.mos(kit, {"kind": "nmos", "w": 5.0, "l": 0.13, "fingers": 4, "gate": "both"})
@@ -83,3 +145,19 @@ def test_guard_ring_patch_leaves_the_block_without_its_ring(tmp_path):
     done = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "rules/ring_presence.py", "build/lna/gds/lna.gds"], cwd=copy,
                           capture_output=True, text=True)
     assert done.returncode == 1 and "substrate ring missing or open" in done.stdout + done.stderr
+
+
+def test_startup_patch_leaves_the_kick_out_of_the_layout(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".venv", ".git"), symlinks=True)
+    (copy / ".venv").symlink_to(ROOT / ".venv")
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "no_startup.patch")], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    run(["make", "lna"], copy)
+    names = {}
+    for name, folder in (("nominal", GDS), ("patched", copy / "build" / "lna" / "gds")):
+        built, top = top_cell(folder / "lna.gds", "lna")
+        names[name] = {built.cell(instance.cell_index).name for instance in top.each_inst()}
+    print(f"left out by the patch: {sorted(names['nominal'] - names['patched'])}")
+    assert names["nominal"] - names["patched"] == {"lna_start_kick"}
+

@@ -175,3 +175,43 @@ def test_dummies_sit_on_b(kit_name):
 @pytest.mark.parametrize("kit_name", KIT_NAMES)
 def test_ports(kit_name):
     assert draw(kit_name, units=[1, 2, 1], order="interdigitated").ports == ["A1", "B1", "A2", "B2", "A3", "B3", "B"]
+
+
+def cuts_under(block, kit, layer, shape):
+    import klayout.db as db
+    index = block.layout.find_layer(*kit.layer(layer))
+    return db.Region(block.cell.begin_shapes_rec(index)).interacting(db.Region(shape)).count()
+
+
+@pytest.mark.parametrize("kit_name, width, least", [("sg13g2", 10.0, 10), ("sg13g2", 4.0, 4), ("sky130a", 5.73, 4)])
+def test_wide_heads_reach_their_tracks_through_rows_of_cuts(kit_name, width, least):
+    kit = kits.load(kit_name)
+    block = draw(kit_name, w=width, units=[2], wiring="parallel", dummies=0)
+    _, track = block.shapes["A1"]
+    found = cuts_under(block, kit, "via2", track)
+    print(f"{found} cuts join the heads of two units of {width} um to track A1")
+    assert found >= 2 * least
+
+
+@pytest.mark.parametrize("kit_name, width", [("sg13g2", 0.5), ("sky130a", 0.35)])
+def test_narrow_heads_keep_one_landing(kit_name, width):
+    kit = kits.load(kit_name)
+    block = draw(kit_name, w=width, units=[2], wiring="parallel", dummies=0)
+    _, track = block.shapes["A1"]
+    found = cuts_under(block, kit, "via2", track)
+    print(f"{found} cuts join the heads of two narrow units to track A1")
+    assert found == 2
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_stubs_keep_the_wide_metal_space(kit_name):
+    kit = kits.load(kit_name)
+    width = kit.nm("w", 10.0 if kit_name == "sg13g2" else 5.73)
+    head = resistor.box(0, 0, width - 220, 760)
+    pitch = width + resistor.unit_space(kit, width)
+    run = 2000
+    left, right = resistor.stub_span(kit, head, pitch, 290, run)
+    gap = pitch - head.width() + left - head.left
+    print(f"stub {right - left} nm wide, {gap} nm from the next head")
+    assert gap >= kit.space("metal2", head.width(), run)
+    assert right - left > 290

@@ -36,6 +36,8 @@ C {lab_pin.sym} 400 280 0 0 {name=l20 lab=buffered}
 C {capa.sym} 500 250 0 0 {name=CPAD value=100f}
 C {lab_pin.sym} 500 220 0 0 {name=lpad1 lab=in}
 C {lab_pin.sym} 500 280 0 0 {name=lpad2 lab=0}
+C {devices/code_shown.sym} -60 300 0 0 {name=solver only_toplevel=false value="* Solve with KLU, which runs the extracted netlists faster; the noise benches keep the default, which KLU does not serve
+.option klu"}
 C {devices/code_shown.sym} -60 400 0 0 {name=control only_toplevel=false value=".control
 * Take the supply current of the LNA alone
 op

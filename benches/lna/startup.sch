@@ -14,7 +14,9 @@ C {vsource.sym} 600 0 0 0 {name=VDD value="'vdd'" savecurrent=false}
 C {lab_pin.sym} 600 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l6 lab=0}
 C {devices/code_shown.sym} -60 400 0 0 {name=dead only_toplevel=false value="* Hold the reference's gates in the zero-current state for the initial point
-.ic v(xdut.pb)='vdd' v(xdut.a)=0 v(xdut.br)=0"}
+.ic v(xdut.pb)='vdd' v(xdut.a)=0 v(xdut.br)=0
+* Solve with KLU, about three times faster than the default solver on the extracted netlists
+.option klu"}
 C {devices/code_shown.sym} -60 500 0 0 {name=control only_toplevel=false value=".control
 * Take the supply current of the operating point
 op

@@ -194,6 +194,25 @@ def assign_tracks(spans, space):
     return tracks
 
 
+def stub_span(kit, head, pitch, landing, run):
+    """The x span of the Metal2 stub from a head to its track, as wide as the head less the wide-metal space from the next
+    unit's head, so that a head that carries milliamperes reaches its track through a row of cuts and not one."""
+    gap = pitch - head.width()
+    inset = 0
+    while head.width() - 2 * inset > landing and gap + inset < kit.space("metal2", head.width(), run):
+        inset += 10
+    centre = head.left + snap_down(head.width() // 2)
+    if head.width() - 2 * inset <= landing:
+        return centre - landing // 2, centre + landing // 2
+
+    # Keep the stub under the last wide-metal width, past which SKY130 adds the m2.3a halo around it
+    broad = kit.broad("metal2")
+    if broad is not None and head.width() - 2 * inset >= broad:
+        half = snap_down((broad - 10) // 2)
+        return centre - half, centre + half
+    return head.left + inset, head.right - inset
+
+
 def resistor(kit, given, layout=None):
     values = check(kit, given)
     block = new_block(kit, name(kit, values), layout)
@@ -233,11 +252,11 @@ def resistor(kit, given, layout=None):
         for position, net in nets.items():
             head = heads[position][1 if side == "top" else 0]
             stack(canvas, head, conductor, "metal2")
-            centre = position * pitch + snap_down(width // 2)
             track = tracks[net]
-            stub = box(centre - landing // 2, min(track.bottom, head.bottom), centre + landing // 2, max(track.top, head.top))
-            canvas.rect("metal2", stub)
-            stack(canvas, box(centre - landing // 2, track.bottom, centre + landing // 2, track.top), "metal2", "metal3")
+            low, high = min(track.bottom, head.bottom), max(track.top, head.top)
+            left, right = stub_span(kit, head, pitch, landing, high - low)
+            canvas.rect("metal2", box(left, low, right, high))
+            stack(canvas, box(max(left, track.left), track.bottom, min(right, track.right), track.top), "metal2", "metal3")
 
     # Tie the dummy heads to the ring on Metal1
     gap = clearance(kit)

@@ -1,0 +1,139 @@
+# Parasitic share of a figure
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+# Scale a net's wiring resistors by this factor, which leaves the netlist's nodes in place
+SHORT = 1e-3
+
+
+class StudyError(Exception):
+    pass
+
+
+def owner(node):
+    """The net of an extracted node, whose pieces Magic names NET__piece."""
+    return node.split("__")[0]
+
+
+def subcircuit(lines, cell):
+    """The first and last line index inside .subckt cell."""
+    start = next((index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]), None)
+    if start is None:
+        raise StudyError(f"no .subckt {cell} in the netlist")
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise StudyError(f".subckt {cell} has no .ends")
+    return start, end
+
+
+def wiring(lines, start, end):
+    """The wiring resistors and capacitors inside a subcircuit, as (index, kind, node, node, value)."""
+    found = []
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if not words or words[0][0] not in "RC":
+            continue
+        if len(words) != 4:
+            raise StudyError(f"line {index + 1}: {lines[index].strip()!r} is no two-node element with one value")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise StudyError(f"line {index + 1}: {words[3]!r} is no plain number") from None
+        found.append((index, words[0][0], words[1], words[2], value))
+    return found
+
+
+def variant(lines, elements, kind, net):
+    """The netlist with the resistors of a net scaled by SHORT, or its capacitors left out; net "" takes every net."""
+    changed = list(lines)
+    touched = 0
+    for index, element, first, second, value in elements:
+        if element != kind:
+            continue
+        if net and not (kind == "R" and owner(first) == net and owner(second) == net) \
+                and not (kind == "C" and net in (owner(first), owner(second))):
+            continue
+        touched += 1
+        name = lines[index].split()[0]
+        changed[index] = f"{name} {first} {second} {value * SHORT:.6g}" if kind == "R" else "*" + lines[index]
+    if not touched:
+        raise StudyError(f"no wiring {'resistor' if kind == 'R' else 'capacitor'} of net {net or 'any'} in the netlist")
+    return changed
+
+
+def simulate(folder, figure):
+    """Run ngspice on run.sp in folder and read the figure it prints."""
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    if done.returncode != 0:
+        raise StudyError(f"ngspice failed in {folder}: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+    values = re.findall(rf"^{re.escape(figure)}\s*=\s*(\S+)", done.stdout, re.M)
+    if len(values) != 1:
+        raise StudyError(f"ngspice printed {figure} {len(values)} times in {folder}, not once")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise StudyError(f"{figure} = {values[0]!r} in {folder} is no number") from None
+
+
+def study(run, figure, nets, out, cell="lna", jobs=1):
+    """The figure of a signoff run folder with its wiring as extracted and with each net's wiring taken away in turn."""
+    run, out = Path(run), Path(out)
+    for name in ("run.sp", "cells.spice"):
+        if not (run / name).is_file():
+            raise StudyError(f"{run / name}: no such file")
+    lines = (run / "cells.spice").read_text().splitlines()
+    start, end = subcircuit(lines, cell)
+    elements = wiring(lines, start, end)
+    cases = [("as extracted", None), ("all wiring", ("RC", ""))]
+    cases += [(f"{'resistance' if kind == 'R' else 'capacitance'} of {net or 'every net'}", (kind, net)) for kind in "RC" for net in ["", *nets]]
+    folders = []
+    for number, (label, change) in enumerate(cases):
+        folder = out / f"case{number}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        text = lines
+        for kind in change[0] if change else "":
+            text = variant(text, elements, kind, change[1])
+        (folder / "cells.spice").write_text("\n".join(text) + "\n")
+        shutil.copy(run / "run.sp", folder / "run.sp")
+        if SPICEINIT.is_file():
+            shutil.copy(SPICEINIT, folder / ".spiceinit")
+        folders.append(folder)
+    with ThreadPoolExecutor(jobs) as pool:
+        values = list(pool.map(lambda folder: simulate(folder, figure), folders))
+    return [(label, value, value - values[0]) for (label, _), value in zip(cases, values)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python lna/parasitics.py")
+    parser.add_argument("run", help="a run folder of signoff, with run.sp and cells.spice")
+    parser.add_argument("figure", help="the name that the deck prints")
+    parser.add_argument("nets", nargs="*", help="nets whose wiring to take away one at a time")
+    parser.add_argument("--out", default="build/parasitics")
+    parser.add_argument("--cell", default="lna")
+    parser.add_argument("--jobs", type=int, default=1)
+    arguments = parser.parse_args(argv)
+    try:
+        rows = study(arguments.run, arguments.figure, arguments.nets, arguments.out, arguments.cell, arguments.jobs)
+    except (OSError, StudyError) as error:
+        print(f"lna/parasitics.py: {error}", file=sys.stderr)
+        return 1
+    print(f"{'case':40s} {arguments.figure:>12s} {'shift':>8s}")
+    for label, value, shift in rows:
+        print(f"{label:40s} {value:12.4g} {shift:+8.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

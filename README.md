@@ -4,7 +4,7 @@ Hebrix is a Python library of analog layout primitives written on klayout.db. Ea
 
 The primitives built so far are the multi-finger MOS, the matched pair, the cascoded current mirror, the resistor array, the MIM capacitor array and the substrate and well guard rings. They are laid into one test tile for each kit, generated from the same list, and `signoff` judges both tiles after extraction.
 
-The proving block is a wideband inductorless noise-cancelling LNA on SG13G2 at 1.2 V, with its output buffer, drawn from these primitives. Its guide is `doc/lna.rst`. `signoff/lna.toml` holds it to its specification at seven corners, on the schematic until its layout exists.
+The proving block is a wideband inductorless noise-cancelling LNA on SG13G2 at 1.2 V, with its output buffer, drawn from these primitives. Its guide is `doc/lna.rst`. `signoff/lna.toml` holds its extracted layouts to its specification at seven corners.
 
 ## Building and testing
 
@@ -13,8 +13,8 @@ You need the tools below on your PATH and the kits under `$PDK_ROOT`. Then two c
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv`, installs the Python packages and builds every GDS, netlist, symbol and bench deck under `build/`, the LNA's with `make lna` |
-| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs the wide-metal spacing rule and the substrate ring rule on every SG13G2 cell (`make rules`), runs `signoff run` on the LNA's layouts for DRC and LVS and then on every configuration, and prints `signoff/pending` |
-| `make signoff-layout` | signs off the LNA's layouts after extraction, which takes about 83 CPU minutes and is left out of `make test` |
+| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs the wide-metal spacing rule and the substrate ring rule on every SG13G2 cell (`make rules`), runs `signoff run` on every configuration, the LNA's extracted layouts among them, and prints `signoff/pending` |
+| `make signoff-schematic` | holds the LNA's rows on its schematic instead, for the schematic column beside the extracted one |
 
 `make test` fails when a test fails, when a cell does not match in the KLayout LVS, when a cell breaks the wide-metal spacing rule or has no closed substrate ring around its core, or when a sign-off verdict is FAIL or ERROR. `.ci/run` runs `make test` with an empty HOME and checks each verdict again.
 
