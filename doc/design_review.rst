@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables carry every finding of the design review of the plan, the findings on its revised benches and checks, the two cases of the second review, the review of the complementary common-source change and the review of the LNA's bias and output buffer. For each you find the failing case, its severity, the fix in the design or the reason for none, and the test or run that covers it. The Status column says whether the covering part is built. The LNA is drawn on the schematic but has no layout yet, so the fixes that wait for it are written into the pending rows of ``signoff/pending``.
+These tables carry every finding of the design review of the plan, the findings on its revised benches and checks, the two cases of the second review, the review of the complementary common-source change and the review of the LNA's bias and output buffer. For each you find the failing case, its severity, the fix in the design or the reason for none, and the test or run that covers it. The Status column says whether the covering part is built. The LNA's layouts are signed off after extraction, and the rows that they miss are written into the pending rows of ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -317,30 +317,76 @@ The first layout of ``lna`` and ``lna_buffer`` is DRC and LVS clean, but after r
    * - 36
      - M4's gate moves with 0.10, 0.22 and 0.26 of the input where the schematic's moves with 0.13, 0.12 and 0.10, although its decoupling sits beside it. From that swing about 27 ohm, of via stacks on the 0.22 um gate side bar and of Metal4 and Metal5 lie between the gate and the decoupling, and M4's gate capacitance sees the summing node's swing.
      - high
-     - A gate access with room for many vias, or decoupling drawn inside the cascode's cell, and a smaller M4.
-     - The ``gain`` and ``nf`` rows on the layouts.
-     - open
+     - The decoupling stands mirrored beside M4, and Metal2 bridges join the two facing gate side bars, so the gate meets its decoupling through two cut levels. M1 and its decoupling are joined the same way.
+     - ``tests/test_lna_layout.py``, and ``lna/parasitics.py`` on the ``sparam`` run at typical.
+     - fixed. Taking away every wiring resistor of VB4 raises the gain by 0.01 dB, and of VB1 by 0.07 dB, on the layouts of commit 8b74df1.
    * - 37
      - M2's source moves with 0.059, 0.046 and 0.032 of the input, so the ground's impedance degenerates M2. The VSS pieces join its source bus through via stacks to Metal5 trunks and TopMetal1 spines.
      - high
-     - A ground strap that meets M2's and M3's sources on the lower metals across their whole width.
-     - The ``gain`` and ``nf`` rows on the layouts.
-     - open
+     - VSS is labelled on its trunk where M2's source joins it, so the bench's ground meets the current of the signal path there. IN is labelled at M1's source and VDD at R2 for the same reason.
+     - ``tests/test_lna_layout.py``, and ``lna/parasitics.py`` on the ``sparam`` run at typical.
+     - fixed. Taking away every wiring resistor of VSS raises the gain by 0.26 dB on the layouts of commit 8b74df1.
    * - 38
      - M2's gate follows C2 with 0.93, 0.86 and 0.74 of the input, against 0.95 to 0.96 on the schematic, through C2's escape on Metal4 and the gate's narrow pads.
      - medium
-     - A wider escape and gate access, and C2 beside M2.
-     - The ``gain`` row on the layouts.
+     - Finding 42 takes it further.
+     - The ``gain`` and ``nf`` rows on the layouts.
      - open
    * - 39
      - The supply current falls by 8 % and M2's headroom from 96 to 52 mV at typical, because the ground of the replicas and that of M2 differ by the IR drop of the signal path's current.
      - medium
-     - Return the replicas' sources to M2's source, not to the nearest trunk.
-     - The ``headroom_m2`` row on the layouts.
-     - open
+     - VSS labelled at M2's source, M4 above M2 and the summing node on a 6 um trunk.
+     - The ``headroom_m2`` and ``supply_current`` rows on the layouts.
+     - fixed. The supply current lies 3 % under the schematic's at typical, 7.47 against 7.73 mA, and M2's headroom is 50.5 mV at fast_hot, on the layouts of commit 8b74df1.
    * - 40
      - With the bottom plate of C2 on IN, the wiring and plate capacitance at IN reached 221 fF to VSS and S11 -8.4 dB with capacitance alone extracted.
      - high
      - The bottom plate of C2 and of the buffer's coupling capacitor goes on the gate side.
      - The ``s11`` row on the layouts.
      - fixed, -10.26 dB at worst after rc extraction
+
+Findings on the second layout
+-----------------------------
+
+The second layout fixes findings 36, 37 and 39, and ``signoff run signoff/lna.toml`` now signs off the extracted layouts in CI. The cases below come from that run on the layouts of commit 8b74df1 and from ``lna/parasitics.py`` on its run folders, which reruns a bench with the wiring resistors of one net scaled by 1e-3 or its wiring capacitors left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 41
+     - In a resistor array wired in parallel each head met its Metal3 track through one Via2 cut, 9 ohm in the extraction. Each of R2's two units carried 11.6 ohm of wiring in series, OUT sat about 50 mV low, and M4's headroom read -0.9 mV at slow_hot.
+     - high
+     - The stub from each head to its track is as wide as the head allows, with a row of cuts. It keeps the wide-metal space from the next head over its whole run and stays under the last wide-metal width.
+     - ``tests/test_resistor.py`` and the resistor sweep with seed 6 in the generator limits note.
+     - fixed in the primitive. M4's headroom reads 43.5 mV at slow_hot, still under its row.
+   * - 42
+     - The wiring resistance of g2 costs 1.36 dB of noise figure at typical and 1.48 dB at fast_hot. It lies in C2's own wiring of its nine units, in its 0.6 um escape on Metal4 and in M2's gate pads. Four gate taps on a mirrored M2 brought the noise figure at fast_hot from 7.18 to 6.74 dB, but S11 went to -9.96 dB at slow_hot, since a lower g2 resistance shows more of M2's gate capacitance at IN.
+     - high
+     - Not fixed. A wider escape collides with IN's wire beside C2. A fix needs C2's wiring and escape widened together with a smaller input capacitance elsewhere.
+     - The ``nf`` row on the layouts.
+     - open
+   * - 43
+     - The wiring capacitance at d and g3 costs 0.98 and 0.67 dB of gain at typical, since C3 stands in the left column, over 150 um from M1 and M3. C3's ring of dummy units makes it 115 um wide, too wide for the signal row.
+     - medium
+     - Not fixed. A coupling capacitor needs no dummies, so a capacitor array without them could stand in the row between M1 and M3.
+     - The ``gain`` row on the layouts.
+     - open
+   * - 44
+     - With every wiring resistor and capacitor taken away, the extracted netlist still reads 15.77 dB of gain at typical against 16.75 dB on the schematic, and 13.87 dB at fast_hot against 14 dB. The extracted devices are single fingers with drawn junction areas, where the schematic has one device of many fingers. The cause of that 1.0 dB is not traced. The noise figure agrees, 3.10 against 3.08 dB.
+     - high
+     - Not fixed. The schematic's gain margin of 0.73 dB at fast_hot can't hold it, so the schematic needs more gain before any layout can meet the row.
+     - The ``gain`` row on the layouts.
+     - open
+   * - 45
+     - The extracted run took 83 CPU minutes, mostly the two-tone transients, more than CI has.
+     - medium
+     - The two-tone, start-up and S-parameter benches solve with KLU, which ran the two-tone deck three times faster. The noise benches keep the default solver, which KLU does not serve. A spacing of 20 MHz with a 20 ps step was tried and left. It moved IIP3 at typical by 0.6 dB from the 10 MHz spacing, and the step took the slopes at the cold corners out of 3 ± 0.3.
+     - ``signoff run signoff/lna.toml`` in ``make test``.
+     - fixed. The run takes 44 CPU minutes on this machine, faults included.

@@ -114,14 +114,105 @@ The supply reaches OUT through R2 with little loss, so VDD must be clean and dec
 Layout
 ------
 
-``lna/layout.py`` draws both blocks from the role cells of ``lna/params.toml``, which ``make lna`` runs after the cells. The cells are placed in rows from the bottom up, the signal path first and the bias above it, with C3 mirrored in a column on the left and C2 in a column on the right, so that both arrays' ports face the rows. Every port is stacked up to Metal4 where nothing else lies and dropped to a Metal5 trunk of its net in the channel between two rows. A signal whose ports span rows gets a trunk in each channel, joined by a riser on Metal4. VDD and VSS have a trunk in every channel, joined by TopMetal1 spines. The decoupling of VB1 and VB4 sits beside M1 and M4. A closed substrate ring surrounds each block, and ``rules/ring_presence.py`` checks it in ``make rules``.
+``lna/layout.py`` draws both blocks from the role cells of ``lna/params.toml``, which ``make lna`` runs after the cells. The cells are placed in rows from the bottom up, the signal path first and the bias above it, with C3 mirrored in a column on the left and C2 in a column on the right, so that both arrays' ports face the rows. Every port is stacked up to Metal4 where nothing else lies and dropped to a Metal5 trunk of its net in the channel between two rows. A signal whose ports span rows gets a trunk in each channel, joined by a riser on Metal4. VDD and VSS have a trunk in every channel, joined by TopMetal1 spines. A closed substrate ring surrounds each block, and ``rules/ring_presence.py`` checks it in ``make rules``.
 
-Both blocks are DRC and LVS clean, and ``make signoff`` holds them to both. ``make signoff-layout`` signs them off after extraction, where they miss their rows. At typical the gain falls from 16.8 to 10.9 dB and the noise figure rises from 3.1 to 6.0 dB. The cascode's gate and M1's gate are joined to their decoupling through via stacks on the 0.22 um gate side bars, so M4's gate moves with a quarter of the input at 2.4 GHz, and M2's source sees the ground's impedance. The design review note holds these findings. The extracted figures are in the LNA-after-extraction table in ``doc/``, and ``signoff/lna.toml`` holds its rows on the schematic until a layout meets them, since the extracted run also takes 83 CPU minutes.
+The layout keeps the wiring of the signal path short and wide.
+
+- The decoupling of VB1 and VB4 stands mirrored beside M1 and M4, and Metal2 bridges join the facing gate side bars, so each gate meets its decoupling through two cut levels.
+- M4 stands above M2. The summing node runs on a 6 um trunk, OUT on a 4 um trunk and d on a 2 um trunk.
+- Each port is labelled where its current is, as the table shows, so that a source or ground connected at the port meets the signal current there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Labelled on its trunk at
+   * - ``IN``
+     - M1's source
+   * - ``VSS``
+     - M2's source
+   * - ``VDD``
+     - R2
+   * - ``OUT``
+     - its lowest trunk
+
+After extraction
+----------------
+
+``signoff run signoff/lna.toml`` signs off the extracted layouts of both blocks with parasitics rc, at all seven corners and over the 30 mismatch samples. Both blocks pass DRC, LVS and extraction. The layouts meet S11, IIP3, the supply current, stability, start-up, the buffer's rows, the cancellation row and the headroom of M1 to M3. They miss the gain, the noise figure, both mismatch rows and M4's headroom, which ``signoff/pending`` lists with their best figures. The LNA-after-extraction table in ``doc/`` holds every figure, and ``make signoff-schematic`` gives the schematic column beside it. That run holds the rows on the schematic and reads no layout, so it is no sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Layouts
+   * - ``gain``
+     - 14.73 dB at fast_hot
+     - 10.34 dB at fast_hot
+   * - ``nf``
+     - 4.12 dB at fast_hot
+     - 7.18 dB at fast_hot
+   * - ``s11``
+     - -10.42 dB at slow_hot
+     - -10.30 dB at slow_hot
+   * - ``iip3``
+     - -7.36 dBm at slow_hot
+     - -7.52 dBm at slow_hot
+   * - ``headroom_m4``
+     - 72.2 mV at slow_hot
+     - 43.5 mV at slow_hot
+
+The schematic column comes from the run on commit 8732bea, whose schematic is the one of commit 8b74df1, and the layout column from the run on the layouts of commit 8b74df1.
+
+To find which parasitic moves a figure, run ``python lna/parasitics.py RUN FIGURE NET ...`` on a run folder of signoff, such as ``build/signoff/lna/spec/noise/typical``. It reruns the folder's deck with the wiring resistors of one net scaled by 1e-3, or with the net's wiring capacitors left out, one net at a time, and prints each shift. A capacitor between two listed nets counts for both. The table gives the shifts at typical on the layouts of commit 8b74df1, where the gain falls from 16.75 to 12.02 dB and the noise figure rises from 3.08 to 5.85 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring taken away
+     - Gain shift, dB
+     - NF shift, dB
+   * - all of it
+     - +3.75
+     - -2.75
+   * - every resistor
+     - +1.51
+     - -2.55
+   * - every capacitor
+     - +2.26
+     - -0.43
+   * - resistors of g2
+     - +0.35
+     - -1.36
+   * - resistors of IN
+     - +0.27
+     - -0.44
+   * - resistors of d
+     - +0.39
+     - -0.06
+   * - resistors of g3
+     - +0.29
+     - -0.23
+   * - resistors of VSS
+     - +0.26
+     - -0.02
+   * - capacitors of d
+     - +0.98
+     - -0.21
+   * - capacitors of g3
+     - +0.67
+     - -0.20
+   * - capacitors of VSS
+     - +1.25
+     - -0.35
+
+The noise figure's shift is the wiring's, since the netlist without wiring reads 3.10 dB. Most of it is the resistance in M2's gate path, through C2's own wiring, its narrow escape and M2's gate pads, whose noise M2 amplifies like its own. The gain's shift is 3.75 dB of wiring, chiefly the capacitance at d and g3, which C3 reaches from its column, and 1.0 dB that remains without any wiring and is not traced. The design review note gives these findings and what was tried.
 
 Benches and rows
 ----------------
 
-``make lna`` builds the cells, netlists both schematics as subcircuits with xschem and netlists the benches in ``benches/lna/``. ``signoff run signoff/lna.toml`` runs them at all seven corners. While you design, ``signoff sim signoff/lna.toml BENCH --samples 0`` prints one bench's figures in seconds.
+``make lna`` builds the cells, netlists both schematics as subcircuits with xschem and netlists the benches in ``benches/lna/``. ``signoff run signoff/lna.toml`` runs them at all seven corners. While you design, ``signoff sim signoff/lna.toml BENCH --samples 0`` prints one bench's figures on the extracted layouts in about a minute, and with ``-D drawn=`` on the schematic in seconds.
 
 .. list-table::
    :header-rows: 1
@@ -152,4 +243,4 @@ The ``sparam``, ``noise`` and ``two_tone`` benches carry 100 fF at IN for the in
 
 Two planted faults guard the benches. ``tests/faults/no_startup.patch`` removes the start-up device, and the ``startup`` row catches it. ``tests/faults/halved_cs_width.patch`` halves the fingers of M2 and leaves its replica alone, and the ``nf`` row catches it at the hot corners.
 
-The figures of every row at every corner are in the LNA-on-the-schematic table in ``doc/``, written by ``python lna/corner_table.py`` after a run. Rows that wait for the layout, and targets not met, are listed in ``signoff/pending``.
+The figures of every row at every corner are in the LNA-after-extraction and LNA-on-the-schematic tables in ``doc/``, written by ``python lna/corner_table.py`` after a run. Rows and targets not met are listed in ``signoff/pending``.

@@ -121,5 +121,5 @@ A capacitor array is a square grid of equal MIM units, `cap_cmim` on SG13G2 and 
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
 | `rules/` | the project's own KLayout rule scripts |
-| `lna/` | the LNA: its parameter sets, the cell builder `lna/cells.py`, the schematics and their writer `lna/schematics.py`, the symbols of both blocks, the layout script `lna/layout.py`, the hand analysis `lna/analysis.py` and the corner table writer `lna/corner_table.py` |
+| `lna/` | the LNA: its parameter sets, the cell builder `lna/cells.py`, the schematics and their writer `lna/schematics.py`, the symbols of both blocks, the layout script `lna/layout.py`, the hand analysis `lna/analysis.py`, the corner table writer `lna/corner_table.py` and the parasitic share study `lna/parasitics.py` |
 | `doc/` | the test tiles and their results, the generator limits, the design review, the MOS drift note, the device-size peer check, the LNA guide, its hand analysis and its figures on the schematic and after extraction |
