@@ -465,13 +465,11 @@ def attempt(kit, block_name, role_cells, heights):
         low, high = min(channels, key=lambda channel: min(abs(channel[0] - middle), abs(channel[1] - middle)))
         upward = low > middle
         ordered = sorted(ports, key=lambda port: cell.shapes[port][1].transformed(trans).top, reverse=upward)
-        extra = 0
-        for port in ordered:
+        for rank, port in enumerate(ordered):
             net = by_role[role][port]
             others = sorted((found[0].bottom + found[0].top) // 2 for entry_role, _, metal, found in pins[net] if metal != "metal4")
             target = others[len(others) // 2] if others else None
-            pad = escape(router, cell, port, trans, net, extra, target)
-            extra += DEFAULT_WIDTH + 2 * SPACE
+            pad = escape(router, cell, port, trans, net, rank * (DEFAULT_WIDTH + 2 * SPACE), target)
             entries = pins[net]
             index = next(index for index, entry in enumerate(entries) if entry[:2] == (role, port))
             entries[index] = (role, port, "metal4", [pad])
