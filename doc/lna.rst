@@ -206,8 +206,11 @@ To find which parasitic moves a figure, run ``python lna/parasitics.py RUN FIGUR
    * - capacitors of VSS
      - +1.25
      - -0.35
+   * - all of the buffer's, with ``--cell lna_buffer``
+     - +0.78
+     - 
 
-The noise figure's shift is the wiring's, since the netlist without wiring reads 3.10 dB. Most of it is the resistance in M2's gate path, through C2's own wiring, its narrow escape and M2's gate pads, whose noise M2 amplifies like its own. The gain's shift is 3.75 dB of wiring, chiefly the capacitance at d and g3, which C3 reaches from its column, and 1.0 dB that remains without any wiring and is not traced. The design review note gives these findings and what was tried.
+The noise figure's shift is the wiring's, since the netlist without wiring reads 3.10 dB. Most of it is the resistance in M2's gate path, through C2's own wiring, its narrow escape and M2's gate pads, whose noise M2 amplifies like its own. The gain's shift is 3.75 dB of the LNA's wiring, chiefly the capacitance at d and g3, which C3 reaches from its column, and 0.78 dB of the buffer's wiring, which loads OUT. The last 0.2 dB lies in the devices. A deck of the schematic with M1 to M4 split into single fingers with the drawn junction areas, as the extraction lists them, reads 16.55 dB where the schematic reads 16.75 dB. That deck was run once from the schematic's run folder and is not part of the project. The design review note gives these findings and what was tried.
 
 Benches and rows
 ----------------
