@@ -379,7 +379,7 @@ The second layout fixes findings 36, 37 and 39, and ``signoff run signoff/lna.to
      - The ``gain`` row on the layouts.
      - open
    * - 44
-     - With every wiring resistor and capacitor of ``lna`` taken away, the extracted netlist still reads 15.77 dB of gain at typical against 16.75 dB on the schematic, and 13.87 dB at fast_hot against 14 dB. Of that 1.0 dB at typical, 0.78 dB is the wiring of ``lna_buffer``, which loads OUT, and about 0.2 dB lies in the devices, which the extraction lists as single fingers. The noise figure agrees, 3.10 against 3.08 dB.
+     - With every wiring resistor and capacitor of ``lna`` taken away, the extracted netlist still reads 15.77 dB of gain at typical against 16.75 dB on the schematic, and 13.87 dB at fast_hot against 14 dB, or 14.55 dB with the buffer's wiring taken away too. Of that 1.0 dB at typical, 0.78 dB is the wiring of ``lna_buffer``, which loads OUT, and about 0.2 dB lies in the devices, which the extraction lists as single fingers. The noise figure agrees, 3.10 against 3.08 dB.
      - high
      - Not fixed. The schematic's gain margin of 0.73 dB at fast_hot can't hold even the devices' and the buffer's share, so the schematic needs more gain before any layout can meet the row.
      - The ``gain`` row on the layouts.
