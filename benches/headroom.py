@@ -3,10 +3,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hebrix import spice  # noqa: E402
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -14,6 +17,7 @@ NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 NET = re.compile(r"[^\s=(),'\"]+")
 EXPRESSION = re.compile(r"[\w.+\-*/() ]+")
 TIMEOUT = 600
+QUANTITIES = ("vds", "vdss", "ids")
 
 # Magic splits an extracted net into pieces NET__labelKxtN and NET__labelKxnN, or
 # NET__a_X_YtN on an unlabelled net, and joins them with Rw wiring resistors
@@ -231,7 +235,7 @@ def find(given, text):
 # Simulation
 
 def deck(given, header, netlist, found, corner):
-    """The ngspice deck that biases the cell and reads vds and vdss of every matched instance."""
+    """The ngspice deck that biases the cell and reads vds, vdss and ids of every matched instance."""
     node = {port: f"port_{port.lower()}" for port in given["ports"]}
     node["0"] = "0"
     lines = [f"* headroom of {given['cell']} at {corner}", f'.include "{header}"', f'.include "{netlist}"']
@@ -247,49 +251,23 @@ def deck(given, header, netlist, found, corner):
         else:
             lines.append(f"isource{index} {against} {port} {value}")
 
-    # Read vds and vdss of each instance. The kit's subcircuit holds its PSP device as N<model>.
+    # Read vds, vdss and ids of each instance. The kit's subcircuit holds its PSP device as N<model>.
     lines += [".control", "op"]
     instances = [(path, model) for matched in found.values() for path, model in matched]
     for index, (path, model) in enumerate(instances):
-        for quantity in ("vds", "vdss"):
+        for quantity in QUANTITIES:
             lines.append(f"let {quantity}_{index} = @n.{path}.n{model}[{quantity}]")
-    lines += [f"print {quantity}_{index}" for index in range(len(instances)) for quantity in ("vds", "vdss")]
+    lines += [f"print {quantity}_{index}" for index in range(len(instances)) for quantity in QUANTITIES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", instances
 
 
 def simulate(text, count, folder):
-    """The vds and vdss of each instance in volts, from a deck run in ngspice on one thread."""
+    """The vds and vdss in volts and ids in amperes of each instance, from a deck run in ngspice on one thread."""
     (folder / "headroom.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise Failure("ngspice is not on the PATH")
-    except subprocess.TimeoutExpired:
-        raise Failure(f"ngspice ran past {TIMEOUT} s")
-    log = done.stdout + done.stderr
-    (folder / "headroom.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if done.returncode != 0 or errors:
-        raise Failure(f"ngspice failed with exit {done.returncode}: {'; '.join(errors[:5]) or log[-500:]}")
-
-    # Read each value once
-    values = []
-    for index in range(count):
-        pair = []
-        for quantity in ("vds", "vdss"):
-            printed = re.findall(rf"^{quantity}_{index} = (\S+)\s*$", done.stdout, re.MULTILINE)
-            try:
-                value = float(printed[0]) if len(printed) == 1 else math.nan
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise Failure(f"ngspice printed {quantity}_{index} {len(printed)} times as {printed} in {folder / 'headroom.log'}")
-            pair.append(value)
-        values.append(tuple(pair))
-    return values
+    names = [f"{quantity}_{index}" for index in range(count) for quantity in QUANTITIES]
+    found = spice.run("headroom.sp", folder, names, timeout=TIMEOUT, log="headroom.log").figures
+    return [tuple(found[f"{quantity}_{index}"] for quantity in QUANTITIES) for index in range(count)]
 
 
 def main(arguments):
@@ -312,7 +290,7 @@ def main(arguments):
     text, instances = deck(given, header.resolve(), netlist.resolve(), found, corner)
     values = dict(zip((path for path, _ in instances), simulate(text, len(instances), folder)))
 
-    # Print the least headroom of each device
+    # Print the least headroom and the drain current of each device, summed over its instances
     for device in given["devices"]:
         name = device["name"]
         margins = sorted((1000 * (values[path][0] - values[path][1]), path) for path, _ in found[name])
@@ -322,12 +300,13 @@ def main(arguments):
         else:
             print(f"{name} is {path}")
         print(f"headroom_{name}_mv = {least:.3f}")
+        print(f"current_{name}_ma = {1000 * sum(abs(values[path][2]) for path, _ in found[name]):.4f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except Failure as error:
+    except (Failure, spice.SpiceError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         sys.exit(1)

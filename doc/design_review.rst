@@ -1,7 +1,9 @@
 Design review
 =============
 
-These tables carry every finding of the design review of the plan, the findings on its revised benches and checks, the two cases of the second review, the review of the complementary common-source change and the review of the LNA's bias and output buffer. For each you find the failing case, its severity, the fix in the design or the reason for none, and the test or run that covers it. The Status column says whether the covering part is built. The LNA's layouts are signed off after extraction, and the rows that they miss are written into the pending rows of ``signoff/pending``.
+The LNA matches its input with the common-gate device M1 and senses the same input with the common-source device M2. M3 turns the common-gate output into a current that cancels M1's noise at the summing node, and the cascode M4 carries the sum to the load R2. A self-biased reference sets every current, and the source follower ``lna_buffer`` drives the 50 ohm port.
+
+Each table below holds the findings of one review of this design, of its benches and checks, of a complementary common-source change, or of its bias and buffer. For each finding you find the failing case, its severity, the fix in the design or the reason for none, and the test or run that covers it. The Status column says whether the covering part is built. The rows that the extracted layouts miss are listed in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -130,7 +132,7 @@ Findings on the revised benches and checks
 Review of the complementary common-source change
 -------------------------------------------------
 
-The hand analysis proposed a PMOS common-source device beside M2 that carries part of M2's current, so that R2 can be doubled. One reviewer who had no part in the change read only the requirements and the changed plan and ran it with the kit's models, ideal passives and two bias schemes. The reviewer found that the change does not hold as written. It is not adopted, and the findings below stand against any sizing that uses it.
+The hand analysis proposed a PMOS common-source device beside M2 that carries part of M2's current, so that R2 can be doubled. One reviewer who had no part in the change read only the requirements and the changed sizing and ran it with the kit's models, ideal passives and two bias schemes. The reviewer found that the change does not hold as written. It is not adopted, and the findings below stand against any sizing that uses it.
 
 .. list-table::
    :header-rows: 1
@@ -143,13 +145,13 @@ The hand analysis proposed a PMOS common-source device beside M2 that carries pa
      - Test or run that covers it
      - Status
    * - 17
-     - The noise figure with the complementary common-source path reads 4.51 dB at ff and 125 °C on the reviewer's bench, over the 4.5 dB row, and only 0.09 dB below the plan's topology.
+     - The noise figure with the complementary common-source path reads 4.51 dB at ff and 125 °C on the reviewer's bench, over the 4.5 dB row, and only 0.09 dB below the first topology.
      - high
      - The noise figure is shown at the hot corners at the design currents with 0.5 dB of margin within 8.8 mA before the sizing is fixed. The hand analysis reads 4.20 dB for the same sizing, and the difference is not explained yet.
      - The noise figure at all seven corners with the drawn bias circuit.
-     - open. The complementary path is not adopted. The drawn design keeps the plan's topology and reads 4.15 dB at fast_hot on the ``noise`` bench with its drawn bias, 0.35 dB below the row.
+     - open. The complementary path is not adopted. The drawn design keeps the first topology and reads 4.15 dB at fast_hot on the ``noise`` bench with its drawn bias, 0.35 dB below the row.
    * - 18
-     - The DC current of M4 and R2 is the difference of the currents of M2 and the PMOS. With replica bias M4 carries 1.43 to 1.56 mA instead of 2.30 mA and OUT sits 0.14 V high, and over 30 seeds M4's current spreads by 11 % against 5 % for the plan.
+     - The DC current of M4 and R2 is the difference of the currents of M2 and the PMOS. With replica bias M4 carries 1.43 to 1.56 mA instead of 2.30 mA and OUT sits 0.14 V high, and over 30 seeds M4's current spreads by 11 % against 5 % for the first sizing.
      - high
      - Replicas whose drain voltage matches each main device, from one reference and one bias law, or a slow loop that sets the PMOS gate from OUT against a copy of R2's drop.
      - DC at the seven corners, at 1.0 and 1.25 times the currents and at 1.2 and 1.08 V, and a 30-seed mismatch run with limits on M4's current and OUT.
@@ -161,21 +163,21 @@ The hand analysis proposed a PMOS common-source device beside M2 that carries pa
      - The 1.08 V run on the drawn bias.
      - open, the bias is not drawn
    * - 20
-     - The changed plan gave M4 4.8 mA, where its current is that of M2 and M3 less the PMOS, 2.3 mA.
+     - The changed sizing gave M4 4.8 mA, where its current is that of M2 and M3 less the PMOS, 2.3 mA.
      - medium
      - The parameter set gives M4 its real current, and the hand analysis refuses a cascode current that breaks the summing node's balance.
      - ``test_cascode_current_must_follow_the_summing_node`` in ``tests/test_lna_analysis.py``.
      - fixed
    * - 21
-     - Doubling R2 leaves little IIP3 margin, -7.33 dBm at ss and -40 °C against the -8 dBm row, where the plan reaches -5.06 dBm. R2 of 150 ohm gives -4.55 dBm but raises the noise figure at ff and 125 °C to 4.58 dB.
+     - Doubling R2 leaves little IIP3 margin, -7.33 dBm at ss and -40 °C against the -8 dBm row, where the first sizing reaches -5.06 dBm. R2 of 150 ohm gives -4.55 dBm but raises the noise figure at ff and 125 °C to 4.58 dB.
      - medium
      - IIP3 is budgeted against the output swing and R2 is chosen for noise figure and IIP3 together.
      - The two-tone IIP3 at every corner at two input levels with the 3:1 slope.
      - open, the two-tone bench is not written
    * - 22
-     - The supply reaches OUT with 7.7 dB of gain at 1 GHz, against -4.6 dB for the plan. No row covers it.
+     - The supply reaches OUT with 7.7 dB of gain at 1 GHz, against -4.6 dB for the first sizing. No row covers it.
      - low
-     - The plan states it and the block carries supply decoupling.
+     - The LNA guide states it and the block carries supply decoupling.
      - An AC run from VDD to OUT.
      - open
    * - 23
@@ -183,7 +185,7 @@ The hand analysis proposed a PMOS common-source device beside M2 that carries pa
      - low
      - M3 is sized at the noise optimum found by simulation, not by the formula.
      - A noise figure sweep over the size of M3.
-     - applied to the plan's topology, whose M3 of 14 fingers gives gm3·R1 about 1.8 times gm2·(Rs ∥ RB) at fast_hot
+     - applied to the first topology, whose M3 of 14 fingers gives gm3·R1 2.0 times gm2·(Rs ∥ RB) at fast_hot in the hand analysis
    * - 24
      - M2 keeps only 61 mV of headroom at ff and 125 °C, and 46 mV at 1.25 times the currents.
      - low
@@ -220,7 +222,7 @@ Cases of the second review
 Review of the LNA bias and output buffer
 ----------------------------------------
 
-The bias and the buffer were drawn before they were reviewed, since the plan left their circuits open. One reviewer who had no part in them ran the schematic netlists with the kit's models at the seven corners, at the crossed corners (slow transistors with fast passives and the reverse) and at 1.08 and 1.32 V. The fixes were then made, and the reviewer's own decks were run again on the new netlist. The crossed corners and 1.08 V belong to the crossing study, which runs once the layout exists, so the findings that stand only there stay open under ``hebrix:lna:crossings``.
+The bias and the buffer were drawn before they were reviewed, since the specification left their circuits open. One reviewer who had no part in them ran the schematic netlists with the kit's models at the seven corners, at the crossed corners (slow transistors with fast passives and the reverse) and at 1.08 and 1.32 V. The fixes were then made, and the reviewer's own decks were run again on the new netlist. The crossed corners and 1.08 V belong to the crossing study, which runs once the layout exists, so the findings that stand only there stay open under ``hebrix:lna:crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +275,7 @@ The bias and the buffer were drawn before they were reviewed, since the plan lef
      - medium
      - Feed the sink from the LNA's reference and decouple the follower's gate bias.
      - The buffer rows at every corner and a supply-rejection run on VDDB.
-     - partly fixed. The follower's gate bias is decoupled by a MOS capacitor of 400 um² of gate. Feeding the sink from the reference needs a bias port between the two blocks, which the plan's ports don't have, so the sink stays on its own resistor and VDDB, and the buffer rows hold at the seven corners.
+     - partly fixed. The follower's gate bias is decoupled by a MOS capacitor of 400 um² of gate. Feeding the sink from the reference needs a bias port between the two blocks, which the specified ports don't have, so the sink stays on its own resistor and VDDB, and the buffer rows hold at the seven corners.
    * - 32
      - The supply current peaks at 13.4 to 14.1 mA for about 30 ns when the reference starts.
      - low

@@ -1,7 +1,7 @@
 Generator limits
 ================
 
-Every parameter that a kit module accepts should draw a cell that is clean in the kit's DRC and in LVS. This note lists the limits that each kit module sets, explains how the generators keep the wide-metal rules, and gives the sweep that checks the limits against what draws clean.
+Each kit module checks a parameter set before a generator draws it, so that every set it accepts draws a cell that is clean in the kit's DRC and in LVS. The kit module carries the rules that the generators space their shapes by and a limit on each size. The generators take each space from the kit, the wide-metal rules included, and a sweep of random accepted sets checks the limits against what draws clean.
 
 Limits
 ------
@@ -59,6 +59,8 @@ A parameter outside its limit raises a ``ValueError`` that names the parameter, 
 The buses are limited from above because a tall bus pushes the diffusion away from the tie ring. The worst case is a mirror with 10 um cascodes under a 10 um row. There the farthest diffusion lies 13.7 um from a tap contact on SKY130A with 3 um buses, against 15 um in LU.2 and LU.3, and 18.6 um from the substrate tie on SG13G2 with 8 um buses, against 20 um in LU.b. On SKY130A a bus of more than 3 um is also a large Metal2 shape, and the Metal2 next to it falls under the m2.3a spacing.
 
 A pair needs room on each source strip for the Metal3 source landing, and on SG13G2 its source strips at the least length need the Metal2 area of Mn.d, which sets ``pair_w``.
+
+A capacitor array on SG13G2 is also limited by its MIM area. MIM.gR in section 6.11 of the SG13G2 Layout Rules recommends at most 174,800 um² of MIM per chip, and the kit's deck checks it over the whole layout. The kit module counts the MIM of every unit that the generator draws, the ring of dummy units included, and refuses a set whose area passes the rule. Units at the largest ``w`` and ``l`` could reach 302,500 um² in one array, so a set such as ``{"w": 50.0, "l": 50.0, "units": [16, 16]}``, with 81 units and 202,500 um², is refused. An array just under the rule uses the whole chip's MIM, and a layout that holds several arrays must keep their sum under it too. SKY130A's deck has no such rule.
 
 Wide metal
 ----------
@@ -125,6 +127,8 @@ Sweep
 -----
 
 ``python -m hebrix.sweep --kit KIT --count N --seed S`` draws N parameter sets of each primitive that the kit module accepts, with at least a fifth of the values at the ends of their limits. It writes the cells and a configuration under ``build/sweep/``, and ``signoff run build/sweep/sweep_KIT.toml --only drc,lvs`` judges them. A set that the kit module accepts but that raises while drawing is reported and fails the command.
+
+The deck adds up the MIM of every cell in a configuration for MIM.gR, so on SG13G2 the sweep splits its cells into as many configurations as their MIM needs. It fills each configuration in the order the cells were drawn and starts the next one at the cell that would take the sum past the rule. The first is ``sweep_sg13g2.toml`` and the others are ``sweep_sg13g2_2.toml``, ``sweep_sg13g2_3.toml`` and so on, and the command lists them all. Run ``signoff`` on each. Capacitor cells do not get configurations of their own, because twelve capacitor cells alone can pass the rule. A capacitor sweep with seed 3 and 12 sets holds 223,093 um² of MIM. With all 12 cells in one configuration each fails MIM.gR, and in the two configurations of 2 and 10 cells that the sweep writes all 12 pass ``drc``.
 
 The first sweep ran with seed 1 and 25 sets of each primitive, after the strips were spaced by the wide-metal rules but before the limits above. It found Via2 arrays of neighbouring source strips closer than V2.b1, a pair source strip under Mn.d, mirror cascodes whose poly and implant came too close to the mirror row on thin buses, m2.3a spaces and LU.2 and LU.3 distances on buses over 3 um, and via landings that did not fit on thin buses. A second sweep with seed 2 and 40 sets passed both decks, but the wide-metal rule found a notch between two neighbouring source strips of a mirror that ran longer than the finger. Each led to a limit or a change above. The parameter sets of the wide-metal failure report that started this work are cells of both test tiles.
 

@@ -52,14 +52,16 @@ M1 is a common-gate stage that matches the input together with RB. M2 senses the
      - rppd, 30 kohm
      -
 
-M3 is sized for the least noise figure, not for exact cancellation. At fast_hot its gm3·R1 is about 1.8 times gm2·(Rs ∥ RB), which lifts the combined transconductance at the summing node. M1's noise is then only partly cancelled, but M2's share falls by a third.
+The currents are the drain currents that the ``headroom`` bench prints at typical, which the LNA-on-the-schematic table in ``doc/`` lists at every corner. The sink's current of the buffer is in the same table.
 
-The plan's topology meets every row on the schematic, but it does not carry the margins that the hand analysis aimed at into extraction. At fast_hot the gain is 0.73 dB above its row and the noise figure 0.38 dB below it, S11 is 0.42 dB inside its row at slow_hot, and IIP3 is 0.64 dB above its row there. R2 sets the trade between gain and IIP3, because the output swing meets M4's headroom first at slow_hot. The hand analysis note in ``doc/`` gives the study behind this sizing.
+M3 is sized for the least noise figure, not for exact cancellation. In the hand analysis its gm3·R1 is 2.0 times gm2·(Rs ∥ RB) at fast_hot and 2.1 times at typical, which lifts the combined transconductance at the summing node. M1's noise is then only partly cancelled, but M2's share of the noise falls.
+
+This first topology meets every row on the schematic, but it does not carry the margins that the hand analysis aimed at into extraction. In the run of ``make signoff-schematic`` on commit 8732bea, whose figures the LNA-on-the-schematic table in ``doc/`` holds, the gain at fast_hot is 0.73 dB above its row and the noise figure 0.38 dB below it. S11 is 0.42 dB inside its row at slow_hot, and IIP3 is 0.64 dB above its row there. R2 sets the trade between gain and IIP3, because the output swing meets M4's headroom first at slow_hot. The hand analysis note in ``doc/`` gives the study behind this sizing.
 
 Bias
 ----
 
-A self-biased reference sets every current to the gate-source voltage of ref_n1 over the rppd resistor RREF, about 50 uA. The currents therefore go as 1/R of the rppd resistors, and the drops across RB, R1 and R2, which set IN, D and OUT, hold over the resistor corners. ref_n1 sits near its zero-temperature-coefficient point, so the current moves by only a few percent from -40 to 125 °C. A constant gm would raise the currents by about 40 % at 125 °C and pull OUT into M4, and a constant current would move every node with the ±10 % of the resistor corners.
+A self-biased reference sets every current to the gate-source voltage of ref_n1 over the rppd resistor RREF, about 50 uA. The currents therefore go as 1/R of the rppd resistors, and the drops across RB, R1 and R2, which set IN, D and OUT, hold over the resistor corners. ref_n1 sits near its zero-temperature-coefficient point, so the current moves by only a few percent from -40 to 125 °C. A constant gm would raise the currents at 125 °C and pull OUT into M4, and a constant current would move every node with the ±10 % of the resistor corners.
 
 PMOS mirror outputs carry the reference current into a replica of each main device at the main device's current density. M1's replica sits on a replica of RB and gives VB1. The replicas of M2 and M3 sit under replicas of the cascode, so that their drains see the summing node's voltage, and they reach the gates of M2 and M3 through RG2 and RG3. M4's bias device sits on RSUM and sets the summing node near 0.3 V. The PMOS mirrors are not cascoded, because VB1 is only about 0.25 V below VDD.
 
@@ -68,7 +70,7 @@ The reference also has a stable state at zero current. The start-up device pulls
 Output buffer
 -------------
 
-``lna_buffer`` is an NMOS follower on its own supply pin VDDB with an NMOS current sink of about 8 mA. Its input is AC-coupled through 1.95 pF, and a divider from VDDB sets the follower's gate near 1.09 V. A DC-coupled follower would sit a gate-source voltage below OUT, near 0.15 V, and leave its sink no headroom. The sink's current comes from its own replica and RSINK on VDDB, so it follows VDDB. The buffer's output sits near 0.39 V and needs a DC block at the port.
+``lna_buffer`` is an NMOS follower on its own supply pin VDDB with an NMOS current sink of about 8 mA. Its input is AC-coupled through 1.95 pF, and the divider of RTOP and RBOTTOM, about 1 and 10 kohm, sets the follower's gate at 10/11 of VDDB. A DC-coupled follower would sit a gate-source voltage below OUT and leave its sink no headroom. The sink's current comes from its own replica and RSINK on VDDB, so it follows VDDB. The buffer's output sits a gate-source voltage below the follower's gate and needs a DC block at the port.
 
 Ports
 -----
@@ -83,11 +85,11 @@ Ports
    * - ``lna``
      - IN
      - input
-     - RF input, 50 ohm, DC level about 0.4 V, needs an external DC block
+     - RF input, 50 ohm, DC level 0.42 V at typical, needs an external DC block
    * - ``lna``
      - OUT
      - output
-     - LNA output, DC level about 0.63 V, drives ``lna_buffer``
+     - LNA output, DC level 0.67 V at typical, drives ``lna_buffer``
    * - ``lna``
      - VDD
      - supply
@@ -109,7 +111,7 @@ Ports
      - supply
      - 1.2 V, the buffer's own
 
-The supply reaches OUT through R2 with little loss, so VDD must be clean and decoupled at the system level.
+The DC levels are those of the hand analysis note's drawn design. The supply reaches OUT through R2 with little loss, so VDD must be clean and decoupled at the system level.
 
 Layout
 ------
@@ -125,16 +127,30 @@ The layout keeps the wiring of the signal path short and wide.
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Block
+     - Port
      - Labelled on its trunk at
-   * - ``IN``
+   * - ``lna``
+     - ``IN``
      - M1's source
-   * - ``VSS``
+   * - ``lna``
+     - ``VSS``
      - M2's source
-   * - ``VDD``
+   * - ``lna``
+     - ``VDD``
      - R2
-   * - ``OUT``
+   * - ``lna``
+     - ``OUT``
      - its lowest trunk
+   * - ``lna_buffer``
+     - ``VSS``
+     - the sink's source
+   * - ``lna_buffer``
+     - ``VDDB``
+     - the follower's drain
+   * - ``lna_buffer``
+     - ``IN``, ``OUT``
+     - their lowest trunks
 
 After extraction
 ----------------
@@ -145,21 +161,27 @@ After extraction
    :header-rows: 1
 
    * - Row
+     - Limit
      - Schematic
      - Layouts
    * - ``gain``
+     - at least 14 dB
      - 14.73 dB at fast_hot
      - 10.34 dB at fast_hot
    * - ``nf``
+     - at most 4.5 dB
      - 4.12 dB at fast_hot
      - 7.18 dB at fast_hot
    * - ``s11``
+     - at most -10 dB
      - -10.42 dB at slow_hot
      - -10.30 dB at slow_hot
    * - ``iip3``
+     - at least -8 dBm
      - -7.36 dBm at slow_hot
      - -7.52 dBm at slow_hot
    * - ``headroom_m4``
+     - at least 50 mV
      - 72.2 mV at slow_hot
      - 43.5 mV at slow_hot
 
@@ -210,7 +232,7 @@ To find which parasitic moves a figure, run ``python lna/parasitics.py RUN FIGUR
      - +0.78
      - 
 
-The noise figure's shift is the wiring's, since the netlist without wiring reads 3.10 dB. Most of it is the resistance in M2's gate path, through C2's own wiring, its narrow escape and M2's gate pads, whose noise M2 amplifies like its own. The gain's shift is 3.75 dB of the LNA's wiring, chiefly the capacitance at d and g3, which C3 reaches from its column, and 0.78 dB of the buffer's wiring, which loads OUT. The last 0.2 dB lies in the devices. A deck of the schematic with M1 to M4 split into single fingers with the drawn junction areas, as the extraction lists them, reads 16.55 dB where the schematic reads 16.75 dB. That deck was run once from the schematic's run folder and is not part of the project. The design review note gives these findings and what was tried.
+The noise figure's shift is the wiring's, since the netlist without wiring reads 3.10 dB. Most of it is the resistance in M2's gate path, through C2's own wiring, its narrow escape and M2's gate pads, whose noise M2 amplifies like its own. The gain's shift is 3.75 dB of the LNA's wiring, chiefly the capacitance at d and g3, which C3 reaches from its column, and 0.78 dB of the buffer's wiring, which loads OUT. That leaves 0.2 dB of the 4.73 dB that no wiring explains. The extraction lists M1 to M4 as single fingers with their drawn junction areas, where the schematic lists each as one device, and the study does not separate that difference. The design review note gives these findings and what was tried.
 
 Benches and rows
 ----------------

@@ -143,8 +143,8 @@ The 95.8 ohm of the attempts above belongs to the one-finger, one-column cell ``
 
 The grid falls toward 185/N ohm as the cuts grow in number. The extraction reads two cuts at the ends of the finger as worse than one in the middle, and 14 cuts as 2.8 times better than one.
 
-The netlist that ``signoff sim`` runs at slow_hot carries the typical wiring, with 185 ohm for each licon. The bench deck that ``signoff sim signoff/sky130_tile.toml mos --corner CORNER`` writes was rerun in ngspice with Magic's 11.52 and 17.04 ohm branches set to 3.91 and 11.41 ohm, so that each finger sees the grid's figures. The drift falls to 0.25 % at typical, 2.53 % at slow_hot and 0.47 % at fast_cold. An exact extraction would therefore still leave the row unmet at slow_hot with this layout.
+The netlist that ``signoff sim`` runs at slow_hot carries the typical wiring, with 185 ohm for each licon. The bench deck that ``signoff sim signoff/sky130_tile.toml mos --corner CORNER`` writes on the sources of commit f396c1c was rerun in ngspice with Magic's 11.52 and 17.04 ohm branches set to 3.91 and 11.41 ohm, so that each finger sees the grid's figures. The drift falls to 0.25 % at typical, 2.53 % at slow_hot and 0.47 % at fast_cold. An exact extraction would therefore still leave the row unmet at slow_hot with this layout.
 
-A fourth layout, with four contact columns from a scratch copy of the generator, was extracted and run with ``signoff sim`` under the bench device's name. Its source wiring reads 2.36 ohm and its drift 2.01 % at typical, 3.41 % at slow_hot and 2.60 % at fast_cold, worse than three columns through the growth of the diffusion branch. Metal1 straps with vias over the whole finger are already drawn by the generator, since li1, Metal1 and Metal2 cover each strip with full mcon and via1 arrays.
+A fourth layout, with four contact columns from a scratch copy of the generator of commit f396c1c, was extracted and run with ``signoff sim`` under the bench device's name. Its source wiring reads 2.36 ohm and its drift 2.01 % at typical, 3.41 % at slow_hot and 2.60 % at fast_cold, worse than three columns through the growth of the diffusion branch. Metal1 straps with vias over the whole finger are already drawn by the generator, since li1, Metal1 and Metal2 cover each strip with full mcon and via1 arrays.
 
 ``signoff/pending`` therefore holds two rows. The row ``mos_drift`` stays unmet with its best figure and all four attempts, since the layout misses it even with exact wiring. A ``tool:`` row records what the extraction does. Magic's extresist, as ``signoff extract`` runs it, joins each finger's terminal to the middle of a three-column contact array through 11.52 ohm of n+ sheet that the array's own cuts short. A shared finger reads 22.0 ohm against 14.4 ohm from a distributed solution with the same kit values. For a one-column strip that faces one gate it feeds the finger's current in at one point and reads 95.8 ohm against 18.1 ohm.

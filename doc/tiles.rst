@@ -120,7 +120,7 @@ The figures below come from ``signoff run signoff/sg13_tile.toml`` and ``signoff
 Capacitor unit size
 -------------------
 
-The wiring and the coupling between neighbouring top plates add about the same capacitance to every unit, so they weigh less on larger units. Three unit sizes were run with ``signoff sim`` on the ``cap_array`` bench, and the tile keeps the largest.
+The wiring and the coupling between neighbouring top plates add about the same capacitance to every unit, so they weigh less on larger units. Three unit sizes were run with ``signoff sim`` on the ``cap_array`` bench, on the sources of commit 574431d with the tile's unit set to each size in turn, and the tile keeps the largest.
 
 .. list-table::
    :header-rows: 1

@@ -2,11 +2,26 @@
 
 import klayout.db as db
 
-from .kits.base import GRID_NM
+GRID_NM = 5
 
 
-def snap_down(value):
-    return value - value % GRID_NM
+def check_snap(value, step):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{value!r} is not a length in integer nm")
+    if isinstance(step, bool) or not isinstance(step, int) or step <= 0 or step % GRID_NM:
+        raise ValueError(f"step = {step!r} is not a positive multiple of the {GRID_NM} nm grid")
+
+
+def snap_down(value, step=GRID_NM):
+    """The largest multiple of step in nm at or below value."""
+    check_snap(value, step)
+    return value - value % step
+
+
+def snap_up(value, step=GRID_NM):
+    """The smallest multiple of step in nm at or above value."""
+    check_snap(value, step)
+    return value + (-value) % step
 
 
 def box(left, bottom, right, top):

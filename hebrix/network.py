@@ -8,14 +8,14 @@ from pathlib import Path
 import numpy
 
 from . import kits
+from .kits import sg13g2
 from .spice import number
 
 TOLERANCE = 0.01
 
 # Typical values of each kit's resistor, in ohm, ohm per square and um
 SG13G2_RPPD = {
-    # SG13G2 ngspice model library, resistor corners, section res_typ (rsh_rppd)
-    "sheet": 260.0,
+    "sheet": sg13g2.RESISTOR_SHEET["typ"],
     # rppd subcircuit, rzspec per end, less rqrc with postsim set
     "end": 35.0,
     "end_postsim": 30.5,

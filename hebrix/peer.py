@@ -13,7 +13,7 @@ import klayout.db as db
 
 from . import kits, netlist, tile
 from .block import new_block, new_layout
-from .draw import box, cut_area, cut_boxes, least_width, stack
+from .draw import GRID_NM, box, cut_area, cut_boxes, least_width, snap_up, stack
 from .params import tag
 from .primitives import mos, ring
 from .spice import number
@@ -178,8 +178,7 @@ def wire_pcell(kit, case, canvas, device):
         raise PeerError(f"{name}: the PCell drew {len(strips)} source and drain strips and {len(gates)} gates for {case.fingers} fingers")
 
     # Land a Metal2 strip on each source and drain
-    width = least_width(kit, "metal1", "metal2")
-    width += width % 10
+    width = snap_up(least_width(kit, "metal1", "metal2"), 2 * GRID_NM)
     landings = []
     for strip in strips:
         centre = strip.center().x
@@ -191,7 +190,7 @@ def wire_pcell(kit, case, canvas, device):
     bar_length = kit.rule("contact_size") + 2 * max(kit.rule(poly_cut.below_endcap), kit.rule(poly_cut.above_endcap))
     bottom = max(diff.top + kit.rule("poly_endcap"), max(strip.top for strip in strips) + kit.wide_space("metal1"))
     left, right = gates[0].left, gates[-1].right
-    grow = -(-max(0, bar_length - (right - left)) // 10) * 5
+    grow = snap_up(max(0, bar_length - (right - left)), 2 * GRID_NM) // 2
     bar = box(left - grow, bottom, right + grow, bottom + bar_height)
     poly = db.Region(bar)
     for gate in gates:
@@ -206,7 +205,7 @@ def wire_pcell(kit, case, canvas, device):
 
     # Widen the gate strap to the least Metal1 area
     least = -(-kit.area("metal1_area") // bar.height())
-    grow = -(-max(0, least - bar.width()) // 10) * 5
+    grow = snap_up(max(0, least - bar.width()), 2 * GRID_NM) // 2
     strap = bar.enlarged(grow, 0)
     canvas.rect("metal1", strap)
 

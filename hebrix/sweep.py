@@ -5,6 +5,8 @@ import random
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 from . import kits, tile
 from .block import new_layout
 from .cli import write_cell
@@ -124,9 +126,32 @@ def draw_sets(kit, count, seed, primitives=None):
     return blocks, refused
 
 
+def mim_area(kit, block):
+    """The drawn area in nm² of the block's dielectric that the kit's total MIM area rule counts."""
+    index = block.layout.find_layer(*kit.layers[capacitor.STACKS[kit.name].dielectric])
+    return 0 if index is None else db.Region(block.cell.begin_shapes_rec(index)).area()
+
+
+def configurations(kit, blocks):
+    """The blocks split in runs whose MIM together stays inside the kit's total MIM area, in the order drawn."""
+    stack = capacitor.STACKS.get(kit.name)
+    if stack is None or not stack.total_area:
+        return [blocks]
+    limit = kit.area(stack.total_area)
+    runs, total = [[]], 0
+    for entry in blocks:
+        area = mim_area(kit, entry[2])
+        if runs[-1] and total + area > limit:
+            runs.append([])
+            total = 0
+        runs[-1].append(entry)
+        total += area
+    return runs
+
+
 def write_config(kit_name, names, folder, path):
     cells = "".join(f'    "{name}",\n' for name in names)
-    path.write_text(f'include = "{LIMITS_FILES[kit_name]}"\nname = "sweep_{kit_name}"\n\n[library]\ncells = [\n{cells}]\n'
+    path.write_text(f'include = "{LIMITS_FILES[kit_name]}"\nname = "{path.stem}"\n\n[library]\ncells = [\n{cells}]\n'
                     f'layout = "{folder}/gds/{{cell}}.gds"\nschematic = "{folder}/spice/{{cell}}.spice"\nparasitics = "rc"\n')
 
 
@@ -150,9 +175,15 @@ def main(argv=None):
             listing.write(f"{block.name} {primitive} {values}\n")
         for primitive, values, error in refused:
             listing.write(f"raised {primitive} {values}: {error}\n")
-    config = Path(arguments.out) / f"sweep_{kit.name}.toml"
-    write_config(kit.name, [block.name for _, _, block in blocks], folder, config)
-    print(f"{kit.name}: {len(blocks)} cells drawn, {len(refused)} accepted sets raised while drawing; run signoff run {config} --only drc,lvs")
+
+    # Write one configuration per run of cells, since the total MIM area rule counts every cell of a configuration
+    configs = []
+    for index, run in enumerate(configurations(kit, blocks), 1):
+        config = Path(arguments.out) / (f"sweep_{kit.name}.toml" if index == 1 else f"sweep_{kit.name}_{index}.toml")
+        write_config(kit.name, [block.name for _, _, block in run], folder, config)
+        configs.append(str(config))
+    print(f"{kit.name}: {len(blocks)} cells drawn in {len(configs)} configurations, {len(refused)} accepted sets raised while drawing; "
+          f"run signoff run CONFIG --only drc,lvs on {', '.join(configs)}")
     return 1 if refused else 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import kits
 from .block import Instance, new_block, new_layout
-from .draw import box
+from .draw import box, snap_down
 from .primitives import capacitor, mirror, mos, pair, resistor, ring
 
 TILE = Path(__file__).resolve().parent.parent / "tiles" / "tile.toml"
@@ -77,7 +77,7 @@ def ring_test(kit, values, layout):
     if extent.width() > inner.width() or extent.height() > inner.height():
         raise ValueError(f"ring: the device needs an inner box of {extent.width() / 1000:g} x {extent.height() / 1000:g} um")
     dx, dy = inner.center().x - extent.center().x, inner.center().y - extent.center().y
-    dx, dy = dx - dx % 5, dy - dy % 5
+    dx, dy = snap_down(dx), snap_down(dy)
     block.canvas.place(cell, dx, dy)
     net = block.ports[0]
     for port, shape in (("D", terminals.drain), ("G", terminals.gate), ("S", terminals.source)):

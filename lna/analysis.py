@@ -3,9 +3,7 @@
 import argparse
 import dataclasses
 import math
-import os
-import re
-import subprocess
+import sys
 import tempfile
 import tomllib
 from pathlib import Path
@@ -13,37 +11,51 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hebrix import kits, network, spice  # noqa: E402
+from hebrix.kits import sg13g2  # noqa: E402
+
 PARAMS = ROOT / "lna" / "params.toml"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+KIT = kits.load("sg13g2")
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 SOURCE_KELVIN = 290.0
 RS = 50.0
 
-# The seven corners of the LNA specification table
-CORNERS = {
-    "typical": ("tt", 27, "typ"), "typical_cold": ("tt", -40, "typ"), "typical_hot": ("tt", 125, "typ"),
-    "slow_cold": ("ss", -40, "wcs"), "slow_hot": ("ss", 125, "wcs"),
-    "fast_cold": ("ff", -40, "bcs"), "fast_hot": ("ff", 125, "bcs"),
-}
-HOT = ("typical_hot", "slow_hot", "fast_hot")
 
-# rppd sheet resistance of each resistor corner and its body tempco, SG13G2 ngspice model library, resistor corners
-RPPD_SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
-RPPD_TC1 = 170e-6
-RPPD_END = 35.0
-RPPD_WIDEN = 0.012
+class AnalysisError(Exception):
+    pass
 
-# cap_cmim area and perimeter capacitance at typical, SG13G2 ngspice model library, capacitor corners
-CMIM_AREA = 1.5e-15
-CMIM_PERIMETER = 0.04e-15
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    """A corner of the LNA specification table: transistor section, temperature in C, resistor and capacitor sections."""
+
+    process: str
+    temp: float
+    res: str
+    cap: str
+
+
+def load_corners(path=LIMITS):
+    """The corners of the LNA specification table, where a passive corner left out is typical."""
+    entries = tomllib.loads(Path(path).read_text()).get("corner")
+    if not entries:
+        raise AnalysisError(f"{path} has no [[corner]] entries")
+    return {entry["name"]: Corner(entry["process"], entry["temp"], entry.get("res", "typ"), entry.get("cap", "typ")) for entry in entries}
+
+
+CORNERS = load_corners()
 
 # Operating-point names of the kit's PSP model, intrinsic and overlap capacitances apart
 PROBES = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "cjd", "cjs", "sid", "vdss", "vth")
 
 
-class AnalysisError(Exception):
-    pass
+def models():
+    """The kit's ngspice folder."""
+    return spice.kit_folder(KIT.process)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -58,37 +70,22 @@ class Device:
 
     @property
     def model(self):
-        return f"sg13_lv_{self.kind}"
+        return KIT.devices[self.kind]
 
 
-def ngspice(deck, folder):
-    """Run a deck with the kit's .spiceinit in folder on one thread; returns the output."""
-    (folder / ".spiceinit").write_text((MODELS / ".spiceinit").read_text())
+def ngspice(deck, folder, names=()):
+    """Run a deck with the kit's .spiceinit in folder; returns the output and the named figures."""
+    (folder / ".spiceinit").write_text((models() / ".spiceinit").read_text())
     (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment, timeout=300)
-    if done.returncode or "rror" in done.stdout + done.stderr:
-        lines = [line for line in (done.stdout + done.stderr).splitlines() if "rror" in line]
-        raise AnalysisError(f"ngspice failed: {lines[:3] or done.stderr[-500:]}")
-    return done.stdout
-
-
-def values(text, names):
-    found = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)} = (\S+)", text, re.M)
-        if not match:
-            raise AnalysisError(f"ngspice printed no {name}")
-        found[name] = float(match[1])
-    return found
+    return spice.run("run.sp", folder, names, timeout=300, environment={"PDK": KIT.process})
 
 
 def device_deck(device, corner, gate, drain, source, vdd):
-    process, temp, _ = CORNERS[corner]
+    process, temp = CORNERS[corner].process, CORNERS[corner].temp
     body = vdd if device.kind == "pmos" else 0.0
     return "\n".join([
         f"{device.model} at {corner}",
-        f".lib {MODELS / 'models' / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models() / 'models' / 'cornerMOSlv.lib'} mos_{process}",
         f"XD d g s b {device.model} w={device.w * device.fingers}u l={device.l}u ng={device.fingers}",
         f"VG g 0 {gate}", f"VD d 0 {drain}", f"VS s 0 {source}", f"VB b 0 {body}", f".temp {temp}",
     ])
@@ -114,8 +111,7 @@ def operating_point(device, corner, drain, source, vdd, folder):
     prefix = "@n.xd.n" + device.model
     point = device_deck(device, corner, gate, drain, source, vdd) + "\n.control\nop\n" \
         + "\n".join(f"print {prefix}[{name}]" for name in PROBES) + "\nprint i(vd)\n.endc\n.end\n"
-    text = ngspice(point, folder)
-    found = values(text, [f"{prefix}[{name}]" for name in PROBES] + ["i(vd)"])
+    found = ngspice(point, folder, [f"{prefix}[{name}]" for name in PROBES] + ["i(vd)"]).figures
     result = {name: found[f"{prefix}[{name}]"] for name in PROBES}
     result.update(gate=gate, current=-sign * found["i(vd)"], vgs=abs(gate - source), vds=abs(drain - source))
     return result
@@ -170,8 +166,8 @@ class Bias:
 
 
 def passive_scale(corner):
-    _, temp, section = CORNERS[corner]
-    return RPPD_SHEET[section] / RPPD_SHEET["typ"] * (1 + RPPD_TC1 * (temp - 27))
+    sheet, temp = sg13g2.RESISTOR_SHEET[CORNERS[corner].res], CORNERS[corner].temp
+    return sheet / sg13g2.RESISTOR_SHEET["typ"] * (1 + sg13g2.RESISTOR_TC1 * (temp - 27))
 
 
 def bias(design, corner, folder):
@@ -338,12 +334,15 @@ def reference_current(bias, corner, folder):
     """The current at which the reference's gate-source voltage equals its drop across RREF at a corner."""
     rref = bias.rref * passive_scale(corner)
     current = bias.current
+
+    # Take each settled current in full. The loop gain 1/(gm RREF) lies between 0 and 1, so a half
+    # step only slows the approach, and it left the current at fast_hot unsettled after 12 passes.
     for _ in range(12):
         point = operating_point(dataclasses.replace(bias.reference, current=current), corner, 1.0, 0.0, 1.2, folder)
         settled = point["vgs"] / rref
         if abs(settled - current) < 1e-4 * current:
             return settled
-        current = 0.5 * (current + settled)
+        current = settled
     raise AnalysisError(f"the reference current did not settle at {corner}, last {current * 1e6:.2f} uA")
 
 
@@ -388,23 +387,23 @@ def buffer_noise_factor(resistance, corner, folder, netlist=BUFFER_NETLIST):
     """The noise factor of lna_buffer at 1 GHz from a source resistance at 290 K into a noiseless 50 ohm load."""
     if not Path(netlist).is_file():
         raise AnalysisError(f"{netlist} is missing; run make lna")
-    process, temp, section = CORNERS[corner]
+    at, library = CORNERS[corner], models() / "models"
     deck = "\n".join([
         f"lna_buffer from {resistance:.1f} ohm at {corner}",
-        f".lib {MODELS / 'models' / 'cornerMOSlv.lib'} mos_{process}", f".lib {MODELS / 'models' / 'cornerRES.lib'} res_{section}",
-        f".lib {MODELS / 'models' / 'cornerCAP.lib'} cap_{section}", f".include {netlist}", f".temp {temp}",
-        "VS src 0 dc 0 ac 1", f"RS src in {resistance} dtemp={SOURCE_KELVIN - KELVIN - temp}", "XBUF in out vddb 0 lna_buffer",
+        f".lib {library / 'cornerMOSlv.lib'} mos_{at.process}", f".lib {library / 'cornerRES.lib'} res_{at.res}",
+        f".lib {library / 'cornerCAP.lib'} cap_{at.cap}", f".include {netlist}", f".temp {at.temp}",
+        "VS src 0 dc 0 ac 1", f"RS src in {resistance} dtemp={SOURCE_KELVIN - KELVIN - at.temp}", "XBUF in out vddb 0 lna_buffer",
         "VDDB vddb 0 1.2", "COUT out port 1u", "RL port 0 50 noisy=0",
         ".control", "noise v(port) vs lin 3 0.9g 1.1g", "setplot noise1",
         f"let buffer_factor = inoise_spectrum[1]^2/(4*{BOLTZMANN}*{SOURCE_KELVIN}*{resistance})", "print buffer_factor", ".endc", ".end",
     ])
-    return values(ngspice(deck + "\n", folder), ["buffer_factor"])["buffer_factor"]
+    return ngspice(deck + "\n", folder, ["buffer_factor"]).figures["buffer_factor"]
 
 
 def evaluate(design, corner, folder):
     design = at_corner(design, corner, folder)
     nodes, points, resistors = bias(design, corner, folder)
-    temp = CORNERS[corner][1]
+    temp = CORNERS[corner].temp
     at = {frequency: response(design, points, resistors, frequency, temp) for frequency in (0.3e9, 1e9, 2.4e9, 4e9)}
     current = design.m1.current + design.m2.current + design.m3.current
     chain = {}
@@ -446,14 +445,14 @@ def load_designs(path=PARAMS):
 
 def resistance(entry):
     """The typical resistance of a Hebrix rppd array's first group."""
-    unit = RPPD_SHEET["typ"] * entry["l"] / (entry["w"] + RPPD_WIDEN) + 2 * RPPD_END / entry["w"]
+    unit = network.unit_resistance(KIT.name, KIT.devices["resistor"], entry["w"], entry["l"])
     count = entry["units"][0]
     return unit * count if entry.get("wiring", "series") == "series" else unit / count
 
 
 def capacitance(entry):
     """The typical capacitance of a Hebrix cap_cmim array's first group."""
-    return entry["units"][0] * (CMIM_AREA * entry["w"] * entry["l"] + CMIM_PERIMETER * 2 * (entry["w"] + entry["l"]))
+    return entry["units"][0] * (sg13g2.CAPACITOR_AREA * entry["w"] * entry["l"] + sg13g2.CAPACITOR_PERIMETER * 2 * (entry["w"] + entry["l"]))
 
 
 def buffer_load(cells, folder, corner="typical", vdd=1.2):
@@ -528,7 +527,7 @@ SHARES = ("RB", "M1", "R1", "M2", "complement", "M3", "M4", "R2", "gate resistor
 DOCUMENT_HEAD = """LNA hand analysis
 =================
 
-This file is generated by ``python lna/analysis.py --write`` from the designs in ``lna/params.toml``. Change those and run it again rather than editing the tables here.
+This file is generated by ``python lna/analysis.py --write`` from the designs in ``lna/params.toml``. Change those and run it again rather than editing the tables here. The figures in the text are those of the tables, unless a sentence names another run, such as the LNA on the schematic note, whose table names the signoff run that made it.
 
 How the analysis works
 ----------------------
@@ -541,30 +540,30 @@ The small-signal circuit of the core is then solved as a nodal matrix at 0.3, 1,
 
 For the drawn design the buffer is added by the Friis sum at 1 GHz. The LNA's available gain is taken from the Thevenin source that OUT presents without the buffer, and the buffer's noise figure from an ngspice noise run of ``lna_buffer`` fed from a resistor equal to the real part of that source's impedance at 290 K.
 
-``tests/test_lna_analysis.py`` runs the plan's core at typical as a transistor-level ngspice deck with the same ideal bias and passives. The analysis and the deck agree within 0.01 dB of gain, 0.1 dB of S11 at 2.4 GHz and 0.05 dB of noise figure. The same deck with the complementary PMOS added reads the complement design at fast_hot within 0.01 dB of gain and 0.07 dB of noise figure. The same file holds the drawn design against the ``sparam`` and ``noise`` benches at typical, within 1 dB of gain, 0.5 dB of noise figure, 5 % of supply current and 2 dB of S11 at 2.4 GHz, and the noise figure that the buffer adds within 0.15 dB.
+``tests/test_lna_analysis.py`` runs the core of the first sizing at typical as a transistor-level ngspice deck with the same ideal bias and passives. The analysis and the deck agree within 0.01 dB of gain, 0.1 dB of S11 at 2.4 GHz and 0.05 dB of noise figure. The same deck with the complementary PMOS added reads the complement design at fast_hot within 0.01 dB of gain and 0.07 dB of noise figure. The same file holds the drawn design against the ``sparam`` and ``noise`` benches at typical, within 1 dB of gain, 0.5 dB of noise figure, 5 % of supply current and 2 dB of S11 at 2.4 GHz, and the noise figure that the buffer adds within 0.15 dB.
 
 Bias law
 --------
 
-The drawn design takes one bias law for every device. Every current is the gate-source voltage of ref_n1 over an rppd resistor, so the currents go as 1/R of the rppd resistors. The drops across RB, R1 and R2, which set IN, D and OUT, then hold over the resistor corners, and with them the headroom of M1 to M4, which is what runs out first at 125 °C. ref_n1 sits near its zero-temperature-coefficient point, so the current moves by under 2 % from -40 to 125 °C. A bias that holds every gm constant raises the currents by about 40 % at 125 °C, and holding gm1 alone pulls IN up and D down until M1 runs out of headroom. A constant current moves the nodes with the ±10 % of the resistor corners instead. The gate-source voltage still moves with the transistor corner, so at slow transistors the drops grow by a few percent, and M4's headroom is least at slow_hot.
+The drawn design takes one bias law for every device. Every current is the gate-source voltage of ref_n1 over an rppd resistor, so the currents go as 1/R of the rppd resistors. The drops across RB, R1 and R2, which set IN, D and OUT, then hold over the resistor corners, and with them the headroom of M1 to M4, which is what runs out first at 125 °C. ref_n1 sits near its zero-temperature-coefficient point, so the current moves by under 2 % from -40 to 125 °C. A bias that holds every gm constant raises the currents at 125 °C as the mobility falls, and holding gm1 alone pulls IN up and D down until M1 runs out of headroom. A constant current moves the nodes with the ±10 % of the resistor corners instead. The gate-source voltage still moves with the transistor corner, so at slow transistors the drops grow by a few percent, and M4's headroom is least at slow_hot.
 
 What the study shows
 --------------------
 
-The plan's resistive topology loses its gain at the hot corners. Its first sizing reads 13.3 dB at fast_hot against the 14 dB row, with the noise figure at 4.33 dB against 4.5 dB. Its gain is set by R2, which the DC drop of M2's and M3's current across it limits.
+The first topology, with resistive loads, loses its gain at the hot corners. Its first sizing, ``first_sizing`` below, reads 13.3 dB at fast_hot against the 14 dB row, with the noise figure at 4.33 dB against 4.5 dB. Its gain is set by R2, which the DC drop of M2's and M3's current across it limits.
 
 A PMOS common-source device beside M2 carries part of M2's current, so that R2 can be doubled, and adds its own transconductance. It gives 5 to 6 dB of gain above the row at every hot corner, but a reviewer found that it doesn't hold as written. The DC current of M4 and R2 is the difference of two currents, the PMOS bias must follow VDD, and the doubled R2 leaves little IIP3 margin. The design review note holds the findings, and the change is not adopted. Cutting RB to 200 ohm and R1 to 300 ohm keeps every device in saturation at 1.25 times the currents but puts the noise figure at 4.4 to 4.7 dB at the hot corners.
 
-The drawn design keeps the plan's topology and takes its margin from three places. RB is raised from 250 to 300 ohm, which lowers its noise, and R1 is cut from 400 to 310 ohm, which keeps D high enough for M1 at 1.3 mA. M1 of 28 fingers keeps the match. M3 above the cancellation condition, at gm3·R1 about 1.8 times gm2·(Rs ∥ RB), lifts the transconductance at the summing node and cuts M2's share by a third. The bias law holds the node voltages over the resistor corners. A sweep of 149 sizings on the schematic without the input pad found the best trade at 15.1 dB of gain and 3.99 dB of noise figure at fast_hot with S11 at -11.0 dB. With the 100 fF pad, M2 had to shrink from 52 to 46 fingers to keep S11 inside its row. The two-tone bench then read IIP3 at -8.28 dBm at slow_hot against the -8 dBm row, set there by the output swing against M4's headroom. Cutting R2 from 98.5 to 95.7 ohm raised it to -7.24 dBm and lowered the least gain from 14.74 to 14.57 dB, and a cut to 93 ohm would have raised it to -6.84 dBm at 14.40 dB.
+The drawn design keeps the first topology and takes its margin from three places. RB is raised from 250 to 300 ohm, which lowers its noise, and R1 is cut from 400 to 310 ohm, which keeps D high enough for M1 at 1.3 mA. M1 of 28 fingers keeps the match. M3 sits above the cancellation condition gm3·R1 = gm2·(Rs ∥ RB), which lifts the transconductance at the summing node and cuts M2's share of the noise. The bias law holds the node voltages over the resistor corners. With the 100 fF input pad, M2 is as wide as S11 allows, and the LNA on the schematic note reads S11 at slow_hot 0.42 dB inside its row. That note reads the least IIP3 at slow_hot, -7.36 dBm against the -8 dBm row, where M4 also has its least headroom. The IIP3 of M2 and M3 alone is far higher there, so the output swing against M4's headroom sets it.
 
-So the drawn design meets every row on the schematic but not the margins that this analysis aims at. Its gain at 2.4 GHz at typical is 16.7 dB, above the 16 dB target, but at fast_hot it is 0.73 dB above the row where the target is 1 dB, and its noise figure is 0.38 dB below the row where the target is 0.5 dB. These are the benches' figures after the bottom plate of C2 was moved to M2's gate, away from IN. S11 binds the rest. The input carries about 0.8 pF, and every finger more on M2 or M1 that would lower the noise moves S11 at slow_hot past its row. A PMOS at the summing node that bleeds about 3 mA of M2's current past M4 and R2, with R2 doubled, was also tried on the schematic of an earlier sizing. It raised the least gain by 2.6 dB, raised the noise figure by 0.13 dB at fast_hot and left M4 out of saturation at slow_hot, so it was not adopted and needed no review.
+So the drawn design meets every row on the schematic but not the margins that this analysis aims at. In the LNA on the schematic note its least gain at typical is 16.7 dB, above the 16 dB target, but at fast_hot it is 0.73 dB above the row where the target is 1 dB, and its noise figure is 0.38 dB below the row where the target is 0.5 dB. S11 binds the rest. The input carries about 0.8 pF, and every finger more on M2 or M1 that would lower the noise moves S11 at slow_hot past its row.
 
 IIP3 and the cancellation
 -------------------------
 
-IIP3 is taken from the first- and third-order coefficients of M2 and M3. Each is fitted to the kit model's drain current over 60 mV of gate voltage either side of its bias, and weighted by the gate swing that the nodal solution gives it at 1 GHz. The intercept at IN is then referred back to the available power of the source. It leaves out M4 and the output swing, so it reads 1.7 dB above the ``two_tone`` bench at typical and far above it at slow_hot, where the bench finds the output stage in charge. The cascade formula that removes the buffer from the port's figure is in the two-tone post script, where the measured products are, and it agrees with the figure at the LNA output within 0.21 dB at every corner of the run on the schematic.
+IIP3 is taken from the first- and third-order coefficients of M2 and M3. Each is fitted to the kit model's drain current over 60 mV of gate voltage either side of its bias, and weighted by the gate swing that the nodal solution gives it at 1 GHz. The intercept at IN is then referred back to the available power of the source. It leaves out M4 and the output swing, so it reads 1.7 dB above the ``two_tone`` bench of the LNA on the schematic note at typical and far above it at slow_hot, where the bench finds the output stage in charge. The cascade formula that removes the buffer from the port's figure is in the two-tone post script, where the measured products are. In that note it agrees with the figure at the LNA output within 0.24 dB at every corner.
 
-The noise figure with the cancellation defeated puts 1 nF from M3's gate to ground in the nodal matrix, as the ``cancel_off`` bench does in its copy of the netlist. The two agree within 0.05 dB at typical. Cancellation buys 3.5 to 4.1 dB of noise figure. The design ``lna_halved_cs`` is the planted fault halved_cs_width, M2 with half its fingers and half its current, and its noise figure passes the row at the three hot corners.
+The noise figure with the cancellation defeated puts 1 nF from M3's gate to ground in the nodal matrix, as the ``cancel_off`` bench does in its copy of the netlist. The two agree within 0.05 dB at typical against the LNA on the schematic note. Cancellation buys 3.5 to 4.3 dB of noise figure. The design ``lna_halved_cs`` is the planted fault halved_cs_width, M2 with half its fingers and half its current, and its noise figure passes the row at the three hot corners.
 
 Designs
 -------
@@ -573,7 +572,7 @@ Designs
 DESCRIPTIONS = {
     "lna": "The drawn design, from the cells of lna/params.toml, with its currents from the reference and the mirror ratios at each corner.",
     "lna_halved_cs": "The drawn design with the fingers of M2 halved and its replica left alone, the planted fault halved_cs_width.",
-    "plan": "The first sizing of the plan, with RB 250 ohm, R1 400 ohm and R2 100 ohm.",
+    "first_sizing": "The first sizing of the resistive topology, with RB 250 ohm, R1 400 ohm and R2 100 ohm.",
     "complement": "M2 halved to 120 um at 4 mA, with a PMOS of 80 um carrying 2.5 mA of its current, R2 at 200 ohm, M3 at 0.8 mA for the cancellation and M4 at the 2.3 mA left.",
     "complement_wide": "M2 at 160 um and 5 mA, with a PMOS of 120 um carrying 3 mA, R2 at 200 ohm.",
     "complement_low_drop": "The complement design with the drops across RB and R1 cut to 200 and 300 ohm, M3 at 60 um and 1 mA to keep the balance, and VB4 at 0.9 V.",
@@ -606,9 +605,10 @@ def write_document(results, path):
         for corner, result in by_corner.items():
             rows.append([corner, f"{result['gain_db']:.2f}", f"{result['s11_db']:.2f}", f"{result['s11_4g_db']:.2f}", f"{result['nf_db']:.2f}",
                          f"{result['current_ma']:.2f}", f"{result['cin_ff']:.0f}", least(result["headroom_mv"]),
-                         least(result["headroom_high_mv"]), least(result["headroom_low_supply_mv"]), f"{result['nodes']['out']:.2f}"])
+                         least(result["headroom_high_mv"]), least(result["headroom_low_supply_mv"]), f"{result['nodes']['in']:.2f}",
+                         f"{result['nodes']['out']:.2f}"])
         text.append(table(rows, ["Corner", "Gain, dB", "S11 to 2.4 GHz, dB", "S11 at 4 GHz, dB", "NF at 1 GHz, dB", "Current, mA",
-                                 "Input capacitance at 2.4 GHz, fF", "Least headroom, mV", "At 1.25 times the currents, mV", "At 1.08 V, mV", "OUT, V"]))
+                                 "Input capacitance at 2.4 GHz, fF", "Least headroom, mV", "At 1.25 times the currents, mV", "At 1.08 V, mV", "IN, V", "OUT, V"]))
         if all("nf_chain_db" in result for result in by_corner.values()):
             rows = [[corner, f"{result['nf_db']:.2f}", f"{result['nf_cancel_off_db']:.2f}", f"{result['iip3_dbm']:.1f}", f"{result['available_gain_db']:.2f}",
                      f"{result['buffer_nf_db']:.2f}", f"{result['nf_chain_db']:.2f}"] for corner, result in by_corner.items()]
@@ -627,22 +627,28 @@ def main(argv=None):
     parser.add_argument("--designs", nargs="*")
     parser.add_argument("--write", action="store_true", help="write doc/lna_analysis.rst")
     arguments = parser.parse_args(argv)
-    drawn = drawn_design()
-    designs = [design for design in [*load_designs(), drawn, halved(drawn)] if not arguments.designs or design.name in arguments.designs]
-    results = {}
-    with tempfile.TemporaryDirectory() as scratch:
-        for design in designs:
-            results[design] = {}
-            for corner in arguments.corners:
-                result = evaluate(design, corner, Path(scratch))
-                results[design][corner] = result
-                worst = min(result["headroom_mv"].values())
-                print(f"{design.name:>16} {corner:>13}: gain {result['gain_db']:5.2f} dB, S11 {result['s11_db']:6.2f} dB, "
-                      f"NF {result['nf_db']:4.2f} dB, {result['current_ma']:4.2f} mA, headroom {worst:4.0f} mV", flush=True)
+    try:
+        models()
+        drawn = drawn_design()
+        designs = [design for design in [*load_designs(), drawn, halved(drawn)] if not arguments.designs or design.name in arguments.designs]
+        results = {}
+        with tempfile.TemporaryDirectory() as scratch:
+            for design in designs:
+                results[design] = {}
+                for corner in arguments.corners:
+                    result = evaluate(design, corner, Path(scratch))
+                    results[design][corner] = result
+                    worst = min(result["headroom_mv"].values())
+                    print(f"{design.name:>16} {corner:>13}: gain {result['gain_db']:5.2f} dB, S11 {result['s11_db']:6.2f} dB, "
+                          f"NF {result['nf_db']:4.2f} dB, {result['current_ma']:4.2f} mA, headroom {worst:4.0f} mV", flush=True)
+    except (AnalysisError, spice.SpiceError) as error:
+        print(f"lna/analysis.py: {error}", file=sys.stderr)
+        return 1
     if arguments.write:
         write_document(results, ROOT / "doc" / "lna_analysis.rst")
         print("wrote doc/lna_analysis.rst")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

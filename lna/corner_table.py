@@ -3,14 +3,16 @@
 import argparse
 import csv
 import math
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hebrix import spice  # noqa: E402
+from analysis import CORNERS  # noqa: E402
+
 VALUES = ROOT / "build" / "signoff" / "lna" / "spec" / "values.csv"
-LOGS = ("run.log", "post.log", "command.log")
-CORNERS = ("typical", "typical_cold", "typical_hot", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
@@ -58,21 +60,10 @@ def figure(spec, name, corner):
     bench, _, printed = name.partition(".")
     if not bench or not printed:
         raise TableError(f"{name} is not BENCH.FIGURE")
-    folder = Path(spec) / bench / corner
-    found = []
-    for log in LOGS:
-        path = folder / log
-        if path.is_file():
-            found += re.findall(rf"^{re.escape(printed)} = (\S+)\s*$", path.read_text(), re.M)
-    if len(found) != 1:
-        raise TableError(f"{folder} prints {printed} {len(found)} times, not once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise TableError(f"{folder}: {printed} = {found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise TableError(f"{folder}: {printed} is {found[0]}")
-    return value
+        return spice.logged(Path(spec) / bench / corner, [printed])[printed]
+    except spice.SpiceError as error:
+        raise TableError(str(error)) from None
 
 
 def document(rows, units, run, title="LNA on the schematic"):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "lna"))
 import cells  # noqa: E402
 import schematics  # noqa: E402
 from hebrix import kits  # noqa: E402
-from hebrix.block import Instance, new_block, new_layout  # noqa: E402
+from hebrix.block import new_block, new_layout  # noqa: E402
 from hebrix.draw import box, stack  # noqa: E402
 from hebrix.primitives import ring  # noqa: E402
 
@@ -27,10 +27,8 @@ STEP = 250
 PAD_SPACE = 300
 JOG = 12 * UM
 SPAN = 40 * UM
-NOTCH = 210
 REACH = 40 * UM
 TAPS = 4
-STACK_SPACE = 210
 RING_WIDTH = 1 * UM
 RING_GAP = 4 * UM
 
@@ -111,7 +109,8 @@ class Router:
 
     def blocked(self, layer, shape, net, space=SPACE):
         """Whether a shape comes within space of another net, or leaves a gap under the kit's space to its own net."""
-        grown, near = shape.enlarged(space, space), shape.enlarged(NOTCH, NOTCH)
+        notch = self.kit.space(layer)
+        grown, near = shape.enlarged(space, space), shape.enlarged(notch, notch)
         return any(grown.overlaps(taken) if other != net else near.overlaps(taken) and not shape.touches(taken)
                    for taken, other in self.taken[layer])
 
@@ -137,7 +136,7 @@ def obstacles(router, block, trans, nets):
 
 
 def access(block, port, trans, net):
-    """The metal of a port and its candidate pads, best first."""
+    """The candidate pads of a port other than a gate, best first."""
     metal, shape = block.shapes[port]
     shape = shape.transformed(trans)
     wide = width(net)
@@ -148,10 +147,6 @@ def access(block, port, trans, net):
         middle = (shape.left + shape.right - size) // 2
         for x in sorted(range(shape.left, shape.right - size + 1, STEP), key=lambda x: abs(x - middle)):
             found.append(box(x, shape.bottom, x + size, shape.top))
-    elif metal == "metal1" and port == "G":
-        # Take the gate where it runs down the left side, clear of the Metal2 buses
-        side = box(shape.left, shape.bottom, shape.left + shape.height(), shape.top)
-        found.append(side)
     elif metal == "metal1":
         # Step along the bottom bar of a tie ring, which carries no current to speak of
         size = min(UM, shape.width() // 2)
@@ -170,13 +165,11 @@ def access(block, port, trans, net):
                 found.append(box(side.left, y, side.right, y + UM))
         if not found:
             raise LayoutError(f"{block.name}: its tie ring is too short to reach")
-    elif metal == "metal3":
-        found.append(shape)
-    elif metal == "metal4":
+    elif metal in ("metal3", "metal4"):
         found.append(shape)
     else:
         raise LayoutError(f"{block.name}: port {port} is on {metal}, which the router does not reach")
-    return metal, found
+    return found
 
 
 def gate_bar(kit, block, trans):
@@ -187,11 +180,12 @@ def gate_bar(kit, block, trans):
     index = layout.find_layer(*kit.layer("metal1"))
     region = db.Region(block.cell.begin_shapes_rec(index)).merged().transformed(trans)
     bus = block.shapes["S"][1].transformed(trans)
+    space = kit.space("metal2")
     bars = []
     for side in (box(strap.left, strap.bottom - 100 * UM, strap.left + strap.height(), strap.top),
                  box(strap.right - strap.height(), strap.bottom - 100 * UM, strap.right, strap.top)):
         bars += [polygon.bbox() for polygon in (region & db.Region(side)).merged().each()
-                 if polygon.bbox().right <= bus.left - NOTCH or polygon.bbox().left >= bus.right + NOTCH]
+                 if polygon.bbox().right <= bus.left - space or polygon.bbox().left >= bus.right + space]
     tall = max(bars, key=lambda shape: shape.height(), default=None)
     if tall is None or tall.height() < UM:
         raise LayoutError(f"{block.name}: no gate side bar to reach; draw its MOS with gate = \"both\"")
@@ -258,7 +252,7 @@ def connect(top, router, kit, net, metal, pad, trunk, wide, avoid=None):
     where nothing of another net is in the way; the trunk is stretched to meet the wire."""
     centre, middle = (pad.left + pad.right) // 2, (pad.bottom + pad.top) // 2
     layers = kit.metals[kit.metals.index(metal) + 1:kit.metals.index("metal4")] if metal != "metal4" else []
-    if any(router.blocked(layer, pad, net, STACK_SPACE) for layer in layers):
+    if any(router.blocked(layer, pad, net, kit.space(layer)) for layer in layers):
         return False
     inside = lambda shift: avoid is not None and avoid.left - PAD_SPACE < centre + shift + wide // 2 and centre + shift - wide // 2 < avoid.right + PAD_SPACE
     shifts = sorted(range(-JOG, JOG + 1, UM), key=lambda shift: (inside(shift), abs(shift)))
@@ -290,7 +284,8 @@ def connect(top, router, kit, net, metal, pad, trunk, wide, avoid=None):
 
 def crossing(top, router, net, shape):
     """Join Metal4 to Metal5 over shape, unless a joint of the same net already overlaps it, whose cuts would merge."""
-    if any(other == net and shape.enlarged(NOTCH, NOTCH).overlaps(taken) for taken, other in router.joints):
+    space = router.kit.space("metal4")
+    if any(other == net and shape.enlarged(space, space).overlaps(taken) for taken, other in router.joints):
         return
     stack(top.canvas, shape, "metal4", "metal5")
     router.joints.append((shape, net))
@@ -414,9 +409,11 @@ def attempt(kit, block_name, role_cells, heights):
     for role, cell, trans in placed:
         for port in cell.ports:
             net = by_role[role][port]
-            metal, found = access(cell, port, trans, net)
+            metal = cell.shapes[port][0]
             if metal == "metal1" and port == "G":
                 found = gate_pad(kit, cell, trans)
+            else:
+                found = access(cell, port, trans, net)
 
             # Keep the gate pads of a bridged bar clear of its bridges; a gate with none left is joined by them alone
             if port == "G" and role in bridged:
@@ -424,8 +421,6 @@ def attempt(kit, block_name, role_cells, heights):
                 found = [pad for pad in found if pad.bottom >= high + UM or pad.top <= low - UM]
                 if not found:
                     continue
-            if metal == "metal4":
-                found = [cell.shapes[port][1].transformed(trans)]
             pins.setdefault(net, []).append((role, port, metal, found))
 
     # Lay a trunk of each supply in every channel, across the whole block where no array is in the way, and join them

@@ -1,15 +1,16 @@
 # Parasitic share of a figure
 
 import argparse
-import os
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hebrix import kits, spice  # noqa: E402
+
+KIT = kits.load("sg13g2")
 
 # Scale a net's wiring resistors by this factor, which leaves the netlist's nodes in place
 SHORT = 1e-3
@@ -72,17 +73,7 @@ def variant(lines, elements, kind, net):
 
 def simulate(folder, figure):
     """Run ngspice on run.sp in folder and read the figure it prints."""
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    if done.returncode != 0:
-        raise StudyError(f"ngspice failed in {folder}: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
-    values = re.findall(rf"^{re.escape(figure)}\s*=\s*(\S+)", done.stdout, re.M)
-    if len(values) != 1:
-        raise StudyError(f"ngspice printed {figure} {len(values)} times in {folder}, not once")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise StudyError(f"{figure} = {values[0]!r} in {folder} is no number") from None
+    return spice.run("run.sp", folder, [figure], log="run.log", environment={"PDK": KIT.process}).figures[figure]
 
 
 def study(run, figure, nets, out, cell="lna", jobs=1):
@@ -91,6 +82,7 @@ def study(run, figure, nets, out, cell="lna", jobs=1):
     for name in ("run.sp", "cells.spice"):
         if not (run / name).is_file():
             raise StudyError(f"{run / name}: no such file")
+    spiceinit = spice.kit_folder(KIT.process) / ".spiceinit"
     lines = (run / "cells.spice").read_text().splitlines()
     start, end = subcircuit(lines, cell)
     elements = wiring(lines, start, end)
@@ -107,8 +99,7 @@ def study(run, figure, nets, out, cell="lna", jobs=1):
             text = variant(text, elements, kind, change[1])
         (folder / "cells.spice").write_text("\n".join(text) + "\n")
         shutil.copy(run / "run.sp", folder / "run.sp")
-        if SPICEINIT.is_file():
-            shutil.copy(SPICEINIT, folder / ".spiceinit")
+        shutil.copy(spiceinit, folder / ".spiceinit")
         folders.append(folder)
     with ThreadPoolExecutor(jobs) as pool:
         values = list(pool.map(lambda folder: simulate(folder, figure), folders))
@@ -126,7 +117,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         rows = study(arguments.run, arguments.figure, arguments.nets, arguments.out, arguments.cell, arguments.jobs)
-    except (OSError, StudyError) as error:
+    except (OSError, StudyError, spice.SpiceError) as error:
         print(f"lna/parasitics.py: {error}", file=sys.stderr)
         return 1
     print(f"{'case':40s} {arguments.figure:>12s} {'shift':>8s}")

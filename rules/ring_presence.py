@@ -2,15 +2,11 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-# Take the kit module from this checkout, since $PYTHON_EXE has no Hebrix installed.
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from hebrix import kits  # noqa: E402
-from wide_metal_spacing import InputError, read  # noqa: E402
+from hebrix import kits
+from wide_metal_spacing import InputError, read
 
 KIT = "sg13g2"
 DEVICE_LAYERS = ("diff", "poly", "nwell", "polyres", "salblock", "extblock", "mim")

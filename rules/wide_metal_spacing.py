@@ -6,10 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Take the kit module from this checkout, since $PYTHON_EXE has no Hebrix installed.
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from hebrix import kits  # noqa: E402
+from hebrix import kits
 
 KIT = "sg13g2"
 GDS_HEADER = b"\x00\x06\x00\x02"

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from hebrix import network
+from hebrix import network, spice
+from hebrix.kits import sg13g2
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
@@ -14,13 +15,9 @@ import kitspice  # noqa: E402
 
 CELL = "sg13g2_cap_w15_l15_u1x4"
 
-# cap_cmim at cap_typ in the SG13G2 ngspice model library, capacitor corners
-AREA_FF = 1.50
-PERIMETER_FF = 0.04
-
 
 def cmim_ff(w, l):
-    return AREA_FF * w * l + PERIMETER_FF * 2 * (w + l)
+    return 1e15 * (sg13g2.CAPACITOR_AREA * w * l + sg13g2.CAPACITOR_PERIMETER * 2 * (w + l))
 
 
 def group_capacitance(path, net):
@@ -48,9 +45,9 @@ def group_capacitance(path, net):
         if card[0].startswith("X"):
             sizes = dict(word.split("=") for word in card[4:])
             assert card[3] == "cap_cmim", card
-            value = cmim_ff(float(sizes["w"].removesuffix("u")), float(sizes["l"].removesuffix("u")))
+            value = cmim_ff(1e6 * spice.number(sizes["w"]), 1e6 * spice.number(sizes["l"]))
         elif card[0].startswith("C"):
-            value = float(card[3]) * 1e15
+            value = spice.number(card[3]) * 1e15
         else:
             continue
         if inside(card[1]) != inside(card[2]):
@@ -96,10 +93,18 @@ def test_hand_capacitance_of_a_small_netlist(tmp_path):
     assert group_capacitance(path, "B") == pytest.approx(150 + 1.6 + 2)
 
 
-@pytest.mark.parametrize("text", ["", "c_one_ff=1 c_two_ff=2", "c_one_ff=x c_two_ff=2 ratio_error_pct=1"])
-def test_missing_or_garbled_figures_fail(text):
+@pytest.mark.parametrize("log", ["", "c_one_ff = 1\nc_two_ff = 2\n", "c_one_ff = x\nc_two_ff = 2\nratio_error_pct = 1\n"])
+def test_missing_or_garbled_figures_fail(tmp_path, log):
+    run = tmp_path / "spec" / "cap_array" / "typical"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(log)
+    with pytest.raises(spice.SpiceError):
+        kitspice.figures(f"Not a sign-off. Extracted netlists; runs in {tmp_path / 'spec'}\n", FIGURES)
+
+
+def test_report_without_its_run_folder_fails():
     with pytest.raises(AssertionError):
-        kitspice.figures(text, FIGURES)
+        kitspice.figures("cap_array typical: c_one_ff=1, c_two_ff=2, ratio_error_pct=1\n", FIGURES)
 
 
 def test_netlist_without_devices_fails(tmp_path):

@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from hebrix import kits, symbol, tile
+from hebrix.cli import write_cell
 from hebrix.kits.base import GRID_NM
 from hebrix.primitives import capacitor
 
@@ -296,3 +297,63 @@ def test_tile_list_draws_capacitors(kit_name):
 def test_tile_list_with_flat_units_raises(kit_name):
     with pytest.raises(ValueError, match=r"units = 1 is not a list"):
         tile.instances(kits.load(kit_name), CASES / "tile_capacitor_flat_units.toml")
+
+
+# Total MIM area
+
+LIMIT_UM2 = 174800
+UNDER = {"w": 50.0, "l": 43.16, "units": [16, 16]}
+OVER = {"w": 50.0, "l": 43.165, "units": [16, 16]}
+
+
+def drawn_area(block, folder):
+    """The merged area of the dielectric in the cell's written GDS, in nm²."""
+    write_cell(block, folder)
+    layout = db.Layout()
+    layout.read(str(folder / "gds" / f"{block.name}.gds"))
+    top = layout.cell(block.name)
+    layer = layout.find_layer(*block.kit.layers[capacitor.STACKS[block.kit.name].dielectric])
+    return db.Region(top.begin_shapes_rec(layer)).merged().area() * round(layout.dbu * 1000) ** 2
+
+
+def test_sg13g2_total_area_is_mim_gr():
+    rule = kits.load("sg13g2").rules[capacitor.STACKS["sg13g2"].total_area]
+    assert rule.value == LIMIT_UM2 and rule.source == "SG13G2 Layout Rules, 6.11 MIM.gR"
+
+
+def test_sky130a_has_no_total_area():
+    assert capacitor.STACKS["sky130a"].total_area == ""
+    block = draw("sky130a", w=30.0, l=30.0, units=[capacitor.UNITS] * capacitor.GROUPS)
+    area = capacitor.dielectric_area(block.kit, block.values)
+    print(f"{block.name}: {capacitor.square_um(area)} um² of capm drawn")
+    assert area == 11 * 11 * 30000 * 30000
+
+
+def test_issue_set_is_refused():
+    with pytest.raises(ValueError, match=r"^units = \[16, 16\] of 50 x 50 um draws 202500 um² of MIM with its dummies, "
+                                         r"over 174800 um² on sg13g2 \(SG13G2 Layout Rules, 6\.11 MIM\.gR\)$"):
+        tile.instances(kits.load("sg13g2"), CASES / "tile_capacitor_mim_total.toml")
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["w_long", "l_long"])
+def test_area_just_under_draws_what_it_counts(swap, tmp_path):
+    given = {**UNDER, "w": UNDER["l"], "l": UNDER["w"]} if swap else UNDER
+    block = capacitor.capacitor(kits.load("sg13g2"), given)
+    counted, drawn = capacitor.dielectric_area(block.kit, block.values), drawn_area(block, tmp_path)
+    print(f"{block.name}: {capacitor.square_um(counted)} um² counted, {capacitor.square_um(drawn)} um² drawn")
+    assert counted == drawn == 174798 * 10**6
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["w_long", "l_long"])
+def test_area_just_over_raises(swap):
+    given = {**OVER, "w": OVER["l"], "l": OVER["w"]} if swap else OVER
+    with pytest.raises(ValueError, match=r"draws 174818\.25 um² of MIM with its dummies, over 174800 um² .*MIM\.gR"):
+        capacitor.capacitor(kits.load("sg13g2"), given)
+
+
+@pytest.mark.parametrize("units", [[capacitor.UNITS] * capacitor.GROUPS, [1]])
+def test_count_sets_the_area(units, tmp_path):
+    block = draw("sg13g2", w=6.5, l=3.25, units=units)
+    counted, drawn = capacitor.dielectric_area(block.kit, block.values), drawn_area(block, tmp_path)
+    print(f"{block.name}: {capacitor.square_um(counted)} um² counted, {capacitor.square_um(drawn)} um² drawn")
+    assert counted == drawn == len(capacitor.arrangement(units)) ** 2 * 6500 * 3250

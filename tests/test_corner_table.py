@@ -73,9 +73,10 @@ def test_figures_that_no_row_holds_come_from_the_logs(tmp_path):
 
 
 @pytest.mark.parametrize("printed, message", [
-    (lambda index: "nf_db = 3.0\n", "prints nf_chain_db 0 times"),
-    (lambda index: "nf_chain_db = 3.0\nnf_chain_db = 3.1\n", "prints nf_chain_db 2 times"),
-    (lambda index: "nf_chain_db = nan\n", "nf_chain_db is nan"),
+    (lambda index: "nf_db = 3.0\n", "printed nf_chain_db 0 times"),
+    (lambda index: "nf_chain_db = 3.0\nnf_chain_db = 3.1\n", "printed nf_chain_db 2 times"),
+    (lambda index: "nf_chain_db = nan\n", "nf_chain_db = 'nan'"),
+    (lambda index: "nf_chain_db = 3.0 dB\n", "nf_chain_db = '3.0 dB'"),
 ])
 def test_figures_missing_twice_or_garbled_fail(tmp_path, printed, message):
     spec = logs(tmp_path, printed)

@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 import kitspice
+from hebrix import spice
 
 ROOT = kitspice.ROOT
 CASES = kitspice.CASES
@@ -61,13 +62,9 @@ def probe(tmp_path_factory):
 
 
 def _probe(folder, case, netlist, wanted):
-    text = kitspice.deck(folder, case, TYPICAL + [f".include {netlist}"])
-    values = {}
-    for device, quantity in wanted:
-        label = f"@n.xdut.{device}.nsg13_lv_nmos[{quantity}]"
-        found = re.findall(rf"^{re.escape(label)} = (\S+)$", text, re.MULTILINE)
-        assert len(found) == 1, f"ngspice printed {label} {len(found)} times\n{text[-2000:]}"
-        values[device, quantity] = float(found[0])
+    labels = {(device, quantity): f"@n.xdut.{device}.nsg13_lv_nmos[{quantity}]" for device, quantity in wanted}
+    found = kitspice.deck(folder, case, TYPICAL + [f".include {netlist}"], list(labels.values()))
+    values = {key: found[label] for key, label in labels.items()}
     print(", ".join(f"{device} {quantity} {value:.6g}" for (device, quantity), value in values.items()))
     return values
 
@@ -92,13 +89,12 @@ def bench(kit, folder, description, netlist, **changes):
     return done
 
 
-def headroom(done):
-    """The figures of a bench that ran."""
+def headroom(done, names=("M4", "M2")):
+    """The figures of the named devices of a bench that ran."""
     assert done.returncode == 0, done.stderr
     assert not done.stderr, done.stderr
-    found = {name: float(value) for name, value in re.findall(r"^headroom_(\w+)_mv = (\S+)$", done.stdout, re.MULTILINE)}
-    assert found, f"the bench printed no figure\n{done.stdout}"
-    return found
+    found = spice.figures(done.stdout, [f"headroom_{name}_mv" for name in names])
+    return {name: found[f"headroom_{name}_mv"] for name in names}
 
 
 def refused(done, words):
@@ -154,7 +150,8 @@ def test_two_devices_in_both_orders(kit, probe, extracted, tmp_path, netlist, or
         description = written(tmp_path, text.replace(m4 + m2, m2 + m4), "swapped.toml")
     done = bench(kit, tmp_path, description, SCHEMATIC if netlist == "schematic" else extracted)
     found = headroom(done)
-    assert list(found) == (["M4", "M2"] if order == "M4 first" else ["M2", "M4"])
+    printed = sorted(found, key=lambda name: done.stdout.index(f"headroom_{name}_mv = "))
+    assert printed == (["M4", "M2"] if order == "M4 first" else ["M2", "M4"])
     tolerance = EXACT_MV if netlist == "schematic" else EXTRACTED_MV
     for name, value in probe.items():
         assert found[name] == pytest.approx(value, abs=tolerance)
@@ -163,16 +160,42 @@ def test_two_devices_in_both_orders(kit, probe, extracted, tmp_path, netlist, or
 def test_through_signoff(kit, extracted, tmp_path):
     out = tmp_path / "signoff"
     text = kitspice.run(["signoff", "sim", "tests/cases/headroom_signoff.toml", "headroom", "--corner", "typical", "-j", "1", "--out", str(out)])
-    figures = {name: float(value) for name, value in re.findall(r"\bheadroom_(m4|m2)_mv=([-+0-9.eE]+)", text)}
-    assert set(figures) == {"m4", "m2"}, text
+    figures = {name.lower(): value for name, value in kitspice.figures(text, ["headroom_M4_mv", "headroom_M2_mv"]).items()}
 
     # Compare with the bench run here on the same extraction
     found = headroom(bench(kit, tmp_path, MIRROR, extracted))
     for name in ("M4", "M2"):
-        print(f"{name}: signoff {figures[name.lower()]} mV, here {found[name]:.3f} mV")
-        assert figures[name.lower()] == pytest.approx(found[name], abs=0.01)
+        print(f"{name}: signoff {figures[f'headroom_{name.lower()}_mv']} mV, here {found[name]:.3f} mV")
+        assert figures[f"headroom_{name.lower()}_mv"] == pytest.approx(found[name], abs=0.01)
     deck = (out / "spec" / "headroom" / "typical" / "headroom.sp").read_text()
     assert "header.spice" in deck and "cells.spice" in deck
+
+
+
+# Drain current
+
+def test_current_matches_the_mirror_ratio(kit, tmp_path):
+    done = bench(kit, tmp_path, MIRROR, SCHEMATIC)
+    found = spice.figures(done.stdout, ["current_M4_ma", "current_M2_ma"])
+
+    # Take four times the 20 uA reference, the mirror's 1:4 ratio, through both devices of the output stack
+    for name, value in found.items():
+        print(f"{name}: bench {value * 1000:.3f} uA, hand 80 uA")
+        assert value == pytest.approx(0.080, rel=0.02)
+
+
+@pytest.mark.parametrize("order", ["short first", "long first"])
+def test_current_sums_every_instance(kit, tmp_path, order):
+    netlist = PARALLEL
+    if order == "long first":
+        netlist = changed(tmp_path, PARALLEL, [("l=0.13u", "l=SHORT"), ("l=1u", "l=0.13u"), ("l=SHORT", "l=1u")], "long_first.spice")
+    values = _probe(tmp_path, "headroom_parallel_probe.sp", netlist, [(device, "ids") for device in ("xa", "xb")])
+    assert abs(abs(values["xa", "ids"]) - abs(values["xb", "ids"])) > 1e-5, "the two devices carry too alike a current"
+    total = 1000 * (abs(values["xa", "ids"]) + abs(values["xb", "ids"]))
+    done = bench(kit, tmp_path, PARALLEL_BENCH, netlist)
+    found = spice.figures(done.stdout, ["current_M1_ma"])["current_M1_ma"]
+    print(f"M1: bench {found:.4f} mA, probes {total:.4f} mA")
+    assert found == pytest.approx(total, abs=1e-4)
 
 
 # Least of several instances
@@ -189,7 +212,7 @@ def test_least_of_unequal_instances_in_both_orders(kit, tmp_path, order):
     assert abs(each["xa"] - each["xb"]) > 10
 
     done = bench(kit, tmp_path, PARALLEL_BENCH, netlist)
-    assert headroom(done)["M1"] == pytest.approx(each[least], abs=EXACT_MV)
+    assert headroom(done, ["M1"])["M1"] == pytest.approx(each[least], abs=EXACT_MV)
     assert "M1 matches 2 instances" in done.stdout and f"at xdut.{least}," in done.stdout
 
 
@@ -197,9 +220,9 @@ def test_devices_inside_a_subcircuit_are_found(kit, tmp_path):
     text = PARALLEL.read_text() + ".subckt headroom_wrapped D G S B\nXP D G S B headroom_parallel\n.ends headroom_wrapped\n"
     netlist = written(tmp_path, text, "wrapped.spice")
     description = changed(tmp_path, PARALLEL_BENCH, [('cell = "headroom_parallel"', 'cell = "headroom_wrapped"')], "wrapped.toml")
-    flat = headroom(bench(kit, tmp_path, PARALLEL_BENCH, PARALLEL))
+    flat = headroom(bench(kit, tmp_path, PARALLEL_BENCH, PARALLEL), ["M1"])
     done = bench(kit, tmp_path, description, netlist)
-    assert headroom(done) == flat
+    assert headroom(done, ["M1"]) == flat
     assert "at xdut.xp.x" in done.stdout
 
 
@@ -231,7 +254,7 @@ def test_nmos_and_pmos_on_the_same_nets_fail(kit, tmp_path):
     # Name the model to pick the nmos
     description = changed(tmp_path, PARALLEL_BENCH, [('source = "S"}', 'source = "S", model = "sg13_lv_nmos"}')], "nmos.toml")
     done = bench(kit, tmp_path, description, netlist)
-    assert "M1" in headroom(done) and "M1 is xdut.xa" in done.stdout
+    assert "M1" in headroom(done, ["M1"]) and "M1 is xdut.xa" in done.stdout
 
 
 def test_wiring_that_joins_two_nets_fails(kit, tmp_path):

@@ -288,3 +288,20 @@ def test_widest_line_by_hand():
 def test_widest_line_on_too_narrow_pitch_raises(kit_name):
     with pytest.raises(ValueError, match="pitch"):
         KITS[kit_name].widest("metal2", 100, 1000)
+
+
+# Resistor heads
+
+def test_resistor_head_styles():
+    assert KITS["sg13g2"].resistor_head == "contact_bar"
+    assert KITS["sky130a"].resistor_head == "slot"
+
+
+def test_every_sky130_resistor_width_has_slots_that_fit():
+    kit = KITS["sky130a"]
+    size, gap = kit.rule("slot_width"), kit.rule("slot_space")
+    assert sorted(kit.resistor_slots) == sorted(kit.nm("w", width) for width in kit.resistor_widths)
+    for width, count in kit.resistor_slots.items():
+        span = count * size + (count - 1) * gap
+        print(f"{width} nm body takes {count} slots over {span} nm")
+        assert count >= 1 and span <= width

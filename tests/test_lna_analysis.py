@@ -1,7 +1,6 @@
 # LNA hand analysis against a transistor-level simulation
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -21,8 +20,8 @@ CASE = ROOT / "tests" / "cases" / "lna_core.sp"
 
 
 @pytest.fixture(scope="module")
-def plan():
-    return next(design for design in analysis.load_designs() if design.name == "plan")
+def first_sizing():
+    return next(design for design in analysis.load_designs() if design.name == "first_sizing")
 
 
 COMPLEMENT = "CL out 0 50f\nCP in gp 10p\nRGP gp vbp 10k\nVBP vbp 0 {vbp}\nXMP sum gp vdd vdd sg13_lv_pmos w={wp}u l=0.13u ng={fp}"
@@ -30,9 +29,9 @@ COMPLEMENT = "CL out 0 50f\nCP in gp 10p\nRGP gp vbp 10k\nVBP vbp 0 {vbp}\nXMP s
 
 def simulate(design, nodes, points, resistors, folder, corner="typical"):
     """The core in ngspice with the kit's models, ideal bias and the hand analysis's passives at a corner."""
-    process, temp, _ = analysis.CORNERS[corner]
+    process, temp = analysis.CORNERS[corner].process, analysis.CORNERS[corner].temp
     fill = {
-        "models": analysis.MODELS / "models", "dtemp": 16.85 - temp,
+        "models": analysis.models() / "models", "dtemp": 16.85 - temp,
         "rb": resistors["rb"], "r1": resistors["r1"], "r2": resistors["r2"], "vb4": design.vb4,
         "vb1": nodes["in"] + points["m1"]["vgs"], "vb2": points["m2"]["vgs"], "vb3": points["m3"]["vgs"],
     }
@@ -43,21 +42,15 @@ def simulate(design, nodes, points, resistors, folder, corner="typical"):
     if design.complement:
         deck = deck.replace("CL out 0 50f", COMPLEMENT)
         fill.update(vbp=design.vdd - points["complement"]["vgs"], wp=design.complement.w * design.complement.fingers, fp=design.complement.fingers)
-    text = analysis.ngspice(deck.format(**fill), folder)
-    found = {}
-    for name in ("-i(vdd)", "gain[0]", "gain[2]", "s11[2]", "nf"):
-        match = re.search(rf"^{re.escape(name)} = (\S+)", text, re.M)
-        assert match, f"ngspice printed no {name}"
-        found[name] = float(match[1])
-    return found
+    return analysis.ngspice(deck.format(**fill), folder, ["-i(vdd)", "gain[0]", "gain[2]", "s11[2]", "nf"]).figures
 
 
-def test_hand_analysis_matches_simulation_at_typical(plan, tmp_path):
-    nodes, points, resistors = analysis.bias(plan, "typical", tmp_path)
-    hand = {frequency: analysis.response(plan, points, resistors, frequency, 27) for frequency in (1e9, 2.4e9)}
-    sim = simulate(plan, nodes, points, resistors, tmp_path)
+def test_hand_analysis_matches_simulation_at_typical(first_sizing, tmp_path):
+    nodes, points, resistors = analysis.bias(first_sizing, "typical", tmp_path)
+    hand = {frequency: analysis.response(first_sizing, points, resistors, frequency, 27) for frequency in (1e9, 2.4e9)}
+    sim = simulate(first_sizing, nodes, points, resistors, tmp_path)
     pairs = {
-        "supply current, mA": (1e3 * (plan.m1.current + plan.m2.current + plan.m3.current), 1e3 * sim["-i(vdd)"]),
+        "supply current, mA": (1e3 * (first_sizing.m1.current + first_sizing.m2.current + first_sizing.m3.current), 1e3 * sim["-i(vdd)"]),
         "gain at 1 GHz, dB": (hand[1e9]["gain_db"], 20 * math.log10(sim["gain[0]"])),
         "gain at 2.4 GHz, dB": (hand[2.4e9]["gain_db"], 20 * math.log10(sim["gain[2]"])),
         "S11 at 2.4 GHz, dB": (hand[2.4e9]["s11_db"], 20 * math.log10(sim["s11[2]"])),
@@ -72,14 +65,14 @@ def test_hand_analysis_matches_simulation_at_typical(plan, tmp_path):
     assert abs(pairs["NF at 1 GHz, dB"][0] - pairs["NF at 1 GHz, dB"][1]) < 0.5
 
 
-def test_cancelling_path_sign_matters(plan, tmp_path):
-    nodes, points, resistors = analysis.bias(plan, "typical", tmp_path)
-    normal = analysis.response(plan, points, resistors, 1e9, 27)
+def test_cancelling_path_sign_matters(first_sizing, tmp_path):
+    nodes, points, resistors = analysis.bias(first_sizing, "typical", tmp_path)
+    normal = analysis.response(first_sizing, points, resistors, 1e9, 27)
 
     # Turn the inverting path round, as a swapped sign of M3 would, and expect the gain to fall and the noise to rise
     flipped = dict(points)
     flipped["m3"] = dict(points["m3"], gm=-points["m3"]["gm"])
-    wrong = analysis.response(plan, flipped, resistors, 1e9, 27)
+    wrong = analysis.response(first_sizing, flipped, resistors, 1e9, 27)
     print(f"normal gain {normal['gain_db']:.2f} dB, NF {normal['nf_db']:.2f} dB; flipped {wrong['gain_db']:.2f} dB, {wrong['nf_db']:.2f} dB")
     assert wrong["gain_db"] < normal["gain_db"] - 1 and wrong["nf_db"] > normal["nf_db"] + 0.5
 
@@ -98,15 +91,15 @@ def test_designs_without_analysis_table_fail(tmp_path):
 
 
 def test_document_tables_carry_each_figure(tmp_path):
-    design = analysis.Design("plan", *(analysis.Device("nmos", 5.0, 0.13, 1, 1e-3) for _ in range(4)), rb=250.0, r1=400.0, r2=100.0)
+    design = analysis.Design("first_sizing", *(analysis.Device("nmos", 5.0, 0.13, 1, 1e-3) for _ in range(4)), rb=250.0, r1=400.0, r2=100.0)
     result = {"gain_db": 15.25, "s11_db": -11.5, "s11_4g_db": -8.25, "nf_db": 3.125, "current_ma": 6.5,
-              "headroom_mv": {"m1": 120.0, "m4": 71.0}, "nodes": {"out": 0.65}, "shares": {"RB": 0.2, "M2": 0.25}, "cin_ff": 612.0,
+              "headroom_mv": {"m1": 120.0, "m4": 71.0}, "nodes": {"in": 0.41, "out": 0.65}, "shares": {"RB": 0.2, "M2": 0.25}, "cin_ff": 612.0,
               "headroom_high_mv": {"m1": 95.0, "m2": 40.0}, "headroom_low_supply_mv": "M4 does not reach 5 mA"}
     path = tmp_path / "analysis.rst"
     analysis.write_document({design: {"typical": result, "fast_hot": dict(result, nf_db=4.5)}}, path)
     text = path.read_text()
     print(text[-800:])
-    for figure in ("15.25", "-11.50", "-8.25", "3.12", "4.50", "6.50", "71 (M4)", "0.65", "0.200", "0.250", "612", "40 (M2)",
+    for figure in ("15.25", "-11.50", "-8.25", "3.12", "4.50", "6.50", "71 (M4)", "0.41", "0.65", "0.200", "0.250", "612", "40 (M2)",
                    "none, M4 does not reach 5 mA"):
         assert figure in text, figure
 
@@ -119,8 +112,8 @@ def test_least_headroom_picks_the_smallest(headrooms, expected):
     assert analysis.least(headrooms) == expected
 
 
-def test_cascode_current_must_follow_the_summing_node(plan, tmp_path):
-    wrong = analysis.Design("wrong", plan.m1, plan.m2, plan.m3, analysis.Device("nmos", 5.0, 0.13, 48, 4.8e-3), rb=250.0, r1=400.0, r2=100.0)
+def test_cascode_current_must_follow_the_summing_node(first_sizing, tmp_path):
+    wrong = analysis.Design("wrong", first_sizing.m1, first_sizing.m2, first_sizing.m3, analysis.Device("nmos", 5.0, 0.13, 48, 4.8e-3), rb=250.0, r1=400.0, r2=100.0)
     with pytest.raises(analysis.AnalysisError, match="M4 is given 4.800 mA"):
         analysis.bias(wrong, "typical", tmp_path)
 
@@ -202,6 +195,35 @@ def test_drawn_design_needs_its_tables(tmp_path):
 ])
 def test_resistance_of_an_array(entry, ohms):
     assert analysis.resistance(entry) == pytest.approx(ohms)
+
+
+@pytest.mark.parametrize("corner, ohms", [
+    ("typical", 1.0), ("typical_hot", 1 + 170e-6 * 98), ("slow_cold", 286 / 260 * (1 - 170e-6 * 67)), ("fast_hot", 234 / 260 * (1 + 170e-6 * 98)),
+])
+def test_resistors_follow_the_kit_at_each_corner(corner, ohms):
+    assert analysis.passive_scale(corner) == pytest.approx(ohms, rel=1e-12)
+
+
+def test_corners_are_those_of_the_specification_table():
+    print(analysis.CORNERS)
+    assert list(analysis.CORNERS) == ["typical", "typical_cold", "typical_hot", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+    assert analysis.CORNERS["slow_hot"] == analysis.Corner("ss", 125, "wcs", "wcs")
+    assert analysis.CORNERS["typical_cold"] == analysis.Corner("tt", -40, "typ", "typ")
+
+
+def test_limits_without_corners_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(analysis.AnalysisError, match="no \\[\\[corner\\]\\]"):
+        analysis.load_corners(path)
+
+
+@pytest.mark.parametrize("corner", ["fast_hot", "fast_cold"])
+def test_reference_settles_at_the_fast_corners(tmp_path, corner):
+    design = analysis.drawn_design()
+    current = analysis.reference_current(design.bias, corner, tmp_path)
+    print(f"reference at {corner}: {current * 1e6:.4f} uA, {design.bias.current * 1e6:.4f} uA at typical")
+    assert current == pytest.approx(design.bias.current, rel=0.05)
 
 
 def test_reference_that_does_not_settle_fails(tmp_path):

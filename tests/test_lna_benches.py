@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from hebrix import spice
 from kitspice import CASES, ROOT, run
 
 sys.path.insert(0, str(ROOT / "benches" / "lna"))
@@ -18,13 +19,16 @@ import cancel_off  # noqa: E402
 BENCHES = ROOT / "build" / "lna" / "benches"
 
 
+FIGURES = {"noise": ["nf_db", "nf_band_db"], "sparam": ["idd_ma", "av_min_db", "buffer_gain_min_db"]}
+
+
 def bench(folder, name, cells, temp=27):
-    """Run a netlisted LNA bench with stand-in cells at a temperature, the way signoff heads a deck; returns the figures."""
+    """Run a netlisted LNA bench with stand-in cells at a temperature, the way signoff heads a deck; returns its figures."""
     body = (BENCHES / f"{name}.spice").read_text().split("\n", 1)
     lines = [body[0], f".temp {temp}", ".param vdd=1.2", (CASES / cells).read_text(), body[1]]
     (folder / "run.sp").write_text("\n".join(lines))
-    output = run(["ngspice", "-b", "run.sp"], folder)
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.M)}
+    print(f"running the {name} bench on {cells} at {temp} C")
+    return spice.run("run.sp", folder, FIGURES[name]).figures
 
 
 # Noise figure

@@ -1,7 +1,6 @@
 # Mirror output resistance against the hand calculation
 
 import math
-import re
 from pathlib import Path
 
 import pytest
@@ -45,15 +44,8 @@ def _cards(text):
 
 
 def _kit_deck(tmp_path):
-    text = kitspice.deck(tmp_path, "mirror_small_signal.sp", [kitspice.library()])
-
-    # Read each printed value once
-    values = {}
-    for key, label in PRINTED.items():
-        found = re.findall(rf"^{re.escape(label)} = (\S+)$", text, re.MULTILINE)
-        assert len(found) == 1, f"ngspice printed {label} {len(found)} times\n{text[-2000:]}"
-        values[key] = float(found[0])
-    return values
+    found = kitspice.deck(tmp_path, "mirror_small_signal.sp", [kitspice.library()], list(PRINTED.values()))
+    return {key: found[label] for key, label in PRINTED.items()}
 
 
 def _hand(values):
@@ -117,8 +109,6 @@ def test_bench_matches_hand_calculation(tmp_path):
     # Check the run's supply and temperature against the kit deck's
     run = (out / "spec" / "mirror" / "typical" / "run.sp").read_text().splitlines()
     assert ".param vdd=1.2" in run and ".temp 27" in run, "the bench ran away from 1.2 V and 27 C"
-    match = re.search(r"\brout_mohm=([-+0-9.eE]+)", text)
-    assert match, text
-    bench = float(match[1]) * 1e6
+    bench = kitspice.figures(text, ["rout_mohm"])["rout_mohm"] * 1e6
     print(f"bench {bench / 1e6:.4f} Mohm, hand {hand / 1e6:.4f} Mohm")
     assert bench == pytest.approx(hand, rel=0.25)

@@ -1,7 +1,6 @@
 # MOS drift against the hand calculation
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -52,13 +51,9 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def _small_signal(tmp_path):
-    text = kitspice.deck(tmp_path, "mos_small_signal.sp", [kitspice.library()])
-    values = {}
-    for key in ("gm", "gmb", "gds"):
-        match = re.search(rf"\[{key}\] = (\S+)", text)
-        assert match, f"ngspice printed no {key}"
-        values[key] = float(match[1])
-    return values
+    labels = {key: f"@n.xref.nsg13_lv_nmos[{key}]" for key in ("gm", "gmb", "gds")}
+    found = kitspice.deck(tmp_path, "mos_small_signal.sp", [kitspice.library()], list(labels.values()))
+    return {key: found[label] for key, label in labels.items()}
 
 
 def test_bench_matches_hand_calculation(tmp_path):
@@ -68,8 +63,6 @@ def test_bench_matches_hand_calculation(tmp_path):
     print(f"source {source:.4f} ohm, drain {drain:.4f} ohm")
     hand = wiring.drift_pct(**_small_signal(tmp_path), source_ohm=source, drain_ohm=drain)
     text = kitspice.run(["signoff", "sim", "signoff/sg13_tile.toml", "mos", "--corner", "typical"])
-    match = re.search(r"current_drift_pct=(\S+)", text)
-    assert match, text
-    bench = float(match[1])
+    bench = kitspice.figures(text, ["current_drift_pct"])["current_drift_pct"]
     print(f"bench {bench:.4f} %, hand {hand:.4f} %")
     assert bench == pytest.approx(hand, rel=0.1)

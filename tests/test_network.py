@@ -5,9 +5,7 @@ from pathlib import Path
 
 import pytest
 
-import kitspice
-
-from hebrix import network
+from hebrix import network, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -437,10 +435,7 @@ def test_ladder_against_ngspice(tmp_path, one, other):
         ".end",
         "",
     ]))
-    output = kitspice.run(["ngspice", "-b", deck.name], tmp_path)
-    match = re.search(rf"^v\({one}\) = (\S+)$", output, re.MULTILINE)
-    assert match, output[-2000:]
-    simulated = float(match[1])
+    simulated = spice.run(deck.name, tmp_path, [f"v({one})"]).figures[f"v({one})"]
     found = network.resistance(CASES / "network_ladder.spice", one, other)
     print(f"{one} to {other}: ngspice {simulated:.12g}, nodal analysis {found:.12g} ohm")
     assert found == pytest.approx(simulated, rel=1e-6)

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import kitspice  # noqa: E402
 import wiring  # noqa: E402
+from hebrix import spice  # noqa: E402
 
 
 # Wiring by hand
@@ -83,7 +84,7 @@ def _device(cell):
     assert cards["XM1"] == cards["XM2"], f"{cell} has unequal devices {cards}"
     assert cards["XM1"][0] == MODEL, f"{cell} is not made of {MODEL}"
     values = dict(word.split("=") for word in cards["XM1"][1:])
-    return {key: wiring.number(values[key]) for key in ("w", "l", "ng")}
+    return {key: spice.number(values[key]) for key in ("w", "l", "ng")}
 
 
 def _small_signal(tmp_path, device, corner):
@@ -92,12 +93,9 @@ def _small_signal(tmp_path, device, corner):
         f".param vdd={corner['vdd']} width={device['w']:g} length={device['l']:g} gates={device['ng']:g}",
         f".temp {corner['temp']}",
     ]
-    text = kitspice.deck(tmp_path, "pair_small_signal.sp", lines)
-    values = {}
-    for key, pattern in (("amps", r"i\(vm1\)"), ("other_amps", r"i\(vm2\)"), ("gm", r"\[gm\]"), ("gmb", r"\[gmb\]"), ("gds", r"\[gds\]")):
-        match = re.search(rf"{pattern} = (\S+)", text)
-        assert match, f"ngspice printed no {key}"
-        values[key] = float(match[1])
+    labels = {"amps": "i(vm1)", "other_amps": "i(vm2)", **{key: f"@n.xm1.nsg13_lv_nmos[{key}]" for key in ("gm", "gmb", "gds")}}
+    found = kitspice.deck(tmp_path, "pair_small_signal.sp", lines, list(labels.values()))
+    values = {key: found[label] for key, label in labels.items()}
     assert values.pop("other_amps") == pytest.approx(values["amps"], rel=1e-6)
     return values
 
@@ -127,8 +125,6 @@ def test_bench_matches_hand_calculation(tmp_path):
 
     # Run the bench, which prints the magnitude of the rise of gate 2
     text = kitspice.run(["signoff", "sim", "signoff/sg13_tile.toml", "pair", "--corner", "typical", "-j", "1", "--out", str(tmp_path / "signoff")])
-    match = re.search(r"offset_uv=([-+.0-9e]+)", text)
-    assert match, text
-    bench = float(match[1])
+    bench = kitspice.figures(text, ["offset_uv"])["offset_uv"]
     print(f"bench {bench:.3f} uV, hand {abs(hand):.3f} uV")
     assert bench == pytest.approx(abs(hand), rel=0.2)

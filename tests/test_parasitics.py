@@ -5,6 +5,7 @@ import sys
 
 import pytest
 
+from hebrix import spice
 from kitspice import ROOT
 
 sys.path.insert(0, str(ROOT / "lna"))
@@ -66,11 +67,11 @@ def test_missing_subcircuit_fails(tmp_path):
 
 def test_failed_simulation_fails(tmp_path):
     deck = (CASE / "run.sp").read_text().replace("X1 in out 0 lna", "X1 in out 0 nocell")
-    with pytest.raises(parasitics.StudyError, match="ngspice failed|printed vout 0 times"):
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
         parasitics.study(copy_case(tmp_path, deck=deck), "vout", [], tmp_path / "out")
 
 
 def test_figure_printed_twice_fails(tmp_path):
     deck = (CASE / "run.sp").read_text().replace("print vout", "print vout\nprint vout")
-    with pytest.raises(parasitics.StudyError, match="2 times"):
+    with pytest.raises(spice.SpiceError, match="printed vout 2 times"):
         parasitics.study(copy_case(tmp_path, deck=deck), "vout", [], tmp_path / "out")

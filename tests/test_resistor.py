@@ -1,5 +1,8 @@
 # Resistor array generator
 
+import dataclasses
+
+import klayout.db as db
 import pytest
 
 from hebrix import kits
@@ -126,6 +129,35 @@ def test_unknown_kit_raises():
         kits.load("nokit")
 
 
+# Heads
+
+@pytest.mark.parametrize("style", ["tapered", ""])
+def test_unknown_head_style_raises(style):
+    kit = dataclasses.replace(kits.load("sg13g2"), resistor_head=style)
+    with pytest.raises(ValueError, match=rf"sg13g2 has resistor head style {style!r}, not one of contact_bar, slot") as raised:
+        resistor.resistor(kit, values("sg13g2"))
+    print(f"refused: {raised.value}")
+
+
+@pytest.mark.parametrize("width", [0.35, 0.69, 1.41, 2.85, 5.73])
+def test_sky130_heads_draw_the_kit_slot_count(width):
+    kit = kits.load("sky130a")
+    block = draw("sky130a", w=width, units=[1], dummies=0)
+    index = block.layout.find_layer(*kit.layer("contact"))
+    heads = db.Region(block.cell.begin_shapes_rec(block.layout.find_layer(*kit.layer("poly")))).bbox()
+    found = db.Region(block.cell.begin_shapes_rec(index)) & db.Region(heads)
+    print(f"{found.count()} slots on the two heads of a {width} um body")
+    assert found.count() == 2 * kit.resistor_slots[kit.nm("w", width)]
+
+
+def test_slot_count_is_read_from_the_kit():
+    kit = kits.load("sky130a")
+    fewer = dataclasses.replace(kit, resistor_slots={**kit.resistor_slots, 2850: 2})
+    print(f"slots at {resistor.slots(kit, 2850)} and, from a changed table, at {resistor.slots(fewer, 2850)}")
+    assert len(resistor.slots(kit, 2850)) == 4
+    assert len(resistor.slots(fewer, 2850)) == 2
+
+
 # Order and wiring
 
 @pytest.mark.parametrize("units", [[1, 2], [2, 1], [2, 2], [1, 4], [4, 1], [3, 2, 2]])
@@ -178,7 +210,6 @@ def test_ports(kit_name):
 
 
 def cuts_under(block, kit, layer, shape):
-    import klayout.db as db
     index = block.layout.find_layer(*kit.layer(layer))
     return db.Region(block.cell.begin_shapes_rec(index)).interacting(db.Region(shape)).count()
 

@@ -21,9 +21,9 @@ BUILT_CELLS = ["sg13g2_nmos_w5_l0p13_f10", "sg13g2_res_w1_l5_u1x2_s_cc_d1", "sg1
                "sg13g2_ring_substrate_4x5_w1", "sg13g2_pmos_w1_l0p5_f4_guarded"]
 
 
-def call(command):
+def call(command, environment=None):
     print("running", " ".join(map(str, command)), flush=True)
-    result = subprocess.run(list(map(str, command)), capture_output=True, text=True, timeout=600, cwd=ROOT)
+    result = subprocess.run(list(map(str, command)), capture_output=True, text=True, timeout=600, cwd=ROOT, env=environment)
     print(result.stdout, result.stderr, sep="", flush=True)
     return result
 
@@ -37,7 +37,14 @@ def make(tmp_path, case, *arguments):
 
 
 def run(*arguments, python=sys.executable):
-    return call([python, RULE, *arguments])
+    return call([python, RULE, *arguments], outside(python))
+
+
+def outside(python):
+    """The environment for a Python without Hebrix installed, which finds it in this checkout."""
+    if python == sys.executable:
+        return None
+    return dict(os.environ, PYTHONPATH=str(ROOT))
 
 
 def um(left, bottom, right, top):

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -11,14 +10,13 @@ from pathlib import Path
 
 import pytest
 
-import kitspice
+from hebrix import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "lna" / "sparam_post.py"
 NGSPICE_FILE = CASES / "sparam_tee_ngspice.s2p"
 NAMES = ("k_min", "delta_max", "s11_worst_db", "s11_worst_4g_db")
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 GHZ = 1e9
 
 
@@ -36,15 +34,13 @@ def run(*arguments, signoff_dir=None):
 def figures(result):
     """The four figures of a run, each printed once; a failed run or a missing figure fails."""
     assert result.returncode == 0, result.stderr
-    printed = FIGURE.findall(result.stdout)
-    assert sorted(name for name, _ in printed) == sorted(NAMES), result.stdout
-    return {name: float(value) for name, value in printed}
+    return spice.figures(result.stdout, NAMES)
 
 
 def refused(result, reason):
     assert result.returncode != 0, "the script took a file it should refuse"
     assert reason in result.stderr, f"the script failed for another reason than {reason!r}"
-    assert not FIGURE.search(result.stdout), "a failed run printed figures"
+    assert not any(f"{name} = " in result.stdout for name in NAMES), "a failed run printed figures"
 
 
 def db(size):
@@ -183,7 +179,7 @@ def test_ngspice_tee_by_hand(tmp_path):
 
     # Run the deck
     shutil.copy(CASES / "sparam_tee.sp", tmp_path / "sparam_tee.sp")
-    kitspice.run(["ngspice", "-b", "sparam_tee.sp"], tmp_path)
+    spice.run("sparam_tee.sp", tmp_path)
     written = tmp_path / "sparam_tee.s2p"
     assert written.exists(), "ngspice wrote no Touchstone file"
     text = written.read_text()

@@ -46,7 +46,8 @@ def pair(left, right, gap, left_length, right_length, across=False):
 def run(*arguments, python=sys.executable):
     command = [str(python), str(RULE), *map(str, arguments)]
     print("running", " ".join(command))
-    result = subprocess.run(command, capture_output=True, text=True, timeout=600, cwd=ROOT)
+    environment = None if python == sys.executable else dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600, cwd=ROOT, env=environment)
     print(result.stdout, result.stderr, sep="")
     return result
 

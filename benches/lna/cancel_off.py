@@ -3,11 +3,14 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hebrix import spice  # noqa: E402
+
 NOISE = ROOT / "build" / "lna" / "benches" / "noise.spice"
 BUFFER = ROOT / "build" / "lna" / "spice" / "lna_buffer.spice"
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -65,25 +68,14 @@ def main(arguments):
     deck.write_text("\n".join([f"* noise of {options.cell} with {options.net} shorted to VSS", f'.include "{header}"', f'.include "{copy}"',
                                f'.include "{options.buffer}"', body]))
     print(f"cancel_off: {options.net} of {options.cell} held to VSS by {options.farad}F, running {deck}")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, env=environment, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise Failure(f"ngspice ran past {TIMEOUT} s on {deck}")
-    (folder / "cancel_off.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
-    if done.returncode or errors:
-        raise Failure(f"ngspice failed on {deck}: {(errors or [done.stderr.strip()[-300:]])[0]}")
-    printed = re.findall(r"^nf_db = (\S+)\s*$", done.stdout, re.M)
-    if len(printed) != 1:
-        raise Failure(f"ngspice printed nf_db {len(printed)} times in {folder / 'cancel_off.log'}")
-    print(f"nf_cancel_off_db = {float(printed[0]):.6g}")
+    noise = spice.run(deck, folder, ["nf_db"], timeout=TIMEOUT, log="cancel_off.log").figures["nf_db"]
+    print(f"nf_cancel_off_db = {noise:.6g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except Failure as error:
+    except (Failure, spice.SpiceError) as error:
         print(f"cancel_off: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,7 @@
 import dataclasses
 import math
 
-GRID_NM = 5
+from ..draw import GRID_NM, snap_down
 
 
 @dataclasses.dataclass(frozen=True)
@@ -72,6 +72,8 @@ class Kit:
     wide: dict = dataclasses.field(default_factory=dict)
     resistor_card: object = None
     resistor_widths: tuple = ()
+    resistor_head: str = ""
+    resistor_slots: dict = dataclasses.field(default_factory=dict)
     capacitor_card: object = None
 
     @property
@@ -114,7 +116,7 @@ class Kit:
         for rule in self.wide.get(layer, ()):
             least, length, wide_space = rule.nm
             candidates += [least, pitch - wide_space]
-        fits = [width - width % 10 for width in candidates if width > 0]
+        fits = [snap_down(width, 2 * GRID_NM) for width in candidates if width > 0]
         fits = [width for width in fits if width + self.space(layer, width, run) <= pitch]
         if not fits:
             raise ValueError(f"no {layer} line fits on a {pitch / 1000:g} um pitch on {self.name}")

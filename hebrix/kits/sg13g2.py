@@ -23,6 +23,18 @@ def mos_card(name, nets, model, width, length, fingers):
     return f"{name} {' '.join(nets)} {model} w={round(width, 4):.10g}u l={round(length, 4):.10g}u ng={fingers}"
 
 
+# rppd sheet resistance in ohm per square at each resistor corner, SG13G2 ngspice model library, resistor corners (rsh_rppd)
+RESISTOR_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+
+# rppd body tempco per kelvin from 27 C, SG13G2 ngspice model library, resistor models, res_rppd (tc1)
+RESISTOR_TC1 = 170e-6
+
+# cap_cmim area capacitance in F/um2 at cap_typ and perimeter capacitance in F/um, SG13G2 ngspice model library,
+# capacitor corners (cap_carea) and capacitor models, cmim_core (CJSW)
+CAPACITOR_AREA = 1.5e-15
+CAPACITOR_PERIMETER = 0.04e-15
+
+
 KIT = Kit(
     name="sg13g2",
     short="sg13g2",
@@ -110,6 +122,7 @@ KIT = Kit(
         "mim_enclose_topvia1": _rule(0.36, "6.11", "MIM.d"),
         "topmetal1_space_mim": _rule(0.60, "6.11", "MIM.e"),
         "mim_area": _rule(1.30, "6.11", "MIM.f"),
+        "mim_total_area": _rule(174800.0, "6.11", "MIM.gR"),
         "tie_extension": _rule(6.0, "7.2", "LU.d"),
     },
     cuts=[
@@ -145,6 +158,7 @@ KIT = Kit(
     metals=["metal1", "metal2", "metal3", "metal4", "metal5"],
     mos_card=mos_card,
     resistor_card=resistor_card,
+    resistor_head="contact_bar",
     capacitor_card=capacitor_card,
     wide={
         "metal1": [_wide(0.30, 1.0, 0.22, "5.16", "M1.e"), _wide(10.0, 10.0, 0.60, "5.16", "M1.f")],

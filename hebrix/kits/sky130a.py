@@ -9,6 +9,9 @@ def _rule(value, name):
 
 WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
+# Contact slots across each resistor head, by body width in nm
+SLOTS = {350: 1, 690: 1, 1410: 2, 2850: 4, 5730: 8}
+
 
 def resistor_card(name, nets, width, length):
     size = f"{width:.2f}".replace(".", "p")
@@ -164,6 +167,8 @@ KIT = Kit(
     mos_card=mos_card,
     resistor_card=resistor_card,
     resistor_widths=WIDTHS,
+    resistor_head="slot",
+    resistor_slots=SLOTS,
     capacitor_card=capacitor_card,
     local="li1",
     wide={

@@ -6,7 +6,7 @@ import math
 import klayout.db as db
 
 from ..block import new_block
-from ..draw import Canvas, box, cut_boxes, least_length, least_width, snap_down, stack
+from ..draw import GRID_NM, Canvas, box, cut_boxes, least_length, least_width, snap_down, snap_up, stack
 from ..params import Field, parse, tag
 from . import ring
 
@@ -37,12 +37,13 @@ class Stack:
     plate_space: str = ""
     top_space_dielectric: str = ""
     metal_space_dielectric: str = ""
+    total_area: str = ""
 
 
 # Run the unit straps upright on the metal just below the bottom plate and the tracks across on the one below that
 STACKS = {
     "sg13g2": Stack("mim", "metal5", "topmetal1", "metal4", "metal3", "metal5_enclose_mim", "mim_space",
-                    top_space_dielectric="topmetal1_space_mim"),
+                    top_space_dielectric="topmetal1_space_mim", total_area="mim_total_area"),
     "sky130a": Stack("capm", "metal3", "metal4", "metal2", "metal1", "metal3_enclose_capm", "capm_space",
                      plate_space="capm_space_plate", metal_space_dielectric="capm_space_metal3"),
 }
@@ -70,7 +71,24 @@ def check(kit, given):
     odd = [str(group) for group, count in enumerate(units, 1) if count % 2]
     if len(odd) > 1:
         raise ValueError(f"units = {units} has an odd count in groups {', '.join(odd)}, and only one group can take the centre unit")
+
+    # Refuse an array whose dielectric, dummies included, passes the kit's total MIM area.
+    # The rule is a maximum, so an area equal to it passes, as it does in the kit's deck.
+    rule = STACKS[kit.name].total_area
+    area = dielectric_area(kit, values)
+    if rule and area > kit.area(rule):
+        raise ValueError(f"units = {units} of {values['w']:g} x {values['l']:g} um draws {square_um(area)} um² of MIM with its dummies, "
+                         f"over {square_um(kit.area(rule))} um² on {kit.name} ({kit.rules[rule].source})")
     return values
+
+
+def dielectric_area(kit, values):
+    """The dielectric area of the array in nm², every unit of the ring of dummies included."""
+    return len(arrangement(values["units"])) ** 2 * kit.nm("w", values["w"]) * kit.nm("l", values["l"])
+
+
+def square_um(area):
+    return f"{area / 10**6:.6f}".rstrip("0").rstrip(".")
 
 
 def name(kit, values):
@@ -125,10 +143,6 @@ def arrangement(units):
     return [[None] * size] + [[None, *row, None] for row in core] + [[None] * size]
 
 
-def round_up(value, step=10):
-    return -(-value // step) * step
-
-
 def least_area(kit, layer):
     return kit.area(f"{layer}_area" if f"{layer}_area" in kit.rules else "metal_area")
 
@@ -166,11 +180,11 @@ def unit_geometry(kit, values):
     dielectric = box(0, 0, width, length)
 
     # Size the lines, the pad that takes the top plate down and the strap that reaches it
-    line = round_up(max(least_length(kit, layers.across, layers.upright), least_width(kit, layers.upright, layers.bottom)))
+    line = snap_up(max(least_length(kit, layers.across, layers.upright), least_width(kit, layers.upright, layers.bottom)), 2 * GRID_NM)
     cut = kit.rule(pad_cut.size)
-    pad_size = round_up(max(cut + 2 * max(kit.rule(pad_cut.below_enclosure), kit.rule(pad_cut.below_endcap)),
-                            least_length(kit, layers.upright, layers.bottom), math.isqrt(least_area(kit, layers.bottom) - 1) + 1))
-    strap_width = round_up(max(kit.rule(f"{layers.top}_width"), cut + 2 * kit.rule(pad_cut.above_enclosure), pad_size))
+    pad_size = snap_up(max(cut + 2 * max(kit.rule(pad_cut.below_enclosure), kit.rule(pad_cut.below_endcap)),
+                           least_length(kit, layers.upright, layers.bottom), math.isqrt(least_area(kit, layers.bottom) - 1) + 1), 2 * GRID_NM)
+    strap_width = snap_up(max(kit.rule(f"{layers.top}_width"), cut + 2 * kit.rule(pad_cut.above_enclosure), pad_size), 2 * GRID_NM)
 
     # Put the bottom plate's tab at its right edge and the pad left of it, under the middle where it fits
     bottom_space = kit.space(layers.bottom, max(pad_size, line), pad_size)
@@ -191,7 +205,7 @@ def unit_geometry(kit, values):
     # Grow the top plate to its contacts' enclosure, its least width and the strap
     grow = kit.rule(plate_cut.above_enclosure) - kit.rule(plate_cut.below_enclosure)
     plate = dielectric.enlarged(grow, grow)
-    least = round_up(kit.rule(f"{layers.top}_width"))
+    least = snap_up(kit.rule(f"{layers.top}_width"), 2 * GRID_NM)
     if plate.width() < least:
         left = snap_down(width // 2 - least // 2)
         plate = box(left, plate.bottom, left + least, plate.top)
@@ -220,7 +234,7 @@ def unit_geometry(kit, values):
         gaps.append(-pad.bottom + kit.rule(layers.metal_space_dielectric))
     if layers.plate_space:
         gaps.append(2 * enclose + kit.rule(layers.plate_space))
-    channel = round_up(max(gaps))
+    channel = snap_up(max(gaps), 2 * GRID_NM)
 
     # Space the columns for the plates, the straps and the upright lines
     plate_width = width + 2 * enclose
@@ -234,7 +248,7 @@ def unit_geometry(kit, values):
         pitches.append(width + enclose + kit.rule(layers.metal_space_dielectric))
     if layers.plate_space:
         pitches.append(plate_width + kit.rule(layers.plate_space))
-    pitch = round_up(max(pitches))
+    pitch = snap_up(max(pitches), 2 * GRID_NM)
 
     # Stack the tracks in the middle of the channel, between the plates
     upper = -enclose - snap_down((channel - 2 * enclose - tracks) // 2)
@@ -308,7 +322,7 @@ def capacitor(kit, given, layout=None):
         right = unit.top_landing.left - upright_space - index * (line + upright_space)
         rows = [row for row in range(len(grid)) if (row, net) in ends]
         low, high = min(slot(row, net)[0] for row in rows), max(slot(row, net)[1] for row in rows)
-        grow = round_up(max(0, -(-least_area(kit, layers.upright) // line) - (high - low))) // 2
+        grow = snap_up(max(0, -(-least_area(kit, layers.upright) // line) - (high - low)), 2 * GRID_NM) // 2
         trunks[net] = box(right - line, low - grow, right, high + grow)
         canvas.rect(layers.upright, trunks[net])
         for row in rows:
@@ -322,7 +336,7 @@ def capacitor(kit, given, layout=None):
     inner = canvas.bbox().enlarged(gap, gap)
     if DUMMY in nets:
         drop = ["metal1", *(step.above for step in kit.route("metal1", layers.across))]
-        height = max(line, round_up(-(-max(least_area(kit, layer) for layer in drop) // tie_width)))
+        height = max(line, snap_up(-(-max(least_area(kit, layer) for layer in drop) // tie_width), 2 * GRID_NM))
         for row in range(len(grid)):
             low, high = slot(row, DUMMY)
             middle = (low + high) // 2

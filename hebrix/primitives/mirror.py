@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..block import new_block
-from ..draw import box, least_length, least_width, stack
+from ..draw import GRID_NM, box, least_length, least_width, snap_down, snap_up, stack
 from ..params import Field, parse, tag
 from . import mos, ring
 
@@ -116,16 +116,16 @@ def mirror(kit, given, layout=None):
     # Drop the cascodes below the row far enough that their poly and implants clear the row's
     row_bottom = min(extent(canvas, "bottom"), 0)
     dy = min(-space - reference_pins.source.top, row_bottom - clear - max(extent(reference, "top"), extent(output, "top")))
-    dy -= dy % 5
+    dy = snap_down(dy)
     # Keep the reference cascode's source bus clear of the output drains that pass beside it
     outputs = [index for index, net in enumerate(nets) if net == "X2"]
     dx = strips[outputs[0]].left - space - reference_pins.source.right
-    dx -= dx % 5
+    dx = snap_down(dx)
     canvas.place(reference, dx, dy)
     drops["X1"] = reference_pins.source.moved(dx, dy)
     centre = (strips[outputs[0]].center().x + strips[outputs[-1]].center().x) // 2
     odx = max(centre - output.bbox().center().x, reference.bbox().right + dx + clear - output.bbox().left)
-    odx -= odx % 5
+    odx = snap_down(odx)
     canvas.place(output, odx, dy)
     drops["X2"] = output_pins.source.moved(odx, dy)
 
@@ -144,11 +144,11 @@ def mirror(kit, given, layout=None):
     reference_drain, output_drain = reference_pins.drain.moved(dx, dy), output_pins.drain.moved(odx, dy)
     rise = least_width(kit, "metal1", "metal3")
     lane = min(strips[0].left, reference_drain.left) - space - rise
-    lane -= lane % 5
+    lane = snap_down(lane)
     lower = box(lane, reference_drain.bottom, reference_drain.right, reference_drain.top)
     canvas.rect("metal2", lower)
     stack(canvas, box(lane, lower.bottom, lane + rise, lower.top), "metal2", "metal3")
-    tall = max(least_length(kit, "metal1", "metal3"), -(-kit.area("metal_area") // rise // 10) * 10)
+    tall = max(least_length(kit, "metal1", "metal3"), snap_up(-(-kit.area("metal_area") // rise), 2 * GRID_NM))
     upper = box(lane, gate.bottom, gate.right, max(gate.top, gate.bottom + tall))
     canvas.rect("metal1", upper)
     stack(canvas, box(lane, upper.bottom, lane + rise, upper.top), "metal1", "metal3")

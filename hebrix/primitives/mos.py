@@ -6,7 +6,7 @@ import weakref
 import klayout.db as db
 
 from ..block import new_block
-from ..draw import Canvas, box, cut_area, cut_boxes, least_width, stack
+from ..draw import GRID_NM, Canvas, box, cut_area, cut_boxes, least_width, snap_down, snap_up, stack
 from ..params import Field, parse, tag
 from . import ring
 
@@ -91,10 +91,9 @@ def row(kit, values, fingers, run=None):
     inset = max(kit.rule(diff_cut.below_endcap), kit.rule(diff_cut.above_endcap))
     areas = [kit.area(f"{layer}_area") for layer in (kit.local, "metal1") if f"{layer}_area" in kit.rules]
     least = max(span + 2 * kit.rule(diff_cut.above_enclosure), least_width(kit, kit.local, "metal2"),
-                *(-(-area // width // 10) * 10 for area in areas))
+                *(snap_up(-(-area // width), 2 * GRID_NM) for area in areas))
     # Keep the Metal1 strips just under the wide-metal width, so that the plain space rather than the wide one sets their space to the gate strap
-    strip_width = max(least, min(pitch - kit.wide_space("metal1"), kit.narrow("metal1") - 10))
-    strip_width -= strip_width % 10
+    strip_width = snap_down(max(least, min(pitch - kit.wide_space("metal1"), kit.narrow("metal1") - 10)), 2 * GRID_NM)
 
     # Draw the Metal2 strips as wide as their space allows, since they carry the finger current, but no wider than the last
     # wide-metal width, past which SKY130 adds the m2.3a halo around each strip and SG13G2 a 0.6 um space
@@ -155,7 +154,7 @@ def draw_strap(canvas, bar, width):
     if high - low < tall:
         low, high = (low, low + tall) if upper else (high - tall, high)
     short = max(0, -(-kit.area("metal1_area") // (high - low)) - bar.width())
-    grow = -(-short // 10) * 5
+    grow = snap_up(short, 2 * GRID_NM) // 2
     return stack(canvas, box(bar.left - grow, low, bar.right + grow, high), kit.local, "metal1")
 
 
@@ -178,7 +177,7 @@ def draw_device(canvas, values):
     bar_height, bar_length = bar_size(kit)
     offset = gate_offset(kit, values["kind"])
     left, right = geometry.gate(0), geometry.gate(fingers - 1) + length
-    grow = -(-max(0, bar_length - (right - left)) // 10) * 5
+    grow = snap_up(max(0, bar_length - (right - left)), 2 * GRID_NM) // 2
     poly = db.Region()
     bottom = -offset - (bar_height if values["gate"] == "both" else 0)
     for index in range(fingers):

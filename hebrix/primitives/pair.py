@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..block import new_block
-from ..draw import box, cut_boxes
+from ..draw import GRID_NM, box, cut_boxes, snap_down, snap_up
 from ..params import Field, parse, tag
 from . import mos, ring
 
@@ -88,7 +88,7 @@ def pair(kit, given, layout=None):
     for device, y in (("A", top), ("B", bottom)):
         used = [index for index, gate in enumerate(gates) if gate == device]
         left, right = geometry.gate(used[0]), geometry.gate(used[-1]) + length
-        grow = -(-max(0, bar_length - (right - left)) // 10) * 5
+        grow = snap_up(max(0, bar_length - (right - left)), 2 * GRID_NM) // 2
         bars[device] = box(left - grow, y[0], right + grow, y[1])
     dummy_bars = []
     if values["dummies"]:
@@ -127,13 +127,13 @@ def pair(kit, given, layout=None):
     cut = kit.cut("metal2", "metal3")
     landing = max(kit.rule(cut.above_enclosure), kit.rule(cut.above_endcap))
     height = min(bus_height, width - 2 * kit.rule(cut.below_endcap))
-    height -= height % 10
-    middle = width // 2 - (width // 2) % 5
+    height = snap_down(height, 2 * GRID_NM)
+    middle = snap_down(width // 2)
     source = box(strips[0].left - landing, middle - height // 2, strips[-1].right + landing, middle + height // 2)
 
     # Inset the vias of neighbouring source strips so that two arrays side by side keep the array space
     array_space = kit.rule(cut.array_space) if cut.array_space else kit.rule(cut.space)
-    inset = max(kit.rule(cut.below_enclosure), -(-(array_space - (geometry.pitch - geometry.upper_width)) // 10) * 5)
+    inset = max(kit.rule(cut.below_enclosure), snap_up(array_space - (geometry.pitch - geometry.upper_width), 2 * GRID_NM) // 2)
     for net, strip in zip(nets, strips):
         if net != "S":
             continue

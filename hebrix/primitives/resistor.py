@@ -1,9 +1,7 @@
 # Resistor array
 
-import klayout.db as db
-
 from ..block import new_block
-from ..draw import box, least_length, snap_down, stack
+from ..draw import GRID_NM, box, least_length, snap_down, snap_up, stack
 from ..params import Field, parse, tag
 from . import ring
 
@@ -24,6 +22,8 @@ FIELDS = {
 
 
 def check(kit, given):
+    if kit.resistor_head not in HEADS:
+        raise ValueError(f"{kit.name} has resistor head style {kit.resistor_head!r}, not one of {', '.join(HEADS)}")
     values = parse("resistor", given, FIELDS)
     for name in ("w", "l", "tie_width"):
         kit.nm(name, values[name])
@@ -103,19 +103,18 @@ def connections(values, row):
 
 
 def slots(kit, width):
-    """The contact slots across one head of a SKY130 body, as x offsets of their left edges."""
-    count = {350: 1, 690: 1, 1410: 2, 2850: 4, 5730: 8}[width]
+    """The contact slots across one slotted head, as x offsets of their left edges."""
+    count = kit.resistor_slots[width]
     size, gap = kit.rule("slot_width"), kit.rule("slot_space")
     span = count * size + (count - 1) * gap
-    start = (width - span) // 2
-    start -= start % 5
+    start = snap_down((width - span) // 2)
     return [start + index * (size + gap) for index in range(count)]
 
 
 def unit_space(kit, width):
     """The space between neighbouring bodies, wide enough for the contact slots and the Metal2 stubs between them."""
     space = kit.rule("resistor_space")
-    if "slot_width" in kit.rules:
+    if kit.resistor_head == "slot":
         margin = slots(kit, width)[0]
         space = max(space, kit.rule("slot_space") - 2 * margin)
     landing = least_length(kit, "metal2", "metal3")
@@ -124,10 +123,7 @@ def unit_space(kit, width):
 
 def draw_unit(canvas, x, width, length):
     """Draw one body with its heads at x; returns the bottom and top head boxes on the conductor they are strapped on."""
-    kit = canvas.kit
-    if "salblock" in kit.layers:
-        return draw_rppd(canvas, x, width, length)
-    return draw_xhigh(canvas, x, width, length)
+    return HEADS[canvas.kit.resistor_head](canvas, x, width, length)
 
 
 def draw_rppd(canvas, x, width, length):
@@ -161,10 +157,13 @@ def draw_xhigh(canvas, x, width, length):
     return heads
 
 
+HEADS = {"contact_bar": draw_rppd, "slot": draw_xhigh}
+
+
 def draw_implants(canvas, extent, length):
     """Draw the implants and markers around the whole row of bodies."""
     kit = canvas.kit
-    if "salblock" in kit.layers:
+    if kit.resistor_head == "contact_bar":
         side = kit.rule("salblock_extension")
         canvas.rect("salblock", box(extent.left - side, 0, extent.right + side, length))
         grow = kit.rule("resistor_pplus_enclose")
@@ -175,7 +174,7 @@ def draw_implants(canvas, extent, length):
         grow = kit.rule(rule)
         canvas.rect(layer, extent.enlarged(grow, grow))
     grow = kit.rule("resistor_implant_enclose")
-    wide = max(grow, -(-(kit.rule("resistor_implant_width") - extent.width()) // 10) * 5)
+    wide = max(grow, snap_up(kit.rule("resistor_implant_width") - extent.width(), 2 * GRID_NM) // 2)
     canvas.rect("urpm", box(extent.left - wide, extent.bottom - grow, extent.right + wide, extent.top + grow))
 
 
@@ -225,12 +224,12 @@ def resistor(kit, given, layout=None):
     # Draw the bodies, all in one orientation, since the kit's heads differ between the two ends
     heads = [draw_unit(canvas, position * pitch, width, length) for position in range(len(row))]
     draw_implants(canvas, canvas.shapes("poly").bbox(), length)
-    conductor = kit.local if "slot_width" in kit.rules else "metal1"
+    conductor = kit.local if kit.resistor_head == "slot" else "metal1"
 
     # Lift each used head to Metal2 and run a stub out to its net's Metal3 track
     landing = least_length(kit, "metal2", "metal3")
     track_space = kit.space("metal3", landing, 10**9)
-    least = -(-kit.area("metal3_area" if "metal3_area" in kit.rules else "metal_area") // landing // 10) * 10
+    least = snap_up(-(-kit.area("metal3_area" if "metal3_area" in kit.rules else "metal_area") // landing), 2 * GRID_NM)
     tracks = {}
     for side, nets in (("bottom", bottom), ("top", top)):
         spans = {}
@@ -240,7 +239,7 @@ def resistor(kit, given, layout=None):
             spans[net] = (min(left, centre), max(right, centre))
         rows = []
         for net, (left, right) in spans.items():
-            half = -(-max(landing, least - (right - left)) // 10) * 5
+            half = snap_up(max(landing, least - (right - left)), 2 * GRID_NM) // 2
             rows.append((net, left - half, right + half))
         order_of = assign_tracks(rows, track_space)
         edge = max(head[1].top for head in heads) if side == "top" else min(head[0].bottom for head in heads)
@@ -288,6 +287,6 @@ def resistor(kit, given, layout=None):
 
 def clearance(kit):
     """The space from the row's implants and tracks to the inner edge of its substrate ring."""
-    if "extblock_space_pplus" in kit.rules:
+    if kit.resistor_head == "contact_bar":
         return kit.rule("extblock_space_pplus") + kit.rule("pplus_enclose_ptap")
     return kit.rule("resistor_space_diff") - kit.rule("resistor_implant_enclose") + kit.rule("pplus_enclose_ptap")

@@ -8,5 +8,7 @@ print @n.xdut.xa.nsg13_lv_nmos[vds]
 print @n.xdut.xa.nsg13_lv_nmos[vdss]
 print @n.xdut.xb.nsg13_lv_nmos[vds]
 print @n.xdut.xb.nsg13_lv_nmos[vdss]
+print @n.xdut.xa.nsg13_lv_nmos[ids]
+print @n.xdut.xb.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -1,4 +1,4 @@
-LNA core of the plan with ideal bias, for the hand analysis check
+LNA core of the first sizing with ideal bias, for the hand analysis check
 .lib {models}/cornerMOSlv.lib mos_tt
 VDD vdd 0 1.2
 VS src 0 dc 0 ac 1

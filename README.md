@@ -8,7 +8,7 @@ The proving block is a wideband inductorless noise-cancelling LNA on SG13G2 at 1
 
 ## Building and testing
 
-You need the tools below on your PATH and the kits under `$PDK_ROOT`. Then two commands do everything.
+You need the tools below on your PATH and `PDK_ROOT` set to the folder that holds the kits. The scripts stop with a message that names `PDK_ROOT` when it is not set. Then two commands do everything.
 
 | Command | What it does |
 |---|---|
@@ -115,7 +115,7 @@ A capacitor array is a square grid of equal MIM units, `cap_cmim` on SG13G2 and 
 
 | Path | Contents |
 |---|---|
-| `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles and the KLayout LVS runner |
+| `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles, the KLayout LVS runner, and the ngspice runner and figure reader that every script and test uses |
 | `tiles/tile.toml` | the parameter sets of both test tiles, with per-kit values where the kits differ |
 | `benches/` | one folder of xschem testbenches for each kit, the wiring hand check, the headroom command bench, and in `benches/lna/` the LNA's testbenches, headroom descriptions, post scripts and the `cancel_off` command bench |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
