@@ -56,7 +56,7 @@ The currents are the drain currents that the ``headroom`` bench prints at typica
 
 M3 is sized for the least noise figure, not for exact cancellation. In the hand analysis its gm3·R1 is 2.0 times gm2·(Rs ∥ RB) at fast_hot and 2.1 times at typical, which lifts the combined transconductance at the summing node. M1's noise is then only partly cancelled, but M2's share of the noise falls.
 
-This first topology meets every row on the schematic, but it does not carry the margins that the hand analysis aimed at into extraction. In the run of ``make signoff-schematic`` on commit 8732bea, whose figures the LNA-on-the-schematic table in ``doc/`` holds, the gain at fast_hot is 0.73 dB above its row and the noise figure 0.38 dB below it. S11 is 0.42 dB inside its row at slow_hot, and IIP3 is 0.64 dB above its row there. R2 sets the trade between gain and IIP3, because the output swing meets M4's headroom first at slow_hot. The hand analysis note in ``doc/`` gives the study behind this sizing.
+This first topology meets every row on the schematic, but it does not carry the margins that the hand analysis aimed at into extraction. In the run of ``make signoff-schematic`` on commit 6b9032a, whose figures the LNA-on-the-schematic table in ``doc/`` holds, the gain at fast_hot is 0.73 dB above its row and the noise figure 0.38 dB below it. S11 is 0.42 dB inside its row at slow_hot, and IIP3 is 0.64 dB above its row there. R2 sets the trade between gain and IIP3, because the output swing meets M4's headroom first at slow_hot. The hand analysis note in ``doc/`` gives the study behind this sizing.
 
 Bias
 ----
@@ -185,7 +185,7 @@ After extraction
      - 72.2 mV at slow_hot
      - 43.5 mV at slow_hot
 
-The schematic column comes from the run on commit 8732bea, whose schematic is the one of commit 8b74df1, and the layout column from the run on the layouts of commit 8b74df1.
+The schematic column comes from the run on commit 6b9032a, whose schematic is the one of commit 8b74df1, and the layout column from the run on the layouts of commit 8b74df1.
 
 To find which parasitic moves a figure, run ``python lna/parasitics.py RUN FIGURE NET ...`` on a run folder of signoff, such as ``build/signoff/lna/spec/noise/typical``. It reruns the folder's deck with the wiring resistors of one net scaled by 1e-3, or with the net's wiring capacitors left out, one net at a time, and prints each shift. A capacitor between two listed nets counts for both. The table gives the shifts at typical on the layouts of commit 8b74df1, where the gain falls from 16.75 to 12.02 dB and the noise figure rises from 3.08 to 5.85 dB.
 
