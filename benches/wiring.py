@@ -1,21 +1,12 @@
 # Wiring resistance hand check
 
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)\w*", text.strip().lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    return float(match[1]) * SCALE[match[2]]
-
+from hebrix.spice import number
 
 def read(path):
     """Ports, transistors and resistors of the one subcircuit in an extracted netlist."""
