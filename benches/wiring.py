@@ -8,6 +8,7 @@ import numpy
 
 from hebrix.spice import number
 
+
 def read(path):
     """Ports, transistors and resistors of the one subcircuit in an extracted netlist."""
     lines, ports, devices, resistors = [], None, [], []

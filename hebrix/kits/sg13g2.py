@@ -34,6 +34,11 @@ RESISTOR_TC1 = 170e-6
 CAPACITOR_AREA = 1.5e-15
 CAPACITOR_PERIMETER = 0.04e-15
 
+# Metal5 to substrate in F/um2 and its fringe in F/um, which the MIM's bottom plate carries, Magic extraction rules of
+# the kit, style ngspice, default variant (defaultareacap and defaultperimeter of allm5)
+METAL5_AREA = 7.136e-18
+METAL5_PERIMETER = 27.527e-18
+
 
 KIT = Kit(
     name="sg13g2",
