@@ -12,7 +12,7 @@ XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC_sg13g2)
 
 PHONY_BENCHES := $(addprefix benches-,$(KITS))
 
-.PHONY: all build benches $(PHONY_BENCHES) lna test pytest lvs-klayout rules signoff signoff-schematic configs clean
+.PHONY: all build benches $(PHONY_BENCHES) lna test pytest lvs-klayout rules signoff signoff-schematic signoff-allowance configs clean
 
 all: build
 
@@ -41,7 +41,8 @@ $(addprefix benches-,$(KITS)): benches-%:
 	  grep -q '^\.end' $(BUILD)/$*/benches/$$bench.spice || { echo "xschem wrote no deck for $$source"; exit 1; }; \
 	done
 
-# Draw the LNA's cells and both blocks, netlist the blocks as subcircuits with the cells under them, then netlist the LNA benches
+# Draw the LNA's cells and both blocks, netlist the blocks as subcircuits with the cells under them, add the wiring allowance to a copy
+# of the LNA's netlist, then netlist the LNA benches
 lna: $(VENV)/installed
 	$(PY) lna/cells.py --out $(BUILD)
 	$(PY) lna/layout.py --out $(BUILD)
@@ -53,6 +54,7 @@ lna: $(VENV)/installed
 	  grep -q "^\.subckt $$block " $(BUILD)/lna/xschem/$$block.spice || { echo "xschem wrote no subcircuit for $$block"; exit 1; }; \
 	  grep -v '^\.end$$' $(BUILD)/lna/xschem/$$block.spice | cat - $(BUILD)/lna/spice/$${block}_cells.spice > $(BUILD)/lna/spice/$$block.spice; \
 	done
+	$(PY) lna/allowance.py --out $(BUILD)
 	for source in benches/lna/*.sch; do \
 	  bench=$$(basename $$source .sch); \
 	  echo "netlisting $$source"; \
@@ -93,6 +95,10 @@ rules: build
 # Hold the LNA's rows on the schematic, for the schematic column beside the extracted one
 signoff-schematic: build
 	signoff run signoff/lna.toml -D drawn=
+
+# Hold the LNA's rows on the schematic with the wiring allowance, into build/signoff/lna_allowance
+signoff-allowance: build
+	signoff run signoff/lna.toml -D drawn= -D allowance=_allowance
 
 configs:
 	@echo $(CONFIGS)
