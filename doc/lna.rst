@@ -234,6 +234,32 @@ To find which parasitic moves a figure, run ``python lna/parasitics.py RUN FIGUR
 
 The noise figure's shift is the wiring's, since the netlist without wiring reads 3.10 dB. Most of it is the resistance in M2's gate path, through C2's own wiring, its narrow escape and M2's gate pads, whose noise M2 amplifies like its own. The gain's shift is 3.75 dB of the LNA's wiring, chiefly the capacitance at d and g3, which C3 reaches from its column, and 0.78 dB of the buffer's wiring, which loads OUT. That leaves 0.2 dB of the 4.73 dB that no wiring explains. The extraction lists M1 to M4 as single fingers with their drawn junction areas, where the schematic lists each as one device, and the study does not separate that difference. The design review note gives these findings and what was tried.
 
+Wiring allowance
+----------------
+
+The schematic can carry the wiring that a compact layout adds, so that you can size the design against it before you draw. ``make signoff-allowance`` runs ``signoff run signoff/lna.toml -D drawn= -D allowance=_allowance`` and leaves its report in ``build/signoff/lna_allowance/``. ``lna/allowance.py``, which ``make lna`` runs, writes the netlist ``build/lna/spice/lna_allowance.spice`` from the ``[allowance]`` table of ``lna/params.toml``. The run on the layouts carries no allowance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Where
+     - Value
+   * - capacitance to VSS
+     - d, g3, the summing node and OUT
+     - 60 fF each
+   * - wiring capacitance to VSS
+     - the gates of M2 and MP
+     - 40 fF each
+   * - series resistance
+     - the gates of M2 and MP, and of M3
+     - 5 ohm each, and 10 ohm
+   * - bottom plate to VSS
+     - the bottom-plate net of C2, CP and C3
+     - the Metal5 area and perimeter of the drawn plates with the extraction's coefficients
+
+For the first topology the plates come to 79.6 fF for C2 at g2 and 14.0 fF for C3 at d. With the allowance, ``make signoff-allowance`` on commit b3b45d6 reads the gain at 13.25 dB at fast_hot, the noise figure at 4.54 dB at fast_hot, S11 at -9.90 dB at slow_hot and IIP3 at -6.56 dBm at slow_hot. C2's plate reaches IN through C2, so S11 loses about 0.5 dB.
+
 Benches and rows
 ----------------
 
