@@ -392,3 +392,43 @@ The second layout fixes findings 36, 37 and 39, and ``signoff run signoff/lna.to
      - The two-tone, start-up and S-parameter benches solve with KLU, which ran the two-tone deck three times faster. The noise benches keep the default solver, which KLU does not serve. A spacing of 20 MHz with a 20 ps step was tried and left. It moved IIP3 at typical by 0.6 dB from the 10 MHz spacing, and the step took the slopes at the cold corners out of 3 ± 0.3.
      - ``signoff run signoff/lna.toml`` in ``make test``.
      - fixed. The run takes 44 CPU minutes on this machine, faults included.
+
+Review of the complementary path and the wiring budget
+------------------------------------------------------
+
+These are findings 17 to 20 of the Design review of the Hebrix plan, section Review of the complementary path and the wiring budget, with the part of the project that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 46
+     - The noise figure target of 4.3 dB at fast_hot with the allowance can't be met by cutting the gate resistance alone. The complementary candidate reads 4.69 dB with 15 ohm in the gate paths and about 4.4 dB with 5 ohm.
+     - high
+     - The sizes are not drawn until the hand analysis shows the target at fast_hot. The levers left are the shares of R1 and RB and the size of M3, since S11 blocks any widening of M2 or MP.
+     - The noise shares of ``lna/analysis.py`` at fast_hot against the transistor-level deck of ``tests/test_lna_analysis.py``, and ``make signoff-allowance`` at seven corners once MP is drawn.
+     - open. ``mp_proposed`` in the hand analysis note meets 4.30 dB in the analysis, and the deck reads it at 4.39 dB. The analysis leaves out the induced gate noise of M2 and MP.
+   * - 47
+     - The MIM bottom plate alone passes the 40 fF gate budget, and it appears at IN through the coupling capacitor against a small S11 margin.
+     - medium
+     - The gate budget counts wiring only. Each coupling capacitor's plate is an element of the allowance, taken from its drawn area and perimeter, and counts in the input capacitance.
+     - ``tests/test_allowance.py``, which compares C2's plate with a hand figure from the drawn units, and S11 with the allowance at slow_hot.
+     - fixed for C2 and C3. The allowance carries 79.6 fF at g2 and 14.0 fF at d, and S11 with the allowance reads -9.90 dB at slow_hot on the first topology. CP joins when it is drawn.
+   * - 48
+     - M4's current is the difference of the NMOS and PMOS currents, so an MP bias that follows the supply or the process apart from M2 and M3 takes M4 out of saturation at 1.08 V and in the mixed sections.
+     - high
+     - The PMOS replica is cascoded so that its drain sits on a copy of the summing node. Headroom is budgeted with the NMOS and PMOS currents 15 % apart, at 1.08 V and in the mos_sf and mos_fs sections.
+     - The headroom cases of ``lna/analysis.py``, and the ``headroom`` bench in mos_sf and mos_fs at 125 °C and 1.08 V on the schematic with the allowance once MP is drawn.
+     - open. No complementary design of the study keeps M4 in saturation with the currents 15 % apart, and ``mp_proposed`` loses M4's headroom at 1.08 V at the hot corners.
+   * - 49
+     - The halved common-source width fault can't halve an odd finger count of MP, since the kit module refuses half a finger.
+     - low
+     - MP has an even finger count, and the patch halves M2 and MP together.
+     - A test that the patched netlist holds exactly half of M2's and MP's fingers.
+     - open, MP is not drawn. Every MP of the study has an even finger count.

@@ -17,6 +17,8 @@ import analysis  # noqa: E402
 import sparam_post  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "lna_core.sp"
+ALLOWANCE_CASE = ROOT / "tests" / "cases" / "lna_core_allowance.sp"
+WITH_ALLOWANCE = "mp_proposed"
 
 
 @pytest.fixture(scope="module")
@@ -24,7 +26,7 @@ def first_sizing():
     return next(design for design in analysis.load_designs() if design.name == "first_sizing")
 
 
-COMPLEMENT = "CL out 0 50f\nCP in gp 10p\nRGP gp vbp 10k\nVBP vbp 0 {vbp}\nXMP sum gp vdd vdd sg13_lv_pmos w={wp}u l=0.13u ng={fp}"
+COMPLEMENT = "CL out 0 50f\nCP in gp {cp}\nRGP gp vbp {rg}\nVBP vbp 0 {vbp}\nXMP sum gp vdd vdd sg13_lv_pmos w={wp}u l=0.13u ng={fp}"
 
 
 def simulate(design, nodes, points, resistors, folder, corner="typical"):
@@ -39,9 +41,11 @@ def simulate(design, nodes, points, resistors, folder, corner="typical"):
         device = getattr(design, name)
         fill[f"w{index}"], fill[f"f{index}"] = device.w * device.fingers, device.fingers
     deck = CASE.read_text().replace("mos_tt", f"mos_{process}").replace(".temp 27", f".temp {temp}")
-    if design.complement:
-        deck = deck.replace("CL out 0 50f", COMPLEMENT)
-        fill.update(vbp=design.vdd - points["complement"]["vgs"], wp=design.complement.w * design.complement.fingers, fp=design.complement.fingers)
+    if design.mp:
+        # Take the design's own coupling capacitors and bias resistors in place of the first sizing's
+        deck = deck.replace("CL out 0 50f", COMPLEMENT).replace("C2 in g2 10p", f"C2 in g2 {design.c2}").replace("C3 d g3 2p", f"C3 d g3 {design.c3}")
+        deck = deck.replace(" 10k\n", f" {design.gate_resistor}\n")
+        fill.update(vbp=design.vdd - points["mp"]["vgs"], wp=design.mp.w * design.mp.fingers, fp=design.mp.fingers, cp=design.cp, rg=design.gate_resistor)
     return analysis.ngspice(deck.format(**fill), folder, ["-i(vdd)", "gain[0]", "gain[2]", "s11[2]", "nf"]).figures
 
 
@@ -92,15 +96,21 @@ def test_designs_without_analysis_table_fail(tmp_path):
 
 def test_document_tables_carry_each_figure(tmp_path):
     design = analysis.Design("first_sizing", *(analysis.Device("nmos", 5.0, 0.13, 1, 1e-3) for _ in range(4)), rb=250.0, r1=400.0, r2=100.0)
-    result = {"gain_db": 15.25, "s11_db": -11.5, "s11_4g_db": -8.25, "nf_db": 3.125, "current_ma": 6.5,
-              "headroom_mv": {"m1": 120.0, "m4": 71.0}, "nodes": {"in": 0.41, "out": 0.65}, "shares": {"RB": 0.2, "M2": 0.25}, "cin_ff": 612.0,
-              "headroom_high_mv": {"m1": 95.0, "m2": 40.0}, "headroom_low_supply_mv": "M4 does not reach 5 mA"}
+    result = {"gain_db": 15.25, "s11_db": -11.5, "s11_4g_db": -8.25, "nf_db": 3.125, "current_ma": 6.5, "iip3_dbm": -5.25,
+              "iip3_devices_dbm": -1.75, "iip3_output_dbm": -3.25, "nf_cancel_off_db": 7.125, "available_gain_db": 6.875,
+              "buffer_nf_db": 11.625, "nf_chain_db": 3.375,
+              "headroom_mv": {"m1": 120.0, "m4": 71.0}, "nodes": {"in": 0.41, "out": 0.65}, "shares": {"RB": 0.2, "M2": 0.25, "gate wiring": 0.0625},
+              "cin_ff": 612.0, "headroom_high_mv": {"m1": 95.0, "m2": 40.0}, "headroom_low_supply_mv": "M4 does not reach 5 mA",
+              "headroom_apart_mv": ("NMOS +15%", {"m4": 33.0, "mp": 140.0}), "headroom_high_apart_mv": ("NMOS -15%", {"m1": 21.0})}
+    sections = {design: {"mos_sf_hot": {"given": {"m4": 57.0}, "apart": ("NMOS +15%", {"m4": 12.0})},
+                         "mos_fs_hot": {"given": {"m2": 88.0}, "apart": ("NMOS -15%", "M2 does not reach 4 mA")}}}
     path = tmp_path / "analysis.rst"
-    analysis.write_document({design: {"typical": result, "fast_hot": dict(result, nf_db=4.5)}}, path)
+    analysis.write_document({design: {"typical": result, "fast_hot": dict(result, nf_db=4.5)}}, path, sections)
     text = path.read_text()
-    print(text[-800:])
-    for figure in ("15.25", "-11.50", "-8.25", "3.12", "4.50", "6.50", "71 (M4)", "0.41", "0.65", "0.200", "0.250", "612", "40 (M2)",
-                   "none, M4 does not reach 5 mA"):
+    print(text[-2400:])
+    for figure in ("15.25", "-11.50", "-8.25", "3.12", "4.50", "6.50", "71 (M4)", "0.41", "0.65", "0.200", "0.250", "0.062", "612", "40 (M2)",
+                   "none, M4 does not reach 5 mA", "-5.2", "-1.8", "-3.2", "7.12", "6.88", "11.62", "3.38", "33 (M4), NMOS +15%",
+                   "21 (M1), NMOS -15%", "57 (M4)", "12 (M4), NMOS +15%", "88 (M2)", "none, M2 does not reach 4 mA, NMOS -15%"):
         assert figure in text, figure
 
 
@@ -119,7 +129,8 @@ def test_cascode_current_must_follow_the_summing_node(first_sizing, tmp_path):
 
 
 def test_complement_matches_simulation_at_fast_hot(tmp_path):
-    design = next(design for design in analysis.load_designs() if design.name == "complement")
+    design = next(design for design in analysis.load_designs() if design.name == WITH_ALLOWANCE)
+    design = analysis.dataclasses.replace(design, allowance=None)
     nodes, points, resistors = analysis.bias(design, "fast_hot", tmp_path)
     hand = analysis.response(design, points, resistors, 1e9, 125)
     sim = simulate(design, nodes, points, resistors, tmp_path, "fast_hot")
@@ -232,3 +243,209 @@ def test_reference_that_does_not_settle_fails(tmp_path):
     unsettled = analysis.dataclasses.replace(design.bias, rref=1.0)
     with pytest.raises(analysis.AnalysisError):
         analysis.reference_current(unsettled, "typical", tmp_path)
+
+
+# Allowance
+
+def simulate_allowance(design, nodes, points, resistors, folder, corner):
+    """The core with MP and every element of the allowance in ngspice, with ideal bias and the hand analysis's passives at a corner."""
+    at, allowance = analysis.corner_of(corner), design.allowance
+    fill = {
+        "models": analysis.models() / "models", "dtemp": 16.85 - at.temp, "vdd": design.vdd, "pads": design.pads, "load": design.load,
+        "rb": resistors["rb"], "r1": resistors["r1"], "r2": resistors["r2"], "vb4": design.vb4, "rg": design.gate_resistor,
+        "c2": design.c2, "c3": design.c3, "cp": design.cp,
+        "vb1": nodes["in"] + points["m1"]["vgs"], "vb2": points["m2"]["vgs"], "vb3": points["m3"]["vgs"], "vbp": design.vdd - points["mp"]["vgs"],
+    }
+    for name, key in (("m1", "1"), ("m2", "2"), ("m3", "3"), ("m4", "4"), ("mp", "p")):
+        device = getattr(design, name)
+        fill[f"w{key}"], fill[f"f{key}"] = device.w * device.fingers, device.fingers
+    for node in ("d", "g3", "sum", "out"):
+        fill[f"node_{node}"] = allowance.node_capacitance if node in allowance.nodes else 0.0
+    for role in ("m2", "mp", "m3"):
+        fill[f"wiring_{role}"] = allowance.gate_capacitance if role in allowance.gates else 0.0
+        fill[f"ohms_{role}"] = allowance.resistance(role)
+    for plate in ("c2", "cp", "c3"):
+        fill[f"plate_{plate}"] = analysis.plate_capacitance(getattr(design, plate)) if plate in allowance.plates else 0.0
+    deck = ALLOWANCE_CASE.read_text().replace("mos_tt", f"mos_{at.process}").replace(".temp 27", f".temp {at.temp}")
+    names = ["-i(vdd)", "gain[0]", "gain[2]", "s11[2]", "nf", "mp_share", "wiring_share"]
+    return analysis.ngspice(deck.format(**fill), folder, names).figures
+
+
+@pytest.mark.parametrize("corner", ["typical", "fast_hot"])
+def test_allowance_matches_simulation(tmp_path, corner):
+    design = next(design for design in analysis.load_designs() if design.name == WITH_ALLOWANCE)
+    assert design.allowance and all(design.allowance.resistance(role) > 0 for role in ("m2", "mp", "m3"))
+    nodes, points, resistors = analysis.bias(design, corner, tmp_path)
+    temp = analysis.CORNERS[corner].temp
+    hand = {frequency: analysis.response(design, points, resistors, frequency, temp) for frequency in (1e9, 2.4e9)}
+    sim = simulate_allowance(design, nodes, points, resistors, tmp_path, corner)
+    pairs = {
+        "gain at 1 GHz, dB": (hand[1e9]["gain_db"], 20 * math.log10(sim["gain[0]"])),
+        "gain at 2.4 GHz, dB": (hand[2.4e9]["gain_db"], 20 * math.log10(sim["gain[2]"])),
+        "S11 at 2.4 GHz, dB": (hand[2.4e9]["s11_db"], 20 * math.log10(sim["s11[2]"])),
+        "NF at 1 GHz, dB": (hand[1e9]["nf_db"], 10 * math.log10(sim["nf"])),
+        "MP's share of F - 1": (hand[1e9]["shares"]["MP"], sim["mp_share"]),
+        "gate wiring's share of F - 1": (hand[1e9]["shares"]["gate wiring"], sim["wiring_share"]),
+    }
+    for name, (by_hand, simulated) in pairs.items():
+        print(f"{corner}, {name}: hand {by_hand:.4f}, simulation {simulated:.4f}")
+    assert abs(pairs["gain at 1 GHz, dB"][0] - pairs["gain at 1 GHz, dB"][1]) < 0.1
+    assert abs(pairs["gain at 2.4 GHz, dB"][0] - pairs["gain at 2.4 GHz, dB"][1]) < 0.1
+    assert abs(pairs["NF at 1 GHz, dB"][0] - pairs["NF at 1 GHz, dB"][1]) < 0.1
+    assert abs(pairs["S11 at 2.4 GHz, dB"][0] - pairs["S11 at 2.4 GHz, dB"][1]) < 0.3
+
+    # The hand analysis takes MP's channel noise alone, and the kit's model adds its induced gate noise and their correlation
+    assert pairs["MP's share of F - 1"][0] == pytest.approx(pairs["MP's share of F - 1"][1], rel=0.2)
+    assert pairs["gate wiring's share of F - 1"][0] == pytest.approx(pairs["gate wiring's share of F - 1"][1], rel=0.1)
+
+
+def test_allowance_of_zero_changes_nothing(first_sizing, tmp_path):
+    # Split gates of zero ohms must be merged, not left floating, and zero capacitances must add nothing
+    design = next(design for design in analysis.load_designs() if design.name == WITH_ALLOWANCE)
+    nodes, points, resistors = analysis.bias(design, "typical", tmp_path)
+    zero = analysis.Allowance(0.0, ("d", "g3", "sum", "out"), 0.0, ("m2", "mp"), (("m2", 0.0), ("m3", 0.0), ("mp", 0.0)), ())
+    bare = analysis.response(analysis.dataclasses.replace(design, allowance=None), points, resistors, 2.4e9, 27)
+    empty = analysis.response(analysis.dataclasses.replace(design, allowance=zero), points, resistors, 2.4e9, 27)
+    full = analysis.response(design, points, resistors, 2.4e9, 27)
+    print(f"gain without allowance {bare['gain_db']:.4f} dB, with a zero one {empty['gain_db']:.4f} dB, with the table's {full['gain_db']:.4f} dB")
+    assert empty["gain_db"] == pytest.approx(bare["gain_db"], abs=1e-9)
+    assert empty["nf_db"] == pytest.approx(bare["nf_db"], abs=1e-9)
+    assert "gate wiring" not in empty["shares"] and full["shares"]["gate wiring"] > 0
+    assert full["cin_ff"] > bare["cin_ff"] + 50
+
+
+ALLOWANCE_TABLE = """[allowance]
+node_capacitance = 60e-15
+nodes = ["d", "g3", "sum", "OUT"]
+gate_capacitance = 40e-15
+gates = ["m2", "mp"]
+gate_resistance = {m2 = 5.0, mp = 5.0, m3 = 10.0}
+plates = ["c2", "cp", "c3"]
+"""
+
+
+def test_allowance_reads_its_table(tmp_path):
+    path = tmp_path / "params.toml"
+    path.write_text(ALLOWANCE_TABLE)
+    allowance = analysis.load_allowance(path)
+    print(allowance)
+    assert allowance.nodes == ("d", "g3", "sum", "out")
+    assert (allowance.resistance("m2"), allowance.resistance("mp"), allowance.resistance("m3")) == (5.0, 5.0, 10.0)
+    changed = analysis.load_allowance(path, {"gate_resistance": {"m2": 15.0, "mp": 15.0}})
+    assert (changed.resistance("m2"), changed.resistance("mp"), changed.resistance("m3")) == (15.0, 15.0, 10.0)
+
+
+def test_missing_allowance_table_fails(tmp_path):
+    path = tmp_path / "params.toml"
+    path.write_text("[analysis.trial]\nrb = 300.0\nallowance = true\n")
+    with pytest.raises(analysis.AnalysisError, match="no \\[allowance\\] table"):
+        analysis.load_allowance(path)
+    with pytest.raises(analysis.AnalysisError, match="no \\[allowance\\] table"):
+        analysis.load_designs(path)
+
+
+@pytest.mark.parametrize("key", analysis.ALLOWANCE_KEYS)
+def test_missing_allowance_key_fails(tmp_path, key):
+    path = tmp_path / "params.toml"
+    path.write_text("\n".join(line for line in ALLOWANCE_TABLE.splitlines() if not line.startswith(f"{key} ")) + "\n")
+    with pytest.raises(analysis.AnalysisError, match=f"has no {key}"):
+        analysis.load_allowance(path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ('nodes = ["d", "gate"]', "nodes names gate"),
+    ('gates = ["m2", "m9"]', "gates names m9"),
+    ('plates = ["c2", "c9"]', "plates names c9"),
+    ('gate_resistance = {m2 = "five"}', "is no resistance"),
+    ('gate_resistance = {m2 = -5.0}', "is no resistance"),
+    ('node_capacitance = "60f"', "is no capacitance"),
+    ('gate_capacitance = 40.0', "is no capacitance"),
+])
+def test_garbled_allowance_fails(tmp_path, line, message):
+    key = line.split(" ")[0]
+    path = tmp_path / "params.toml"
+    path.write_text("\n".join(line if old.startswith(f"{key} ") else old for old in ALLOWANCE_TABLE.splitlines()) + "\n")
+    with pytest.raises(analysis.AnalysisError, match=message):
+        analysis.load_allowance(path)
+
+
+def test_design_cannot_change_an_unknown_allowance_key(tmp_path):
+    path = tmp_path / "params.toml"
+    path.write_text(ALLOWANCE_TABLE)
+    with pytest.raises(analysis.AnalysisError, match="changes wiring"):
+        analysis.load_allowance(path, {"wiring": 1.0})
+
+
+def test_plate_of_one_unit():
+    # One 27 um MIM unit, its Metal5 plate 0.6 um larger on every side
+    unit = 1.5e-15 * 27 ** 2 + 0.04e-15 * 4 * 27
+    plate = 7.136e-18 * 28.2 ** 2 + 27.527e-18 * 4 * 28.2
+    print(f"unit {unit * 1e12:.4f} pF, plate {plate * 1e15:.4f} fF, 9.9 pF carries {analysis.plate_capacitance(9.9e-12) * 1e15:.1f} fF")
+    assert analysis.plate_capacitance(unit) == pytest.approx(plate, rel=1e-9)
+    assert analysis.plate_capacitance(2 * unit) == pytest.approx(2 * plate, rel=1e-9)
+
+
+def test_bottom_plates_face_the_schematic_nets():
+    sys.path.insert(0, str(ROOT / "lna"))
+    import schematics
+    cells = {name: pins for name, _, pins in schematics.LNA["cells"]}
+    nodes = {"g2": "g2 plate", "d": "d"}
+    for capacitor in ("c2", "c3"):
+        bottom = cells[f"X{capacitor.upper()}"]["BOT1"]
+        print(f"{capacitor}: bottom plate on {bottom}, analysis on {analysis.BOTTOM_PLATES[capacitor]}")
+        assert nodes[bottom] == analysis.BOTTOM_PLATES[capacitor]
+
+
+# Summing node balance and headroom cases
+
+def test_summing_node_with_mp_must_balance(tmp_path):
+    design = next(design for design in analysis.load_designs() if design.name == WITH_ALLOWANCE)
+    wrong = analysis.dataclasses.replace(design, m4=analysis.dataclasses.replace(design.m4, current=design.m2.current + design.m3.current))
+    with pytest.raises(analysis.AnalysisError, match="less MP leave it"):
+        analysis.bias(wrong, "typical", tmp_path)
+
+
+def test_currents_scaled_apart_keep_the_balance():
+    design = next(design for design in analysis.load_designs() if design.name == WITH_ALLOWANCE)
+    moved = analysis.scaled(design, 1.15, 1.08, 0.85)
+    print(f"M2 {moved.m2.current * 1e3:.3f} mA, M3 {moved.m3.current * 1e3:.3f} mA, MP {moved.mp.current * 1e3:.3f} mA, M4 {moved.m4.current * 1e3:.3f} mA")
+    assert moved.m2.current == pytest.approx(1.15 * design.m2.current)
+    assert moved.mp.current == pytest.approx(0.85 * design.mp.current)
+    assert moved.m4.current == pytest.approx(moved.m2.current + moved.m3.current - moved.mp.current)
+    assert moved.vdd == 1.08
+
+
+@pytest.mark.parametrize("cases, expected", [
+    ({"NMOS +15%": {"m4": 40.0, "m1": 90.0}, "NMOS -15%": {"m4": 70.0, "m1": 80.0}}, "NMOS +15%"),
+    ({"NMOS +15%": {"m4": 70.0, "m1": 80.0}, "NMOS -15%": {"m4": 40.0, "m1": 90.0}}, "NMOS -15%"),
+    ({"NMOS +15%": {"m4": 70.0}, "NMOS -15%": "M4 does not reach 3 mA"}, "NMOS -15%"),
+    ({"NMOS +15%": "M4 does not reach 3 mA", "NMOS -15%": {"m4": 70.0}}, "NMOS +15%"),
+])
+def test_currents_scaled_apart_pick_the_worse_order(cases, expected):
+    name, headrooms = analysis.worst_case(cases)
+    print(name, headrooms, analysis.least_apart((name, headrooms)))
+    assert name == expected
+
+
+def test_no_budget_case_fails():
+    with pytest.raises(analysis.AnalysisError, match="no budget case"):
+        analysis.worst_case({})
+
+
+def test_missing_library_section_fails(tmp_path):
+    library = tmp_path / "cornerMOSlv.lib"
+    library.write_text(".LIB mos_tt\n.ENDL mos_tt\n.LIB mos_sf\n.ENDL mos_sf\n")
+    design = next(design for design in analysis.load_designs() if design.name == WITH_ALLOWANCE)
+    with pytest.raises(analysis.AnalysisError, match="no section mos_fs"):
+        analysis.section_headroom(design, tmp_path, library)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(analysis.AnalysisError, match="is missing"):
+        analysis.library_sections(tmp_path / "none.lib")
+
+
+def test_kit_holds_the_mixed_sections():
+    sections = analysis.library_sections()
+    print(sorted(sections))
+    assert {"mos_sf", "mos_fs"} <= {name.lower() for name in sections}
