@@ -12,7 +12,7 @@ XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC_sg13g2)
 
 PHONY_BENCHES := $(addprefix benches-,$(KITS))
 
-.PHONY: all build benches $(PHONY_BENCHES) lna test pytest lvs-klayout rules signoff signoff-schematic signoff-allowance configs clean
+.PHONY: all build benches $(PHONY_BENCHES) lna test pytest lvs-klayout rules signoff signoff-schematic signoff-allowance crossings configs clean
 
 all: build
 
@@ -98,7 +98,11 @@ signoff-schematic: build
 
 # Hold the LNA's rows on the schematic with the wiring allowance, into build/signoff/lna_allowance
 signoff-allowance: build
-	signoff run signoff/lna.toml -D drawn= -D allowance=_allowance
+	signoff run signoff/lna_allowance.toml -D drawn= -D allowance=_allowance
+
+# Run the shortest benches on the schematic with the wiring allowance at the crossed corners, outside CI
+crossings: build
+	for bench in sparam noise headroom; do signoff sim signoff/lna_crossings.toml $$bench --samples 0 || exit 1; done
 
 configs:
 	@echo $(CONFIGS)

@@ -245,7 +245,7 @@ The bias and the buffer were drawn before they were reviewed, since the specific
      - high
      - Replicas of several fingers at the same current density.
      - The rows ``nf_mismatch`` and ``gain_mismatch``, 30 samples at typical.
-     - partly fixed. Every replica now has two fingers, which the current budget allows. Over 30 samples at typical the gain is at least 16.54 dB. The crossed corner with mismatch is part of the crossing study.
+     - partly fixed, and partly undone by the complementary path. The replicas of M1 and M3 have two fingers. The replicas of M2 and MP have one finger each, since two would add 0.24 and 0.4 mA to a supply current that already sits at its target, and finding 54 gives what that costs M4. Over 30 samples at typical on the schematic with the allowance the gain and noise figure rows hold. The crossed corner with mismatch is part of the crossing study.
    * - 27
      - Below about 0.98 V at -40 °C and slow transistors the start-up device stayed on and sank more current than the reference, raising the supply current to 10.5 mA.
      - medium
@@ -413,22 +413,86 @@ These are findings 17 to 20 of the Design review of the Hebrix plan, section Rev
      - high
      - The sizes are not drawn until the hand analysis shows the target at fast_hot. The levers left are the shares of R1 and RB and the size of M3, since S11 blocks any widening of M2 or MP.
      - The noise shares of ``lna/analysis.py`` at fast_hot against the transistor-level deck of ``tests/test_lna_analysis.py``, and ``make signoff-allowance`` at seven corners once MP is drawn.
-     - open. ``mp_proposed`` in the hand analysis note meets 4.30 dB in the analysis, and the deck reads it at 4.39 dB. The analysis leaves out the induced gate noise of M2 and MP.
+     - fixed on the schematic. The drawn design reads 4.28 dB at fast_hot in ``make signoff-allowance``, with MP at 8 um fingers and M2 at 24. ``mp_proposed`` had read 4.39 dB in the deck, since the analysis leaves out the induced gate noise of M2 and MP.
    * - 47
      - The MIM bottom plate alone passes the 40 fF gate budget, and it appears at IN through the coupling capacitor against a small S11 margin.
      - medium
      - The gate budget counts wiring only. Each coupling capacitor's plate is an element of the allowance, taken from its drawn area and perimeter, and counts in the input capacitance.
      - ``tests/test_allowance.py``, which compares C2's plate with a hand figure from the drawn units, and S11 with the allowance at slow_hot.
-     - fixed for C2 and C3. The allowance carries 79.6 fF at g2 and 14.0 fF at d, and S11 with the allowance reads -9.90 dB at slow_hot on the first topology. CP joins when it is drawn.
+     - fixed. The allowance carries C2's plate of 32.9 fF at g2, CP's of 16.4 fF at gp and C3's of 11.0 fF at d, and S11 with the allowance reads -10.28 dB at typical_hot.
    * - 48
      - M4's current is the difference of the NMOS and PMOS currents, so an MP bias that follows the supply or the process apart from M2 and M3 takes M4 out of saturation at 1.08 V and in the mixed sections.
      - high
      - The PMOS replica is cascoded so that its drain sits on a copy of the summing node. Headroom is budgeted with the NMOS and PMOS currents 15 % apart, at 1.08 V and in the mos_sf and mos_fs sections.
      - The headroom cases of ``lna/analysis.py``, and the ``headroom`` bench in mos_sf and mos_fs at 125 °C and 1.08 V on the schematic with the allowance once MP is drawn.
-     - open. No complementary design of the study keeps M4 in saturation with the currents 15 % apart, and ``mp_proposed`` loses M4's headroom at 1.08 V at the hot corners.
+     - partly fixed. The bias loop holds MP to about ten times its replica at every corner and supply. In mos_sf and mos_fs at 125 °C and 1.08 V M4 keeps 107.5 and 184.8 mV with slow passives and 36.7 and 113.4 mV with fast passives, from ``make crossings``. The mos_sf case with fast passives is listed under ``hebrix:lna:crossings_schematic``, and mismatch under ``hebrix:lna:m4_mismatch``.
    * - 49
      - The halved common-source width fault can't halve an odd finger count of MP, since the kit module refuses half a finger.
      - low
      - MP has an even finger count, and the patch halves M2 and MP together.
      - A test that the patched netlist holds exactly half of M2's and MP's fingers.
-     - open, MP is not drawn. Every MP of the study has an even finger count.
+     - fixed. MP has 10 fingers and M2 24, and the test finds 5 and 12 in the patched netlist.
+
+Review of the drawn complementary path
+--------------------------------------
+
+One reviewer who had no part in the change got the plan, the specification table and the schematic netlists with and without the allowance, with MP at 5 um fingers. The reviewer ran them with the kit's models at the seven corners at 1.08, 1.2 and 1.32 V, at the crossed corners, over 20 mismatch seeds, from the dead state and with the loop of MP's bias broken. MP's current stayed within 9.55 to 9.96 times the replica's, the bias loop kept 87° or more of phase margin and settled a step in 9.2 ns, every bias node came up from 1 us and 100 us ramps and a 1 ns step, and K stayed above 330 with the buffer. The findings below are those that failed. The figures in the Status column are from ``make signoff-allowance`` and ``make crossings`` on the drawn design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 50
+     - MP needs about 1 V of gate drive at 100 uA/um, so its bias sits 40 to 140 mV above VSS. The cascode of the replica leaves saturation at typical and 1.08 V (-74 mV) and at slow_hot (-135 mV), and at slow_hot and 1.08 V xp lies 122 mV below the summing node and M4's current rises 12.6 %.
+     - high
+     - MP and its replica at 8 um fingers, which lowers the gate drive, and the follower at one 4/0.5 um finger, which lifts the cascode's drain further above xp.
+     - The ``headroom`` bench prints the cascode, sink, follower and follower sink of MP's bias beside M1 to M4 and MP.
+     - fixed. At 1.08 to 1.32 V at the seven corners the cascode keeps at least 69 mV and the sink 52 mV. The follower's sink leaves saturation at the hot corners at 1.08 V, down to -140 mV at slow_hot, which lowers the follower's current only.
+   * - 51
+     - Slow transistors with fast passives at 125 °C leave M4 -1 mV at 1.2 V and -120 mV at 1.08 V, with the gain at 13.16 dB against 14 dB.
+     - high
+     - Fixed at 1.2 V by finding 50. The currents follow the reference, which rises about 30 % at this corner.
+     - ``make crossings``, corners slow_hot_fast_passives and slow_hot_fast_passives_low_supply.
+     - partly fixed. At 1.2 V M4 keeps 92.8 mV and the gain is 16.95 dB, but the supply current of 13.05 mA misses the 12 mA row. At 1.08 V M4 is 11.9 mV out of saturation, with 15.99 dB of gain and 12.09 mA. Both are listed under ``hebrix:lna:crossings_schematic``.
+   * - 52
+     - The supply current at the same crossing is 12.77 mA against 12 mA, and 12.65 mA in mos_sf with fast passives.
+     - medium
+     - As finding 51.
+     - ``make crossings``.
+     - open, 13.05 and 12.19 mA, under ``hebrix:lna:crossings_schematic``.
+   * - 53
+     - The crossing configuration ran mos_sf and mos_fs with slow passives only, where M4 has its widest margin.
+     - medium
+     - Both mixed sections run with fast passives too.
+     - ``signoff/lna_crossings.toml``, corners sf_hot_low_supply_fast_passives and fs_hot_low_supply_fast_passives.
+     - fixed in the study. mos_sf with fast passives at 125 °C and 1.08 V leaves M4 36.7 mV, listed under ``hebrix:lna:crossings_schematic``.
+   * - 54
+     - Over 20 seeds M4's current varies by 11.5 % at one sigma, through the one-finger replicas of M2 and MP, down to 49 mV of headroom at typical and -72 mV at slow_hot, both at 1.08 V.
+     - medium
+     - More replica area, which costs the current of the bias. Not done, since the supply current already sits at its target.
+     - No run yet. ``signoff/lna.toml`` samples the gain and the noise figure only.
+     - open, under ``hebrix:lna:m4_mismatch``.
+   * - 55
+     - S11 reads -10.45 dB at slow_hot against the -10.5 dB target.
+     - low
+     - The attempts of finding 50 traded S11 against the noise figure.
+     - ``make signoff-allowance``.
+     - open. -10.28 dB at typical_hot against the target, -10 dB row met, under ``hebrix:lna:allowance_targets``.
+   * - 56
+     - Supply ripple reaches OUT with 4.6 dB of gain at typical, about 5 dB more than with MP on a quiet supply.
+     - low
+     - Decoupling beside MP, in the floorplan.
+     - None. The specification has no supply rejection row.
+     - open.
+   * - 57
+     - The cascode of M2's replica keeps only 40 mV at fast_hot and 1.32 V.
+     - low
+     - Printed by the ``headroom`` bench with the replicas' cascodes.
+     - The ``headroom`` bench.
+     - open, watched by the printed figure.

@@ -6,7 +6,7 @@ The LNA
 Design
 ------
 
-M1 is a common-gate stage that matches the input together with RB. M2 senses the input as a common-source device, and M3 turns the common-gate output at node D into a current. Both drain into the summing node, where the noise of M1 cancels and the signal adds. The cascode M4 carries the sum to OUT and keeps the Miller capacitance of M2 small. R2 is the load.
+M1 is a common-gate stage that matches the input together with RB. M2 senses the input as an NMOS common-source device, MP as a PMOS common-source device beside it, each through its own MIM capacitor, C2 and CP. M3 turns the common-gate output at node D into a current. M2, MP and M3 drain into the summing node, where the noise of M1 cancels and the signal adds. The cascode M4 carries the sum to OUT and keeps the Miller capacitance of M2 and MP small. R2 is the load. MP supplies most of M2's current from VDD, so M4 and R2 carry only M2's and M3's current less MP's, and R2 can be about twice as large for the same drop.
 
 .. list-table::
    :header-rows: 1
@@ -18,45 +18,49 @@ M1 is a common-gate stage that matches the input together with RB. M2 senses the
    * - M1
      - ``lna_m1``
      - 28 fingers of 5 x 0.13 um
-     - 1.3 mA
+     - 1.04 mA
    * - RB
      - ``lna_rb``
-     - rppd, 300 ohm
+     - rppd, 275 ohm
      -
    * - R1
      - ``lna_r1``
-     - rppd, 310 ohm
+     - rppd, 375 ohm
      -
    * - M2
      - ``lna_m2``
-     - 46 fingers of 4.75 x 0.13 um
-     - 4.5 mA
+     - 24 fingers of 4.75 x 0.13 um
+     - 5.95 mA
+   * - MP
+     - ``lna_mp``
+     - PMOS, 10 fingers of 8 x 0.13 um
+     - 5.27 mA
    * - M3
      - ``lna_m3``
-     - 14 fingers of 5 x 0.13 um
-     - 1.3 mA
+     - 16 fingers of 5 x 0.13 um
+     - 1.81 mA
    * - M4
      - ``lna_m4``
-     - 64 fingers of 5 x 0.13 um
-     - 5.8 mA
+     - 56 fingers of 10 x 0.13 um
+     - 2.48 mA
    * - R2
      - ``lna_r2``
-     - rppd, two units in parallel, 95.7 ohm
+     - rppd, two units in parallel, 165 ohm
      -
-   * - C2, C3
-     - ``lna_c2``, ``lna_c3``
-     - cap_cmim, 9.9 pF and 1.95 pF
+   * - C2, CP, C3
+     - ``lna_c2``, ``lna_cp``, ``lna_c3``
+     - cap_cmim, 4.0, 2.0 and 1.45 pF
      -
-   * - RG2, RG3
-     - ``lna_rg2``, ``lna_rg3``
+   * - RG2, RGP, RG3
+     - ``lna_rg2``, ``lna_rgp``, ``lna_rg3``
      - rppd, 30 kohm
      -
 
 The currents are the drain currents that the ``headroom`` bench prints at typical, which the LNA-on-the-schematic table in ``doc/`` lists at every corner. The sink's current of the buffer is in the same table.
 
-M3 is sized for the least noise figure, not for exact cancellation. In the hand analysis its gm3·R1 is 2.0 times gm2·(Rs ∥ RB) at fast_hot and 2.1 times at typical, which lifts the combined transconductance at the summing node. M1's noise is then only partly cancelled, but M2's share of the noise falls.
+M3 is sized for the least noise figure, not for exact cancellation. It lifts the combined transconductance at the summing node, so M1's noise is only partly cancelled, but the shares of M2 and MP fall.
 
-This first topology meets every row on the schematic, but it does not carry the margins that the hand analysis aimed at into extraction. In the run of ``make signoff-schematic`` on commit 6b9032a, whose figures the LNA-on-the-schematic table in ``doc/`` holds, the gain at fast_hot is 0.73 dB above its row and the noise figure 0.38 dB below it. S11 is 0.42 dB inside its row at slow_hot, and IIP3 is 0.64 dB above its row there. R2 sets the trade between gain and IIP3, because the output swing meets M4's headroom first at slow_hot. The hand analysis note in ``doc/`` gives the study behind this sizing.
+The design is sized on the schematic with the wiring allowance described below. With it, ``make signoff-allowance`` reads at least 16.00 dB of gain, at most 4.28 dB of noise figure and at least -10.28 dB of S11 over the seven corners, and IIP3 of at least -7.33 dBm. The hand analysis note in ``doc/`` gives the study behind this sizing and the attempts that led to it.
 
 Bias
 ----
@@ -64,6 +68,8 @@ Bias
 A self-biased reference sets every current to the gate-source voltage of ref_n1 over the rppd resistor RREF, about 50 uA. The currents therefore go as 1/R of the rppd resistors, and the drops across RB, R1 and R2, which set IN, D and OUT, hold over the resistor corners. ref_n1 sits near its zero-temperature-coefficient point, so the current moves by only a few percent from -40 to 125 °C. A constant gm would raise the currents at 125 °C and pull OUT into M4, and a constant current would move every node with the ±10 % of the resistor corners.
 
 PMOS mirror outputs carry the reference current into a replica of each main device at the main device's current density. M1's replica sits on a replica of RB and gives VB1. The replicas of M2 and M3 sit under replicas of the cascode, so that their drains see the summing node's voltage, and they reach the gates of M2 and M3 through RG2 and RG3. M4's bias device sits on RSUM and sets the summing node near 0.3 V. The PMOS mirrors are not cascoded, because VB1 is only about 0.25 V below VDD.
+
+MP's gate bias follows the same law. A PMOS replica of one finger, at MP's current density, takes the sink current of n_vbp, a mirror of ref_n1, less the current of p_vbp. The NMOS cascode mp_cascode, whose gate is at VB4 like M4's, holds the replica's drain on a copy of the summing node, so the replica sees MP's drain-source voltage. Its own drain yp lies above the replica's gate, and the follower vbp_follower shifts it down to the gate. The loop's pole sits at yp, which decap_yp decouples to VDD. MP's current is then about ten times the replica's at every corner and at 1.08 and 1.32 V. n_vbp has 13 fingers where the ratio alone asks for 11, because it carries about 10 % less per finger than ref_n1 at its lower drain voltage.
 
 The reference also has a stable state at zero current. The start-up device pulls the PMOS gate node down while the reference is dead and turns off once RREF carries current. The ``startup`` bench starts from that dead state.
 
@@ -155,37 +161,37 @@ The layout keeps the wiring of the signal path short and wide.
 After extraction
 ----------------
 
-``signoff run signoff/lna.toml`` signs off the extracted layouts of both blocks with parasitics rc, at all seven corners and over the 30 mismatch samples. Both blocks pass DRC, LVS and extraction. The layouts meet S11, IIP3, the supply current, stability, start-up, the buffer's rows, the cancellation row and the headroom of M1 to M3. They miss the gain, the noise figure, both mismatch rows and M4's headroom, which ``signoff/pending`` lists with their best figures. The LNA-after-extraction table in ``doc/`` holds every figure, and ``make signoff-schematic`` gives the schematic column beside it. That run holds the rows on the schematic and reads no layout, so it is no sign-off.
+``signoff run signoff/lna.toml`` signs off the extracted layouts of both blocks with parasitics rc, at all seven corners and over the 30 mismatch samples. Both blocks pass DRC, LVS and extraction. The row layouts with MP meet IIP3, the supply current, stability, start-up, the buffer's rows, the cancellation row and the headroom of M1 to M4 and MP. They miss the gain, the noise figure, S11 and both mismatch rows, which ``signoff/pending`` lists with their best figures. The layout is not yet drawn to the wiring budget, and its wiring costs more than the allowance. The LNA-after-extraction table in ``doc/`` holds every figure, and ``make signoff-allowance`` gives the schematic column beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Schematic
+     - Schematic with the allowance
      - Layouts
    * - ``gain``
      - at least 14 dB
-     - 14.73 dB at fast_hot
-     - 10.34 dB at fast_hot
+     - 16.00 dB at typical_hot
+     - 11.70 dB at typical_hot
    * - ``nf``
      - at most 4.5 dB
-     - 4.12 dB at fast_hot
-     - 7.18 dB at fast_hot
+     - 4.28 dB at fast_hot
+     - 6.47 dB at fast_hot
    * - ``s11``
      - at most -10 dB
-     - -10.42 dB at slow_hot
-     - -10.30 dB at slow_hot
+     - -10.28 dB at typical_hot
+     - -9.65 dB at slow_hot
    * - ``iip3``
      - at least -8 dBm
-     - -7.36 dBm at slow_hot
-     - -7.52 dBm at slow_hot
+     - -7.33 dBm at slow_cold
+     - -7.72 dBm at slow_cold
    * - ``headroom_m4``
      - at least 50 mV
-     - 72.2 mV at slow_hot
-     - 43.5 mV at slow_hot
+     - 169.0 mV at slow_hot
+     - 157.2 mV at slow_hot
 
-The schematic column comes from the run on commit 6b9032a, whose schematic is the one of commit 8b74df1, and the layout column from the run on the layouts of commit 8b74df1.
+Both columns come from the runs on the design of commit COMMIT.
 
 To find which parasitic moves a figure, run ``python lna/parasitics.py RUN FIGURE NET ...`` on a run folder of signoff, such as ``build/signoff/lna/spec/noise/typical``. It reruns the folder's deck with the wiring resistors of one net scaled by 1e-3, or with the net's wiring capacitors left out, one net at a time, and prints each shift. A capacitor between two listed nets counts for both. The table gives the shifts at typical on the layouts of commit 8b74df1, where the gain falls from 16.75 to 12.02 dB and the noise figure rises from 3.08 to 5.85 dB.
 
@@ -237,7 +243,7 @@ The noise figure's shift is the wiring's, since the netlist without wiring reads
 Wiring allowance
 ----------------
 
-The schematic can carry the wiring that a compact layout adds, so that you can size the design against it before you draw. ``make signoff-allowance`` runs ``signoff run signoff/lna.toml -D drawn= -D allowance=_allowance`` and leaves its report in ``build/signoff/lna_allowance/``. ``lna/allowance.py``, which ``make lna`` runs, writes the netlist ``build/lna/spice/lna_allowance.spice`` from the ``[allowance]`` table of ``lna/params.toml``. The run on the layouts carries no allowance.
+The schematic can carry the wiring that a compact layout adds, so that you can size the design against it before you draw. ``make signoff-allowance`` runs ``signoff run signoff/lna_allowance.toml -D drawn= -D allowance=_allowance`` and leaves its report in ``build/signoff/lna_allowance/``. That configuration holds the rows of ``signoff/lna.toml``, and its own rows of ``signoff/pending`` keep the layout's items open, since the run has no layout. Each row's item on the schematic, such as ``gain/schematic``, is judged in full. ``lna/allowance.py``, which ``make lna`` runs, writes the netlist ``build/lna/spice/lna_allowance.spice`` from the ``[allowance]`` table of ``lna/params.toml``. The run on the layouts carries no allowance.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +264,9 @@ The schematic can carry the wiring that a compact layout adds, so that you can s
      - the bottom-plate net of C2, CP and C3
      - the Metal5 area and perimeter of the drawn plates with the extraction's coefficients
 
-For the first topology the plates come to 79.6 fF for C2 at g2 and 14.0 fF for C3 at d. With the allowance, ``make signoff-allowance`` on commit b3b45d6 reads the gain at 13.25 dB at fast_hot, the noise figure at 4.54 dB at fast_hot, S11 at -9.90 dB at slow_hot and IIP3 at -6.56 dBm at slow_hot. C2's plate reaches IN through C2, so S11 loses about 0.5 dB.
+The plates come to 32.9 fF for C2 at g2, 16.4 fF for CP at gp and 11.0 fF for C3 at d. The first topology without MP read 13.25 dB of gain at fast_hot with the allowance, under its 14 dB row, which is why MP was added.
+
+``make crossings`` runs the ``sparam``, ``noise`` and ``headroom`` benches with the allowance at the crossed corners of ``signoff/lna_crossings.toml``, outside CI. Slow transistors with fast passives at 125 °C draw 13.05 mA at 1.2 V and leave M4 out of saturation at 1.08 V, and mos_sf with fast passives at 125 °C and 1.08 V leaves M4 36.7 mV. ``signoff/pending`` lists these cases with their figures.
 
 Benches and rows
 ----------------
@@ -278,7 +286,7 @@ Benches and rows
      - ``.noise`` at OUT and at the buffer's port, the source held at 290 K
      - ``nf_db``, ``nf_band_db``, ``nf_chain_db``
    * - ``two_tone``
-     - two transients with tones at 1.000 and 1.010 GHz, at -40 and -35 dBm available per tone, each written for ``benches/lna/two_tone_post.py``
+     - two transients with tones at 1.000 and 1.010 GHz, at -45 and -40 dBm available per tone, each written for ``benches/lna/two_tone_post.py``
      - ``iip3_dbm`` at OUT, ``iip3_chain_dbm`` at the port, ``iip3_deembedded_dbm`` with the buffer removed by the cascade formula, and the slopes
    * - ``cancel_off``
      - ``benches/lna/cancel_off.py``, the ``noise`` bench on a copy of the netlist with 1 nF from M3's gate to VSS
@@ -288,10 +296,10 @@ Benches and rows
      - ``startup_ratio``
    * - ``headroom``, ``buffer_headroom``
      - ``benches/headroom.py`` on the netlist that signoff simulates, with the descriptions in ``benches/lna/``
-     - ``headroom_M1_mv`` to ``headroom_M4_mv``, ``headroom_sink_mv``
+     - ``headroom_M1_mv`` to ``headroom_M4_mv``, ``headroom_MP_mv``, the headroom of the replicas' cascodes and of MP's bias devices, each device's drain current, ``headroom_sink_mv``
 
-The ``sparam``, ``noise`` and ``two_tone`` benches carry 100 fF at IN for the input pad and its ESD protection. The two-tone post script takes the FFT of a coherent 100 ns window without a window function, and it fails unless the worse third-order product grows by 3 ± 0.3 dB for each dB of input between the two levels. Besides the locked rows, ``signoff/lna.toml`` holds the project's rows for the headroom of M1 to M4, the start-up, the noise figure with the cancellation defeated, and the buffer's gain and sink headroom, each with its reason.
+The ``sparam``, ``noise`` and ``two_tone`` benches carry 100 fF at IN for the input pad and its ESD protection. The two-tone post script takes the FFT of a coherent 100 ns window without a window function, and it fails unless the worse third-order product grows by 3 ± 0.3 dB for each dB of input between the two levels. Besides the locked rows, ``signoff/lna.toml`` holds the project's rows for the headroom of M1 to M4 and MP, the start-up, the noise figure with the cancellation defeated, and the buffer's gain and sink headroom, each with its reason.
 
-Two planted faults guard the benches. ``tests/faults/no_startup.patch`` removes the start-up device, and the ``startup`` row catches it. ``tests/faults/halved_cs_width.patch`` halves the fingers of M2 and leaves its replica alone, and the ``nf`` row catches it at the hot corners.
+Two planted faults guard the benches. ``tests/faults/no_startup.patch`` removes the start-up device, and the ``startup`` row catches it. ``tests/faults/halved_cs_width.patch`` halves the fingers of M2 and MP and leaves their replicas alone, and the ``nf`` row catches it at the hot corners.
 
 The figures of every row at every corner are in the LNA-after-extraction and LNA-on-the-schematic tables in ``doc/``, written by ``python lna/corner_table.py`` after a run. Rows and targets not met are listed in ``signoff/pending``.

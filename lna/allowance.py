@@ -266,12 +266,12 @@ def build(netlist, params=cells.PARAMS):
     except ValueError as error:
         raise AllowanceError(str(error)) from None
 
-    # Report each element and each role not drawn yet
+    # Refuse a role that the block does not hold, then report each element
+    if missing:
+        raise AllowanceError(f"the [allowance] table names {', '.join(missing)}, which {BLOCK} does not hold")
     for name, first, second, value, description in found:
         unit = ("ohm", 1) if name.startswith("R") else ("fF", 1e15)
         print(f"allowance: {name} {first} {second} {value * unit[1]:.4g} {unit[0]}, {description}")
-    for role in missing:
-        print(f"allowance: nothing added for {role}, which {BLOCK} does not hold yet")
 
     path = netlist.with_name(f"{netlist.stem}_allowance.spice")
     path.write_text(block.write(found, f"* {BLOCK} with the wiring allowance, written by lna/allowance.py from {netlist.name} "

@@ -106,6 +106,12 @@ def device_deck(device, corner, gate, drain, source, vdd):
     ])
 
 
+def drain_current(device, corner, gate, drain, folder, vdd=1.2):
+    """The drain current of an NMOS with its source at VSS and its gate and drain held at the given voltages."""
+    deck = device_deck(device, corner, gate, drain, 0.0, vdd) + "\n.control\nop\nprint i(vd)\n.endc\n.end\n"
+    return -ngspice(deck, folder, ["i(vd)"]).figures["i(vd)"]
+
+
 def operating_point(device, corner, drain, source, vdd, folder, role=None):
     """The small-signal values of a device at its drain current, with its drain and source held at the given voltages."""
     sign = -1.0 if device.kind == "pmos" else 1.0
@@ -183,11 +189,14 @@ class Bias:
     branches: float
     cascode: Device
     rsum: float
+    mp_sink: Device = None
+    mp_cascode_ratio: float = 0.0
+    mp_replica: Device = None
 
 
 # Nodes of the nodal matrix that the allowance names, each common-source gate's plate side and gate side, and the node
-# that holds each coupling capacitor's bottom plate. lna/schematics.py puts C2's bottom plate on M2's gate and C3's on D.
-# CP, not yet drawn, faces MP's gate as C2 faces M2's.
+# that holds each coupling capacitor's bottom plate. lna/schematics.py puts the bottom plates of C2 and CP on the gates of
+# M2 and MP, and C3's on D.
 ALLOWANCE_NODES = {"in": "in", "d": "d", "g3": "g3 plate", "sum": "sum", "out": "out"}
 GATES = {"m2": ("g2 plate", "g2"), "mp": ("gp plate", "gp"), "m3": ("g3 plate", "g3")}
 BOTTOM_PLATES = {"c2": "g2 plate", "cp": "gp plate", "c3": "d"}
@@ -508,11 +517,19 @@ def at_corner(design, corner, folder):
     for _ in range(4):
         cascode = operating_point(dataclasses.replace(design.bias.cascode, current=branch), corner, vb4, branch * rsum, design.vdd, folder)
         vb4 = branch * rsum + cascode["vgs"]
-    return dataclasses.replace(moved, vb4=vb4)
+    if design.bias.mp_sink is None:
+        return dataclasses.replace(moved, vb4=vb4)
+
+    # Take MP's current from its sink, at ref_n1's gate voltage and with its drain on the copy of the summing node
+    sink = drain_current(design.bias.mp_sink, corner, current * design.bias.rref * passive_scale(corner), branch * rsum, folder)
+    ratio = moved.mp.w * moved.mp.fingers / (design.bias.mp_replica.w * design.bias.mp_replica.fingers)
+    mp = dataclasses.replace(moved.mp, current=(sink - design.bias.mp_cascode_ratio * current) * ratio)
+    m4 = dataclasses.replace(moved.m4, current=moved.m2.current + moved.m3.current - mp.current)
+    return dataclasses.replace(moved, vb4=vb4, mp=mp, m4=m4)
 
 
 # Available power per tone of the two-tone bench's upper level, over whose swing the output stage is fitted
-TWO_TONE_DBM = -35.0
+TWO_TONE_DBM = -40.0
 
 
 def output_coefficients(design, points, resistors, corner, folder, span):
@@ -686,7 +703,7 @@ def buffer_load(cells, folder, corner="typical", vdd=1.2):
 
 
 def drawn_design(path=PARAMS):
-    """The LNA as lna/params.toml draws it, each current set by the reference and the mirror ratios at typical."""
+    """The LNA as lna/params.toml draws it with the wiring allowance, each current set by the reference and the mirror ratios at typical."""
     text = tomllib.loads(Path(path).read_text())
     cells, buffer = text.get("lna"), text.get("lna_buffer")
     if not cells or not buffer:
@@ -699,25 +716,40 @@ def drawn_design(path=PARAMS):
     def width(role):
         return cells[role]["w"] * cells[role]["fingers"]
 
+    def ratio_of(role, unit_role):
+        if (cells[role]["w"], cells[role]["l"]) != (cells[unit_role]["w"], cells[unit_role]["l"]):
+            raise AnalysisError(f"{role} differs from {unit_role} in finger width or length, so its ratio is not a finger count")
+        return width(role) / width(unit_role)
+
     # Carry the reference current through each mirror output into its replica
-    unit = width("ref_p2")
-    for role in ("ref_p1", "p_vb1", "p_vb2", "p_vb3", "p_vb4"):
-        if (cells[role]["w"], cells[role]["l"]) != (cells["ref_p2"]["w"], cells["ref_p2"]["l"]):
-            raise AnalysisError(f"{role} differs from ref_p2 in finger width or length, so its ratio is not a finger count")
+    outputs = ("p_vb1", "p_vb2", "p_vb3", "p_vb4", "p_vbp")
+    ratio = {role: ratio_of(role, "ref_p2") for role in ("ref_p1", *outputs)}
     rref = resistance(cells["rref"])
     with tempfile.TemporaryDirectory() as scratch:
         reference = Bias(device("ref_n1"), rref, 1e-6 * 50, 0.0, device("m4_bias"), 0.0)
         current = reference_current(reference, "typical", Path(scratch))
         load = buffer_load(buffer, Path(scratch))
-    branch = {role: current * width(role) / unit for role in ("p_vb1", "p_vb2", "p_vb3", "p_vb4")}
+    branch = {role: current * ratio[role] for role in outputs}
     i1 = branch["p_vb1"] * width("m1") / width("m1_replica")
     i2 = branch["p_vb2"] * width("m2") / width("m2_replica")
     i3 = branch["p_vb3"] * width("m3") / width("m3_replica")
-    bias = Bias(device("ref_n1"), rref, current, 1.0 + width("ref_p1") / unit + sum(branch.values()) / current,
-                device("m4_bias", branch["p_vb4"]), resistance(cells["rsum"]))
-    return Design(name="lna", m1=device("m1", i1), m2=device("m2", i2), m3=device("m3", i3), m4=device("m4", i2 + i3),
-                  rb=resistance(cells["rb"]), r1=resistance(cells["r1"]), r2=resistance(cells["r2"]),
-                  c2=capacitance(cells["c2"]), c3=capacitance(cells["c3"]), gate_resistor=resistance(cells["rg2"]), load=load, bias=bias)
+
+    # Take MP's replica current as the sink's current less the cascode's from p_vbp
+    if resistance(cells["rgp"]) != resistance(cells["rg2"]):
+        raise AnalysisError("RGP and RG2 differ, and the analysis takes one gate resistor for both")
+    ratio_of("n_vbp", "ref_n1")
+    follower = current * ratio_of("vbp_sink", "ref_n1")
+    bias = Bias(device("ref_n1"), rref, current, 0.0, device("m4_bias", branch["p_vb4"]), resistance(cells["rsum"]),
+                device("n_vbp"), ratio["p_vbp"], device("mp_replica"))
+    with tempfile.TemporaryDirectory() as scratch:
+        sink = drain_current(bias.mp_sink, "typical", current * rref, branch["p_vb4"] * bias.rsum, Path(scratch))
+    ip = (sink - branch["p_vbp"]) * width("mp") / width("mp_replica")
+    branches = 1.0 + ratio["ref_p1"] + (sum(branch.values()) - branch["p_vbp"] + sink + follower) / current
+    bias = dataclasses.replace(bias, branches=branches)
+    return Design(name="lna", m1=device("m1", i1), m2=device("m2", i2), m3=device("m3", i3), m4=device("m4", i2 + i3 - ip),
+                  mp=device("mp", ip), rb=resistance(cells["rb"]), r1=resistance(cells["r1"]), r2=resistance(cells["r2"]),
+                  c2=capacitance(cells["c2"]), c3=capacitance(cells["c3"]), cp=capacitance(cells["cp"]),
+                  gate_resistor=resistance(cells["rg2"]), load=load, bias=bias, allowance=load_allowance(path))
 
 
 def halved(design):
@@ -747,7 +779,7 @@ The small-signal circuit of the core, with MP where a design has it, is then sol
 
 The headroom is the drain-source voltage less the saturation voltage of M1 to M4 and MP, and the tables give the least of them with its device. It is taken at the currents given, at 1.25 times every current, with the NMOS currents 15 % up and MP's 15 % down and the other way round, the same about 1.25 times the currents, and at a supply of 1.08 V. For the two orders the tables show the worse and name it. In every case M4 carries the current of M2 and M3 less that of MP, and the analysis refuses a design whose M4 is given anything else. A case in which a device can't carry its current says so in its cell. Below each design a second small table gives the headroom in the kit's mos_sf and mos_fs sections at 125 °C and 1.08 V, with the resistors at their high corner, which gives the largest drops when the currents are held.
 
-IIP3 comes from two parts, combined by the cascade formula with the worse phase. The first is the third-order current of M2, MP and M3, each fitted to the kit model's drain current over 60 mV of gate voltage either side of its bias and weighted by the gate swing that the nodal solution gives it at 1 GHz. The second is the output stage, M4 from VB4 into R2 with M2, M3 and MP at their bias gate voltages, swept over the peak current of two tones at -35 dBm available power each, the upper level of the ``two_tone`` bench. Where OUT swings into M4's headroom, the summing node falls and takes the current of M2 and M3 with it, and this part falls.
+IIP3 comes from two parts, combined by the cascade formula with the worse phase. The first is the third-order current of M2, MP and M3, each fitted to the kit model's drain current over 60 mV of gate voltage either side of its bias and weighted by the gate swing that the nodal solution gives it at 1 GHz. The second is the output stage, M4 from VB4 into R2 with M2, M3 and MP at their bias gate voltages, swept over the peak current of two tones at -40 dBm available power each, the upper level of the ``two_tone`` bench. Where OUT swings into M4's headroom, the summing node falls and takes the current of M2 and M3 with it, and this part falls.
 
 The buffer is added by the Friis sum at 1 GHz. The LNA's available gain is taken from the Thevenin source that OUT presents without the buffer, and the buffer's noise figure from an ngspice noise run of ``lna_buffer`` fed from a resistor equal to the real part of that source's impedance at 290 K.
 
@@ -789,7 +821,7 @@ The drawn design takes one bias law for every device. Every current is the gate-
 The first topology
 ------------------
 
-The first topology has no MP. Its first sizing, ``first_sizing`` below, reads 13.28 dB at fast_hot against the 14 dB row, with the noise figure at 4.33 dB against 4.5 dB. Its gain is set by R2, which the DC drop of M2's and M3's current across it limits. The drawn design, ``lna``, keeps this topology with RB at 300 ohm, R1 at 310 ohm, M1 of 28 fingers and M3 above the cancellation condition gm3·R1 = gm2·(Rs ∥ RB), which lifts the transconductance at the summing node and cuts M2's share of the noise. It meets every row on the schematic without the allowance, but in the LNA on the schematic note its gain at fast_hot is only 0.73 dB above the row and its noise figure 0.38 dB below it. The input carries about 0.8 pF, and every finger more on M2 or M1 moves S11 at slow_hot past its row.
+The first topology has no MP. Its first sizing, ``first_sizing`` below, reads 13.28 dB at fast_hot against the 14 dB row, with the noise figure at 4.33 dB against 4.5 dB. Its gain is set by R2, which the DC drop of M2's and M3's current across it limits. The design drawn before MP kept this topology with RB at 300 ohm, R1 at 310 ohm, M1 of 28 fingers and M3 above the cancellation condition gm3·R1 = gm2·(Rs ∥ RB), which lifts the transconductance at the summing node and cuts M2's share of the noise. It met every row on the schematic without the allowance, but its gain at fast_hot was only 0.73 dB above the row and its noise figure 0.38 dB below it, and with the allowance it missed the gain row.
 
 The complementary path
 ----------------------
@@ -853,22 +885,31 @@ The current leaves 2.5 mA of the 11 mA for the reference, the replicas and MP's 
 
 Two limits remain. First, the deck of ``tests/test_lna_analysis.py`` reads ``mp_proposed`` at 4.39 dB at fast_hot with the kit's full noise model, so the noise figure target holds in the analysis only. Second, M4 carries 2.7 mA of a sum of 12.2 mA that M2, M3 and MP move, so the currents scaled apart by 15 % move M4's current by 68 %, and no complementary design here keeps M4 in saturation in that case. At 1.08 V ``mp_proposed`` keeps only -11 to 6 mV on M4 at the hot corners, and it loses M4's headroom in both mixed sections. ``mp_low_supply`` keeps at least 65 mV at 1.08 V at every corner and 72 and 17 mV in the mixed sections, for 0.01 dB of noise figure and 0.05 dB of S11. The bias of MP must hold its current to that of M2 and M3 far tighter than 15 % for either design to keep M4 in saturation.
 
-Draw ``mp_proposed`` if its margins of nothing on NF and S11 and the 1.08 V headroom are acceptable, or ``mp_low_supply`` if the supply case weighs more. With the kit's induced gate noise counted, neither reaches 4.3 dB, and the shares of R1, M2 and RB hold it there.
+With the kit's induced gate noise counted, neither reaches 4.3 dB, and the shares of R1, M2 and RB hold it there.
+
+The drawn design
+~~~~~~~~~~~~~~~~
+
+The drawn design, ``lna``, starts from ``mp_low_supply`` on the bias law of every other device and carries the allowance. MP's gate bias comes from a PMOS replica of one finger, whose drain the NMOS cascode mp_cascode holds on a copy of the summing node. The sink n_vbp, a mirror of ref_n1, takes the replica's current and the cascode's from p_vbp, and the analysis takes the sink's current from the kit's model at ref_n1's gate voltage with its drain on that copy, since it carries about 10 % less per finger than ref_n1 at its own drain. The replica's gate lies below the copy of the summing node, so the follower vbp_follower shifts the cascode's drain down to it.
+
+Four drawn sizings were run with the benches before this one. With MP at 5 um fingers the replica needed about 1 V of gate drive, its gate sat within 0.14 V of VSS, and the cascode left saturation at 1.08 V and at slow_hot. At 7 um with a follower of 1/2 um the follower could not lift the gate far enough and MP left saturation at the hot corners. At 7 um with the follower of two 10/0.5 um fingers the cascode still left saturation at 1.08 V at the hot corners. At 10 um with a follower of one 4/0.5 um finger every bias device but the follower's sink held, and S11 rose to -9.79 dB at typical_hot. The drawn design has MP and its replica at 8 um fingers and M2 at 24 fingers. The LNA on the schematic note gives its figures on the schematic with the allowance. Against the targets it reads NF 4.28 dB at fast_hot and at least 71 mV of headroom at 1.08 V, and misses S11 at -10.28 dB, IIP3 at -7.33 dBm and the supply current at 11.05 mA.
+
+The currents scaled apart by 15 % still take M4 out of saturation in the tables below. That case is a budget and not a corner. The bias loop holds MP's current to about ten times the replica's at every corner and supply, so the two currents move apart only by the mismatch of the replicas and mirrors. The design review note gives M4's current over mismatch.
 
 IIP3 and the cancellation
 -------------------------
 
-The hand IIP3 of the drawn design reads -4.1 dBm at typical against -4.82 dBm from the ``two_tone`` bench of the LNA on the schematic note, and -3.7 dBm at slow_hot against -7.36 dBm. The output stage as modelled, M4 with the devices at the summing node, does not explain the bench at slow_hot, so read the hand IIP3 as about 3.7 dB optimistic where M4's headroom is small. The cascade formula that removes the buffer from the port's figure is in the two-tone post script, where the measured products are.
+The hand IIP3 of the drawn design reads -5.5 dBm at typical against -5.03 dBm from the ``two_tone`` bench in ``make signoff-allowance``, and -7.4 dBm at slow_cold against -7.33 dBm. The design without MP read 3.7 dB optimistic at slow_hot, where M4's headroom was small, and the drawn design keeps about 170 mV there. The cascade formula that removes the buffer from the port's figure is in the two-tone post script, where the measured products are.
 
-The noise figure with the cancellation defeated puts 1 nF from M3's gate to ground in the nodal matrix, as the ``cancel_off`` bench does in its copy of the netlist. Cancellation buys 3.5 to 4.3 dB of noise figure in the drawn design. The design ``lna_halved_cs`` is the planted fault halved_cs_width, M2 with half its fingers and half its current, and its noise figure crosses the 4.5 dB row at the three hot corners.
+The noise figure with the cancellation defeated puts 1 nF from M3's gate to ground in the nodal matrix, as the ``cancel_off`` bench does in its copy of the netlist. Cancellation buys 2.7 to 3.3 dB of noise figure in the drawn design. The design ``lna_halved_cs`` is the planted fault halved_cs_width, M2 and MP with half their fingers and half their currents, and its noise figure crosses the 4.5 dB row at the three hot corners.
 
 Designs
 -------
 """
 
 DESCRIPTIONS = {
-    "lna": "The drawn design, from the cells of lna/params.toml, with its currents from the reference and the mirror ratios at each corner.",
-    "lna_halved_cs": "The drawn design with the fingers of M2 halved and its replica left alone, the planted fault halved_cs_width.",
+    "lna": "The drawn design, from the cells of lna/params.toml, with the allowance and its currents from the reference and the mirror ratios at each corner.",
+    "lna_halved_cs": "The drawn design with the fingers of M2 and MP halved and their replicas left alone, the planted fault halved_cs_width.",
     "first_sizing": "The first sizing of the resistive topology, with RB 250 ohm, R1 400 ohm and R2 100 ohm.",
     "mp_start_15_ohm": "The complementary candidate of the schematic study with the allowance and 15 ohm in the gate paths of M2 and MP. M1 has 24 fingers, "
                        "M2 36 fingers of 4.75 um, MP 14 fingers through 4 pF, RB 300 ohm, R1 310 ohm and R2 200 ohm.",

@@ -39,15 +39,15 @@ SPINE = 10 * UM
 SUPPLIES = ("VSS", "VDD", "VDDB")
 
 # Supply pins that carry the milliamperes of the signal path; every other supply pin takes DEFAULT_WIDTH
-HEAVY = {("m2", "S"), ("m3", "S"), ("r1", "A1"), ("r2", "A1"), ("rb", "B1"), ("follower", "D"), ("sink", "S"), ("rsink", "A1"), ("rtop", "A1")}
+HEAVY = {("m2", "S"), ("m3", "S"), ("r1", "A1"), ("r2", "A1"), ("rb", "B1"), ("follower", "D"), ("sink", "S"), ("rsink", "A1"), ("rtop", "A1"), ("mp", "S")}
 
 # Ports tapped at several places along their bus: the heavy ones and the signal path's
-TAPPED = HEAVY | {("m1", "S"), ("m1", "D"), ("m2", "D"), ("m3", "D"), ("m4", "D"), ("m4", "S"), ("follower", "S"), ("sink", "D"),
+TAPPED = HEAVY | {("m1", "S"), ("m1", "D"), ("m2", "D"), ("m3", "D"), ("m4", "D"), ("m4", "S"), ("mp", "D"), ("follower", "S"), ("sink", "D"),
                   ("m1", "G"), ("m4", "G"), ("decap_vb1", "G"), ("decap_vb4", "G")}
 # Pins where their ports are labelled, so that the bench's ground meets M2's source, its input M1's source and its
 # supply the cascode's load; every other port is labelled on its lowest trunk
 ANCHORS = {("m1", "S"), ("m2", "S"), ("r2", "A1"), ("sink", "S"), ("follower", "D")}
-WIDTHS = {"VDD": 6 * UM, "VSS": 6 * UM, "VDDB": 6 * UM, "OUT": 4 * UM, "sum": 6 * UM, "IN": 1500, "d": 2 * UM, "vb1": 2 * UM, "vb4": 2 * UM}
+WIDTHS = {"VDD": 6 * UM, "VSS": 6 * UM, "VDDB": 6 * UM, "OUT": 4 * UM, "sum": 6 * UM, "IN": 1500, "d": 2 * UM, "vb1": 2 * UM, "vb4": 2 * UM, "gp": 2 * UM}
 DEFAULT_WIDTH = 600
 
 # Rows of each block from the bottom up, and the arrays in a column on either side. The decoupling of VB1 and VB4 sits
@@ -57,15 +57,16 @@ PLANS = {
     "lna": {
         "table": schematics.LNA,
         "rows": [
-            ["decap_vb1", "m1", "rb", "r1", "m3", "m2"],
-            ["rg2", "rg3", "decap_vb4", "m4", "r2"],
-            ["m1_replica", "rb_replica", "m2_replica", "m4_replica2", "m3_replica", "m4_replica3", "m4_bias", "rsum"],
-            ["ref_n1", "ref_n2", "rref", "start_pull", "start_sense", "start_kick", "ref_p1", "ref_p2"],
-            ["p_vb1", "p_vb2", "p_vb3"],
-            ["p_vb4", "decap_pb"],
+            ["decap_vb1", "m1", "rb", "r1", "m3", "mp", "m2"],
+            ["rg2", "rg3", "decap_vb4", "m4", "r2", "rgp"],
+            ["m1_replica", "rb_replica", "m2_replica", "m4_replica2", "m3_replica", "m4_replica3", "m4_bias", "rsum",
+             "mp_replica", "mp_cascode", "vbp_follower"],
+            ["ref_n1", "ref_n2", "rref", "start_pull", "start_sense", "n_vbp", "ref_p1", "ref_p2", "vbp_sink", "start_kick"],
+            ["p_vb1", "p_vb2", "p_vb3", "p_vbp"],
+            ["p_vb4", "decap_pb", "decap_yp"],
         ],
         "left": ["c3"],
-        "right": ["c2"],
+        "right": ["c2", "cp"],
         "bridges": [("decap_vb1", "m1"), ("decap_vb4", "m4")],
     },
     "lna_buffer": {
@@ -106,12 +107,31 @@ class Router:
         self.used = set()
         self.joints = []
         self.anchors = {}
+        self.wide = {layer: [rule.nm for rule in self.kit.wide.get(layer, ())] for layer in self.taken}
+        self.reach = {layer: max([self.kit.space(layer)] + [rule[2] for rule in self.wide[layer]]) for layer in self.taken}
 
     def blocked(self, layer, shape, net, space=SPACE):
         """Whether a shape comes within space of another net, or leaves a gap under the kit's space to its own net."""
         notch = self.kit.space(layer)
-        grown, near = shape.enlarged(space, space), shape.enlarged(notch, notch)
-        return any(grown.overlaps(taken) if other != net else near.overlaps(taken) and not shape.touches(taken)
+        near = shape.enlarged(notch, notch)
+        reach = max(space, self.reach[layer])
+        far = shape.enlarged(reach, reach)
+
+        # Keep the wide-metal space where either line passes the rule's width over the run they share, counting the
+        # shapes of its own net that it touches, since wires side by side merge into one wider line
+        def breadth(part, owner):
+            whole = part
+            for other, other_net in self.taken[layer]:
+                if other_net == owner and other.touches(part):
+                    whole = whole + other
+            return min(whole.width(), whole.height())
+
+        def apart(taken, other):
+            run = max(min(shape.right, taken.right) - max(shape.left, taken.left), min(shape.top, taken.top) - max(shape.bottom, taken.bottom))
+            wide = max(breadth(shape, net), breadth(taken, other)) if self.wide[layer] and run > min(length for _, length, _ in self.wide[layer]) else 0
+            gap = max([space] + [wide_space for least, length, wide_space in self.wide[layer] if wide > least and run > length])
+            return shape.enlarged(gap, gap).overlaps(taken)
+        return any((far.overlaps(taken) and apart(taken, other)) if other != net else near.overlaps(taken) and not shape.touches(taken)
                    for taken, other in self.taken[layer])
 
     def claim(self, layer, shape, net):
@@ -219,11 +239,18 @@ def bridge(top, router, kit, placed, nets, left, right):
     if not pads:
         raise LayoutError(f"{left} and {right}: their gate bars share no micron of height to bridge")
     net = nets[left]["G"]
-    for pad in pads:
+    strips = [box(start, pad.bottom, end, pad.top) for pad in pads]
+    for pad, strip in zip(pads, strips):
         for bar in bars:
             stack(top.canvas, box(bar.left, pad.bottom, bar.right, pad.top), "metal1", "metal2")
-        router.draw("metal2", box(start, pad.bottom, end, pad.top), net)
-    return pads[0].bottom, pads[-1].top
+        router.draw("metal2", strip, net)
+    return pads[0].bottom, pads[-1].top, strips
+
+
+def cut_off(placed, role, pads, channel):
+    """Whether a trunk in a channel across the pads would pass through a placed cell other than the role's."""
+    span = box(min(pad.left for pad in pads), channel[0], max(pad.right for pad in pads), channel[1])
+    return any(span.overlaps(cell.cell.bbox().transformed(trans)) for other, cell, trans in placed if other != role)
 
 
 def escape(router, block, port, trans, net, extra=0, target=None):
@@ -247,9 +274,10 @@ def escape(router, block, port, trans, net, extra=0, target=None):
     raise LayoutError(f"{block.name}: no way out of the array for {port}")
 
 
-def connect(top, router, kit, net, metal, pad, trunk, wide, avoid=None):
+def connect(top, router, kit, net, metal, pad, trunk, wide, avoid=None, keep=()):
     """Stack a pad up to Metal4 and run a wire from it to a trunk, straight up or down or after a short jog sideways,
-    where nothing of another net is in the way; the trunk is stretched to meet the wire."""
+    where nothing of another net is in the way and each port in keep is left a free pad; the trunk is stretched to meet
+    the wire."""
     centre, middle = (pad.left + pad.right) // 2, (pad.bottom + pad.top) // 2
     layers = kit.metals[kit.metals.index(metal) + 1:kit.metals.index("metal4")] if metal != "metal4" else []
     if any(router.blocked(layer, pad, net, kit.space(layer)) for layer in layers):
@@ -265,6 +293,8 @@ def connect(top, router, kit, net, metal, pad, trunk, wide, avoid=None):
         if any(router.blocked("metal4", shape, net, PAD_SPACE) for shape in (wire, jog, pad)):
             continue
         if stretched != trunk and router.blocked("metal5", stretched, net):
+            continue
+        if covers(router, (wire, jog, pad), keep):
             continue
         if metal != "metal4":
             stack(top.canvas, pad, metal, "metal4")
@@ -282,6 +312,21 @@ def connect(top, router, kit, net, metal, pad, trunk, wide, avoid=None):
     return False
 
 
+def covers(router, shapes, keep):
+    """Whether new shapes would take the last free pad of a port in keep, given as (net, pads, wire width); a pad is free
+    where it and the start of its wire across the pad's middle keep the pad space from every other net."""
+    near = lambda parts, others: any(part.enlarged(PAD_SPACE, PAD_SPACE).overlaps(other) for part in parts for other in others)
+    for net, found, wide in keep:
+        starts = [(pad, box((pad.left + pad.right) // 2 - wide // 2, (pad.bottom + pad.top) // 2,
+                            (pad.left + pad.right) // 2 + wide // 2, (pad.bottom + pad.top) // 2)) for pad in found]
+        if not any(near(start, shapes) for start in starts):
+            continue
+        taken = [shape for shape, other in router.taken["metal4"] if other != net]
+        if all(near(start, shapes) or near(start, taken) for start in starts):
+            return True
+    return False
+
+
 def crossing(top, router, net, shape):
     """Join Metal4 to Metal5 over shape, unless a joint of the same net already overlaps it, whose cuts would merge."""
     space = router.kit.space("metal4")
@@ -291,7 +336,7 @@ def crossing(top, router, net, shape):
     router.joints.append((shape, net))
 
 
-def open_trunk(top, router, kit, net, metal, found, channels, trunks, wide):
+def open_trunk(top, router, kit, net, metal, found, channels, trunks, wide, keep=()):
     """Lay a new trunk of a net in the channel nearest a pad, and join the pad to it."""
     middle = (found[0].bottom + found[0].top) // 2
     for low, high in sorted(channels, key=lambda channel: min(abs(channel[0] - middle), abs(channel[1] - middle))):
@@ -300,7 +345,7 @@ def open_trunk(top, router, kit, net, metal, found, channels, trunks, wide):
                 trunk = box(pad.left - wide, y, pad.right + wide, y + wide)
                 if router.blocked("metal5", trunk, net):
                     continue
-                if connect(top, router, kit, net, metal, pad, trunk, wide):
+                if connect(top, router, kit, net, metal, pad, trunk, wide, keep=keep):
                     router.draw("metal5", trunk, net)
                     trunks[net].append(trunk)
                     return True
@@ -405,7 +450,7 @@ def attempt(kit, block_name, role_cells, heights):
         bridged[left] = bridged[right] = bridge(top, router, kit, placed, by_role, left, right)
 
     # Collect the pads of every port
-    pins = {}
+    pins, unbridged = {}, []
     for role, cell, trans in placed:
         for port in cell.ports:
             net = by_role[role][port]
@@ -417,11 +462,19 @@ def attempt(kit, block_name, role_cells, heights):
 
             # Keep the gate pads of a bridged bar clear of its bridges; a gate with none left is joined by them alone
             if port == "G" and role in bridged:
-                low, high = bridged[role]
-                found = [pad for pad in found if pad.bottom >= high + UM or pad.top <= low - UM]
-                if not found:
+                low, high, strips = bridged[role]
+                clear = [pad for pad in found if pad.bottom >= high + UM or pad.top <= low - UM]
+                if not clear:
+                    unbridged.append((net, (role, port, "metal2", strips)))
                     continue
+                found = clear
             pins.setdefault(net, []).append((role, port, metal, found))
+
+    # Reach a bridged pair by its bridges where neither cell has a gate pad clear of them
+    for net, entry in unbridged:
+        partner = next(other for pair in plan["bridges"] for other in pair if entry[0] in pair and other != entry[0])
+        if not any(role == partner for role, *_ in pins.get(net, [])):
+            pins.setdefault(net, []).append(entry)
 
     # Lay a trunk of each supply in every channel, across the whole block where no array is in the way, and join them
     # by TopMetal1 spines at both sides of the rows, which cross the arrays' escapes on Metal4 without touching them
@@ -464,6 +517,14 @@ def attempt(kit, block_name, role_cells, heights):
             net = by_role[role][port]
             others = sorted((found[0].bottom + found[0].top) // 2 for entry_role, _, metal, found in pins[net] if metal != "metal4")
             target = others[len(others) // 2] if others else None
+
+            # Aim low where another array stands between the array and the other pins, whose trunk then runs under the arrays
+            if target is not None:
+                shape, extent = cell.shapes[port][1].transformed(trans), cell.cell.bbox().transformed(trans)
+                edge = extent.left if shape.center().x - extent.left < extent.right - shape.center().x else extent.right
+                pads = [found[0] for _, _, metal, found in pins[net] if metal != "metal4"] + [box(edge, target, edge + 1, target + 1)]
+                if cut_off(placed, role, pads, min(channels, key=lambda channel: min(abs(channel[0] - target), abs(channel[1] - target)))):
+                    target = channels[0][1]
             pad = escape(router, cell, port, trans, net, rank * (DEFAULT_WIDTH + 2 * SPACE), target)
             entries = pins[net]
             index = next(index for index, entry in enumerate(entries) if entry[:2] == (role, port))
@@ -488,6 +549,14 @@ def attempt(kit, block_name, role_cells, heights):
         else:
             for entry in pins[net]:
                 groups.setdefault(nearest(entry[3][0])[0], []).append(entry)
+
+        # Move an array's escape that another array cuts off from its channel to the channel under the arrays
+        for index in sorted(groups):
+            for entry in [entry for entry in groups[index] if index and entry[2] == "metal4"]:
+                if cut_off(placed, entry[0], [other[3][0] for other in groups[index]], channels[index]):
+                    groups[index].remove(entry)
+                    groups.setdefault(0, []).append(entry)
+        groups = {index: entries for index, entries in groups.items() if entries}
         trunks[net] = []
         for index, entries in sorted(groups.items()):
             low, high = channels[index]
@@ -503,8 +572,14 @@ def attempt(kit, block_name, role_cells, heights):
     # Drop from each pad up to Metal4 and run a Metal4 wire to the nearest trunk, signals first
     rank = lambda item: (0 if item[1][:2] in HEAVY else 2 if item[0] in SUPPLIES else 1, len(item[1][3]))
     order = sorted(((net, entry) for net, entries in pins.items() for entry in entries), key=rank)
+    routed = set()
     for net, (role, port, metal, found) in order:
         wide = width(net)
+
+        # Leave a free pad for each port of the cell still to come, since a wire across a small cell can cover them all
+        keep = [(other, entry[3], DEFAULT_WIDTH if other in SUPPLIES else width(other)) for other, entries in pins.items() if other != net
+                for entry in entries if entry[0] == role and entry[:2] not in routed]
+        routed.add((role, port))
         centre_y = (found[0].bottom + found[0].top) // 2
         cell_middle = next(cell.cell.bbox().transformed(trans).center().y for placed_role, cell, trans in placed if placed_role == role)
         outward = lambda trunk: (trunk.center().y > cell_middle) != (centre_y > cell_middle)
@@ -513,7 +588,7 @@ def attempt(kit, block_name, role_cells, heights):
         # Lead a gate out beside its cell first, clear of the buses and the ring that the other ports take
         extent = next(cell.cell.bbox().transformed(trans) for placed_role, cell, trans in placed if placed_role == role)
         joined = next(((pad, trunk) for pad, trunk in tried if connect(top, router, kit, net, metal, pad, trunk, sized(pad),
-                                                                         extent if port == "G" else None)), None)
+                                                                         extent if port == "G" else None, keep)), None)
         if joined is not None:
             if (role, port) in ANCHORS:
                 router.anchors[net] = joined
@@ -523,12 +598,12 @@ def attempt(kit, block_name, role_cells, heights):
                 apart = (lambda tap: abs(pad.center().x - tap.center().x) >= pad.width() + 2 * UM) if port != "G" \
                     else (lambda tap: abs(pad.center().y - tap.center().y) >= UM)
                 if (role, port) in TAPPED and len(taps) < TAPS and all(apart(tap) for tap in taps):
-                    if connect(top, router, kit, net, metal, pad, trunk, sized(pad)):
+                    if connect(top, router, kit, net, metal, pad, trunk, sized(pad), keep=keep):
                         taps.append(pad)
             continue
 
         # Open a trunk of the net in another channel near the pad, which a riser joins to the rest later
-        if net not in SUPPLIES and open_trunk(top, router, kit, net, metal, found, channels, trunks, wide):
+        if net not in SUPPLIES and open_trunk(top, router, kit, net, metal, found, channels, trunks, wide, keep):
             continue
         raise LayoutError(f"{block_name}: no free way from {port} of {role} to a trunk of {net}; "
                           f"{report(router, net, *tried[len(found) // 2], wide)}")

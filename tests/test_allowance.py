@@ -19,13 +19,12 @@ SPICE = ROOT / "build" / "lna" / "spice"
 GDS = ROOT / "build" / "lna" / "gds"
 PARAMS = tomllib.loads(cells.PARAMS.read_text())
 TABLE = PARAMS["allowance"]
-HELD = set(PARAMS["lna"])
 LISTED = [*TABLE["gates"], *TABLE["gate_resistance"], *TABLE["plates"]]
 PREFIXES = ("cnode_", "cgate_", "cplate_", "rwiring_")
 
-# Nets of the drawn schematic: C2's bottom plate faces M2's gate and C3's faces node d
-GATES = {"m2": ("XM2", "g2"), "m3": ("XM3", "g3")}
-PLATES = {"c2": "g2", "c3": "d"}
+# Nets of the drawn schematic: the bottom plates of C2 and CP face the gates of M2 and MP, and C3's faces node d
+GATES = {"m2": ("XM2", "g2"), "mp": ("XMP", "gp"), "m3": ("XM3", "g3")}
+PLATES = {"c2": "g2", "cp": "gp", "c3": "d"}
 
 
 def block_cards(path):
@@ -60,7 +59,8 @@ def test_allowance_netlist_holds_every_element():
     # Check each gate resistor and the renamed gate of its device alone
     for role, (instance, net) in GATES.items():
         assert found[f"Rwiring_{role}"][1:] == [net, f"{net}_wiring", f"{TABLE['gate_resistance'][role]:.6g}"]
-        assert found[instance] == [instance, "sum", f"{net}_wiring", "VSS", "VSS", f"lna_{role}"]
+        supply = "VDD" if role == "mp" else "VSS"
+        assert found[instance] == [instance, "sum", f"{net}_wiring", supply, supply, f"lna_{role}"]
         others = [name for name, words in found.items() if f"{net}_wiring" in allowance.nodes(words)]
         assert sorted(others) == sorted([instance, f"Rwiring_{role}"])
         assert net in nets
@@ -70,11 +70,8 @@ def test_allowance_netlist_holds_every_element():
         assert found[f"Cplate_{role}"][1:3] == [net, "VSS"]
         assert float(found[f"Cplate_{role}"][3]) > 0
 
-    # Leave the roles that lna does not hold yet out
-    for role in set(LISTED) - HELD:
-        assert not [name for name in found if name.lower().endswith(f"_{role}")]
-    count = len(TABLE["nodes"]) + sum(role in HELD for role in LISTED)
-    assert len(allowance_cards(found)) == count
+    # Count one element for each node and each listed role
+    assert len(allowance_cards(found)) == len(TABLE["nodes"]) + len(LISTED)
 
 
 def test_plain_schematic_holds_no_allowance():
@@ -129,17 +126,6 @@ def test_plate_is_the_drawn_metal5_under_the_mim():
     assert bottom.perimeter() / 1e3 == pytest.approx(perimeter, abs=1e-6)
 
 
-def test_role_not_drawn_yet_is_reported(tmp_path, capsys):
-    netlist = tmp_path / "lna.spice"
-    netlist.write_text(built("lna.spice").read_text())
-    allowance.build(netlist)
-    printed = capsys.readouterr().out
-    print(printed)
-    missing = [line.split()[4].rstrip(",") for line in printed.splitlines() if "nothing added for" in line]
-    assert sorted(missing) == sorted(set(LISTED) - HELD)
-    assert (tmp_path / "lna_allowance.spice").read_text() == built("lna_allowance.spice").read_text()
-
-
 def variant(tmp_path, old, new):
     """A copy of lna/params.toml with old replaced by new, which must occur in it once."""
     text = cells.PARAMS.read_text()
@@ -166,6 +152,7 @@ def netlist_copy(tmp_path, old="", new=""):
     ("gate_capacitance = 40e-15", "gate_capacitance = -40e-15", "not a positive number"),
     ("gate_capacitance = 40e-15", "gate_capacitances = 40e-15", "unknown keys gate_capacitances"),
     ("plates = [\"c2\", \"cp\", \"c3\"]\n", "", "has no plates"),
+    ('gates = ["m2", "mp"]', 'gates = ["m2", "mq"]', "names mq, which lna does not hold"),
 ])
 def test_wrong_allowance_fails(tmp_path, old, new, says):
     params = variant(tmp_path, old, new)
@@ -186,7 +173,7 @@ def test_least_resistance_passes(tmp_path):
 @pytest.mark.parametrize("old, new, says", [
     ("XM3 sum g3 VSS VSS lna_m3\n", "", "places lna_m3 0 times"),
     ("XC2 IN g2 VSS lna_c2\n", "XC2 IN g2 VSS lna_c2\nXC2B IN g2 VSS lna_c2\n", "places lna_c2 2 times"),
-    ("XC1 TOP1 BOT1 cap_cmim w=27u l=27u\n", "", "holds 8 units from IN to g2"),
+    ("XC1 TOP1 BOT1 cap_cmim w=25.75u l=25.75u\n", "", "holds 3 units from IN to g2"),
     (".ends\n", "", "opens inside .subckt lna"),
     (".subckt lna IN OUT VDD VSS", ".subckt core IN OUT VDD VSS", "no .subckt lna"),
     (".subckt lna_m2 D G S B", ".subckt lna_m2 D S B", "no port G"),
@@ -200,7 +187,7 @@ def test_garbled_netlist_fails(tmp_path, old, new, says):
 def test_truncated_netlist_fails(tmp_path):
     text = built("lna.spice").read_text()
     path = tmp_path / "lna.spice"
-    path.write_text(text[:len(text) // 2])
+    path.write_text(text[:text.index("\n", text.index(".subckt lna_m1 ")) + 1])
     with pytest.raises(allowance.AllowanceError, match="has no .ends") as error:
         allowance.build(path)
     print(f"refused: {error.value}")

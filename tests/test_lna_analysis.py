@@ -151,9 +151,9 @@ def test_drawn_design_matches_benches_at_typical(tmp_path):
     wanted = {"sparam": ["idd_ma", "av_min_db"], "noise": ["nf_db", "nf_chain_db"], "cancel_off": ["nf_cancel_off_db"],
               "two_tone": ["iip3_dbm", "iip3_deembedded_dbm"]}
     for name, figures in wanted.items():
-        output = kitspice.run(["signoff", "sim", "signoff/lna.toml", name, "--corner", "typical", "--samples", "0", "-D", "drawn="])
+        output = kitspice.run(["signoff", "sim", "signoff/lna.toml", name, "--corner", "typical", "--samples", "0", "-D", "drawn=", "-D", "allowance=_allowance"])
         bench.update(kitspice.figures(output, figures))
-    frequencies, s = sparam_post.load(ROOT / "build" / "signoff" / "lna.sim.sparam" / "spec" / "sparam" / "typical" / "lna.s2p")
+    frequencies, s = sparam_post.load(ROOT / "build" / "signoff" / "lna_allowance.sim.sparam" / "spec" / "sparam" / "typical" / "lna.s2p")
     band_top = int(numpy.argmin(abs(frequencies - 2.4e9)))
     assert frequencies[band_top] == pytest.approx(2.4e9)
     s11 = 20 * math.log10(abs(s[band_top, 0, 0]))
@@ -172,8 +172,8 @@ def test_drawn_design_matches_benches_at_typical(tmp_path):
     for name, (by_hand, simulated) in pairs.items():
         print(f"{name}: hand {by_hand:.3f}, bench {simulated:.3f}")
     assert pairs["supply current, mA"][0] == pytest.approx(pairs["supply current, mA"][1], rel=0.05)
-    assert abs(pairs["gain, dB"][0] - pairs["gain, dB"][1]) < 1.0
-    assert abs(pairs["NF at 1 GHz, dB"][0] - pairs["NF at 1 GHz, dB"][1]) < 0.5
+    assert abs(pairs["gain, dB"][0] - pairs["gain, dB"][1]) < 0.5
+    assert abs(pairs["NF at 1 GHz, dB"][0] - pairs["NF at 1 GHz, dB"][1]) < 0.3
     assert abs(pairs["S11 at 2.4 GHz, dB"][0] - pairs["S11 at 2.4 GHz, dB"][1]) < 2.0
 
     # The Friis sum with the voltage gain in place of the available gain would put the buffer's share near zero
@@ -271,9 +271,12 @@ def simulate_allowance(design, nodes, points, resistors, folder, corner):
     return analysis.ngspice(deck.format(**fill), folder, names).figures
 
 
-@pytest.mark.parametrize("corner", ["typical", "fast_hot"])
-def test_allowance_matches_simulation(tmp_path, corner):
-    design = next(design for design in analysis.load_designs() if design.name == WITH_ALLOWANCE)
+@pytest.mark.parametrize("name, corner", [(WITH_ALLOWANCE, "typical"), (WITH_ALLOWANCE, "fast_hot"), ("lna", "typical")])
+def test_allowance_matches_simulation(tmp_path, name, corner):
+    if name == "lna":
+        design = analysis.at_corner(analysis.drawn_design(), corner, tmp_path)
+    else:
+        design = next(design for design in analysis.load_designs() if design.name == name)
     assert design.allowance and all(design.allowance.resistance(role) > 0 for role in ("m2", "mp", "m3"))
     nodes, points, resistors = analysis.bias(design, corner, tmp_path)
     temp = analysis.CORNERS[corner].temp

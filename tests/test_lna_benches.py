@@ -104,12 +104,15 @@ def test_startup_patch_removes_the_start_up_device(tmp_path):
     assert "lna_start_pull" in built
 
 
-def test_halved_width_patch_halves_m2_alone(tmp_path):
+def test_halved_width_patch_halves_m2_and_mp(tmp_path):
     nominal = (ROOT / "build" / "lna" / "spice" / "lna.spice").read_text()
     built = patched(tmp_path, "halved_cs_width.patch")
-    print(f"M2 has {fingers(nominal, 'lna_m2')} fingers, {fingers(built, 'lna_m2')} after the patch")
-    assert 2 * fingers(built, "lna_m2") == fingers(nominal, "lna_m2")
-    assert fingers(built, "lna_m2_replica") == fingers(nominal, "lna_m2_replica")
+    for role in ("m2", "mp"):
+        print(f"{role.upper()} has {fingers(nominal, f'lna_{role}')} fingers, {fingers(built, f'lna_{role}')} after the patch")
+        assert 2 * fingers(built, f"lna_{role}") == fingers(nominal, f"lna_{role}")
+        assert fingers(built, f"lna_{role}_replica") == fingers(nominal, f"lna_{role}_replica")
+    for role in ("m1", "m3", "m4"):
+        assert fingers(built, f"lna_{role}") == fingers(nominal, f"lna_{role}")
 
 
 # Schematics

@@ -81,13 +81,39 @@ def placed_pair(kit, lower, upper):
 def test_bridge_joins_facing_bars_on_metal2():
     kit = kits.load("sg13g2")
     top, router, placed, nets = placed_pair(kit, 0, 0)
-    low, high = layout.bridge(top, router, kit, placed, nets, "left", "right")
+    low, high, strips = layout.bridge(top, router, kit, placed, nets, "left", "right")
     bridges = [shape for shape, net in router.taken["metal2"] if net == "g"]
+    assert sorted(strips, key=lambda strip: strip.bottom) == sorted(bridges, key=lambda strip: strip.bottom)
     bars = [layout.gate_bar(kit, cell, trans) for _, cell, trans in placed]
     print(f"{len(bridges)} bridges from {low} to {high} nm across bars {bars}")
     assert len(bridges) >= 3
     assert all(bridge.left == bars[0].left and bridge.right == bars[1].right for bridge in bridges)
     assert all(bridge.height() == layout.UM for bridge in bridges)
+
+
+def wide_router(kit, *lines):
+    """A router holding Metal4 lines of net a, each given as (left, width) in um, 20 um tall from y = 0."""
+    top = layout.new_block(kit, "wide", mos.mos(kit, {"kind": "nmos", "w": 1.0, "l": 0.13, "fingers": 1}).layout)
+    router = layout.Router(top)
+    for left, width in lines:
+        router.claim("metal4", db.Box(int(left * layout.UM), 0, int((left + width) * layout.UM), 20 * layout.UM), "a")
+    return router
+
+
+@pytest.mark.parametrize("lines, wire_left, run, blocked", [
+    ([(0, 6)], 6.5, 20, False),
+    ([(0, 6), (6, 6)], 12.5, 20, True),
+    ([(0, 6), (6, 6)], 12.7, 20, False),
+    ([(0, 6), (6, 6)], 12.5, 9, False),
+    ([(6, 6), (0, 6)], 12.5, 20, True),
+])
+def test_router_keeps_wide_space_beside_merged_lines(lines, wire_left, run, blocked):
+    kit = kits.load("sg13g2")
+    router = wide_router(kit, *lines)
+    wire = db.Box(int(wire_left * layout.UM), 0, int((wire_left + 4) * layout.UM), int(run * layout.UM))
+    found = router.blocked("metal4", wire, "b", layout.PAD_SPACE)
+    print(f"net a as {lines}, a 4 um wire of net b at {wire_left} um over {run} um: blocked {found}")
+    assert found == blocked
 
 
 def test_bridge_refuses_bars_that_share_no_height():

@@ -42,9 +42,10 @@ C {lab_pin.sym} 400 280 0 0 {name=l24 lab=0}
 C {capa.sym} 500 250 0 0 {name=CPAD value=100f}
 C {lab_pin.sym} 500 220 0 0 {name=lpad1 lab=in}
 C {lab_pin.sym} 500 280 0 0 {name=lpad2 lab=0}
-C {devices/code_shown.sym} -60 450 0 0 {name=levels only_toplevel=false value="* Tone amplitude of the source's EMF, -40 dBm available per tone into 50 ohm
-.param tone=0.0063246
-* Tighten the tolerance for products 70 dB below the tones, and integrate by gear, which starts at every corner
+C {devices/code_shown.sym} -60 450 0 0 {name=levels only_toplevel=false value="* Tone amplitude of the source's EMF, -45 dBm available per tone into 50 ohm. From -40 dBm the third-order
+* product grows faster than cubic at slow_cold, so both levels sit 5 dB lower, where its slope stays in the post's window.
+.param tone=0.0035566
+* Tighten the tolerance for products 80 dB below the tones, and integrate by gear, which starts at every corner
 .option reltol=1e-5 abstol=1e-11 method=gear
 * Solve with KLU, about three times faster than the default solver on the extracted netlists
 .option klu"}
@@ -57,7 +58,7 @@ option numdgt=10
 tran 10p 130n 30n 10p
 linearize v(source) v(out) v(port2)
 wrdata two_tone_low.txt v(source) v(out) v(port2)
-alterparam tone=0.011247
+alterparam tone=0.0063246
 reset
 tran 10p 130n 30n 10p
 linearize v(source) v(out) v(port2)

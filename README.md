@@ -16,6 +16,7 @@ You need the tools below on your PATH and `PDK_ROOT` set to the folder that hold
 | `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs the wide-metal spacing rule and the substrate ring rule on every SG13G2 cell (`make rules`), runs `signoff run` on every configuration, the LNA's extracted layouts among them, and prints `signoff/pending` |
 | `make signoff-schematic` | holds the LNA's rows on its schematic instead, for the schematic column beside the extracted one |
 | `make signoff-allowance` | holds the LNA's rows on its schematic with the wiring allowance of a compact layout, and leaves the report in `build/signoff/lna_allowance/` |
+| `make crossings` | runs the LNA's shortest benches on the schematic with the wiring allowance at the crossed corners of `signoff/lna_crossings.toml` |
 
 `make test` fails when a test fails, when a cell does not match in the KLayout LVS, when a cell breaks the wide-metal spacing rule or has no closed substrate ring around its core, or when a sign-off verdict is FAIL or ERROR. `.ci/run` runs `make test` with an empty HOME and checks each verdict again.
 
