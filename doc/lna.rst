@@ -191,7 +191,7 @@ After extraction
      - 169.0 mV at slow_hot
      - 157.2 mV at slow_hot
 
-Both columns come from the runs on the design of commit COMMIT.
+Both columns come from the runs on the design of commit 14ff7a0.
 
 To find which parasitic moves a figure, run ``python lna/parasitics.py RUN FIGURE NET ...`` on a run folder of signoff, such as ``build/signoff/lna/spec/noise/typical``. It reruns the folder's deck with the wiring resistors of one net scaled by 1e-3, or with the net's wiring capacitors left out, one net at a time, and prints each shift. A capacitor between two listed nets counts for both. The table gives the shifts at typical on the layouts of commit 8b74df1, where the gain falls from 16.75 to 12.02 dB and the noise figure rises from 3.08 to 5.85 dB.
 
