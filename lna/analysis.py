@@ -737,6 +737,7 @@ def drawn_design(path=PARAMS):
     # Take MP's replica current as the sink's current less the cascode's from p_vbp
     if resistance(cells["rgp"]) != resistance(cells["rg2"]):
         raise AnalysisError("RGP and RG2 differ, and the analysis takes one gate resistor for both")
+    # Refuse sinks that are no finger multiple of ref_n1
     ratio_of("n_vbp", "ref_n1")
     follower = current * ratio_of("vbp_sink", "ref_n1")
     bias = Bias(device("ref_n1"), rref, current, 0.0, device("m4_bias", branch["p_vb4"]), resistance(cells["rsum"]),
