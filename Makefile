@@ -12,7 +12,7 @@ XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC_sg13g2)
 
 PHONY_BENCHES := $(addprefix benches-,$(KITS))
 
-.PHONY: all build benches $(PHONY_BENCHES) lna test pytest lvs-klayout rules signoff signoff-schematic signoff-allowance crossings configs clean
+.PHONY: all build benches $(PHONY_BENCHES) lna test pytest lvs-klayout rules signoff signoff-schematic signoff-allowance crossings budget configs clean
 
 all: build
 
@@ -103,6 +103,10 @@ signoff-allowance: build
 # Run the shortest benches on the schematic with the wiring allowance at the crossed corners, outside CI
 crossings: build
 	for bench in sparam noise headroom; do signoff sim signoff/lna_crossings.toml $$bench --samples 0 || exit 1; done
+
+# Hold the extracted LNA's wiring to the budgets of the allowance, on the netlist of the last sign-off run
+budget: $(VENV)/installed
+	$(PY) lna/budget.py $(BUILD)/signoff/lna/netlists/lna.spice
 
 configs:
 	@echo $(CONFIGS)

@@ -266,6 +266,8 @@ The schematic can carry the wiring that a compact layout adds, so that you can s
 
 The plates come to 32.9 fF for C2 at g2, 16.4 fF for CP at gp and 11.0 fF for C3 at d. The first topology without MP read 13.25 dB of gain at fast_hot with the allowance, under its 14 dB row, which is why MP was added.
 
+``make budget`` holds the extracted layout to the same values. ``lna/budget.py`` reads the netlist of the last ``signoff run signoff/lna.toml`` and prints each node's wiring capacitance to VSS, each common-source gate's, and the resistance from each coupling capacitor to its device's gates, beside the value of the ``[allowance]`` table, and it fails on any that is over. The extraction lumps a MIM's bottom plate into its net, so the script takes the drawn plate off the net's total. On the row layouts of commit 14ff7a0 it finds 6 of the 9 items over, which ``signoff/pending`` lists.
+
 ``make crossings`` runs the ``sparam``, ``noise`` and ``headroom`` benches with the allowance at the crossed corners of ``signoff/lna_crossings.toml``, outside CI. Slow transistors with fast passives at 125 °C draw 13.05 mA at 1.2 V and leave M4 out of saturation at 1.08 V, and mos_sf with fast passives at 125 °C and 1.08 V leaves M4 36.7 mV. ``signoff/pending`` lists these cases with their figures.
 
 Benches and rows

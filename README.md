@@ -17,6 +17,7 @@ You need the tools below on your PATH and `PDK_ROOT` set to the folder that hold
 | `make signoff-schematic` | holds the LNA's rows on its schematic instead, for the schematic column beside the extracted one |
 | `make signoff-allowance` | holds the LNA's rows on its schematic with the wiring allowance of a compact layout, and leaves the report in `build/signoff/lna_allowance/` |
 | `make crossings` | runs the LNA's shortest benches on the schematic with the wiring allowance at the crossed corners of `signoff/lna_crossings.toml` |
+| `make budget` | measures the extracted LNA's wiring against the budgets of the wiring allowance, on the netlist of the last `signoff run signoff/lna.toml` |
 
 `make test` fails when a test fails, when a cell does not match in the KLayout LVS, when a cell breaks the wide-metal spacing rule or has no closed substrate ring around its core, or when a sign-off verdict is FAIL or ERROR. `.ci/run` runs `make test` with an empty HOME and checks each verdict again.
 
@@ -123,5 +124,5 @@ A capacitor array is a square grid of equal MIM units, `cap_cmim` on SG13G2 and 
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for planted-bug patches |
 | `rules/` | the project's own KLayout rule scripts |
-| `lna/` | the LNA: its parameter sets, the cell builder `lna/cells.py`, the schematics and their writer `lna/schematics.py`, the symbols of both blocks, the layout script `lna/layout.py`, the hand analysis `lna/analysis.py`, the corner table writer `lna/corner_table.py` and the parasitic share study `lna/parasitics.py` |
+| `lna/` | the LNA: its parameter sets, the cell builder `lna/cells.py`, the schematics and their writer `lna/schematics.py`, the symbols of both blocks, the layout script `lna/layout.py`, the hand analysis `lna/analysis.py`, the corner table writer `lna/corner_table.py`, the parasitic share study `lna/parasitics.py`, the wiring allowance `lna/allowance.py` and the wiring budget `lna/budget.py` |
 | `doc/` | the test tiles and their results, the generator limits, the design review, the MOS drift note, the device-size peer check, the LNA guide, its hand analysis and its figures on the schematic and after extraction |
