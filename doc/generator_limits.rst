@@ -62,6 +62,8 @@ A pair needs room on each source strip for the Metal3 source landing, and on SG1
 
 A capacitor array on SG13G2 is also limited by its MIM area. MIM.gR in section 6.11 of the SG13G2 Layout Rules recommends at most 174,800 um² of MIM per chip, and the kit's deck checks it over the whole layout. The kit module counts the MIM of every unit that the generator draws, the ring of dummy units included, and refuses a set whose area passes the rule. Units at the largest ``w`` and ``l`` could reach 302,500 um² in one array, so a set such as ``{"w": 50.0, "l": 50.0, "units": [16, 16]}``, with 81 units and 202,500 um², is refused. An array just under the rule uses the whole chip's MIM, and a layout that holds several arrays must keep their sum under it too. SKY130A's deck has no such rule.
 
+A coupling capacitor needs no matching, so you can leave out its dummies with ``dummies = "none"``. The array then holds one group of up to 16 units in rows as near square as the count allows, and both trunks run along the whole side that ``side`` names, outside the plates. ``side`` is ``"left"`` by default and takes ``"right"``, ``"bottom"`` or ``"top"``. A turned array draws its units with ``w`` across, as every other array does. Four units of 25.75 um take 57.19 by 59.96 um on SG13G2, tie ring included. The kit module refuses such a set with more than one group, because the groups of an array without dummies keep no common centroid. It also refuses ``dummy_tie`` on it, and ``side`` or ``tie`` on an array with dummies, whose trunks always run on the left. Neither kit's MIM rules ask for a substrate tie, so the ring around the array only gives port B its net, and ``tie = "none"`` leaves out both. MIM.gR still counts every unit, though 16 units of 50 um hold 40,000 um² and stay under it. The cell name carries ``_d0_`` and the side, as in ``sg13g2_cap_w25p75_l25p75_u4_d0_left``, and ends in ``_notie`` without the ring.
+
 Wide metal
 ----------
 

@@ -1,5 +1,6 @@
 # MIM capacitor array generator
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import pytest
 
 from hebrix import kits, symbol, tile
 from hebrix.cli import write_cell
+from hebrix.kits import sg13g2
 from hebrix.kits.base import GRID_NM
 from hebrix.primitives import capacitor
 
@@ -357,3 +359,141 @@ def test_count_sets_the_area(units, tmp_path):
     counted, drawn = capacitor.dielectric_area(block.kit, block.values), drawn_area(block, tmp_path)
     print(f"{block.name}: {capacitor.square_um(counted)} um² counted, {capacitor.square_um(drawn)} um² drawn")
     assert counted == drawn == len(capacitor.arrangement(units)) ** 2 * 6500 * 3250
+
+
+# Coupling arrays without dummies
+
+SIDE_OF = {"left": lambda shape, edge: shape.left - edge.left, "right": lambda shape, edge: edge.right - shape.right,
+           "bottom": lambda shape, edge: shape.bottom - edge.bottom, "top": lambda shape, edge: edge.top - shape.top}
+OPPOSITE = {"left": "right", "right": "left", "bottom": "top", "top": "bottom"}
+OUTSIDE = {"left": lambda shape, plates: shape.right <= plates.left, "right": lambda shape, plates: shape.left >= plates.right,
+           "bottom": lambda shape, plates: shape.top <= plates.bottom, "top": lambda shape, plates: shape.bottom >= plates.top}
+
+
+def coupling(kit_name, **change):
+    return draw(kit_name, **{"w": 6.0, "l": 4.5, "units": [4], "dummies": "none", **change})
+
+
+def dielectric_shapes(block):
+    kit, layout = block.kit, block.layout
+    layer = layout.find_layer(*kit.layers[capacitor.STACKS[kit.name].dielectric])
+    return [shape.bbox() for shape in db.Region(block.cell.begin_shapes_rec(layer)).each()]
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("count", [1, 2, 3, 4, 7, capacitor.UNITS])
+def test_coupling_draws_no_dummies(kit_name, count):
+    block = coupling(kit_name, units=[count])
+    shapes = dielectric_shapes(block)
+    print(f"{block.name}: {len(shapes)} MIM shapes, {len(block.devices)} cards for {count} units")
+    assert len(shapes) == len(block.devices) == count
+    assert card_nets(block) == [["TOP1", "BOT1"]] * count
+    assert capacitor.dielectric_area(block.kit, block.values) == count * 6000 * 4500
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("side", capacitor.SIDES)
+def test_coupling_ports_face_the_side(kit_name, side):
+    block = coupling(kit_name, units=[3], side=side)
+    edge = block.cell.bbox()
+    plates = db.Region(dielectric_shapes(block)).bbox()
+    assert block.ports == ["TOP1", "BOT1", "B"]
+    for port in ("TOP1", "BOT1"):
+        _, shape = block.shapes[port]
+        distances = {name: measure(shape, edge) for name, measure in SIDE_OF.items()}
+        print(f"{block.name}: {port} at {shape}, {distances[side] / 1000:g} um from the {side} edge")
+        assert distances[side] < 3000 < distances[OPPOSITE[side]]
+        assert OUTSIDE[side](shape, plates)
+
+        # Check that the port runs along the whole side of the plates
+        along = (shape.bottom, shape.top, plates.bottom, plates.top) if side in ("left", "right") else (shape.left, shape.right, plates.left, plates.right)
+        assert along[0] <= along[2] and along[1] >= along[3]
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_turned_coupling_keeps_w_across(kit_name, side):
+    shapes = dielectric_shapes(coupling(kit_name, side=side))
+    assert {(shape.width(), shape.height()) for shape in shapes} == {(6000, 4500)}
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_coupling_without_tie(kit_name):
+    block = coupling(kit_name, tie="none")
+    print(f"{block.name}: ports {block.ports}")
+    assert block.ports == ["TOP1", "BOT1"] and not block.substrate
+    assert block.name == f"{block.kit.short}_cap_w6_l4p5_u4_d0_left_notie"
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("change, message", [
+    ({"units": [2, 2]}, r"^units = \[2, 2\] asks for 2 groups, and an array without dummies takes one group only"),
+    ({"units": [1, 4]}, r"^units = \[1, 4\] asks for 2 groups"),
+    ({"side": "up"}, r"side = 'up' is not one of left, right, bottom, top"),
+    ({"side": "Left"}, r"side = 'Left' is not one of"),
+    ({"dummies": "some"}, r"dummies = 'some' is not one of ring, none"),
+    ({"dummy_tie": "bot"}, r"^dummy_tie = 'bot' ties dummies, and dummies = 'none' draws none"),
+    ({"tie": "none", "tie_width": 1.0}, r"^tie_width = 1 sizes the tie ring, and tie = 'none' draws none"),
+    ({"units": [capacitor.UNITS + 1]}, r"17 units in a group, outside 1 to 16"),
+    ({"units": [0]}, r"0 units in a group"),
+])
+def test_coupling_refuses(kit_name, change, message):
+    print(f"{kit_name}: {change}")
+    with pytest.raises(ValueError, match=message):
+        coupling(kit_name, **change)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("change", [{"side": "top"}, {"tie": "none"}])
+def test_ring_array_refuses_coupling_options(kit_name, change):
+    with pytest.raises(ValueError, match=rf"^{next(iter(change))} = .* needs dummies = 'none'"):
+        draw(kit_name, **change)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_coupling_names_never_meet_ring_names(kit_name):
+    kit = kits.load(kit_name)
+    names = {coupling(kit_name, units=[4], side=side).name for side in capacitor.SIDES}
+    names |= {coupling(kit_name, units=[4], side=side, tie="none").name for side in capacitor.SIDES}
+    rings = {draw(kit_name, w=6.0, l=4.5, units=[4], dummy_tie=tie).name for tie in ("substrate", "bot")}
+    print(f"{kit_name}: {sorted(names | rings)}")
+    assert len(names) == 8 and not names & rings
+    assert f"{kit.short}_cap_w6_l4p5_u4_d0_bottom" in names
+
+
+LARGEST_COUPLING = {"w": 50.0, "l": 50.0, "units": [capacitor.UNITS], "dummies": "none"}
+
+
+def test_largest_coupling_stays_under_the_total_area():
+    kit = kits.load("sg13g2")
+    area = capacitor.dielectric_area(kit, capacitor.check(kit, LARGEST_COUPLING))
+    print(f"largest coupling array: {capacitor.square_um(area)} um² of MIM")
+    assert area == 16 * 50000 * 50000 < kit.area("mim_total_area")
+
+
+@pytest.mark.parametrize("limit, refused", [(40000, False), (39999.99, True)])
+def test_coupling_keeps_the_total_area_rule(monkeypatch, limit, refused):
+    kit = kits.load("sg13g2")
+    rule = kit.rules["mim_total_area"]
+    monkeypatch.setitem(kit.rules, "mim_total_area", dataclasses.replace(rule, value=limit))
+    if not refused:
+        assert capacitor.check(kit, LARGEST_COUPLING)["units"] == [16]
+        return
+    with pytest.raises(ValueError, match=r"^units = \[16\] of 50 x 50 um draws 40000 um² of MIM, over 39999\.99 um² on sg13g2 \(.*MIM\.gR\)$"):
+        capacitor.check(kit, LARGEST_COUPLING)
+
+
+def test_lna_coupling_capacitance_is_the_hand_value():
+    block = coupling("sg13g2", w=25.75, l=25.75, units=[4])
+    shapes = dielectric_shapes(block)
+    drawn = sum(sg13g2.CAPACITOR_AREA * shape.area() / 1e6 + sg13g2.CAPACITOR_PERIMETER * shape.perimeter() / 1e3 for shape in shapes)
+    hand = 4 * (sg13g2.CAPACITOR_AREA * 25.75 ** 2 + sg13g2.CAPACITOR_PERIMETER * 4 * 25.75)
+    print(f"{block.name}: {drawn * 1e15:.3f} fF drawn, {hand * 1e15:.3f} fF by hand")
+    assert drawn == pytest.approx(hand, rel=1e-9)
+    assert hand == pytest.approx(3994.855e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_tile_list_with_two_coupling_groups_raises(kit_name):
+    with pytest.raises(ValueError, match=r"^units = \[2, 2\] asks for 2 groups, and an array without dummies takes one group only$"):
+        tile.instances(kits.load(kit_name), CASES / "capacitor_coupling_two_groups.toml")

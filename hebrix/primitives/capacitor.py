@@ -13,6 +13,10 @@ from . import ring
 GROUPS = 4
 UNITS = 16
 DUMMY = "B"
+SIDES = ("left", "right", "bottom", "top")
+
+# Turn an array drawn with its trunks on the left so that they face the named side
+TURNS = {"left": db.Trans.R0, "right": db.Trans.M90, "bottom": db.Trans.R90, "top": db.Trans.R270}
 
 FIELDS = {
     "w": Field(float),
@@ -20,6 +24,9 @@ FIELDS = {
     "units": Field(list),
     "dummy_tie": Field(str, "substrate", ("substrate", "bot")),
     "tie_width": Field(float, 0.5),
+    "dummies": Field(str, "ring", ("ring", "none")),
+    "side": Field(str, "left", SIDES),
+    "tie": Field(str, "ring", ("ring", "none")),
 }
 
 
@@ -68,6 +75,7 @@ def check(kit, given):
     for count in units:
         if not 1 <= count <= UNITS:
             raise ValueError(f"units = {units} asks for {count} units in a group, outside 1 to {UNITS} (Hebrix's generator)")
+    check_coupling(values)
     odd = [str(group) for group, count in enumerate(units, 1) if count % 2]
     if len(odd) > 1:
         raise ValueError(f"units = {units} has an odd count in groups {', '.join(odd)}, and only one group can take the centre unit")
@@ -77,14 +85,33 @@ def check(kit, given):
     rule = STACKS[kit.name].total_area
     area = dielectric_area(kit, values)
     if rule and area > kit.area(rule):
-        raise ValueError(f"units = {units} of {values['w']:g} x {values['l']:g} um draws {square_um(area)} um² of MIM with its dummies, "
+        dummies = " with its dummies" if values["dummies"] == "ring" else ""
+        raise ValueError(f"units = {units} of {values['w']:g} x {values['l']:g} um draws {square_um(area)} um² of MIM{dummies}, "
                          f"over {square_um(kit.area(rule))} um² on {kit.name} ({kit.rules[rule].source})")
     return values
 
 
+def check_coupling(values):
+    """Refuse what an array without dummies can't draw, and options that only such an array takes."""
+    units = values["units"]
+    if values["dummies"] == "none":
+        if len(units) != 1:
+            raise ValueError(f"units = {units} asks for {len(units)} groups, and an array without dummies takes one group only")
+        if values["dummy_tie"] != FIELDS["dummy_tie"].default:
+            raise ValueError(f"dummy_tie = {values['dummy_tie']!r} ties dummies, and dummies = 'none' draws none")
+        if values["tie"] == "none" and values["tie_width"] != FIELDS["tie_width"].default:
+            raise ValueError(f"tie_width = {values['tie_width']:g} sizes the tie ring, and tie = 'none' draws none")
+        return
+    for key in ("side", "tie"):
+        if values[key] != FIELDS[key].default:
+            raise ValueError(f"{key} = {values[key]!r} needs dummies = 'none'; "
+                             f"the ring of dummies brings its ports out on the left and ties them to the ring")
+
+
 def dielectric_area(kit, values):
-    """The dielectric area of the array in nm², every unit of the ring of dummies included."""
-    return len(arrangement(values["units"])) ** 2 * kit.nm("w", values["w"]) * kit.nm("l", values["l"])
+    """The dielectric area of the array in nm², every unit of a ring of dummies included."""
+    count = len(arrangement(values["units"])) ** 2 if values["dummies"] == "ring" else values["units"][0]
+    return count * kit.nm("w", values["w"]) * kit.nm("l", values["l"])
 
 
 def square_um(area):
@@ -93,9 +120,12 @@ def square_um(area):
 
 def name(kit, values):
     text = f"{kit.short}_cap_w{tag(values['w'])}_l{tag(values['l'])}_u{'x'.join(map(str, values['units']))}"
-    for key, short in (("dummy_tie", "d"), ("tie_width", "t")):
-        if values[key] != FIELDS[key].default:
-            text += f"_{short}{values[key] if key == 'dummy_tie' else tag(values[key])}"
+    if values["dummy_tie"] != FIELDS["dummy_tie"].default:
+        text += f"_d{values['dummy_tie']}"
+    if values["dummies"] == "none":
+        text += f"_d0_{values['side']}" + ("_notie" if values["tie"] == "none" else "")
+    if values["tie_width"] != FIELDS["tie_width"].default:
+        text += f"_t{tag(values['tie_width'])}"
     return text
 
 
@@ -143,6 +173,13 @@ def arrangement(units):
     return [[None] * size] + [[None, *row, None] for row in core] + [[None] * size]
 
 
+def compact(count):
+    """The rows of a one-group array without dummies, as near square as the count allows; the top row may end short."""
+    columns = math.isqrt(count - 1) + 1
+    rows = -(-count // columns)
+    return [[1 if row * columns + column < count else None for column in range(columns)] for row in range(rows)]
+
+
 def least_area(kit, layer):
     return kit.area(f"{layer}_area" if f"{layer}_area" in kit.rules else "metal_area")
 
@@ -168,7 +205,7 @@ class Unit:
 def slot_nets(values):
     """The net of each track of a channel, from the top down; the dummies use B, or BOT1 when tied there."""
     groups = range(1, len(values["units"]) + 1)
-    middle = [DUMMY] if values["dummy_tie"] == "substrate" else []
+    middle = [DUMMY] if values["dummies"] == "ring" and values["dummy_tie"] == "substrate" else []
     return [*(f"TOP{group}" for group in groups), *middle, *(f"BOT{group}" for group in groups)]
 
 
@@ -287,9 +324,14 @@ def capacitor(kit, given, layout=None):
     layers = STACKS[kit.name]
     block = new_block(kit, name(kit, values), layout)
     canvas = block.canvas
-    unit = unit_geometry(kit, values)
+    coupling = values["dummies"] == "none"
+    turn = TURNS[values["side"]]
+
+    # Draw the unit of a quarter-turned array with w and l swapped, so that the turn leaves w across as in every other array
+    quarter = values["side"] in ("bottom", "top")
+    unit = unit_geometry(kit, {**values, "w": values["l"], "l": values["w"]} if quarter else values)
     cell = draw_unit(kit, unit, block.layout, f"{block.name}_unit")
-    grid = arrangement(values["units"])
+    grid = compact(values["units"][0]) if coupling else arrangement(values["units"])
     dummy = DUMMY if values["dummy_tie"] == "substrate" else "BOT1"
     nets = slot_nets(values)
     line = unit.line
@@ -303,6 +345,8 @@ def capacitor(kit, given, layout=None):
     cards, dummies, ends = [], [], {}
     for row, groups in enumerate(grid):
         for column, group in enumerate(groups):
+            if coupling and group is None:
+                continue
             x = column * unit.pitch
             canvas.place(cell, x, row * unit.row_pitch)
             top, bottom = (f"TOP{group}", f"BOT{group}") if group else (dummy, dummy)
@@ -316,12 +360,19 @@ def capacitor(kit, given, layout=None):
     for index, (_, top, bottom) in enumerate(sorted(cards, key=lambda card: card[0]) + dummies, 1):
         block.devices.append(kit.capacitor_card(f"XC{index}", [top, bottom], values["w"], values["l"]))
 
-    # Run one trunk per group net left of the array, and each row's track from its trunk to the row's last strap of that net
+    # Run one trunk per group net left of the array, and each row's track from its trunk to the row's last strap of that net.
+    # Keep the trunks of an array without dummies clear of the plates and run them along its whole side, so that a device
+    # beside it reaches them anywhere.
+    start = unit.top_landing.left - upright_space
+    if coupling:
+        start = min(start, unit.bottom.bbox().left, unit.top.bbox().left)
     trunks = {}
     for index, net in enumerate(net for net in nets if net != DUMMY):
-        right = unit.top_landing.left - upright_space - index * (line + upright_space)
+        right = start - index * (line + upright_space)
         rows = [row for row in range(len(grid)) if (row, net) in ends]
         low, high = min(slot(row, net)[0] for row in rows), max(slot(row, net)[1] for row in rows)
+        if coupling:
+            high = max(high, (len(grid) - 1) * unit.row_pitch + unit.dielectric.top)
         grow = snap_up(max(0, -(-least_area(kit, layers.upright) // line) - (high - low)), 2 * GRID_NM) // 2
         trunks[net] = box(right - line, low - grow, right, high + grow)
         canvas.rect(layers.upright, trunks[net])
@@ -329,6 +380,11 @@ def capacitor(kit, given, layout=None):
             low, high = slot(row, net)
             canvas.rect(layers.across, box(right - line, low, ends[row, net], high))
             stack(canvas, box(right - line, low, right, high), layers.across, layers.upright)
+
+    # Turn the trunks to the named side
+    if coupling:
+        block.cell.transform(turn)
+        trunks = {net: shape.transformed(turn) for net, shape in trunks.items()}
 
     # Ring the array and run each dummy track out to the ring's sides, dropping to Metal1 there
     gap = 2 * max(kit.space(layers.across), upright_space)
@@ -343,12 +399,14 @@ def capacitor(kit, given, layout=None):
             canvas.rect(layers.across, box(inner.left - tie_width, low, inner.right + tie_width, high))
             for left in (inner.left - tie_width, inner.right):
                 stack(canvas, box(left, middle - height // 2, left + tie_width, middle + height // 2), "metal1", layers.across)
-    tie = ring.draw(canvas, "substrate", inner, tie_width)
+    if values["tie"] == "ring":
+        tie = ring.draw(canvas, "substrate", inner, tie_width)
 
     for group in range(1, len(values["units"]) + 1):
         for net in (f"TOP{group}", f"BOT{group}"):
             block.port(net, layers.upright, trunks[net])
-    block.port(DUMMY, "metal1", tie)
     block.values = values
-    block.substrate = {DUMMY}
+    if values["tie"] == "ring":
+        block.port(DUMMY, "metal1", tie)
+        block.substrate = {DUMMY}
     return block
