@@ -496,3 +496,43 @@ One reviewer who had no part in the change got the plan, the specification table
      - Printed by the ``headroom`` bench with the replicas' cascodes.
      - The ``headroom`` bench.
      - open, watched by the printed figure.
+
+Findings of the first hand floorplan
+------------------------------------
+
+A first hand floorplan of both blocks is drawn on the branch ``floorplan`` (commit 18bfba7), outside main, and signed off there with ``signoff run signoff/lna.toml``. It passes DRC, LVS and extraction and meets both mismatch rows, but it can't land while it misses IIP3, which the row layouts meet. The findings below are from its runs. The two-tone figures with wiring taken away come from the ``two_tone`` deck of that run at slow_cold, rerun with the netlist changed as ``lna/parasitics.py`` changes it, on an earlier state of the branch whose coupling arrays still had the least line width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 58
+     - With each supply trunk only as long as its pins and no spines, the bias mirrors sat up to 30 mV of VDD drop and 26 mV of VSS rise away from their references. M2 drew 8.9 mA at slow_cold instead of the 5.60 mA of the schematic, and the supply 14.3 mA at typical.
+     - high
+     - TopMetal1 spines every 30 um between neighbouring supply trunks, each mirror in the row of its reference, and the replicas' loops on 1.5 um lines.
+     - ``signoff sim signoff/lna.toml headroom`` on the extracted branch layout.
+     - fixed on the branch. M2 draws 5.49 mA and MP 4.38 mA at slow_cold, against 5.60 and 4.61 mA on the schematic.
+   * - 59
+     - Each coupling array's plates reach its trunks through single cuts, which Magic's extraction counts at 9 ohm each. The gate paths of M2, MP and M3 read 21, 34 and 40 ohm.
+     - medium
+     - The capacitor's ``line`` option, which widens the straps, tracks and trunks and fills their stacks with cuts.
+     - ``make budget``.
+     - partly fixed on the branch. With ``line = 2.0`` the paths read 9.80, 7.16 and 13.14 ohm against 5, 5 and 10 ohm, and the noise figure falls to 4.69 dB at fast_hot.
+   * - 60
+     - The floorplan lifts the gain by 1.4 dB at typical over the row layouts, and IIP3 falls with it to -9.37 dBm at slow_cold against -8 dBm. With every wiring resistor scaled by 1e-3 the same netlist reads -8.07 dBm, and with no wiring at all -7.85 dBm.
+     - high
+     - A design change that lifts the output intercept by about 1.5 dB, since the wiring alone can't give it back.
+     - The ``two_tone`` bench at slow_cold on the extracted branch layout.
+     - open, under ``hebrix:lna:floorplan``. The row layouts meet IIP3 at -7.72 dBm only through their lower gain.
+   * - 61
+     - The summing node carries 98.6 fF to VSS against 60 fF, and 313 fF to other nets, 263 fF of them to OUT. Most of it lies in the interleaved finger metal of M2, M3 and M4, which the wiring does not reach.
+     - medium
+     - None found in the wiring. The devices' own finger metal sets it.
+     - ``make budget``.
+     - open, under ``hebrix:lna:budget``.

@@ -64,6 +64,8 @@ A capacitor array on SG13G2 is also limited by its MIM area. MIM.gR in section 6
 
 A coupling capacitor needs no matching, so you can leave out its dummies with ``dummies = "none"``. The array then holds one group of up to 16 units in rows as near square as the count allows, and both trunks run along the whole side that ``side`` names, outside the plates. ``side`` is ``"left"`` by default and takes ``"right"``, ``"bottom"`` or ``"top"``. A turned array draws its units with ``w`` across, as every other array does. Four units of 25.75 um take 57.19 by 59.96 um on SG13G2, tie ring included. The kit module refuses such a set with more than one group, because the groups of an array without dummies keep no common centroid. It also refuses ``dummy_tie`` on it, and ``side`` or ``tie`` on an array with dummies, whose trunks always run on the left. Neither kit's MIM rules ask for a substrate tie, so the ring around the array only gives port B its net, and ``tie = "none"`` leaves out both. MIM.gR still counts every unit, though 16 units of 50 um hold 40,000 um² and stay under it. The cell name carries ``_d0_`` and the side, as in ``sg13g2_cap_w25p75_l25p75_u4_d0_left``, and ends in ``_notie`` without the ring.
 
+The straps, tracks and trunks of an array are drawn at the least width that their stacks of cuts need, 0.29 um on SG13G2 and 0.33 um on SKY130A. A coupling array may ask for wider ones with ``line``, in um, on a 10 nm step, and its stacks then hold more cuts. This lowers the resistance from each plate to the trunk, which is in series with the signal. Four units of 25.75 um with ``line = 2.0`` take 60.76 by 64.40 um on SG13G2. The kit module refuses a ``line`` under the least width or off the step, and any ``line`` on an array with dummies. The cell name ends in ``_line`` and the width, as in ``sg13g2_cap_w25p75_l25p75_u4_d0_right_line2``.
+
 Wide metal
 ----------
 

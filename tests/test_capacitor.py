@@ -497,3 +497,41 @@ def test_lna_coupling_capacitance_is_the_hand_value():
 def test_tile_list_with_two_coupling_groups_raises(kit_name):
     with pytest.raises(ValueError, match=r"^units = \[2, 2\] asks for 2 groups, and an array without dummies takes one group only$"):
         tile.instances(kits.load(kit_name), CASES / "capacitor_coupling_two_groups.toml")
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_coupling_line_widens_the_trunks_and_fills_the_stacks(kit_name):
+    kit = kits.load(kit_name)
+    least = capacitor.least_line(kit)
+    plain = coupling(kit_name, units=[2])
+    wide = coupling(kit_name, units=[2], line=1.0)
+    cut = kit.layer(kit.cut(capacitor.STACKS[kit_name].upright, capacitor.STACKS[kit_name].bottom).layer)
+    counts = {block.name: db.Region(block.cell.begin_shapes_rec(block.layout.find_layer(*cut))).count() for block in (plain, wide)}
+    widths = {block.name: {port: block.shapes[port][1].width() for port in ("TOP1", "BOT1")} for block in (plain, wide)}
+    print(f"{kit_name}: least line {least} nm, trunk widths {widths}, cuts under the bottom plate {counts}")
+    assert widths[plain.name] == {"TOP1": least, "BOT1": least}
+    assert widths[wide.name] == {"TOP1": 1000, "BOT1": 1000}
+    assert counts[wide.name] >= 2 * counts[plain.name]
+    assert wide.name == plain.name + "_line1"
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_coupling_line_at_the_least_draws(kit_name):
+    least = capacitor.least_line(kits.load(kit_name))
+    block = coupling(kit_name, line=least / 1000)
+    assert block.shapes["TOP1"][1].width() == least
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("under", [True, False], ids=["under the least", "off the 10 nm step"])
+def test_coupling_line_past_raises(kit_name, under):
+    least = capacitor.least_line(kits.load(kit_name))
+    line = (least - 2 * GRID_NM) / 1000 if under else (least + GRID_NM) / 1000
+    with pytest.raises(ValueError, match=rf"^line = {line:g} um is not a multiple of 0\.01 um at or above the {least / 1000:g} um"):
+        coupling(kit_name, line=line)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_ring_array_refuses_a_line(kit_name):
+    with pytest.raises(ValueError, match=r"^line = 1\.0 needs dummies = 'none'"):
+        draw(kit_name, line=1.0)

@@ -27,6 +27,7 @@ FIELDS = {
     "dummies": Field(str, "ring", ("ring", "none")),
     "side": Field(str, "left", SIDES),
     "tie": Field(str, "ring", ("ring", "none")),
+    "line": Field(float, 0.0),
 }
 
 
@@ -76,6 +77,11 @@ def check(kit, given):
         if not 1 <= count <= UNITS:
             raise ValueError(f"units = {units} asks for {count} units in a group, outside 1 to {UNITS} (Hebrix's generator)")
     check_coupling(values)
+    if values["line"]:
+        line, least = kit.nm("line", values["line"]), least_line(kit)
+        if line < least or line % (2 * GRID_NM):
+            raise ValueError(f"line = {values['line']:g} um is not a multiple of {2 * GRID_NM / 1000:g} um at or above the "
+                             f"{least / 1000:g} um that the unit's stacks need on {kit.name}")
     odd = [str(group) for group, count in enumerate(units, 1) if count % 2]
     if len(odd) > 1:
         raise ValueError(f"units = {units} has an odd count in groups {', '.join(odd)}, and only one group can take the centre unit")
@@ -102,10 +108,10 @@ def check_coupling(values):
         if values["tie"] == "none" and values["tie_width"] != FIELDS["tie_width"].default:
             raise ValueError(f"tie_width = {values['tie_width']:g} sizes the tie ring, and tie = 'none' draws none")
         return
-    for key in ("side", "tie"):
+    for key in ("side", "tie", "line"):
         if values[key] != FIELDS[key].default:
-            raise ValueError(f"{key} = {values[key]!r} needs dummies = 'none'; "
-                             f"the ring of dummies brings its ports out on the left and ties them to the ring")
+            raise ValueError(f"{key} = {values[key]!r} needs dummies = 'none'; the ring of dummies brings its ports out on "
+                             f"the left at the least line width and ties them to the ring")
 
 
 def dielectric_area(kit, values):
@@ -126,6 +132,8 @@ def name(kit, values):
         text += f"_d0_{values['side']}" + ("_notie" if values["tie"] == "none" else "")
     if values["tie_width"] != FIELDS["tie_width"].default:
         text += f"_t{tag(values['tie_width'])}"
+    if values["line"] != FIELDS["line"].default:
+        text += f"_line{tag(values['line'])}"
     return text
 
 
@@ -209,6 +217,12 @@ def slot_nets(values):
     return [*(f"TOP{group}" for group in groups), *middle, *(f"BOT{group}" for group in groups)]
 
 
+def least_line(kit):
+    """The narrowest line in nm that joins the tracks to the straps and the straps to the bottom plate."""
+    layers = STACKS[kit.name]
+    return snap_up(max(least_length(kit, layers.across, layers.upright), least_width(kit, layers.upright, layers.bottom)), 2 * GRID_NM)
+
+
 def unit_geometry(kit, values):
     layers = STACKS[kit.name]
     width, length = kit.nm("w", values["w"]), kit.nm("l", values["l"])
@@ -216,8 +230,9 @@ def unit_geometry(kit, values):
     plate_cut, pad_cut = kit.cut(layers.dielectric, layers.top), kit.cut(layers.bottom, layers.top)
     dielectric = box(0, 0, width, length)
 
-    # Size the lines, the pad that takes the top plate down and the strap that reaches it
-    line = snap_up(max(least_length(kit, layers.across, layers.upright), least_width(kit, layers.upright, layers.bottom)), 2 * GRID_NM)
+    # Size the lines, the pad that takes the top plate down and the strap that reaches it. A coupling array may ask for
+    # wider lines, whose stacks then hold more cuts.
+    line = kit.nm("line", values["line"]) if values["line"] else least_line(kit)
     cut = kit.rule(pad_cut.size)
     pad_size = snap_up(max(cut + 2 * max(kit.rule(pad_cut.below_enclosure), kit.rule(pad_cut.below_endcap)),
                            least_length(kit, layers.upright, layers.bottom), math.isqrt(least_area(kit, layers.bottom) - 1) + 1), 2 * GRID_NM)
