@@ -527,8 +527,8 @@ A first hand floorplan of both blocks is drawn on the branch ``floorplan`` (comm
    * - 60
      - The floorplan lifts the gain by 1.4 dB at typical over the row layouts, and IIP3 falls with it to -9.37 dBm at slow_cold against -8 dBm. With every wiring resistor scaled by 1e-3 the same netlist reads -8.07 dBm, and with no wiring at all -7.85 dBm.
      - high
-     - A design change that lifts the output intercept by about 1.5 dB, since the wiring alone can't give it back.
-     - The ``two_tone`` bench at slow_cold on the extracted branch layout.
+     - A design change to the linearity of the signal path. The schematic without the allowance reads -8.31 dBm at slow_cold with 20.9 dB of gain, so the sizing itself misses the row once the wiring's loss is gone.
+     - The ``two_tone`` bench at slow_cold on the extracted branch layout, and ``signoff sim signoff/lna.toml two_tone --samples 0 --corner slow_cold -D drawn=`` on the schematic.
      - open, under ``hebrix:lna:floorplan``. The row layouts meet IIP3 at -7.72 dBm only through their lower gain.
    * - 61
      - The summing node carries 98.6 fF to VSS against 60 fF, and 313 fF to other nets, 263 fF of them to OUT. Most of it lies in the interleaved finger metal of M2, M3 and M4, which the wiring does not reach.
