@@ -167,6 +167,7 @@ class Design:
     c2: float = 10e-12
     c3: float = 2e-12
     gate_resistor: float = 10e3
+    m3_gate_resistor: float = None
     load: float = 50e-15
     pads: float = 100e-15
     mp: Device = None
@@ -359,7 +360,7 @@ def small_signal(design, points, resistors, frequency, temp):
     admit("d", "g3 plate", 1j * omega * design.c3)
     if design.cancel_off:
         admit("g3", None, 1j * omega * 1e-9)
-    resistor("g3 plate", None, design.gate_resistor, "gate resistors")
+    resistor("g3 plate", None, design.m3_gate_resistor or design.gate_resistor, "gate resistors")
     mos(points["m3"], "sum", "g3", None)
     noise.append(("M3", "sum", None, points["m3"]["sid"]))
     if design.mp:
@@ -750,7 +751,7 @@ def drawn_design(path=PARAMS):
     return Design(name="lna", m1=device("m1", i1), m2=device("m2", i2), m3=device("m3", i3), m4=device("m4", i2 + i3 - ip),
                   mp=device("mp", ip), rb=resistance(cells["rb"]), r1=resistance(cells["r1"]), r2=resistance(cells["r2"]),
                   c2=capacitance(cells["c2"]), c3=capacitance(cells["c3"]), cp=capacitance(cells["cp"]),
-                  gate_resistor=resistance(cells["rg2"]), load=load, bias=bias, allowance=load_allowance(path))
+                  gate_resistor=resistance(cells["rg2"]), m3_gate_resistor=resistance(cells["rg3"]), load=load, bias=bias, allowance=load_allowance(path))
 
 
 def halved(design):

@@ -253,6 +253,7 @@ def simulate_allowance(design, nodes, points, resistors, folder, corner):
     fill = {
         "models": analysis.models() / "models", "dtemp": 16.85 - at.temp, "vdd": design.vdd, "pads": design.pads, "load": design.load,
         "rb": resistors["rb"], "r1": resistors["r1"], "r2": resistors["r2"], "vb4": design.vb4, "rg": design.gate_resistor,
+        "rg3": design.m3_gate_resistor or design.gate_resistor,
         "c2": design.c2, "c3": design.c3, "cp": design.cp,
         "vb1": nodes["in"] + points["m1"]["vgs"], "vb2": points["m2"]["vgs"], "vb3": points["m3"]["vgs"], "vbp": design.vdd - points["mp"]["vgs"],
     }

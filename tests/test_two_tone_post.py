@@ -62,7 +62,8 @@ def test_slope_limits(tmp_path, slope, passes):
 
 @pytest.mark.parametrize("change, message", [
     ({"step": 10.01e-12}, "not coherent"),
-    ({"start": 30.005e-9}, "not coherent"),
+    ({"start": 150.005e-9}, "not coherent"),
+    ({"start": 250e-9}, "only 0 samples from 150"),
     ({"columns": ("v(source)", "v(out)")}, "no vector v\\(port2\\)"),
     ({"levels": (-40.0, -36.0)}, "not 5 dB apart"),
 ])
@@ -70,6 +71,19 @@ def test_bad_runs_fail(tmp_path, change, message):
     model.write(tmp_path, **change)
     with pytest.raises(post.InputError, match=message):
         post.figures(tmp_path)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.09, True), (-0.09, True), (0.11, False), (-0.11, False)])
+def test_settling_limit(tmp_path, shift, passes):
+    model.write(tmp_path, early=10 ** (shift / 10))
+    found = read(tmp_path)
+    assert found["iip3_settling_db"] == pytest.approx(abs(shift), abs=0.005)
+    assert post.main([str(tmp_path)]) == (0 if passes else 1)
+
+
+def test_settled_run_reads_no_shift(tmp_path):
+    model.write(tmp_path)
+    assert read(tmp_path)["iip3_settling_db"] < 0.005
 
 
 def test_missing_run_fails(tmp_path):

@@ -10,7 +10,9 @@ import numpy
 
 TONES_HZ = (1.000e9, 1.010e9)
 WINDOW_S = 100e-9
-SETTLE_S = 30e-9
+SETTLE_S = 250e-9
+EARLY_S = 150e-9
+SETTLING_DB = 0.1
 SOURCE_OHM = 50.0
 SLOPE = (2.7, 3.3)
 NODES = {"iip3_dbm": "v(out)", "iip3_chain_dbm": "v(port2)"}
@@ -50,17 +52,17 @@ def read(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def window(columns, path):
-    """The samples of the coherent window, which must hold a whole number of periods of every tone and product."""
+def window(columns, path, start):
+    """The samples of the coherent window from start, which must hold a whole number of periods of every tone and product."""
     time = columns["time"]
-    inside = (time >= SETTLE_S * (1 - GRID_SLACK)) & (time < (SETTLE_S + WINDOW_S) * (1 - GRID_SLACK))
+    inside = (time >= start * (1 - GRID_SLACK)) & (time < (start + WINDOW_S) * (1 - GRID_SLACK))
     count = int(inside.sum())
     if count < 64:
-        raise InputError(f"{path}: only {count} samples from {SETTLE_S * 1e9:g} to {(SETTLE_S + WINDOW_S) * 1e9:g} ns")
+        raise InputError(f"{path}: only {count} samples from {start * 1e9:g} to {(start + WINDOW_S) * 1e9:g} ns")
     steps = numpy.diff(time[inside])
     step = WINDOW_S / count
-    if abs(time[inside][0] - SETTLE_S) > GRID_SLACK * step or numpy.max(numpy.abs(steps - step)) > GRID_SLACK * step:
-        raise InputError(f"{path}: the samples do not lie on a fixed grid of {step * 1e12:.4g} ps from {SETTLE_S * 1e9:g} ns, "
+    if abs(time[inside][0] - start) > GRID_SLACK * step or numpy.max(numpy.abs(steps - step)) > GRID_SLACK * step:
+        raise InputError(f"{path}: the samples do not lie on a fixed grid of {step * 1e12:.4g} ps from {start * 1e9:g} ns, "
                          "so the window is not coherent")
     return inside
 
@@ -82,10 +84,10 @@ def bins():
     return first, second, 2 * first - second, 2 * second - first
 
 
-def level(path):
+def level(path, start=SETTLE_S):
     """Available power per tone in dBm, and the fundamental and worse third-order product at each node, in volts."""
     columns = read(path)
-    inside = window(columns, path)
+    inside = window(columns, path, start)
     first, second, lower, upper = bins()
     source = spectrum(columns, inside, SOURCE, path)
     tones = [abs(source[first]), abs(source[second])]
@@ -101,6 +103,13 @@ def level(path):
             raise InputError(f"{path}: {name} carries no tone or no third-order product")
         nodes[name] = {"fundamental": fundamental, "product": product, "phasors": values[[first, lower, upper]]}
     return power, nodes
+
+
+def intercept(path, start):
+    """IIP3 at the LNA output from the window that starts at start."""
+    power, nodes = level(path, start)
+    node = nodes[NODES["iip3_dbm"]]
+    return power + 10 * math.log10(node["fundamental"] / node["product"])
 
 
 def figures(folder):
@@ -130,6 +139,9 @@ def figures(folder):
         raise InputError("the buffer's own product exceeds the chain's, so the cascade formula leaves the LNA nothing")
     found["iip3_deembedded_dbm"] = 10 * math.log10(1 / remainder / (8 * SOURCE_OHM) / 1e-3)
     found["buffer_iip3_dbv"] = 20 * math.log10(buffer_volts)
+
+    # Read the low level again from the earlier window, which differs while the bias networks still move
+    found["iip3_settling_db"] = abs(found["iip3_dbm"] - intercept(Path(folder) / LEVELS[0], EARLY_S))
     return low_power, found
 
 
@@ -149,6 +161,10 @@ def main(arguments):
     print(f"two_tone_post: low level {power:.2f} dBm per tone")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    if found["iip3_settling_db"] > SETTLING_DB:
+        print(f"two_tone_post: IIP3 moves {found['iip3_settling_db']:.3f} dB between the windows from {EARLY_S * 1e9:g} "
+              f"and {SETTLE_S * 1e9:g} ns, more than {SETTLING_DB} dB, so the response has not settled", file=sys.stderr)
+        return 1
     return 0
 
 

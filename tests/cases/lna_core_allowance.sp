@@ -29,7 +29,7 @@ CBOT3 d 0 {plate_c3}
 CN3 g3plate 0 {node_g3}
 CW3 g3plate 0 {wiring_m3}
 RW3 g3plate g3 {ohms_m3}
-RG3 g3plate vb3 {rg}
+RG3 g3plate vb3 {rg3}
 VB3 vb3 0 {vb3}
 XM3 sum g3 0 0 sg13_lv_nmos w={w3}u l=0.13u ng={f3}
 CNS sum 0 {node_sum}
