@@ -529,10 +529,30 @@ A first hand floorplan of both blocks is drawn on the branch ``floorplan`` (comm
      - high
      - A design change to the linearity of the signal path. The schematic without the allowance reads -8.31 dBm at slow_cold with 20.9 dB of gain, so the sizing itself misses the row once the wiring's loss is gone.
      - The ``two_tone`` bench at slow_cold on the extracted branch layout, and ``signoff sim signoff/lna.toml two_tone --samples 0 --corner slow_cold -D drawn=`` on the schematic.
-     - open, under ``hebrix:lna:floorplan``. The row layouts meet IIP3 at -7.72 dBm only through their lower gain.
+     - open, under ``hebrix:lna:floorplan``. Its figures were read from the 30 ns window of finding 62.
    * - 61
      - The summing node carries 98.6 fF to VSS against 60 fF, and 313 fF to other nets, 263 fF of them to OUT. Most of it lies in the interleaved finger metal of M2, M3 and M4, which the wiring does not reach.
      - medium
      - None found in the wiring. The devices' own finger metal sets it.
      - ``make budget``.
      - open, under ``hebrix:lna:budget``.
+
+Finding of the two-tone bench
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 62
+     - The two-tone window opened 30 ns after the tones, before the gate networks settled, and read IIP3 up to 0.8 dB high.
+     - high
+     - Window from 250 ns, checked from 150 ns. RG3 at 2 kohm.
+     - ``iip3_settling`` row
+     - fixed, -6.80 dBm after extraction

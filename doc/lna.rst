@@ -51,16 +51,22 @@ M1 is a common-gate stage that matches the input together with RB. M2 senses the
      - ``lna_c2``, ``lna_cp``, ``lna_c3``
      - cap_cmim, 4.0, 2.0 and 1.45 pF
      -
-   * - RG2, RGP, RG3
-     - ``lna_rg2``, ``lna_rgp``, ``lna_rg3``
+   * - RG2, RGP
+     - ``lna_rg2``, ``lna_rgp``
      - rppd, 30 kohm
+     -
+   * - RG3
+     - ``lna_rg3``
+     - rppd, 2 kohm
      -
 
 The currents are the drain currents that the ``headroom`` bench prints at typical, which the LNA-on-the-schematic table in ``doc/`` lists at every corner. The sink's current of the buffer is in the same table.
 
 M3 is sized for the least noise figure, not for exact cancellation. It lifts the combined transconductance at the summing node, so M1's noise is only partly cancelled, but the shares of M2 and MP fall.
 
-The design is sized on the schematic with the wiring allowance described below. With it, ``make signoff-allowance`` reads at least 16.00 dB of gain, at most 4.28 dB of noise figure and at least -10.28 dB of S11 over the seven corners, and IIP3 of at least -7.33 dBm. The hand analysis note in ``doc/`` gives the study behind this sizing and the attempts that led to it.
+RG3 is 2 kohm, where RG2 and RGP are 30 kohm. Two tones 10 MHz apart leave their difference product at d, and C3 would carry it to M3's gate, where M3 mixes it with the tones into third-order products. The corner of M3's gate network then lies near 40 MHz, so the product is mostly shorted to VB3, and IIP3 at slow_cold rises by about 1.4 dB on the schematic for about 0.13 dB of noise figure. The gate networks of M2 and MP see the low impedance at IN and would need resistors under 2 kohm to do the same, at more noise than the noise figure's margin allows.
+
+The design is sized on the schematic with the wiring allowance described below. With it, ``make signoff-allowance`` reads at least 15.93 dB of gain, a noise figure of at most 4.41 dB and S11 of at most -10.34 dB over the seven corners, and IIP3 of at least -6.41 dBm. The hand analysis note in ``doc/`` gives the study behind this sizing and the attempts that led to it.
 
 Bias
 ----
@@ -172,26 +178,26 @@ After extraction
      - Layouts
    * - ``gain``
      - at least 14 dB
-     - 16.00 dB at typical_hot
-     - 11.70 dB at typical_hot
+     - 15.93 dB at typical_hot
+     - 11.64 dB at typical_hot
    * - ``nf``
      - at most 4.5 dB
-     - 4.28 dB at fast_hot
-     - 6.47 dB at fast_hot
+     - 4.41 dB at fast_hot
+     - 6.75 dB at fast_hot
    * - ``s11``
      - at most -10 dB
-     - -10.28 dB at typical_hot
-     - -9.65 dB at slow_hot
+     - -10.34 dB at slow_hot
+     - -9.75 dB at slow_hot
    * - ``iip3``
      - at least -8 dBm
-     - -7.33 dBm at slow_cold
-     - -7.72 dBm at slow_cold
+     - -6.41 dBm at slow_cold
+     - -6.80 dBm at slow_cold
    * - ``headroom_m4``
      - at least 50 mV
      - 169.0 mV at slow_hot
-     - 157.2 mV at slow_hot
+     - 156.4 mV at slow_hot
 
-Both columns come from the runs on the design of commit 14ff7a0.
+Both columns come from the runs on the design of commit 58a4e2d.
 
 To find which parasitic moves a figure, run ``python lna/parasitics.py RUN FIGURE NET ...`` on a run folder of signoff, such as ``build/signoff/lna/spec/noise/typical``. It reruns the folder's deck with the wiring resistors of one net scaled by 1e-3, or with the net's wiring capacitors left out, one net at a time, and prints each shift. A capacitor between two listed nets counts for both. The table gives the shifts at typical on the layouts of commit 8b74df1, where the gain falls from 16.75 to 12.02 dB and the noise figure rises from 3.08 to 5.85 dB.
 
@@ -266,7 +272,7 @@ The schematic can carry the wiring that a compact layout adds, so that you can s
 
 The plates come to 32.9 fF for C2 at g2, 16.4 fF for CP at gp and 11.0 fF for C3 at d. The first topology without MP read 13.25 dB of gain at fast_hot with the allowance, under its 14 dB row, which is why MP was added.
 
-``make budget`` holds the extracted layout to the same values. ``lna/budget.py`` reads the netlist of the last ``signoff run signoff/lna.toml`` and prints each node's wiring capacitance to VSS, each common-source gate's, and the resistance from each coupling capacitor to its device's gates, beside the value of the ``[allowance]`` table, and it fails on any that is over. The extraction lumps a MIM's bottom plate into its net, so the script takes the drawn plate off the net's total. On the row layouts of commit 14ff7a0 it finds 6 of the 9 items over, which ``signoff/pending`` lists.
+``make budget`` holds the extracted layout to the same values. ``lna/budget.py`` reads the netlist of the last ``signoff run signoff/lna.toml`` and prints each node's wiring capacitance to VSS, each common-source gate's, and the resistance from each coupling capacitor to its device's gates, beside the value of the ``[allowance]`` table, and it fails on any that is over. The extraction lumps a MIM's bottom plate into its net, so the script takes the drawn plate off the net's total. On the row layouts of commit 58a4e2d it finds 6 of the 9 items over, which ``signoff/pending`` lists.
 
 ``make crossings`` runs the ``sparam``, ``noise`` and ``headroom`` benches with the allowance at the crossed corners of ``signoff/lna_crossings.toml``, outside CI. Slow transistors with fast passives at 125 °C draw 13.05 mA at 1.2 V and leave M4 out of saturation at 1.08 V, and mos_sf with fast passives at 125 °C and 1.08 V leaves M4 36.7 mV. ``signoff/pending`` lists these cases with their figures.
 
@@ -288,8 +294,8 @@ Benches and rows
      - ``.noise`` at OUT and at the buffer's port, the source held at 290 K
      - ``nf_db``, ``nf_band_db``, ``nf_chain_db``
    * - ``two_tone``
-     - two transients with tones at 1.000 and 1.010 GHz, at -45 and -40 dBm available per tone, each written for ``benches/lna/two_tone_post.py``
-     - ``iip3_dbm`` at OUT, ``iip3_chain_dbm`` at the port, ``iip3_deembedded_dbm`` with the buffer removed by the cascade formula, and the slopes
+     - two transients with tones at 1.000 and 1.010 GHz, at -45 and -40 dBm available per tone, each written from 150 to 350 ns for ``benches/lna/two_tone_post.py``
+     - ``iip3_dbm`` at OUT, ``iip3_chain_dbm`` at the port, ``iip3_deembedded_dbm`` with the buffer removed by the cascade formula, the slopes and ``iip3_settling_db``
    * - ``cancel_off``
      - ``benches/lna/cancel_off.py``, the ``noise`` bench on a copy of the netlist with 1 nF from M3's gate to VSS
      - ``nf_cancel_off_db``
@@ -300,7 +306,7 @@ Benches and rows
      - ``benches/headroom.py`` on the netlist that signoff simulates, with the descriptions in ``benches/lna/``
      - ``headroom_M1_mv`` to ``headroom_M4_mv``, ``headroom_MP_mv``, the headroom of the replicas' cascodes and of MP's bias devices, each device's drain current, ``headroom_sink_mv``
 
-The ``sparam``, ``noise`` and ``two_tone`` benches carry 100 fF at IN for the input pad and its ESD protection. The two-tone post script takes the FFT of a coherent 100 ns window without a window function, and it fails unless the worse third-order product grows by 3 ± 0.3 dB for each dB of input between the two levels. Besides the locked rows, ``signoff/lna.toml`` holds the project's rows for the headroom of M1 to M4 and MP, the start-up, the noise figure with the cancellation defeated, and the buffer's gain and sink headroom, each with its reason.
+The ``sparam``, ``noise`` and ``two_tone`` benches carry 100 fF at IN for the input pad and its ESD protection. The two-tone post script takes the FFT of a coherent 100 ns window from 250 ns without a window function, and it fails unless the worse third-order product grows by 3 ± 0.3 dB for each dB of input between the two levels. The gate-bias networks take about 150 ns to settle after the tones start, and an earlier window reads IIP3 up to 0.8 dB high. The script therefore reads the low level again from 150 ns, prints the change as ``iip3_settling_db`` and fails when it passes 0.1 dB. Besides the locked rows, ``signoff/lna.toml`` holds the project's rows for the headroom of M1 to M4 and MP, the start-up, the settling of the two-tone window, the noise figure with the cancellation defeated, and the buffer's gain and sink headroom, each with its reason.
 
 Two planted faults guard the benches. ``tests/faults/no_startup.patch`` removes the start-up device, and the ``startup`` row catches it. ``tests/faults/halved_cs_width.patch`` halves the fingers of M2 and MP and leaves their replicas alone, and the ``nf`` row catches it at the hot corners.
 
