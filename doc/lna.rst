@@ -97,11 +97,11 @@ Ports
    * - ``lna``
      - IN
      - input
-     - RF input, 50 ohm, DC level 0.42 V at typical, needs an external DC block
+     - RF input, 50 ohm, DC level 0.30 V at typical, needs an external DC block
    * - ``lna``
      - OUT
      - output
-     - LNA output, DC level 0.67 V at typical, drives ``lna_buffer``
+     - LNA output, DC level 0.78 V at typical, drives ``lna_buffer``
    * - ``lna``
      - VDD
      - supply
@@ -123,7 +123,7 @@ Ports
      - supply
      - 1.2 V, the buffer's own
 
-The DC levels are those of the hand analysis note's drawn design. The supply reaches OUT through R2 with little loss, so VDD must be clean and decoupled at the system level.
+The DC levels are the operating point at typical that the ``two_tone`` bench's log holds in signoff run signoff/lna.toml on the extracted layouts of commit 58a4e2d. Over the seven corners IN stays within 0.28 to 0.32 V and OUT within 0.71 to 0.82 V. The supply reaches OUT through R2 with little loss, so VDD must be clean and decoupled at the system level.
 
 Layout
 ------
@@ -274,7 +274,7 @@ The plates come to 32.9 fF for C2 at g2, 16.4 fF for CP at gp and 11.0 fF for C3
 
 ``make budget`` holds the extracted layout to the same values. ``lna/budget.py`` reads the netlist of the last ``signoff run signoff/lna.toml`` and prints each node's wiring capacitance to VSS, each common-source gate's, and the resistance from each coupling capacitor to its device's gates, beside the value of the ``[allowance]`` table, and it fails on any that is over. The extraction lumps a MIM's bottom plate into its net, so the script takes the drawn plate off the net's total. On the row layouts of commit 58a4e2d it finds 6 of the 9 items over, which ``signoff/pending`` lists.
 
-``make crossings`` runs the ``sparam``, ``noise`` and ``headroom`` benches with the allowance at the crossed corners of ``signoff/lna_crossings.toml``, outside CI. Slow transistors with fast passives at 125 °C draw 13.05 mA at 1.2 V and leave M4 out of saturation at 1.08 V, and mos_sf with fast passives at 125 °C and 1.08 V leaves M4 36.7 mV. ``signoff/pending`` lists these cases with their figures.
+``make crossings`` runs the ``sparam``, ``noise`` and ``headroom`` benches with the allowance at the crossed corners of ``signoff/lna_crossings.toml``, outside CI. Slow transistors with fast passives at 125 °C draw 13.05 mA at 1.2 V and leave M4 out of saturation at 1.08 V, and mos_sf with fast passives at 125 °C and 1.08 V leaves M4 36.7 mV. ``signoff/pending`` lists these cases with their figures. The extracted layouts of commit 58a4e2d fail at crossings too, in ``signoff sim`` runs of the ``sparam`` and ``two_tone`` benches. They draw 12.48 mA from VDD with slow transistors and fast passives at 125 °C, and at 1.08 V their IIP3 falls to -9.96 dBm with slow transistors at -40 °C and to -13.35 dBm with slow transistors and fast passives at 125 °C.
 
 Benches and rows
 ----------------
