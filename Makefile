@@ -92,13 +92,13 @@ rules: build
 	$(PY) rules/wide_metal_spacing.py $(BUILD)/sg13g2/gds/*.gds $(BUILD)/lna/gds/lna.gds $(BUILD)/lna/gds/lna_buffer.gds
 	$(PY) rules/ring_presence.py $(BUILD)/sg13g2/gds/*.gds $(BUILD)/lna/gds/lna.gds $(BUILD)/lna/gds/lna_buffer.gds
 
-# Hold the LNA's rows on the schematic, for the schematic column beside the extracted one
+# Hold the LNA's rows on the schematic, for the schematic column beside the extracted one, into build/signoff/lna_schematic
 signoff-schematic: build
-	signoff run signoff/lna.toml -D drawn=
+	signoff run signoff/lna_schematic.toml -D drawn= -D run=_schematic
 
 # Hold the LNA's rows on the schematic with the wiring allowance, into build/signoff/lna_allowance
 signoff-allowance: build
-	signoff run signoff/lna_allowance.toml -D drawn= -D allowance=_allowance
+	signoff run signoff/lna_allowance.toml -D drawn= -D allowance=_allowance -D run=_allowance
 
 # Run the shortest benches on the schematic with the wiring allowance at the crossed corners, outside CI
 crossings: build

@@ -249,7 +249,7 @@ The noise figure's shift is the wiring's, since the netlist without wiring reads
 Wiring allowance
 ----------------
 
-The schematic can carry the wiring that a compact layout adds, so that you can size the design against it before you draw. ``make signoff-allowance`` runs ``signoff run signoff/lna_allowance.toml -D drawn= -D allowance=_allowance`` and leaves its report in ``build/signoff/lna_allowance/``. That configuration holds the rows of ``signoff/lna.toml``, and its own rows of ``signoff/pending`` keep the layout's items open, since the run has no layout. Each row's item on the schematic, such as ``gain/schematic``, is judged in full. ``lna/allowance.py``, which ``make lna`` runs, writes the netlist ``build/lna/spice/lna_allowance.spice`` from the ``[allowance]`` table of ``lna/params.toml``. The run on the layouts carries no allowance.
+The schematic can carry the wiring that a compact layout adds, so that you can size the design against it before you draw. ``make signoff-allowance`` runs ``signoff run signoff/lna_allowance.toml -D drawn= -D allowance=_allowance -D run=_allowance`` and leaves its report in ``build/signoff/lna_allowance/``. That configuration holds the rows of ``signoff/lna.toml``, and its own rows of ``signoff/pending`` keep the layout's items open, since the run has no layout. Each row's item on the schematic, such as ``gain/schematic``, is judged in full. ``lna/allowance.py``, which ``make lna`` runs, writes the netlist ``build/lna/spice/lna_allowance.spice`` from the ``[allowance]`` table of ``lna/params.toml``. The run on the layouts carries no allowance. ``make signoff-schematic`` holds the same rows on the schematic without the allowance, as ``signoff run signoff/lna_schematic.toml -D drawn= -D run=_schematic``, with its own pending rows and its report in ``build/signoff/lna_schematic/``.
 
 .. list-table::
    :header-rows: 1

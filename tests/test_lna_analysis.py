@@ -151,7 +151,7 @@ def test_drawn_design_matches_benches_at_typical(tmp_path):
     wanted = {"sparam": ["idd_ma", "av_min_db"], "noise": ["nf_db", "nf_chain_db"], "cancel_off": ["nf_cancel_off_db"],
               "two_tone": ["iip3_dbm", "iip3_deembedded_dbm"]}
     for name, figures in wanted.items():
-        output = kitspice.run(["signoff", "sim", "signoff/lna.toml", name, "--corner", "typical", "--samples", "0", "-D", "drawn=", "-D", "allowance=_allowance"])
+        output = kitspice.run(["signoff", "sim", "signoff/lna.toml", name, "--corner", "typical", "--samples", "0", "-D", "drawn=", "-D", "allowance=_allowance", "-D", "run=_allowance"])
         bench.update(kitspice.figures(output, figures))
     frequencies, s = sparam_post.load(ROOT / "build" / "signoff" / "lna_allowance.sim.sparam" / "spec" / "sparam" / "typical" / "lna.s2p")
     band_top = int(numpy.argmin(abs(frequencies - 2.4e9)))
