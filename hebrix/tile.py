@@ -4,6 +4,8 @@ import itertools
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
+
 from . import kits
 from .block import Instance, new_block, new_layout
 from .draw import box, snap_down
@@ -45,13 +47,27 @@ def parameter_sets(kit, path=TILE):
     return found
 
 
+def guard_gap(kit, block):
+    """The gap in nm from a block's box to its guard ring: the tap's clearance, or the wide-metal space of its Metal1."""
+    gap = kit.rule("nwell_space_ptap") + kit.rule("pplus_enclose_ptap")
+
+    # Take the wide space wherever any part of the block's Metal1 is wider than the rule's width, as the decks measure it.
+    # A coupling array without its tie ring brings its Metal1 tracks out to its edge.
+    metal1 = db.Region(block.cell.begin_shapes_rec(block.layout.layer(*kit.layer("metal1")))).merged()
+    for rule in kit.wide.get("metal1", ()):
+        width, _, space = rule.nm
+        if not metal1.sized(-(width // 2)).is_empty():
+            gap = max(gap, space)
+    return gap
+
+
 def guarded(kit, block, layout):
     """The block inside the substrate ring that a real block gives it, unless its own tie ring is that ring."""
     if block.substrate:
         return block
     outer = new_block(kit, f"{block.name}_guarded", layout)
     outer.canvas.place(block.canvas)
-    gap = kit.rule("nwell_space_ptap") + kit.rule("pplus_enclose_ptap")
+    gap = guard_gap(kit, block)
     tie = ring.draw(outer.canvas, "substrate", block.cell.bbox().enlarged(gap, gap), kit.nm("width", 0.5))
     for port in block.ports:
         outer.port(port, *block.shapes[port])

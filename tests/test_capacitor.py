@@ -10,7 +10,7 @@ import pytest
 from hebrix import kits, symbol, tile
 from hebrix.cli import write_cell
 from hebrix.kits import sg13g2
-from hebrix.kits.base import GRID_NM
+from hebrix.kits.base import GRID_NM, Wide
 from hebrix.primitives import capacitor
 
 KIT_NAMES = ("sg13g2", "sky130a")
@@ -535,3 +535,119 @@ def test_coupling_line_past_raises(kit_name, under):
 def test_ring_array_refuses_a_line(kit_name):
     with pytest.raises(ValueError, match=r"^line = 1\.0 needs dummies = 'none'"):
         draw(kit_name, line=1.0)
+
+
+# Line against the unit's side
+
+SWEEP_REFUSED = [
+    ("sg13g2", {"w": 1.44, "l": 1.44, "units": [1], "side": "bottom", "tie": "ring", "line": 3.73}, "l", 1.2),
+    ("sg13g2", {"w": 7.385, "l": 2.075, "units": [16], "side": "top", "tie": "ring", "line": 2.87}, "l", 1.51),
+    ("sky130a", {"w": 1.0, "l": 1.0, "units": [4], "side": "bottom", "tie": "none", "line": 2.98}, "l", 0.49),
+    ("sky130a", {"w": 13.11, "l": 4.01, "units": [3], "side": "bottom", "tie": "ring", "line": 3.79}, "l", 1.99),
+    ("sky130a", {"w": 5.645, "l": 1.15, "units": [3], "side": "top", "tie": "ring", "line": 1.66}, "l", 0.56),
+]
+
+SWEEP_DRAWN = [
+    ("sg13g2", {"w": 1.645, "l": 14.6, "units": [16], "side": "right", "tie": "ring", "line": 1.07}),
+    ("sg13g2", {"w": 26.01, "l": 6.665, "units": [4], "side": "top", "tie": "ring", "line": 2.57}),
+]
+
+# The widest line by hand: half of the side, the bottom plate's enclosure on both sides and the space between the landings,
+# 0.24 um of Mn.e on SG13G2 and 0.3 um of m3.2 on SKY130A, or Mn.f and m3.3d past their widths
+LIMIT_LINES = [
+    ("sg13g2", "left", 1.145, 1.05), ("sg13g2", "top", 1.145, 1.05), ("sg13g2", "bottom", 10.0, 5.48),
+    ("sg13g2", "right", 20.0, 10.3), ("sky130a", "left", 1.0, 0.49), ("sky130a", "bottom", 1.0, 0.49),
+    ("sky130a", "top", 6.665, 3.27), ("sky130a", "right", 10.0, 4.94),
+]
+
+
+def line_message(kit_name, line, across, value, limit):
+    return (rf"^line = {line:g} um is over the {limit:g} um whose two landings fit side by side under a unit of "
+            rf"{across} = {value:g} um on {kit_name} \(")
+
+
+def assert_landings_apart(block):
+    """The top plate's landing and pad sit under the bottom plate, the landing space clear of its tab."""
+    kit, values = block.kit, block.values
+    quarter = values["side"] in ("bottom", "top")
+    unit = capacitor.unit_geometry(kit, {**values, "w": values["l"], "l": values["w"]} if quarter else values)
+    enclose = kit.rule(capacitor.STACKS[kit.name].enclose)
+    gap = unit.bottom_landing.left - unit.top_landing.right
+    space = capacitor.landing_space(kit, unit.line)
+    print(f"{block.name}: landings {unit.top_landing} and {unit.bottom_landing}, {gap} nm apart against {space} nm")
+    assert gap >= space
+    assert min(unit.top_landing.left, unit.pad.left) >= -enclose
+    assert unit.bottom_landing.right <= unit.dielectric.right + enclose
+
+
+@pytest.mark.parametrize("kit_name, given, across, limit", SWEEP_REFUSED)
+def test_sweep_line_past_the_unit_raises(kit_name, given, across, limit):
+    with pytest.raises(ValueError, match=line_message(kit_name, given["line"], across, given[across], limit)):
+        coupling(kit_name, **given)
+
+
+@pytest.mark.parametrize("kit_name, given", SWEEP_DRAWN)
+def test_sweep_line_inside_the_unit_draws_apart(kit_name, given):
+    block = coupling(kit_name, **given)
+    assert capacitor.widest_line(block.kit, block.values) >= round(given["line"] * 1000)
+    assert_landings_apart(block)
+
+
+def limit_values(side, across, value):
+    name = capacitor.landing_side({"side": side})
+    return {"w": 2.5, "l": 2.5, name: value, "units": [3], "side": side}, name
+
+
+@pytest.mark.parametrize("kit_name, side, across, limit", LIMIT_LINES)
+def test_line_at_the_limit_draws(kit_name, side, across, limit):
+    given, _ = limit_values(side, across, across)
+    assert capacitor.widest_line(kits.load(kit_name), given) == round(limit * 1000)
+    block = coupling(kit_name, **given, line=limit)
+    assert_landings_apart(block)
+
+
+@pytest.mark.parametrize("kit_name, side, across, limit", LIMIT_LINES)
+def test_line_past_the_limit_raises(kit_name, side, across, limit):
+    given, name = limit_values(side, across, across)
+    past = round(limit + 2 * STEP, 3)
+    print(f"{kit_name} {side}: {name} = {across:g}, line = {past:g}")
+    with pytest.raises(ValueError, match=line_message(kit_name, past, name, across, limit)):
+        coupling(kit_name, **given, line=past)
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_line_limit_follows_the_side_across_the_landings(kit_name):
+    kit = kits.load(kit_name)
+    upright = {side: capacitor.widest_line(kit, {"w": 1.5, "l": 20.0, "side": side}) for side in capacitor.SIDES}
+    print(f"{kit_name}: widest lines of a 1.5 by 20 um unit {upright}")
+    assert upright["left"] == upright["right"] < upright["bottom"] == upright["top"]
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("wider", ["upright", "bottom"])
+def test_landing_space_takes_the_wider_metal(monkeypatch, kit_name, wider):
+    kit = kits.load(kit_name)
+    layer = getattr(capacitor.STACKS[kit_name], wider)
+    monkeypatch.setitem(kit.wide, layer, [Wide(0.5, 0.0, 1.0, "a rule of this test")])
+    print(f"{kit_name}: {layer} spaced 1 um past 0.5 um")
+    assert capacitor.landing_space(kit, 600) == 1000
+    assert capacitor.landing_space(kit, 500) < 1000
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+@pytest.mark.parametrize("line", ["wide", None, float("nan")])
+def test_garbled_line_raises(kit_name, line):
+    with pytest.raises(ValueError, match=r"\bline = "):
+        coupling(kit_name, line=line)
+
+
+@pytest.mark.parametrize("line, space", [(10.15, 600), (10.0, 210)], ids=["over Mn.f", "at Mn.f"])
+def test_sg13g2_landing_keeps_the_wide_space_from_the_plates(line, space):
+    block = coupling("sg13g2", w=10.095, l=19.7, units=[14], side="bottom", line=line)
+    kit, values = block.kit, block.values
+    unit = capacitor.unit_geometry(kit, {**values, "w": values["l"], "l": values["w"]})
+    enclose = kit.rule("metal5_enclose_mim")
+    above = -enclose - unit.top_landing.top
+    below = unit.top_landing.bottom + unit.row_pitch - (unit.dielectric.top + enclose)
+    print(f"{block.name}: landing {above} nm under its plate and {below} nm over the plate of the row below")
+    assert min(above, below) >= space

@@ -10,7 +10,7 @@ from hebrix import tile
 from hebrix.block import new_layout
 from hebrix import kits
 from hebrix.kits.sg13g2 import KIT
-from hebrix.primitives import mos, ring
+from hebrix.primitives import capacitor, mos, ring
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -87,3 +87,21 @@ def test_shared_device_keeps_bus_width(ring_first):
     blocks = {name: draws[name]() for name in order}
     heights = {name: block.shapes["S"][1].height() for name, block in blocks.items()}
     assert heights == {"plain": 1000, "ringed": 2000}
+
+
+# Guard ring around a block without its own tie
+
+# By hand: the tap's gap is NW.f with pSD.c1, 0.27 um, on SG13G2 and difftap.11 with psd.5b, 0.255 um, on SKY130A.
+# Metal1 tracks wider than 3 um take m1.3b's 0.28 um on SKY130A, while SG13G2's M1.e space stays under its tap gap.
+GUARD_GAPS = [("sg13g2", 0.0, 270), ("sg13g2", 3.81, 270), ("sky130a", 0.0, 255), ("sky130a", 3.27, 280)]
+
+
+@pytest.mark.parametrize("kit_name, line, gap", GUARD_GAPS)
+def test_guard_ring_keeps_the_wide_metal1_space(kit_name, line, gap):
+    kit = kits.load(kit_name)
+    values = {"w": 6.665, "l": 5.0, "units": [2], "dummies": "none", "side": "right", "tie": "none", "line": line}
+    block = capacitor.capacitor(kit, values, new_layout())
+    print(f"{block.name}: guard ring {tile.guard_gap(kit, block)} nm from the block")
+    assert tile.guard_gap(kit, block) == gap
+    guarded = tile.guarded(kit, block, block.layout)
+    assert guarded.cell.bbox().left == block.cell.bbox().left - gap - 500 - kit.rule("pplus_enclose_ptap")

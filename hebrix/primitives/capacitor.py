@@ -82,6 +82,12 @@ def check(kit, given):
         if line < least or line % (2 * GRID_NM):
             raise ValueError(f"line = {values['line']:g} um is not a multiple of {2 * GRID_NM / 1000:g} um at or above the "
                              f"{least / 1000:g} um that the unit's stacks need on {kit.name}")
+        widest, across = widest_line(kit, values), landing_side(values)
+        if line > widest:
+            layers = STACKS[kit.name]
+            raise ValueError(f"line = {values['line']:g} um is over the {widest / 1000:g} um whose two landings fit side by side "
+                             f"under a unit of {across} = {values[across]:g} um on {kit.name} ({kit.rules[layers.enclose].source} "
+                             f"on both sides, with the {layers.upright} and {layers.bottom} space between)")
     odd = [str(group) for group, count in enumerate(units, 1) if count % 2]
     if len(odd) > 1:
         raise ValueError(f"units = {units} has an odd count in groups {', '.join(odd)}, and only one group can take the centre unit")
@@ -223,6 +229,44 @@ def least_line(kit):
     return snap_up(max(least_length(kit, layers.across, layers.upright), least_width(kit, layers.upright, layers.bottom)), 2 * GRID_NM)
 
 
+def landing_side(values):
+    """The unit parameter that runs across the landings: w, or l in an array turned a quarter."""
+    return "l" if values["side"] in ("bottom", "top") else "w"
+
+
+def landing_space(kit, line):
+    """The space between the landings of both plates, which run side by side on the upright and bottom metals."""
+    layers = STACKS[kit.name]
+    return max(kit.space(layers.upright, line, 10**9), kit.space(layers.bottom, line, 10**9))
+
+
+def pad_side(kit):
+    """The side of the square pad on the bottom metal that takes the top plate down."""
+    layers = STACKS[kit.name]
+    pad_cut = kit.cut(layers.bottom, layers.top)
+    return snap_up(max(kit.rule(pad_cut.size) + 2 * max(kit.rule(pad_cut.below_enclosure), kit.rule(pad_cut.below_endcap)),
+                       least_length(kit, layers.upright, layers.bottom), math.isqrt(least_area(kit, layers.bottom) - 1) + 1), 2 * GRID_NM)
+
+
+def landing_centre(kit, width, line):
+    """The centre of the top plate's landing and pad under a unit width nm across, clear of the bottom plate's tab."""
+    layers = STACKS[kit.name]
+    pad = pad_side(kit)
+    tab_left = width + kit.rule(layers.enclose) - line
+    bottom_space = kit.space(layers.bottom, max(pad, line), pad)
+    return snap_down(min(width // 2, tab_left - bottom_space - pad // 2, tab_left - landing_space(kit, line) - line // 2))
+
+
+def widest_line(kit, values):
+    """The widest line in nm whose two landings, and the pad, fit side by side under the unit's bottom plate."""
+    enclose, pad = kit.rule(STACKS[kit.name].enclose), pad_side(kit)
+    width = kit.nm(landing_side(values), values[landing_side(values)])
+    line = snap_down(width // 2 + enclose, 2 * GRID_NM)
+    while line > 0 and landing_centre(kit, width, line) - max(line, pad) // 2 < -enclose:
+        line -= 2 * GRID_NM
+    return line
+
+
 def unit_geometry(kit, values):
     layers = STACKS[kit.name]
     width, length = kit.nm("w", values["w"]), kit.nm("l", values["l"])
@@ -234,19 +278,19 @@ def unit_geometry(kit, values):
     # wider lines, whose stacks then hold more cuts.
     line = kit.nm("line", values["line"]) if values["line"] else least_line(kit)
     cut = kit.rule(pad_cut.size)
-    pad_size = snap_up(max(cut + 2 * max(kit.rule(pad_cut.below_enclosure), kit.rule(pad_cut.below_endcap)),
-                           least_length(kit, layers.upright, layers.bottom), math.isqrt(least_area(kit, layers.bottom) - 1) + 1), 2 * GRID_NM)
+    pad_size = pad_side(kit)
     strap_width = snap_up(max(kit.rule(f"{layers.top}_width"), cut + 2 * kit.rule(pad_cut.above_enclosure), pad_size), 2 * GRID_NM)
 
     # Put the bottom plate's tab at its right edge and the pad left of it, under the middle where it fits
-    bottom_space = kit.space(layers.bottom, max(pad_size, line), pad_size)
     tab_left, tab_right = width + enclose - line, width + enclose
-    centre = snap_down(min(width // 2, tab_left - bottom_space - pad_size // 2))
+    centre = landing_centre(kit, width, line)
 
     # Keep the pad's cut the plate enclosures and a bottom-metal space below the dielectric.
     # Magic's SG13G2 rules hold a TopVia1 that far from the Vmim region, though the KLayout deck does not check it.
+    # Space the pad by the run of the landing around it, which faces the plates above and below over the line's width.
     reach = enclose + kit.rule(plate_cut.below_enclosure) + kit.space(layers.bottom)
-    pad_top = min(-reach + (pad_size - cut) // 2, -enclose - kit.space(layers.bottom, width + 2 * enclose, pad_size))
+    run = max(pad_size, line)
+    pad_top = min(-reach + (pad_size - cut) // 2, -enclose - kit.space(layers.bottom, width + 2 * enclose, run))
     if layers.metal_space_dielectric:
         pad_top = min(pad_top, -kit.rule(layers.metal_space_dielectric))
     pad = box(centre - pad_size // 2, pad_top - pad_size, centre + pad_size // 2, pad_top)
@@ -276,7 +320,7 @@ def unit_geometry(kit, values):
     tracks = len(nets) * line + (len(nets) - 1) * across_space
     over = plate.top - length
     gaps = [2 * enclose + tracks,
-            -pad.bottom + enclose + kit.space(layers.bottom, width + 2 * enclose, pad_size),
+            -pad.bottom + enclose + kit.space(layers.bottom, width + 2 * enclose, run),
             -strap_bottom + over + kit.space(layers.top, plate.width(), strap.width()),
             kit.rule(layers.dielectric_space),
             2 * enclose + kit.space(layers.bottom, width + 2 * enclose, width + 2 * enclose)]
