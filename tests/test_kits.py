@@ -61,8 +61,9 @@ def edge_cases(limits):
     return cases
 
 
-def inner_least(kit):
-    return (2 * kit.rule("diff_enclose_contact") + kit.rule("contact_size")) / 1000
+# The least inner side by hand: a contact with Cnt.c on SG13G2's well ring, pSD.b inside pSD.c1 on its substrate ring,
+# and nsd.2 or psd.2 inside nsd.5b or psd.5b on SKY130A
+INNER_LEAST = {("sg13g2", "substrate"): 0.37, ("sg13g2", "well"): 0.30, ("sky130a", "substrate"): 0.63, ("sky130a", "well"): 0.63}
 
 
 def bus_least(kit):
@@ -79,9 +80,9 @@ KIT_LIMITS = edge_cases([
 ])
 
 GENERATOR_LIMITS = [
-    pytest.param(kit_name, "ring", kind, name, inner_least(kit), round(inner_least(kit) - STEP, 6), inner_least(kit),
-                 id=f"{kit_name}-ring-{kind}-{name}-low")
-    for kit_name, kit in KITS.items() for name in ("inner_width", "inner_height") for kind in KINDS["ring"]
+    pytest.param(kit_name, "ring", kind, name, INNER_LEAST[kit_name, kind], round(INNER_LEAST[kit_name, kind] - STEP, 6),
+                 INNER_LEAST[kit_name, kind], id=f"{kit_name}-ring-{kind}-{name}-low")
+    for kit_name in KITS for name in ("inner_width", "inner_height") for kind in KINDS["ring"]
 ]
 
 GRID_CASES = [
@@ -305,3 +306,54 @@ def test_every_sky130_resistor_width_has_slots_that_fit():
         span = count * size + (count - 1) * gap
         print(f"{width} nm body takes {count} slots over {span} nm")
         assert count >= 1 and span <= width
+
+
+# Holes inside a ring
+
+def test_sweep_well_ring_with_a_narrow_inside_raises():
+    given = {"kind": "well", "width": 2.83, "inner_width": 0.6, "inner_height": 7.9}
+    with pytest.raises(ValueError, match=r"^inner_width = 0\.6 is under 0\.63 um for a well ring on sky130a "
+                                         r"\(SKY130 Periphery Rules, nsd\.2 .*nsd\.5b"):
+        ring.ring(KITS["sky130a"], given)
+
+
+@pytest.mark.parametrize("kit_name, kind, rule", [
+    ("sg13g2", "substrate", r"pSD\.b"), ("sky130a", "substrate", r"psd\.2"), ("sky130a", "well", r"nsd\.2"), ("sg13g2", "well", r"Cnt\.a"),
+])
+def test_least_inner_names_its_rule(kit_name, kind, rule):
+    past = round(INNER_LEAST[kit_name, kind] - STEP, 6)
+    print(f"{kit_name} {kind}: inner_width = {past:g}")
+    with pytest.raises(ValueError, match=rule):
+        draw(kit_name, "ring", kind, inner_width=past)
+
+
+# Enclosed areas on SG13G2 by hand: Act.e holds 0.15 um² inside the tap, and pSD.l 0.25 um² inside the substrate ring's
+# pSD, whose hole is 0.03 um smaller on each side
+ENCLOSED = [
+    ("substrate", 0.37, 0.87, None),
+    ("substrate", 0.87, 0.37, None),
+    ("substrate", 0.37, 0.865, (0.865, 0.87, r"pSD\.l")),
+    ("substrate", 0.865, 0.37, (0.37, 0.375, r"pSD\.l")),
+    ("well", 0.3, 0.5, None),
+    ("well", 0.5, 0.3, None),
+    ("well", 0.3, 0.495, (0.495, 0.5, r"Act\.e")),
+    ("well", 0.495, 0.3, (0.3, 0.305, r"Act\.e")),
+]
+
+
+@pytest.mark.parametrize("kind, inner_width, inner_height, refused", ENCLOSED)
+def test_sg13g2_ring_keeps_the_enclosed_areas(kind, inner_width, inner_height, refused):
+    print(f"{kind} ring of {inner_width:g} by {inner_height:g} um")
+    if refused is None:
+        assert_draws(draw("sg13g2", "ring", kind, inner_width=inner_width, inner_height=inner_height))
+        return
+    height, least, rule = refused
+    with pytest.raises(ValueError, match=rf"^inner_height = {height:g} is under {least:g} um with inner_width = {inner_width:g} "
+                                         rf"for a {kind} ring on sg13g2, .*{rule}"):
+        draw("sg13g2", "ring", kind, inner_width=inner_width, inner_height=inner_height)
+
+
+@pytest.mark.parametrize("kind", KINDS["ring"])
+def test_sky130a_least_square_inside_draws(kind):
+    least = INNER_LEAST["sky130a", kind]
+    assert_draws(draw("sky130a", "ring", kind, inner_width=least, inner_height=least))

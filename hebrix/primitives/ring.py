@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..block import new_block
-from ..draw import box, cut_area, cut_boxes
+from ..draw import box, cut_area, cut_boxes, snap_up
 from ..params import Field, parse, tag
 
 FIELDS = {
@@ -20,12 +20,55 @@ def check(kit, given):
     for name in ("width", "inner_width", "inner_height"):
         kit.nm(name, values[name])
     kit.check("width", values["width"], "ring_width")
-    least = 2 * kit.rule("diff_enclose_contact") + kit.rule("contact_size")
+    least, source = least_inner(kit, values["kind"])
     for name in ("inner_width", "inner_height"):
         if kit.nm(name, values[name]) < least:
-            raise ValueError(f"{name} = {values[name]:g} is under {least / 1000:g} um on {kit.name} ({kit.rules['contact_size'].source} with {kit.rules['diff_enclose_contact'].source} on both sides)")
+            raise ValueError(f"{name} = {values[name]:g} is under {least / 1000:g} um for a {values['kind']} ring on {kit.name} ({source})")
+
+    # Refuse an inner box whose holes in the tap and the implant enclose less than the kit's least enclosed areas
+    width = kit.nm("inner_width", values["inner_width"])
+    for layer, inset in holes(kit, values["kind"]):
+        rule = f"{layer}_enclosed_area"
+        if rule not in kit.rules:
+            continue
+        height = snap_up(2 * inset - (-kit.area(rule) // (width - 2 * inset)))
+        if kit.nm("inner_height", values["inner_height"]) < height:
+            raise ValueError(f"inner_height = {values['inner_height']:g} is under {height / 1000:g} um with inner_width = "
+                             f"{values['inner_width']:g} for a {values['kind']} ring on {kit.name}, where the hole in its "
+                             f"{layer} encloses less than {kit.rules[rule].value:g} um² ({kit.rules[rule].source})")
     values["net"] = values["net"] or {"substrate": "VSS", "well": "VDD"}[values["kind"]]
     return values
+
+
+def implant(kit, kind):
+    """The implant layer over the tap and the rule that encloses the tap with it, or None where the kit draws none."""
+    layer, tap = ("pplus", "ptap") if kind == "substrate" else ("nplus", "ntap")
+    return (layer, f"{layer}_enclose_{tap}") if layer in kit.layers else None
+
+
+def holes(kit, kind):
+    """The layers with a hole inside the ring, each with the inset of its hole from the inner box in nm."""
+    found = [("diff", 0)]
+    layers = implant(kit, kind)
+    if layers:
+        found.append((layers[0], kit.rule(layers[1])))
+    return found
+
+
+def least_inner(kit, kind):
+    """The narrowest inner side in nm and the rules behind it."""
+    rules = kit.rules
+    least = 2 * kit.rule("diff_enclose_contact") + kit.rule("contact_size")
+    source = f"{rules['contact_size'].source} with {rules['diff_enclose_contact'].source} on both sides"
+
+    # Keep the hole in the implant ring as wide as the implant's space, since a narrower hole is a space error
+    found = implant(kit, kind)
+    if found:
+        layer, enclose = found
+        hole = 2 * kit.rule(enclose) + kit.rule(f"{layer}_space")
+        if hole > least:
+            least, source = hole, f"{rules[f'{layer}_space'].source} across the implant's hole with {rules[enclose].source} on both sides"
+    return least, source
 
 
 def sides(inner, width):
@@ -55,10 +98,11 @@ def draw(canvas, kind, inner, width):
                     canvas.rect(step.layer, shape)
 
     outer = inner.enlarged(width, width)
-    implant = "pplus" if kind == "substrate" else "nplus"
-    if implant in kit.layers:
-        grow = kit.rule(f"{implant}_enclose_{'ptap' if kind == 'substrate' else 'ntap'}")
-        canvas.region(implant, db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow)))
+    found = implant(kit, kind)
+    if found:
+        layer, enclose = found
+        grow = kit.rule(enclose)
+        canvas.region(layer, db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow)))
     if kind == "well":
         grow = kit.rule("nwell_enclose_ntap")
         canvas.rect("nwell", outer.enlarged(grow, grow))
