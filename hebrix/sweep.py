@@ -10,6 +10,7 @@ import klayout.db as db
 from . import kits, tile
 from .block import new_layout
 from .cli import write_cell
+from .draw import GRID_NM
 from .primitives import capacitor, mirror, mos, pair, resistor, ring
 
 LIMITS_FILES = {"sg13g2": "signoff/sg13_tile.limits.toml", "sky130a": "signoff/sky130_tile.limits.toml"}
@@ -83,9 +84,35 @@ def capacitor_set(rng, kit):
             "tie_width": limited(rng, kit, "ring_width", 0.4)}
 
 
-SETS = {"mos": mos_set, "pair": pair_set, "mirror": mirror_set, "resistor": resistor_set, "capacitor": capacitor_set, "ring": ring_set}
+def coupling_set(rng, kit):
+    values = {"w": limited(rng, kit, "capacitor_w", 0.3), "l": limited(rng, kit, "capacitor_l", 0.3),
+              "units": [rng.randint(1, capacitor.UNITS)], "dummies": "none", "side": rng.choice(capacitor.SIDES),
+              "tie": rng.choice(["ring", "none"])}
+
+    # Take the side across the landings from the smallest units in half the sets, where the line's limit is tightest
+    across = capacitor.landing_side(values)
+    if rng.random() < 0.5:
+        limit = kit.limits[f"capacitor_{across}"]
+        values[across] = length(rng, limit.low, 2 * limit.low, 0.5)
+    if values["tie"] == "ring":
+        values["tie_width"] = limited(rng, kit, "ring_width", 0.4)
+
+    # Put the line at its limit, one step under it, at the least, between them or at the default
+    step = 2 * GRID_NM
+    least, widest = capacitor.least_line(kit), capacitor.widest_line(kit, values)
+    line = rng.choice([0, least, widest, max(least, widest - step), least + step * rng.randint(0, (widest - least) // step)])
+    if line:
+        values["line"] = line / 1000
+    return values
+
+
+SETS = {"mos": mos_set, "pair": pair_set, "mirror": mirror_set, "resistor": resistor_set, "capacitor": capacitor_set, "ring": ring_set,
+        "coupling": coupling_set}
 CHECKS = {"mos": mos.check, "pair": pair.check, "mirror": mirror.check, "resistor": resistor.check, "capacitor": capacitor.check,
-          "ring": ring.check}
+          "ring": ring.check, "coupling": capacitor.check}
+
+# Draw the coupling sets with the capacitor generator
+DRAWN = {"coupling": "capacitor"}
 
 
 def accepted(kit, primitive, values):
@@ -115,7 +142,7 @@ def draw_sets(kit, count, seed, primitives=None):
                 continue
             drawn += 1
             try:
-                block = tile.guarded(kit, tile.draw_primitive(kit, primitive, values, layout), layout)
+                block = tile.guarded(kit, tile.draw_primitive(kit, DRAWN.get(primitive, primitive), values, layout), layout)
             except ValueError as error:
                 refused.append((primitive, values, str(error)))
                 print(f"{kit.name} {primitive}: raised {error} for {values}", flush=True)

@@ -128,3 +128,34 @@ def test_sweep_writes_configurations_under_the_total(tmp_path):
         assert text["name"] == config.stem and 0 < total <= 174800 * 10**6
         listed += text["library"]["cells"]
     assert len(configs) > 1 and len(listed) == len(set(listed)) == 30
+
+
+# Coupling arrays
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_coupling_sets_reach_the_line_limit(kit_name):
+    kit = kits.load(kit_name)
+    blocks, refused = sweep.draw_sets(kit, 20, seed=8, primitives=["coupling"])
+    assert refused == [] and len(blocks) == 20
+    lines = {"at": 0, "under": 0, "small": 0}
+    for primitive, values, block in blocks:
+        assert primitive == "coupling" and "_d0_" in block.name and sweep.accepted(kit, primitive, values), block.name
+        widest = capacitor.widest_line(kit, values)
+        line = round(values.get("line", 0) * 1000)
+        lines["at"] += line == widest
+        lines["under"] += line == widest - 10
+        across = capacitor.landing_side(values)
+        lines["small"] += values[across] <= 2 * kit.limits[f"capacitor_{across}"].low
+    print(f"{kit_name}: {lines['at']} lines at the limit, {lines['under']} one step under, {lines['small']} small units")
+    assert lines["at"] >= 2 and lines["under"] >= 2 and lines["small"] >= 6
+
+
+@pytest.mark.parametrize("kit_name", KIT_NAMES)
+def test_coupling_lines_stay_on_their_step_inside_the_limit(kit_name):
+    kit = kits.load(kit_name)
+    rng = random.Random(9)
+    for _ in range(200):
+        values = sweep.coupling_set(rng, kit)
+        line = round(values.get("line", 0) * 1000)
+        assert line == 0 or capacitor.least_line(kit) <= line <= capacitor.widest_line(kit, values)
+        assert line % 10 == 0 and sweep.accepted(kit, "coupling", values), values
