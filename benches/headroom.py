@@ -9,10 +9,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hebrix import spice  # noqa: E402
+from hebrix import spice, spicefile  # noqa: E402
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# Kit subcircuits that a cell may call besides the MOS; a call of any other subcircuit that the netlist does not define fails
+DEVICES = MODELS + ("rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim")
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 NET = re.compile(r"[^\s=(),'\"]+")
 EXPRESSION = re.compile(r"[\w.+\-*/() ]+")
@@ -102,63 +105,19 @@ def _value(value, where):
 
 # Netlist
 
-def cards(text):
-    """The cards of a SPICE netlist as lists of lower-case words, continuations joined."""
-    found = []
-    for line in text.splitlines():
-        if line.startswith("+") and found:
-            found[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            found.append(line)
-    return [re.sub(r"\s*=\s*", "=", card).lower().split() for card in found]
-
-
-def subcircuits(text):
-    """Ports and body cards of each subcircuit in a netlist."""
-    found, current = {}, None
-    for words in cards(text):
-        if words[0] == ".subckt":
-            if current is not None:
-                raise Failure(f"the netlist nests .subckt {words[1]} in {current}")
-            current = words[1]
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            found[current][1].append(words)
-    return found
-
-
 def flatten(netlist, cell):
-    """MOS instances of a cell as (path, model, drain, gate, source, bulk), and its Rw wires."""
+    """MOS instances of a cell as (path, model, drain, gate, source, bulk), and its Rw wires, in lower case."""
     devices, wires = [], []
-
-    def walk(name, nodes, path, parents):
-        ports, body = netlist[name]
-        if len(nodes) != len(ports):
-            raise Failure(f"{path} has {len(nodes)} nodes for the {len(ports)} ports of {name}")
-        local = dict(zip(ports, nodes))
-        prefix = "" if not parents else path.split(".", 1)[1] + "."
-
-        def node(word):
-            return local.get(word, word if word in ("0", "gnd") else prefix + word)
-
-        for words in body:
-            bare = [word for word in words if "=" not in word]
-            if words[0].startswith("x") and len(bare) >= 3:
-                model, terminals = bare[-1], [node(word) for word in bare[1:-1]]
-                if model in MODELS:
-                    if len(terminals) != 4:
-                        raise Failure(f"{path}.{words[0]} has {len(terminals)} nodes where {model} has 4")
-                    devices.append((f"{path}.{words[0]}", model, *terminals))
-                elif model in netlist:
-                    if model in parents + [name]:
-                        raise Failure(f"{model} instantiates itself")
-                    walk(model, terminals, f"{path}.{words[0]}", parents + [name])
-            elif words[0].startswith("rw") and len(bare) >= 3:
-                wires.append((node(bare[1]), node(bare[2])))
-
-    walk(cell, netlist[cell][0], "xdut", [])
+    for element in netlist.flatten(cell, DEVICES):
+        name = "xdut." + ".".join(element.path).lower()
+        nodes = [node.lower() for node in element.nodes]
+        model = (element.model or "").lower()
+        if model in MODELS:
+            if len(nodes) != 4:
+                raise Failure(f"{element.card.where}: {name} has {len(nodes)} nodes where {model} has 4")
+            devices.append((name, model, *nodes))
+        elif element.card.head.startswith("rw"):
+            wires.append(tuple(nodes))
     return devices, wires
 
 
@@ -188,16 +147,17 @@ class Nets:
         self.parent[self.root(first)] = self.root(second)
 
 
-def find(given, text):
+def find(given, path):
     """The instances that each described device matches, checked for ambiguity."""
-    netlist = subcircuits(text)
+    netlist = spicefile.read(path)
     cell = given["cell"].lower()
-    if cell not in netlist:
+    if cell not in netlist.subcircuits:
         raise Failure(f"the netlist has no .subckt {given['cell']}")
-    if netlist[cell][0] != [port.lower() for port in given["ports"]]:
-        raise Failure(f"{given['cell']} has the ports {' '.join(netlist[cell][0])} in the netlist, not {' '.join(given['ports'])}")
+    ports = [port.lower() for port in netlist.subcircuits[cell].ports]
+    if ports != [port.lower() for port in given["ports"]]:
+        raise Failure(f"{given['cell']} has the ports {' '.join(ports)} in the netlist, not {' '.join(given['ports'])}")
     devices, wires = flatten(netlist, cell)
-    nets = Nets(netlist[cell][0], devices, wires)
+    nets = Nets(ports, devices, wires)
 
     # Refuse named nets that are missing or joined
     named = {port.lower() for port in given["ports"]}
@@ -285,7 +245,7 @@ def main(arguments):
     given = description(arguments[0])
 
     # Find the devices and simulate
-    found = find(given, netlist.read_text())
+    found = find(given, netlist)
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
     text, instances = deck(given, header.resolve(), netlist.resolve(), found, corner)
     values = dict(zip((path for path, _ in instances), simulate(text, len(instances), folder)))
@@ -307,6 +267,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (Failure, spice.SpiceError) as error:
+    except (Failure, spice.SpiceError, spicefile.SpiceFileError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,36 +6,34 @@ from pathlib import Path
 
 import numpy
 
+from hebrix import spicefile
 from hebrix.spice import number
 
 
 def read(path):
     """Ports, transistors and resistors of the one subcircuit in an extracted netlist."""
-    lines, ports, devices, resistors = [], None, [], []
-    for raw in Path(path).read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw)
-    for line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if ports is not None:
-                raise ValueError(f"{path}: more than one .subckt")
-            ports = words[2:]
-        elif head.startswith("x") and len(words) >= 6:
-            devices.append((words[0], words[1:5], words[5]))
+    netlist = spicefile.read(path)
+    if len(netlist.subcircuits) != 1:
+        raise ValueError(f"{path}: {len(netlist.subcircuits)} .subckt where one is wanted")
+    for card in netlist.top:
+        raise ValueError(f"{card.where}: cannot read the card {card.text[:60]!r} outside the .subckt")
+    subcircuit = next(iter(netlist.subcircuits.values()))
+    ports, devices, resistors = list(subcircuit.ports), [], []
+    for card in subcircuit.cards:
+        words = card.words
+        head = card.head
+        if head.startswith("x") and len(words) >= 6:
+            devices.append((words[0], list(words[1:5]), words[5]))
         elif head.startswith("r"):
+            if len(words) != 4:
+                raise ValueError(f"{card.where}: {words[0]} is no resistor with two nodes and one value")
             value = number(words[3])
             if not value > 0:
-                raise ValueError(f"{path}: {words[0]} has resistance {words[3]}")
+                raise ValueError(f"{card.where}: {words[0]} has resistance {words[3]}")
             resistors.append((words[1], words[2], value))
-        elif head.startswith("c") or head.startswith(".ends"):
-            continue
-        else:
-            raise ValueError(f"{path}: cannot read the line {line[:60]!r}")
-    if ports is None or not devices:
+        elif not head.startswith("c"):
+            raise ValueError(f"{card.where}: cannot read the card {card.text[:60]!r}")
+    if not devices:
         raise ValueError(f"{path}: no .subckt with transistors")
     return ports, devices, resistors
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kits
+from . import kits, spicefile
 
 DECK = Path("libs.tech/klayout/tech/lvs/run_lvs.py")
 JOBS = 2
@@ -54,54 +54,32 @@ def deck(kit):
     return script
 
 
-def cdl(kit, text, cell):
-    """The netlist in the form the deck reads, card by card; anything hebrix does not write raises ValueError."""
-    # Join continuation lines
-    cards = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not cards:
-                raise ValueError(f"line {number}: a continuation before any card")
-            cards[-1] = (cards[-1][0], f"{cards[-1][1]} {line[1:].strip()}")
-        elif line.strip() and not line.lstrip().startswith("*"):
-            cards.append((number, line.strip()))
+def cdl(kit, netlist, cell):
+    """A netlist that spicefile has read, in the form the deck reads, card by card; anything hebrix does not write raises ValueError."""
+    for card in netlist.top:
+        raise ValueError(f"{card.where}: unexpected card {card.name!r} outside every .subckt")
+    netlist.subcircuit(cell)
 
-    # Call kit devices as M, R and C elements; the deck's reader takes an X card for a subcircuit and finds none
+    # Write each subcircuit after those it calls, so that the deck meets no call ahead of its definition
+    devices = {device.lower(): kind for kind, device in kit.devices.items()}
     lines = [f"* {cell}, converted by hebrix for the KLayout LVS deck"]
-    defined, inside = set(), None
-    for number, card in cards:
-        words = card.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if inside or len(words) < 2:
-                raise ValueError(f"line {number}: .subckt {'inside ' + inside if inside else 'without a name'}")
-            inside = words[1]
-        elif head == ".ends":
-            if not inside or (len(words) > 1 and words[1].lower() != inside.lower()):
-                raise ValueError(f"line {number}: {card} closes no open .subckt")
-            defined.add(inside.lower())
-            inside = None
-        elif head.startswith("x") and inside:
-            positional = [word for word in words[1:] if "=" not in word]
-            if len(positional) < 2:
-                raise ValueError(f"line {number}: {words[0]} has no nets or no cell")
-            model = positional[-1].lower()
-            kinds = [kind for kind, device in kit.devices.items() if device == model]
-            if kinds:
-                card = {"resistor": "R", "capacitor": "C"}.get(kinds[0], "M") + card[1:]
+    for subcircuit in netlist.ordered(devices):
+        lines.append(subcircuit.opening.text)
+        for card in subcircuit.cards:
+            if not card.head.startswith("x"):
+                raise ValueError(f"{card.where}: unexpected card {card.name!r}")
+
+            # Call kit devices as M, R and C elements; the deck's reader takes an X card for a subcircuit and finds none
+            kind = None if netlist.calls(card, devices) else devices[card.model.lower()]
+            text = card.text
+            if kind:
+                text = {"resistor": "R", "capacitor": "C"}.get(kind, "M") + text[1:]
 
                 # Leave out a resistor with both ends on one net, since the deck drops it from the layout
-                if kinds[0] == "resistor" and positional[0] == positional[1]:
+                if kind == "resistor" and card.nodes[0] == card.nodes[1]:
                     continue
-            elif model not in defined:
-                raise ValueError(f"line {number}: {words[0]} calls {positional[-1]}, which is neither a kit device nor a .subckt above it")
-        elif head != ".end":
-            raise ValueError(f"line {number}: unexpected card {words[0]!r}")
-        lines.append(card)
-    if inside:
-        raise ValueError(f".subckt {inside} has no .ends")
-    if cell.lower() not in defined:
-        raise ValueError(f"no .subckt {cell}")
+            lines.append(text)
+        lines.append(f".ends {subcircuit.name}")
     return "\n".join(lines) + "\n"
 
 
@@ -228,9 +206,9 @@ def run_cell(kit, cell, gds, spice, folder, timeout=TIMEOUT_SECONDS):
 
     # Write the converted netlist
     try:
-        netlist = cdl(kit, spice.read_text(), cell)
-    except (ValueError, UnicodeDecodeError) as error:
-        return result(f"netlist {spice.name}: {error}")
+        netlist = cdl(kit, spicefile.read(spice), cell)
+    except ValueError as error:
+        return result(f"netlist {error}")
     converted = folder / f"{cell}.cdl"
     converted.write_text(netlist)
 

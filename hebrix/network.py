@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import kits
+from . import kits, spicefile
 from .kits import sg13g2
 from .spice import number
 
@@ -199,66 +199,40 @@ def _kit(name):
 # Reading
 
 
-def cards(path):
-    """The cards of a netlist as (line number, text), continuations joined and comments dropped."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetworkError(f"{path}: no such netlist")
-    found = []
-    for index, raw in enumerate(path.read_text().splitlines(), 1):
-        text = re.split(r";|\s\$", raw, maxsplit=1)[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not found:
-                raise NetworkError(f"{path}:{index}: a continuation before any card: {raw.strip()!r}")
-            found[-1] = (found[-1][0], found[-1][1] + " " + text[1:])
-        else:
-            found.append((index, text))
-    return found
-
-
 def read(path):
     """The resistors of the one subcircuit, or the top level, of a netlist. Every card is read or the reading raises."""
-    path = Path(path)
-    cell, ports, inside, closed, top = "", (), False, False, False
-    units, wires, ignored = [], [], collections.Counter()
-    for index, text in cards(path):
-        where = f"{path}:{index}: {text[:80]!r}"
-        words = re.sub(r"\s*=\s*", "=", text).split()
-        head = words[0].lower()
+    try:
+        return _read(spicefile.read(path))
+    except spicefile.SpiceFileError as error:
+        raise NetworkError(str(error)) from None
 
-        # Open and close the subcircuit
-        if head == ".subckt":
-            if cell or top:
-                raise NetworkError(f"{where}: a second .subckt, or one after top-level cards")
-            if len(words) < 2:
-                raise NetworkError(f"{where}: a .subckt with no name")
-            cell, inside = words[1], True
-            ports = tuple(word.lower() for word in words[2:] if "=" not in word)
-            continue
-        if head == ".ends":
-            if not inside:
-                raise NetworkError(f"{where}: .ends with no open .subckt")
-            inside, closed = False, True
-            continue
-        if head == ".end":
-            break
+
+def _read(netlist):
+    # Take the one subcircuit, or the top level where there is none
+    cell, ports, body = "", (), netlist.top
+    subcircuits = list(netlist.subcircuits.values())
+    if len(subcircuits) > 1:
+        raise NetworkError(f"{subcircuits[1].opening.where}: a second .subckt, {subcircuits[1].name}")
+    if subcircuits:
+        if netlist.top:
+            raise NetworkError(f"{netlist.top[0].where}: {netlist.top[0].text[:80]!r}: a card outside .subckt {subcircuits[0].name}")
+        cell, ports, body = subcircuits[0].name, tuple(port.lower() for port in subcircuits[0].ports), subcircuits[0].cards
+
+    # Read each element
+    units, wires, ignored = [], [], collections.Counter()
+    for card in body:
+        where = f"{card.where}: {card.text[:80]!r}"
+        head = card.head
         if head in IGNORED_DOTS:
             ignored[head] += 1
             continue
         if head.startswith("."):
             raise NetworkError(f"{where}: a control line that this check does not follow")
-
-        # Read the element
-        if closed:
-            raise NetworkError(f"{where}: a card after the .ends")
-        top = top or not inside
         letter = head[0]
         if letter == "r":
-            element = read_resistor(words, where, index)
+            element = read_resistor(card, where)
         elif letter == "x":
-            element = read_call(words, where, index)
+            element = read_call(card, where)
         elif letter in IGNORED:
             element = None
         else:
@@ -269,47 +243,26 @@ def read(path):
             units.append(element)
         else:
             wires.append(element)
-    if inside:
-        raise NetworkError(f"{path}: .subckt {cell} has no .ends")
     units, joined = join_split_nodes(units, wires)
-    return Netlist(path, cell, ports, units, wires, ignored, joined)
+    return Netlist(netlist.path, cell, ports, units, wires, ignored, joined)
 
 
-def split(words, where):
-    """The positional words and the parameters of a card. A positional word after a parameter raises."""
-    positional, parameters = [], {}
-    for word in words[1:]:
-        if "=" in word:
-            key, _, value = word.partition("=")
-            key = key.lower()
-            if not key or not value or key in parameters:
-                raise NetworkError(f"{where}: the parameter {word!r} is empty or given twice")
-            parameters[key] = value
-        elif parameters:
-            raise NetworkError(f"{where}: {word!r} follows the parameters")
-        else:
-            positional.append(word)
-    return positional, parameters
-
-
-def read_call(words, where, index):
-    positional, parameters = split(words, where)
-    if not positional:
+def read_call(card, where):
+    if not card.positional:
         raise NetworkError(f"{where}: a subcircuit call with no subcircuit")
-    model = positional[-1]
-    family, named = resistor_model(model)
+    family, named = resistor_model(card.positional[-1])
     if family is None:
         return None
-    return read_unit(words[0], positional[:-1], family, named, parameters, where, index)
+    return read_unit(card.name, card.positional[:-1], family, named, card.parameters, where, card.line)
 
 
-def read_resistor(words, where, index):
-    positional, parameters = split(words, where)
+def read_resistor(card, where):
+    positional, parameters = card.positional, card.parameters
 
     # Read a kit resistor written as an R card
     if positional and resistor_model(positional[-1])[0] is not None:
         family, named = resistor_model(positional[-1])
-        return read_unit(words[0], positional[:-1], family, named, parameters, where, index)
+        return read_unit(card.name, positional[:-1], family, named, parameters, where, card.line)
 
     # Read a plain resistor, R n1 n2 value or R n1 n2 r=value
     unknown = sorted(set(parameters) - WIRE_PARAMETERS)
@@ -325,7 +278,7 @@ def read_resistor(words, where, index):
     if ohms < 0:
         raise NetworkError(f"{where}: a negative resistance")
     count = _count(parameters, where)
-    return Wire(words[0], (positional[0].lower(), positional[1].lower()), ohms / count, index)
+    return Wire(card.name, (positional[0].lower(), positional[1].lower()), ohms / count, card.line)
 
 
 def read_unit(name, nets, family, named, parameters, where, index):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kits, netlist, tile
+from . import kits, netlist, spicefile, tile
 from .block import new_block, new_layout
 from .draw import GRID_NM, box, cut_area, cut_boxes, least_width, snap_up, stack
 from .params import tag
@@ -326,18 +326,6 @@ def extracted(path):
 # Netlist reading
 
 
-def cards(path):
-    lines = []
-    for raw in extracted(path).read_text().splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise PeerError(f"{path}: a continuation before any card")
-            lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.lstrip().startswith("*"):
-            lines.append(raw.strip())
-    return lines
-
-
 def port_of(node, ports):
     """The port a node belongs to; signoff names a port's inner nodes PORT__label..."""
     name = node.split("__")[0]
@@ -345,34 +333,30 @@ def port_of(node, ports):
 
 
 def read(path, models):
-    """The devices of the one subcircuit in an extracted netlist; every line is read or the reading raises."""
-    path = Path(path)
-    ports, cell, devices, inside = None, None, [], False
-    for line in cards(path):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if ports is not None or len(words) < 2:
-                raise PeerError(f"{path}: a second or unnamed .subckt in {line[:60]!r}")
-            cell, ports, inside = words[1], words[2:], True
-        elif head == ".ends":
-            if not inside:
-                raise PeerError(f"{path}: .ends with no open .subckt")
-            inside = False
-        elif head.startswith("x") and inside:
-            devices.append(device(path, words, ports, models))
-        elif head[0] in "rc" and inside and len(words) == 4:
+    """The devices of the one subcircuit in an extracted netlist; every card is read or the reading raises."""
+    try:
+        source = spicefile.read(extracted(path))
+    except spicefile.SpiceFileError as error:
+        raise PeerError(str(error)) from None
+    subcircuits = list(source.subcircuits.values())
+    if len(subcircuits) != 1:
+        raise PeerError(f"{source.path}: {len(subcircuits)} .subckt where one is wanted")
+    for card in source.top:
+        raise PeerError(f"{card.where}: cannot read the card {card.text[:60]!r} outside .subckt {subcircuits[0].name}")
+    cell, ports, devices = subcircuits[0].name, list(subcircuits[0].ports), []
+    for card in subcircuits[0].cards:
+        if card.head.startswith("x"):
+            devices.append(device(source.path, card.words, ports, models))
+        elif card.head[0] in "rc" and len(card.words) == 4:
             try:
-                number(words[3])
+                number(card.words[3])
             except ValueError as error:
-                raise PeerError(f"{path}: {words[0]}: {error}") from error
-        elif head != ".end":
-            raise PeerError(f"{path}: cannot read the line {line[:60]!r}")
-    if ports is None or inside:
-        raise PeerError(f"{path}: no .subckt, or one without .ends")
+                raise PeerError(f"{card.where}: {card.name}: {error}") from error
+        else:
+            raise PeerError(f"{card.where}: cannot read the card {card.text[:60]!r}")
     if not devices:
-        raise PeerError(f"{path}: no kit device in {cell}")
-    return merge(path, cell, devices)
+        raise PeerError(f"{source.path}: no kit device in {cell}")
+    return merge(source.path, cell, devices)
 
 
 def device(path, words, ports, models):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "lna"))
 
 import cells  # noqa: E402
-from hebrix import kits  # noqa: E402
+from hebrix import kits, spicefile  # noqa: E402
 from hebrix.kits import sg13g2  # noqa: E402
 from hebrix.primitives import capacitor  # noqa: E402
 
@@ -59,82 +59,19 @@ def positive(name, value):
 
 # Netlist
 
-def cards(lines, start, end):
-    """The cards between two line indexes as (first line, last line, words), continuation lines joined."""
-    found = []
-    for index in range(start, end):
-        line = lines[index]
-        if line.startswith("+") and found:
-            first, _, words = found[-1]
-            found[-1] = (first, index, words + line[1:].split())
-        elif line.strip() and not line.lstrip().startswith("*"):
-            found.append((index, index, line.split()))
-    return found
-
-
-def subcircuits(lines):
-    """Each subcircuit by its lower-case name, as (ports, cards, index of its .ends line)."""
-    found, current = {}, None
-    for first, _, words in cards(lines, 0, len(lines)):
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise AllowanceError(f"line {first + 1}: .subckt {words[1] if len(words) > 1 else ''} opens inside .subckt {current[0]}")
-            if len(words) < 2:
-                raise AllowanceError(f"line {first + 1}: .subckt without a name")
-            if words[1].lower() in found:
-                raise AllowanceError(f"line {first + 1}: .subckt {words[1]} is defined twice")
-            current = (words[1], first)
-        elif keyword == ".ends":
-            if current is None:
-                raise AllowanceError(f"line {first + 1}: .ends outside a subcircuit")
-            name, start = current
-            ports = [word for word in lines[start].split()[2:] if "=" not in word]
-            found[name.lower()] = (ports, cards(lines, start + 1, first), first)
-            current = None
-    if current is not None:
-        raise AllowanceError(f".subckt {current[0]} has no .ends")
-    return found
-
-
-def bare(words):
-    return [word for word in words if "=" not in word]
-
-
-def nodes(words):
-    """The nodes of a card: every bare word between the name and the subcircuit of an instance, else the first two."""
-    return bare(words)[1:-1] if words[0][0] in "xX" else words[1:3]
-
-
-def flat(netlist, name, outer):
-    """The element cards under a subcircuit with its ports on the nets outer, instances opened and inner nets prefixed."""
-    ports, body, _ = netlist[name.lower()]
-    if len(ports) != len(outer):
-        raise AllowanceError(f"an instance of {name} has {len(outer)} nodes for its {len(ports)} ports")
-    local = dict(zip(ports, outer))
-    found = []
-    for _, _, words in body:
-        joined = [local.get(node, f"{name}/{node}") for node in nodes(words)]
-        model = bare(words)[-1]
-        if words[0][0] in "xX" and model.lower() in netlist:
-            found += flat(netlist, model, joined)
-        else:
-            found.append((model, joined))
-    return found
-
-
 class Block:
     """The cards of the block's subcircuit, with the instance of each role cell and every net they reach."""
 
-    def __init__(self, text):
-        self.lines = text.splitlines()
-        self.netlist = subcircuits(self.lines)
-        if BLOCK not in self.netlist:
+    def __init__(self, netlist, devices):
+        if BLOCK not in netlist.subcircuits:
             raise AllowanceError(f"the netlist has no .subckt {BLOCK}")
-        self.ports, self.body, self.end = self.netlist[BLOCK]
+        self.netlist, self.devices = netlist, devices
+        block = netlist.subcircuits[BLOCK]
+        self.ports, self.body, self.end = list(block.ports), block.cards, block.closing.line - 1
         self.nets = {net.lower(): net for net in self.ports}
-        for _, _, words in self.body:
-            self.nets.update((net.lower(), net) for net in nodes(words))
+        for card in self.body:
+            if not card.head.startswith("."):
+                self.nets.update((net.lower(), net) for net in card.nodes)
         if GROUND.lower() not in self.nets:
             raise AllowanceError(f"{BLOCK} has no net {GROUND}")
         self.replaced = {}
@@ -147,39 +84,39 @@ class Block:
     def instance(self, role):
         """The one card that places the role's cell, and the cell's port names."""
         cell = f"{BLOCK}_{role}"
-        placed = [card for card in self.body if card[2][0][0] in "xX" and bare(card[2])[-1].lower() == cell]
+        placed = [card for card in self.body if card.head.startswith("x") and card.model.lower() == cell]
         if len(placed) != 1:
             raise AllowanceError(f"{BLOCK} places {cell} {len(placed)} times in the netlist, not once")
-        if cell not in self.netlist:
+        if cell not in self.netlist.subcircuits:
             raise AllowanceError(f"the netlist has no .subckt {cell}")
-        return placed[0], self.netlist[cell][0]
+        return placed[0], list(self.netlist.subcircuits[cell].ports)
 
     def port_net(self, role, port):
         card, ports = self.instance(role)
         if port not in ports:
             raise AllowanceError(f"{BLOCK}_{role} has no port {port}, only {' '.join(ports)}")
-        return nodes(card[2])[ports.index(port)]
+        return card.nodes[ports.index(port)]
 
     def rename(self, role, port, new):
         """Put the role's instance on the net new at port, leaving every other card on the old net."""
         card, ports = self.instance(role)
         if new.lower() in self.nets:
             raise AllowanceError(f"{BLOCK} already has a net {new}")
-        words = list(card[2])
+        words = list(card.words)
         words[1 + ports.index(port)] = new
-        self.replaced[card[0]] = (card[1], " ".join(words))
+        self.replaced[card.line - 1] = (card.last - 1, " ".join(words))
         self.nets[new.lower()] = new
 
     def units(self, role, top, bottom, model):
         """The units of model under the role's instance that join its nets top and bottom."""
         card, _ = self.instance(role)
-        return sum(1 for found, joined in flat(self.netlist, f"{BLOCK}_{role}", nodes(card[2]))
-                   if found.lower() == model and joined == [top, bottom])
+        return sum(1 for element in self.netlist.flatten(f"{BLOCK}_{role}", self.devices, card.nodes)
+                   if (element.model or "").lower() == model and element.nodes == (top, bottom))
 
     def write(self, elements, title):
         """The netlist with the changed cards and the elements put in before the block's .ends."""
         text, skip = [title], -1
-        for index, line in enumerate(self.lines):
+        for index, line in enumerate(self.netlist.lines):
             if index <= skip:
                 continue
             if index == self.end:
@@ -254,13 +191,12 @@ def build(netlist, params=cells.PARAMS):
     """Write the allowance netlist beside netlist and return its path."""
     netlist, params = Path(netlist), Path(params)
     table = settings(params)
+    kit = kits.load(cells.KIT)
     try:
-        text = netlist.read_text()
+        block = Block(spicefile.read(netlist), kit.devices.values())
         roles = [entry for entry in cells.roles(params) if entry[0] == BLOCK]
     except (OSError, ValueError) as error:
         raise AllowanceError(str(error)) from None
-    block = Block(text)
-    kit = kits.load(cells.KIT)
     try:
         found, missing = elements(block, table, roles, kit)
     except ValueError as error:

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "lna"))
 
 import allowance  # noqa: E402
 import cells  # noqa: E402
-from hebrix import kits, network, spice  # noqa: E402
+from hebrix import kits, network, spice, spicefile  # noqa: E402
 from hebrix.kits import sg13g2  # noqa: E402
 from parasitics import owner  # noqa: E402
 from schematics import LNA  # noqa: E402
@@ -88,58 +88,43 @@ class Item:
 
 def read(path):
     """The wiring resistors, wiring capacitors and kit devices of the flat .subckt lna. Any other card raises."""
-    path = Path(path)
     try:
-        found = network.cards(path)
-    except (OSError, UnicodeDecodeError, network.NetworkError) as error:
+        netlist = spicefile.read(path)
+    except spicefile.SpiceFileError as error:
         raise BudgetError(str(error)) from None
+
+    # Take the one flat subcircuit
+    subcircuits = list(netlist.subcircuits.values())
+    if not subcircuits:
+        raise BudgetError(f"{netlist.path}: no .subckt {BLOCK}")
+    if subcircuits[0].name.lower() != BLOCK:
+        raise BudgetError(f"{subcircuits[0].opening.where}: a .subckt other than {BLOCK}")
+    if len(subcircuits) > 1:
+        raise BudgetError(f"{subcircuits[1].opening.where}: a second .subckt where the extraction is flat")
+    if netlist.top:
+        raise BudgetError(f"{netlist.top[0].where}: {netlist.top[0].text[:80]!r}: a card outside .subckt {BLOCK}")
+
+    # Read each element
     models = {model.lower(): kind for kind, model in KIT.devices.items()}
-    opened, inside = False, False
     wires, capacitors, devices = [], [], []
-    for index, text in found:
-        where = f"{path}:{index}: {text[:80]!r}"
-        words = text.split()
-        head = words[0].lower()
-
-        # Open and close the block
-        if head == ".subckt":
-            if opened:
-                raise BudgetError(f"{where}: a second .subckt where the extraction is flat")
-            if len(words) < 2 or words[1].lower() != BLOCK:
-                raise BudgetError(f"{where}: a .subckt other than {BLOCK}")
-            opened, inside = True, True
-            continue
-        if head == ".ends":
-            if not inside:
-                raise BudgetError(f"{where}: .ends with no open .subckt")
-            inside = False
-            continue
-        if head == ".end":
-            if inside:
-                raise BudgetError(f"{where}: .subckt {BLOCK} has no .ends")
-            break
-        if not inside:
-            raise BudgetError(f"{where}: a card outside .subckt {BLOCK}")
-
-        # Read the element
+    for card in subcircuits[0].cards:
+        where = f"{card.where}: {card.text[:80]!r}"
+        words = card.words
+        head = card.head
         if head[0] in "rc":
             if len(words) != 4:
                 raise BudgetError(f"{where}: no two-node element with one value")
             value = _value(words[3], where)
             ends = (words[1], words[2])
             if head[0] == "r":
-                wires.append(network.Wire(words[0], ends, value, index))
+                wires.append(network.Wire(words[0], ends, value, card.line))
             else:
-                capacitors.append(Capacitor(words[0], ends, value, index))
+                capacitors.append(Capacitor(words[0], ends, value, card.line))
         elif head[0] == "x":
-            devices.append(_device(words, models, where, index))
+            devices.append(_device(card, models, where))
         else:
             raise BudgetError(f"{where}: an element that this check does not read")
-    if not opened:
-        raise BudgetError(f"{path}: no .subckt {BLOCK}")
-    if inside:
-        raise BudgetError(f"{path}: .subckt {BLOCK} has no .ends")
-    return Extraction(path, wires, capacitors, devices)
+    return Extraction(netlist.path, wires, capacitors, devices)
 
 
 def _value(text, where):
@@ -152,18 +137,14 @@ def _value(text, where):
     return value
 
 
-def _device(words, models, where, index):
-    bare = [word for word in words[1:] if "=" not in word]
-    if words[1:len(bare) + 1] != bare:
-        raise BudgetError(f"{where}: a node or model after the parameters")
-    model = bare[-1].lower() if bare else ""
+def _device(card, models, where):
+    model = card.positional[-1].lower() if card.positional else ""
     if model not in models:
         raise BudgetError(f"{where}: {model or 'no model'} is none of the kit's devices {', '.join(KIT.devices.values())}")
     kind = models[model]
-    if len(bare) - 1 != len(PORTS[kind]):
-        raise BudgetError(f"{where}: {len(bare) - 1} nodes where {model} has {len(PORTS[kind])}")
-    parameters = dict(word.split("=", 1) for word in words[len(bare) + 1:])
-    return Device(words[0], kind, dict(zip(PORTS[kind], bare[:-1])), parameters, index)
+    if len(card.positional) - 1 != len(PORTS[kind]):
+        raise BudgetError(f"{where}: {len(card.positional) - 1} nodes where {model} has {len(PORTS[kind])}")
+    return Device(card.name, kind, dict(zip(PORTS[kind], card.positional[:-1])), card.parameters, card.line)
 
 
 # Schematic

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hebrix import kits, spice  # noqa: E402
+from hebrix import kits, spice, spicefile  # noqa: E402
 
 KIT = kits.load("sg13g2")
 
@@ -25,31 +25,23 @@ def owner(node):
     return node.split("__")[0]
 
 
-def subcircuit(lines, cell):
-    """The first and last line index inside .subckt cell."""
-    start = next((index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]), None)
-    if start is None:
-        raise StudyError(f"no .subckt {cell} in the netlist")
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        raise StudyError(f".subckt {cell} has no .ends")
-    return start, end
-
-
-def wiring(lines, start, end):
-    """The wiring resistors and capacitors inside a subcircuit, as (index, kind, node, node, value)."""
+def wiring(netlist, cell):
+    """The wiring resistors and capacitors inside a subcircuit, as (line index, kind, node, node, value)."""
+    try:
+        cards = netlist.subcircuit(cell).cards
+    except spicefile.SpiceFileError as error:
+        raise StudyError(str(error)) from None
     found = []
-    for index in range(start + 1, end):
-        words = lines[index].split()
-        if not words or words[0][0] not in "RC":
+    for card in cards:
+        if card.name[0] not in "RC":
             continue
-        if len(words) != 4:
-            raise StudyError(f"line {index + 1}: {lines[index].strip()!r} is no two-node element with one value")
+        if len(card.words) != 4 or card.last != card.line:
+            raise StudyError(f"{card.where}: {card.text!r} is no two-node element with one value on one line")
         try:
-            value = float(words[3])
+            value = float(card.words[3])
         except ValueError:
-            raise StudyError(f"line {index + 1}: {words[3]!r} is no plain number") from None
-        found.append((index, words[0][0], words[1], words[2], value))
+            raise StudyError(f"{card.where}: {card.words[3]!r} is no plain number") from None
+        found.append((card.line - 1, card.name[0], card.words[1], card.words[2], value))
     return found
 
 
@@ -83,9 +75,12 @@ def study(run, figure, nets, out, cell="lna", jobs=1):
         if not (run / name).is_file():
             raise StudyError(f"{run / name}: no such file")
     spiceinit = spice.kit_folder(KIT.process) / ".spiceinit"
-    lines = (run / "cells.spice").read_text().splitlines()
-    start, end = subcircuit(lines, cell)
-    elements = wiring(lines, start, end)
+    try:
+        netlist = spicefile.read(run / "cells.spice")
+    except spicefile.SpiceFileError as error:
+        raise StudyError(str(error)) from None
+    lines = list(netlist.lines)
+    elements = wiring(netlist, cell)
     cases = [("as extracted", None), ("all wiring", ("RC", ""))]
     cases += [(f"{'resistance' if kind == 'R' else 'capacitance'} of {net or 'every net'}", (kind, net)) for kind in "RC" for net in ["", *nets]]
     folders = []

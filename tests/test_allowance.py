@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "lna"))
 
 import allowance  # noqa: E402
 import cells  # noqa: E402
+from hebrix import spicefile  # noqa: E402
 from hebrix.kits import sg13g2  # noqa: E402
 
 SPICE = ROOT / "build" / "lna" / "spice"
@@ -29,12 +30,12 @@ PLATES = {"c2": "g2", "cp": "gp", "c3": "d"}
 
 def block_cards(path):
     """The cards of .subckt lna by their first word, and every net they reach."""
-    lines = path.read_text().splitlines()
-    netlist = allowance.subcircuits(lines)
-    assert "lna" in netlist, f"{path} has no .subckt lna"
-    found = {words[0]: words for _, _, words in netlist["lna"][1]}
-    nets = {net for words in found.values() for net in allowance.nodes(words)}
-    return found, nets
+    netlist = spicefile.read(path)
+    assert "lna" in netlist.subcircuits, f"{path} has no .subckt lna"
+    cards = netlist.subcircuits["lna"].cards
+    found = {card.name: list(card.words) for card in cards}
+    nets = {net for card in cards for net in card.nodes}
+    return found, nets, {card.name: card.nodes for card in cards}
 
 
 def allowance_cards(found):
@@ -48,7 +49,7 @@ def built(name):
 
 
 def test_allowance_netlist_holds_every_element():
-    found, nets = block_cards(built("lna_allowance.spice"))
+    found, nets, reached = block_cards(built("lna_allowance.spice"))
     print(f"allowance cards: {', '.join(allowance_cards(found))}")
 
     # Check the node and gate capacitors
@@ -61,7 +62,7 @@ def test_allowance_netlist_holds_every_element():
         assert found[f"Rwiring_{role}"][1:] == [net, f"{net}_wiring", f"{TABLE['gate_resistance'][role]:.6g}"]
         supply = "VDD" if role == "mp" else "VSS"
         assert found[instance] == [instance, "sum", f"{net}_wiring", supply, supply, f"lna_{role}"]
-        others = [name for name, words in found.items() if f"{net}_wiring" in allowance.nodes(words)]
+        others = [name for name, nodes in reached.items() if f"{net}_wiring" in nodes]
         assert sorted(others) == sorted([instance, f"Rwiring_{role}"])
         assert net in nets
 
@@ -75,7 +76,7 @@ def test_allowance_netlist_holds_every_element():
 
 
 def test_plain_schematic_holds_no_allowance():
-    found, nets = block_cards(built("lna.spice"))
+    found, nets, _ = block_cards(built("lna.spice"))
     print(f"plain schematic: {len(found)} cards in lna")
     assert allowance_cards(found) == []
     assert not [net for net in nets if net.endswith("_wiring")]
@@ -95,7 +96,7 @@ def test_extracted_netlist_of_the_default_run_holds_no_allowance(tmp_path):
 
 
 def test_c2_plate_matches_hand_calculation():
-    found, _ = block_cards(built("lna_allowance.spice"))
+    found, _, _ = block_cards(built("lna_allowance.spice"))
     values = PARAMS["lna"]["c2"]
 
     # Take the bottom plate as the dielectric grown by the Metal5 enclosure, tab left out
@@ -165,7 +166,7 @@ def test_wrong_allowance_fails(tmp_path, old, new, says):
 def test_least_resistance_passes(tmp_path):
     params = variant(tmp_path, "gate_resistance = {m2 = 5.0, mp = 5.0, m3 = 10.0}", "gate_resistance = {m2 = 1e-3, mp = 5.0, m3 = 10.0}")
     path = allowance.build(netlist_copy(tmp_path), params)
-    found, _ = block_cards(path)
+    found, _, _ = block_cards(path)
     print(f"Rwiring_m2: {' '.join(found['Rwiring_m2'])}")
     assert found["Rwiring_m2"][3] == "0.001"
 

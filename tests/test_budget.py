@@ -210,7 +210,7 @@ def test_missing_net_or_device_fails(tmp_path, capsys, change, message):
     (lambda text: text.replace("Rw12 OUT OUT__label1xt0 0.88", "Rw12 OUT OUT__label1xt0 0.88 tc=0.01"), "no two-node element"),
     (lambda text: text.replace("Rw12 OUT OUT__label1xt0 0.88", "Rw12 OUT OUT__label1xt0 -0.88"), "a negative value"),
     (lambda text: text.replace(".ends lna\n", ""), ".subckt lna has no .ends"),
-    (lambda text: text.replace(".subckt lna", ".subckt lna_buffer"), "a .subckt other than lna"),
+    (lambda text: text.replace(".subckt lna", ".subckt lna_buffer").replace(".ends lna", ".ends lna_buffer"), "a .subckt other than lna"),
     (lambda text: text.replace("Rfloat0", "garbage here\nRfloat0"), "an element that this check does not read"),
     (lambda text: text.replace("Rfloat0", ".param wide=1\nRfloat0"), "an element that this check does not read"),
     (lambda text: text.replace("cap_cmim l=31.05u", "cap_rfcmim l=31.05u"), "cap_rfcmim is none of the kit's devices"),

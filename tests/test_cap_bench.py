@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hebrix import network, spice
+from hebrix import spice, spicefile
 from hebrix.kits import sg13g2
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +22,7 @@ def cmim_ff(w, l):
 
 def group_capacitance(path, net):
     """The capacitance in fF from every piece of net to all other nets, held at AC ground."""
-    cards = [text.split() for _, text in network.cards(path) if text[0] in "XCR"]
+    cards = [card.words for card in spicefile.read(path).cards if card.name[0] in "XCR"]
     assert cards, f"{path} holds no devices"
 
     # Join the pieces of each net through the extracted wiring

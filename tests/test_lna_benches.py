@@ -165,8 +165,8 @@ def test_defeat_adds_the_capacitor_inside_the_cell():
 
 @pytest.mark.parametrize("netlist, cell, net, message", [
     (NETLIST, "lna", "g9", "no card of lna reaches the net g9"),
-    (NETLIST, "lna_buffer", "g3", "defines lna_buffer 0 times"),
-    (NETLIST + NETLIST.split("\n", 1)[1], "lna", "g3", "defines lna 2 times"),
+    (NETLIST, "lna_buffer", "g3", "no .subckt lna_buffer"),
+    (NETLIST + NETLIST.split("\n", 1)[1], "lna", "g3", ".subckt inner is defined twice"),
     (NETLIST.replace("VDD VSS\n", "VDD GND\n"), "lna", "g3", "no port VSS"),
     (NETLIST.replace(".ends lna\n", ""), "lna", "g3", "has no .ends"),
 ])

@@ -1,5 +1,6 @@
 # KLayout LVS runner
 
+import re
 import shutil
 import subprocess
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from hebrix import cli, kits, lvs
+from hebrix import cli, kits, lvs, spicefile
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sg13g2_nmos_w1_l0p13_f1"
@@ -74,7 +75,8 @@ def test_garbled_netlist_fails(copy):
     netlist.write_text(text[: len(text) // 2])
     result = run(copy)
     assert not result.passed
-    assert result.reason.startswith(f"netlist {CELL}.spice: ")
+    assert result.reason.startswith("netlist ")
+    assert re.search(rf"{CELL}\.spice:\d+: ", result.reason)
 
 
 def test_missing_cell_list_fails(copy, capsys):
@@ -102,8 +104,18 @@ def test_unfinished_log_fails(copy):
 
 # Cards for the deck
 
+CALLED_FIRST = [".subckt top A B S", "XU1 A B S unit", ".ends top", ".subckt unit P Q S", "XR1 P Q S rppd w=1u l=5u b=0", ".ends unit"]
+
+
+def converted(lines, cell):
+    """The cards that the deck reads for a netlist of the given lines."""
+    cards = lvs.cdl(kits.load("sg13g2"), spicefile.parse("\n".join(lines), f"{cell}.spice"), cell).splitlines()
+    print("\n".join(cards))
+    return cards
+
+
 def test_kit_devices_become_elements():
-    text = "\n".join([
+    cards = converted([
         ".subckt cell A B T S",
         "XM1 A T S S sg13_lv_nmos w=1u l=0.13u ng=1",
         "XR1 A B S rppd w=1u l=5u b=0",
@@ -111,10 +123,28 @@ def test_kit_devices_become_elements():
         "XC1 T B cap_cmim w=5u l=5u",
         "XC2 S S cap_cmim w=5u l=5u",
         ".ends cell",
-    ])
-    cards = lvs.cdl(kits.load("sg13g2"), text, "cell").splitlines()
-    print("\n".join(cards))
+    ], "cell")
     assert "MM1 A T S S sg13_lv_nmos w=1u l=0.13u ng=1" in cards
     assert "RR1 A B S rppd w=1u l=5u b=0" in cards
     assert not any(card.startswith("RR2") for card in cards)
     assert "CC1 T B cap_cmim w=5u l=5u" in cards and "CC2 S S cap_cmim w=5u l=5u" in cards
+
+
+def test_cell_called_before_its_definition_is_written_after_it():
+    cards = converted(CALLED_FIRST, "top")
+    assert cards[1:] == [".subckt unit P Q S", "RR1 P Q S rppd w=1u l=5u b=0", ".ends unit", ".subckt top A B S", "XU1 A B S unit", ".ends top"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XU1 A B S unit", "XU1 A B S other", "top.spice:2: XU1 calls other, which is neither"),
+    ("XU1 A B S unit", "RU1 A B 1k", "top.spice:2: unexpected card 'RU1'"),
+    (".subckt top A B S", "XU0 A B S unit\n.subckt top A B S", "top.spice:1: unexpected card 'XU0' outside every .subckt"),
+    ("top A B S\nXU1 A B S unit\n.ends top", "core A B S\nXU1 A B S unit\n.ends core", "top.spice: no .subckt top"),
+])
+def test_netlist_the_deck_cannot_take_fails(old, new, message):
+    text = "\n".join(CALLED_FIRST)
+    assert old in text
+    with pytest.raises(ValueError) as error:
+        converted(text.replace(old, new).splitlines(), "top")
+    print(error.value)
+    assert str(error.value).startswith(message)

@@ -46,7 +46,7 @@ def test_garbled_netlist_fails(tmp_path, old, new):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValueError, match="no such netlist"):
         wiring.series_resistance(tmp_path / "none.spice")
 
 

@@ -68,7 +68,7 @@ def test_garbled_netlist_fails(tmp_path, old, new):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValueError, match="no such netlist"):
         wiring.pair_resistance(tmp_path / "none.spice")
 
 

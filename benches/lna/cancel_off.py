@@ -2,14 +2,13 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hebrix import spice  # noqa: E402
+from hebrix import spice, spicefile  # noqa: E402
 
 NOISE = ROOT / "build" / "lna" / "benches" / "noise.spice"
 BUFFER = ROOT / "build" / "lna" / "spice" / "lna_buffer.spice"
@@ -21,26 +20,24 @@ class Failure(Exception):
     pass
 
 
-def defeat(text, cell, net, farad):
+def defeat(text, cell, net, farad, path="the netlist"):
     """The netlist with a capacitor from net to the cell's VSS added inside the cell's subcircuit."""
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)]
-    if len(starts) != 1:
-        raise Failure(f"the netlist defines {cell} {len(starts)} times, not once")
-    start = starts[0]
-    ends = [index for index in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)]
-    if not ends:
-        raise Failure(f"the subcircuit {cell} has no .ends")
-    end = ends[0]
-    ports = lines[start].split()[2:]
-    if "VSS" not in ports:
-        raise Failure(f"{cell} has no port VSS among {' '.join(ports)}")
+    try:
+        subcircuit = spicefile.parse(text, path).subcircuit(cell)
+    except spicefile.SpiceFileError as error:
+        raise Failure(str(error)) from None
+    if "VSS" not in subcircuit.ports:
+        raise Failure(f"{cell} has no port VSS among {' '.join(subcircuit.ports)}")
 
     # Find the net on a card of the cell, joined lines included
-    body = re.sub(r"\n\+", " ", "\n".join(lines[start + 1:end]))
-    nodes = {word for card in body.splitlines() if card.strip() and not card.startswith("*") for word in card.split()[1:]}
+    try:
+        nodes = {node for card in subcircuit.cards if not card.head.startswith(".") for node in card.nodes}
+    except spicefile.SpiceFileError as error:
+        raise Failure(str(error)) from None
     if net not in nodes:
         raise Failure(f"no card of {cell} reaches the net {net}")
+    lines = text.splitlines()
+    end = subcircuit.closing.line - 1
     return "\n".join([*lines[:end], f"CDEFEAT {net} VSS {farad}", *lines[end:]]) + "\n"
 
 
@@ -62,7 +59,7 @@ def main(arguments):
 
     # Copy the netlist with the defeat and run the noise bench's analysis on it
     copy = folder / "cancel_off_netlist.spice"
-    copy.write_text(defeat(netlist.read_text(), options.cell, options.net, options.farad))
+    copy.write_text(defeat(netlist.read_text(), options.cell, options.net, options.farad, netlist))
     title, body = Path(options.noise).read_text().split("\n", 1)
     deck = folder / "cancel_off.sp"
     deck.write_text("\n".join([f"* noise of {options.cell} with {options.net} shorted to VSS", f'.include "{header}"', f'.include "{copy}"',

@@ -118,7 +118,7 @@ A capacitor array is a square grid of equal MIM units, `cap_cmim` on SG13G2 and 
 
 | Path | Contents |
 |---|---|
-| `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles, the KLayout LVS runner, and the ngspice runner and figure reader that every script and test uses |
+| `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles, the KLayout LVS runner, the SPICE netlist reader, and the ngspice runner and figure reader that every script and test uses |
 | `tiles/tile.toml` | the parameter sets of both test tiles, with per-kit values where the kits differ |
 | `benches/` | one folder of xschem testbenches for each kit, the wiring hand check, the headroom command bench, and in `benches/lna/` the LNA's testbenches, headroom descriptions, post scripts and the `cancel_off` command bench |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
