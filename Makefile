@@ -66,8 +66,9 @@ lna: $(VENV)/installed
 pytest: build
 	$(PY) -m pytest -q
 
+# Compare every SG13G2 tile cell and both LNA blocks with the kit's KLayout LVS deck
 lvs-klayout: build
-	$(PY) -m hebrix lvs --kit sg13g2 --out $(BUILD)
+	$(PY) -m hebrix lvs --kit sg13g2 --out $(BUILD) --block lna/lna --block lna/lna_buffer
 
 signoff: build
 	status=0; \

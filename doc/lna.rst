@@ -167,7 +167,7 @@ The layout keeps the wiring of the signal path short and wide.
 After extraction
 ----------------
 
-``signoff run signoff/lna.toml`` signs off the extracted layouts of both blocks with parasitics rc, at all seven corners and over the 30 mismatch samples. Both blocks pass DRC, LVS and extraction. The row layouts with MP meet IIP3, the supply current, stability, start-up, the buffer's rows, the cancellation row and the headroom of M1 to M4 and MP. They miss the gain, the noise figure, S11 and both mismatch rows, which ``signoff/pending`` lists with their best figures. The layout is not yet drawn to the wiring budget, and its wiring costs more than the allowance. The LNA-after-extraction table in ``doc/`` holds every figure, and ``make signoff-allowance`` gives the schematic column beside it.
+``signoff run signoff/lna.toml`` signs off the extracted layouts of both blocks with parasitics rc, at all seven corners and over the 30 mismatch samples. Both blocks pass DRC, LVS and extraction, and both also match in the kit's KLayout LVS deck, which ``make lvs-klayout`` runs on them beside the tile cells. The row layouts with MP meet IIP3, the supply current, stability, start-up, the buffer's rows, the cancellation row and the headroom of M1 to M4 and MP. They miss the gain, the noise figure, S11 and both mismatch rows, which ``signoff/pending`` lists with their best figures. The layout is not yet drawn to the wiring budget, and its wiring costs more than the allowance. The LNA-after-extraction table in ``doc/`` holds every figure, and ``make signoff-allowance`` gives the schematic column beside it.
 
 .. list-table::
    :header-rows: 1

@@ -39,10 +39,12 @@ def main(argv=None):
     check = commands.add_parser("lvs", help="compare every cell of a build with the kit's KLayout LVS deck")
     check.add_argument("--kit", default="sg13g2")
     check.add_argument("--out", default="build")
+    check.add_argument("--block", action="append", default=[], metavar="FOLDER/CELL",
+                       help="also compare CELL from OUT/FOLDER/gds and OUT/FOLDER/spice; may be given again")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "lvs":
-            return lvs.run_all(arguments.kit, arguments.out)
+            return lvs.run_all(arguments.kit, arguments.out, arguments.block)
         build(arguments.kit, arguments.out)
     except ValueError as error:
         print(f"hebrix: {error}", file=sys.stderr)

@@ -20,7 +20,7 @@ JOBS = 2
 MATCH = "match"
 SHOWN = 4
 
-# Allow each cell 300 s, about fifty times the deck's run on the tile
+# Allow each cell 300 s, about fifty times the deck's run on the tile or on the LNA, the largest cells
 TIMEOUT_SECONDS = 300
 
 # Deck log lines
@@ -245,12 +245,21 @@ def cells(path):
     return names
 
 
-def run_all(kit_name, out):
-    """Compare every cell of the build's cells.txt, two at a time; returns the exit code."""
-    # Read the cell list
+def run_all(kit_name, out, blocks=()):
+    """Compare every cell of the build's cells.txt, and each block given as FOLDER/CELL under out, two at a time; returns the exit code."""
+    # Read the cell list and add the blocks
     kit = kits.load(kit_name)
-    folder = Path(out) / kit_name
-    names = cells(folder / "cells.txt")
+    out = Path(out)
+    found = [(name, out / kit_name) for name in cells(out / kit_name / "cells.txt")]
+    for block in blocks:
+        folder, _, name = block.rpartition("/")
+        if not folder or not name:
+            raise ValueError(f"lvs: the block {block!r} is not given as FOLDER/CELL")
+        found.append((name, out / folder))
+    names = [name for name, _ in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ValueError(f"lvs: the cell {twice[0]} is given twice")
     deck(kit)
     started = time.monotonic()
 
@@ -258,7 +267,7 @@ def run_all(kit_name, out):
     results = {}
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         jobs = {pool.submit(run_cell, kit, name, folder / "gds" / f"{name}.gds", folder / "spice" / f"{name}.spice",
-                            Path(out) / "lvs-klayout" / name): name for name in names}
+                            out / "lvs-klayout" / name): name for name, folder in found}
         for job in concurrent.futures.as_completed(jobs):
             name = jobs[job]
             try:
@@ -266,7 +275,7 @@ def run_all(kit_name, out):
             except Exception as error:
                 result = Result(name, f"the runner raised {type(error).__name__}: {error}", 0.0)
             results[name] = result
-            print(f"lvs-klayout {result.cell}: {result.reason}", flush=True)
+            print(f"lvs-klayout {result.cell}: {result.reason} ({result.seconds:.0f} s)", flush=True)
 
     # Summarize
     failed = [name for name in names if not results[name].passed]

@@ -148,3 +148,43 @@ def test_netlist_the_deck_cannot_take_fails(old, new, message):
         converted(text.replace(old, new).splitlines(), "top")
     print(error.value)
     assert str(error.value).startswith(message)
+
+
+def test_missing_block_fails(copy, capsys):
+    code = cli.main(["lvs", "--kit", "sg13g2", "--out", str(copy.parent), "--block", "lna/lna"])
+    shown = capsys.readouterr().out
+    print(shown)
+    assert code == 1
+    assert "lvs-klayout lna: no GDS at" in shown
+    assert "lvs-klayout: 1 passed, 1 failed" in shown
+
+
+@pytest.mark.parametrize("block, message", [("lna", "not given as FOLDER/CELL"), ("lna/", "not given as FOLDER/CELL"),
+                                            (f"sg13g2/{CELL}", f"the cell {CELL} is given twice")])
+def test_wrong_block_fails(copy, capsys, block, message):
+    assert cli.main(["lvs", "--kit", "sg13g2", "--out", str(copy.parent), "--block", block]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+
+
+# LNA blocks
+
+@pytest.mark.parametrize("cell", ["lna", "lna_buffer"])
+def test_lna_block_matches_and_a_wrong_width_fails(tmp_path, cell):
+    folder = ROOT / "build" / "lna"
+    assert (folder / "gds" / f"{cell}.gds").is_file(), "build/lna is not built; run make lna"
+    kit = kits.load("sg13g2")
+    result = lvs.run_cell(kit, cell, folder / "gds" / f"{cell}.gds", folder / "spice" / f"{cell}.spice", tmp_path / "run")
+    print(f"{cell}: {result.reason} ({result.seconds:.1f} s)")
+    assert result.passed
+
+    # Widen the first MOS of the block's netlist by 10 um
+    text = (folder / "spice" / f"{cell}.spice").read_text()
+    width = re.search(r" sg13_lv_nmos w=(\d+)u ", text)
+    netlist = tmp_path / f"{cell}.spice"
+    netlist.write_text(text.replace(width[0], width[0].replace(f"w={width[1]}u", f"w={int(width[1]) + 10}u"), 1))
+    result = lvs.run_cell(kit, cell, folder / "gds" / f"{cell}.gds", netlist, tmp_path / "fault")
+    print(f"{cell} with one MOS widened: {result.reason[:200]} ({result.seconds:.1f} s)")
+    assert result.reason.startswith("mismatch: ")
+    assert f"W={int(width[1]) + 10}" in result.reason

@@ -13,7 +13,7 @@ You need the tools below on your PATH and `PDK_ROOT` set to the folder that hold
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv`, installs the Python packages and builds every GDS, netlist, symbol and bench deck under `build/`, the LNA's with `make lna` |
-| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs the wide-metal spacing rule and the substrate ring rule on every SG13G2 cell (`make rules`), runs `signoff run` on every configuration, the LNA's extracted layouts among them, and prints `signoff/pending` |
+| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell and on both LNA blocks (`make lvs-klayout`), runs the wide-metal spacing rule and the substrate ring rule on every SG13G2 cell (`make rules`), runs `signoff run` on every configuration, the LNA's extracted layouts among them, and prints `signoff/pending` |
 | `make signoff-schematic` | holds the LNA's rows on its schematic instead, for the schematic column beside the extracted one |
 | `make signoff-allowance` | holds the LNA's rows on its schematic with the wiring allowance of a compact layout, and leaves the report in `build/signoff/lna_allowance/` |
 | `make crossings` | runs the LNA's shortest benches on the schematic with the wiring allowance at the crossed corners of `signoff/lna_crossings.toml` |
