@@ -135,6 +135,12 @@ def plate(kit, values):
     return region.area() / 1e6, region.perimeter() / 1e3
 
 
+def plate_capacitance(kit, values):
+    """The capacitance in F to the substrate of one signal unit's bottom plate."""
+    area, perimeter = plate(kit, values)
+    return sg13g2.METAL5_AREA * area + sg13g2.METAL5_PERIMETER * perimeter
+
+
 def elements(block, table, roles, kit):
     """The allowance's elements as (name, node, node, value, description), and the roles that lna does not hold."""
     found, missing = [], []
@@ -180,7 +186,7 @@ def elements(block, table, roles, kit):
             if drawn != count:
                 raise AllowanceError(f"the netlist's {BLOCK}_{role} holds {drawn} units from {top} to {bottom} where the parameters "
                                      f"give {count}; run make lna")
-            farad = count * (sg13g2.METAL5_AREA * area + sg13g2.METAL5_PERIMETER * perimeter)
+            farad = count * plate_capacitance(kit, values)
             name = f"Cplate_{role}" if len(groups) == 1 else f"Cplate_{role}_{group}"
             found.append((name, bottom, GROUND, farad,
                           f"bottom plate of {role}, {count} unit{'s' * (count != 1)} of {area:.2f} um2 and {perimeter:.2f} um of Metal5"))

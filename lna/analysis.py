@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import functools
 import math
 import multiprocessing
 import re
@@ -14,7 +15,9 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "lna"))
 
+import allowance  # noqa: E402
 from hebrix import kits, network, spice  # noqa: E402
 from hebrix.kits import sg13g2  # noqa: E402
 
@@ -178,6 +181,7 @@ class Design:
     bias: "Bias" = None
     allowance: "Allowance" = None
     cancel_off: bool = False
+    plates: tuple = ()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -203,7 +207,7 @@ GATES = {"m2": ("g2 plate", "g2"), "mp": ("gp plate", "gp"), "m3": ("g3 plate", 
 BOTTOM_PLATES = {"c2": "g2 plate", "cp": "gp plate", "c3": "d"}
 ALLOWANCE_KEYS = ("node_capacitance", "nodes", "gate_capacitance", "gates", "gate_resistance", "plates")
 
-# Side of the square MIM unit of a candidate's coupling capacitor in um, that of the drawn C2
+# Side of the square MIM unit of a candidate's coupling capacitor in um
 MIM_UNIT = 27.0
 
 
@@ -256,8 +260,31 @@ def load_allowance(path=PARAMS, changes=None):
 def plate_capacitance(value, side=MIM_UNIT):
     """The Metal5 bottom plate's capacitance to the substrate of a MIM capacitor of value F made of square units of side um."""
     unit = sg13g2.CAPACITOR_AREA * side ** 2 + sg13g2.CAPACITOR_PERIMETER * 4 * side
-    plate = side + 2 * KIT.rules["metal5_enclose_mim"].value
-    return value / unit * (sg13g2.METAL5_AREA * plate ** 2 + sg13g2.METAL5_PERIMETER * 4 * plate)
+    return value / unit * unit_plate(side)
+
+
+@functools.cache
+def unit_plate(side):
+    """The capacitance in F of the bottom plate that the capacitor generator draws under one square unit of side um."""
+    return allowance.plate_capacitance(KIT, {"w": side, "l": side, "units": [1]})
+
+
+def drawn_plates(cells):
+    """The bottom plate of each coupling capacitor of lna/params.toml as drawn, in F, as the allowance netlist takes it."""
+    found = []
+    for role in BOTTOM_PLATES:
+        values = {key: value for key, value in cells[role].items() if key != "primitive"}
+        found.append((role, values["units"][0] * allowance.plate_capacitance(KIT, values)))
+    return tuple(found)
+
+
+def bottom_plate(design, role):
+    """A coupling capacitor's bottom plate in F, the drawn one where the design is drawn."""
+    drawn = dict(design.plates)
+    if role in drawn:
+        return drawn[role]
+    values = {"c2": design.c2, "c3": design.c3, "cp": design.cp if design.mp else 0.0}
+    return plate_capacitance(values[role])
 
 
 def passive_scale(corner):
@@ -385,9 +412,8 @@ def small_signal(design, points, resistors, frequency, temp):
         for role in roles:
             if allowance.resistance(role) > 0:
                 resistor(GATES[role][0], GATES[role][1], allowance.resistance(role), "gate wiring")
-        values = {"c2": design.c2, "c3": design.c3, "cp": design.cp if design.mp else 0.0}
         for plate in allowance.plates:
-            admit(BOTTOM_PLATES[plate], None, 1j * omega * plate_capacitance(values[plate]))
+            admit(BOTTOM_PLATES[plate], None, 1j * omega * bottom_plate(design, plate))
     return matrix, noise, index
 
 
@@ -751,7 +777,8 @@ def drawn_design(path=PARAMS):
     return Design(name="lna", m1=device("m1", i1), m2=device("m2", i2), m3=device("m3", i3), m4=device("m4", i2 + i3 - ip),
                   mp=device("mp", ip), rb=resistance(cells["rb"]), r1=resistance(cells["r1"]), r2=resistance(cells["r2"]),
                   c2=capacitance(cells["c2"]), c3=capacitance(cells["c3"]), cp=capacitance(cells["cp"]),
-                  gate_resistor=resistance(cells["rg2"]), m3_gate_resistor=resistance(cells["rg3"]), load=load, bias=bias, allowance=load_allowance(path))
+                  gate_resistor=resistance(cells["rg2"]), m3_gate_resistor=resistance(cells["rg3"]), load=load, bias=bias, allowance=load_allowance(path),
+                  plates=drawn_plates(cells))
 
 
 def halved(design):
@@ -813,7 +840,7 @@ The allowance stands for the wiring that a compact layout adds, the budget of th
 
 Each common-source gate is split into two nodes. The coupling capacitor, the bias resistor, the wiring capacitance and the bottom plate sit on the plate side, and the device's gate on the other, with the series resistance between them. Its thermal noise at the corner temperature is the share ``gate wiring`` in the tables.
 
-A candidate's bottom plate follows from its capacitance alone. The analysis divides the capacitance into square MIM units of 27 um, the drawn C2's unit, each worth 1.098 pF with the kit's cap_cmim area and perimeter capacitance, and keeps the fractional count. Each unit's Metal5 plate is the MIM grown by the kit's 0.6 um enclosure on every side, 28.2 um square, and carries 8.78 fF with the Metal5 area and perimeter capacitance of the kit module. A 4 pF C2 therefore carries 32 fF, and the 9.9 pF C2 of the first topology 79 fF. The allowance netlist of the schematic takes each drawn plate's own outline instead.
+A candidate's bottom plate follows from its capacitance alone. The analysis divides the capacitance into square MIM units of 27 um, each worth 1.098 pF with the kit's cap_cmim area and perimeter capacitance, and keeps the fractional count. Each unit's plate is the Metal5 that the capacitor generator draws under such a unit, the MIM grown by the kit's 0.6 um enclosure on every side with the tab that reaches its pad, and carries 8.84 fF with the Metal5 area and perimeter capacitance of the kit module. A 4 pF C2 therefore carries 32 fF, and the 9.9 pF C2 of the first topology 80 fF. The drawn design takes the plates of its drawn units instead, the same that the allowance netlist of the schematic adds.
 
 Bias law
 --------
@@ -848,7 +875,7 @@ MP senses IN through CP beside M2 and carries part of M2's current, so that R2 c
    * - headroom of M1 to M4 and MP
      - at least 60 mV
 
-``mp_start_15_ohm`` reproduces the schematic study's noise figure, 4.70 dB at fast_hot against its 4.69 dB. The shares of R1, RB, M3 and R2 come within 0.01 of that study's, MP's is 0.03 lower and M2's 0.06 higher. It reads 17.21 dB of gain and S11 of -9.41 dB at slow_hot, where the study read 16.43 dB and -10.41 dB, because the analysis also counts the bottom plates of C2 and CP and holds the currents with an ideal bias. ``mp_start`` takes the gate resistance of the allowance, 5 ohm, and reads 4.46 dB at fast_hot. S11 at -9.30 dB at slow_hot is the larger miss, since the plates add to an input that was already at its limit.
+``mp_start_15_ohm`` reproduces the schematic study's noise figure, 4.70 dB at fast_hot against its 4.69 dB. The shares of R1, RB, M3 and R2 come within 0.01 of that study's, MP's is 0.03 lower and M2's 0.06 higher. It reads 17.21 dB of gain and S11 of -9.40 dB at slow_hot, where the study read 16.43 dB and -10.41 dB, because the analysis also counts the bottom plates of C2 and CP and holds the currents with an ideal bias. ``mp_start`` takes the gate resistance of the allowance, 5 ohm, and reads 4.46 dB at fast_hot. S11 at -9.30 dB at slow_hot is the larger miss, since the plates add to an input that was already at its limit.
 
 The attempts that follow each change the levers that the shares point at.
 
@@ -863,7 +890,7 @@ The attempts that follow each change the levers that the shares point at.
    * - ``mp_more_current``
      - M2 and MP at 5.5 and 4.5 mA through 28 and 12 fingers, C2 and CP at 4 and 2 pF, M3 at 1.8 mA, R2 at 170 ohm
      - 4.29 dB
-     - -10.27 dB
+     - -10.26 dB
      - S11, and M2's headroom at slow_cold, 50 mV
    * - ``mp_high_r1``
      - R1 at 400 ohm

@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT / "lna"))
 import allowance  # noqa: E402
 import cells  # noqa: E402
 from hebrix import kits, network, spice, spicefile  # noqa: E402
-from hebrix.kits import sg13g2  # noqa: E402
 from parasitics import owner  # noqa: E402
 from schematics import LNA  # noqa: E402
 
@@ -202,10 +201,9 @@ def capacitance(extraction, net):
 def plate(width, length):
     """The Metal5 capacitance in F of one unit's bottom plate as the generator draws it for a MIM of width and length in um."""
     try:
-        area, perimeter = allowance.plate(KIT, {"w": width, "l": length, "units": [1]})
+        return allowance.plate_capacitance(KIT, {"w": width, "l": length, "units": [1]})
     except ValueError as error:
         raise BudgetError(str(error)) from None
-    return sg13g2.METAL5_AREA * area + sg13g2.METAL5_PERIMETER * perimeter
 
 
 def plates(extraction, roles):

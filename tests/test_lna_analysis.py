@@ -2,6 +2,7 @@
 
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -13,8 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "lna"))
 sys.path.insert(0, str(ROOT / "benches" / "lna"))
 
+import allowance  # noqa: E402
 import analysis  # noqa: E402
+import cells  # noqa: E402
 import sparam_post  # noqa: E402
+from hebrix import spicefile  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "lna_core.sp"
 ALLOWANCE_CASE = ROOT / "tests" / "cases" / "lna_core_allowance.sp"
@@ -266,7 +270,7 @@ def simulate_allowance(design, nodes, points, resistors, folder, corner):
         fill[f"wiring_{role}"] = allowance.gate_capacitance if role in allowance.gates else 0.0
         fill[f"ohms_{role}"] = allowance.resistance(role)
     for plate in ("c2", "cp", "c3"):
-        fill[f"plate_{plate}"] = analysis.plate_capacitance(getattr(design, plate)) if plate in allowance.plates else 0.0
+        fill[f"plate_{plate}"] = analysis.bottom_plate(design, plate) if plate in allowance.plates else 0.0
     deck = ALLOWANCE_CASE.read_text().replace("mos_tt", f"mos_{at.process}").replace(".temp 27", f".temp {at.temp}")
     names = ["-i(vdd)", "gain[0]", "gain[2]", "s11[2]", "nf", "mp_share", "wiring_share"]
     return analysis.ngspice(deck.format(**fill), folder, names).figures
@@ -381,12 +385,31 @@ def test_design_cannot_change_an_unknown_allowance_key(tmp_path):
 
 
 def test_plate_of_one_unit():
-    # One 27 um MIM unit, its Metal5 plate 0.6 um larger on every side
+    # One 27 um MIM unit, its Metal5 plate 0.6 um larger on every side with the 0.29 um by 1.09 um tab to its pad
     unit = 1.5e-15 * 27 ** 2 + 0.04e-15 * 4 * 27
-    plate = 7.136e-18 * 28.2 ** 2 + 27.527e-18 * 4 * 28.2
+    plate = 7.136e-18 * (28.2 ** 2 + 0.29 * 1.09) + 27.527e-18 * (4 * 28.2 + 2 * 1.09)
     print(f"unit {unit * 1e12:.4f} pF, plate {plate * 1e15:.4f} fF, 9.9 pF carries {analysis.plate_capacitance(9.9e-12) * 1e15:.1f} fF")
     assert analysis.plate_capacitance(unit) == pytest.approx(plate, rel=1e-9)
     assert analysis.plate_capacitance(2 * unit) == pytest.approx(2 * plate, rel=1e-9)
+
+
+@pytest.mark.parametrize("role", ["c2", "cp", "c3"])
+def test_drawn_plate_is_the_allowance_figure(role):
+    # Take the allowance's element for the plate from the schematic netlist, as make lna writes it
+    netlist = ROOT / "build" / "lna" / "spice" / "lna.spice"
+    assert netlist.exists(), f"{netlist} is missing; run make lna"
+    block = allowance.Block(spicefile.read(netlist), analysis.KIT.devices.values())
+    roles = [entry for entry in cells.roles() if entry[0] == "lna"]
+    found, _ = allowance.elements(block, allowance.settings(cells.PARAMS), roles, analysis.KIT)
+    element = {name: value for name, _, _, value, _ in found}[f"Cplate_{role}"]
+
+    # Compare the drawn design's plate and the plate of a capacitor of the same value and unit
+    table = tomllib.loads(cells.PARAMS.read_text())["lna"]
+    drawn = dict(analysis.drawn_plates(table))[role]
+    by_side = analysis.plate_capacitance(analysis.capacitance(table[role]), table[role]["w"])
+    print(f"{role}: allowance {element * 1e15:.6f} fF, drawn design {drawn * 1e15:.6f} fF, by its unit side {by_side * 1e15:.6f} fF")
+    assert drawn == pytest.approx(element, rel=1e-12)
+    assert by_side == pytest.approx(element, rel=1e-12)
 
 
 def test_bottom_plates_face_the_schematic_nets():
