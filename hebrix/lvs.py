@@ -13,14 +13,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kits
+from . import kits, spicefile
 
 DECK = Path("libs.tech/klayout/tech/lvs/run_lvs.py")
 JOBS = 2
 MATCH = "match"
 SHOWN = 4
 
-# Allow each cell 300 s, about fifty times the deck's run on the tile
+# Allow each cell 300 s, about fifty times the deck's run on the tile or on the LNA, the largest cells
 TIMEOUT_SECONDS = 300
 
 # Deck log lines
@@ -54,54 +54,32 @@ def deck(kit):
     return script
 
 
-def cdl(kit, text, cell):
-    """The netlist in the form the deck reads, card by card; anything hebrix does not write raises ValueError."""
-    # Join continuation lines
-    cards = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not cards:
-                raise ValueError(f"line {number}: a continuation before any card")
-            cards[-1] = (cards[-1][0], f"{cards[-1][1]} {line[1:].strip()}")
-        elif line.strip() and not line.lstrip().startswith("*"):
-            cards.append((number, line.strip()))
+def cdl(kit, netlist, cell):
+    """A netlist that spicefile has read, in the form the deck reads, card by card; anything hebrix does not write raises ValueError."""
+    for card in netlist.top:
+        raise ValueError(f"{card.where}: unexpected card {card.name!r} outside every .subckt")
+    netlist.subcircuit(cell)
 
-    # Call kit devices as M, R and C elements; the deck's reader takes an X card for a subcircuit and finds none
+    # Write each subcircuit after those it calls, so that the deck meets no call ahead of its definition
+    devices = {device.lower(): kind for kind, device in kit.devices.items()}
     lines = [f"* {cell}, converted by hebrix for the KLayout LVS deck"]
-    defined, inside = set(), None
-    for number, card in cards:
-        words = card.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if inside or len(words) < 2:
-                raise ValueError(f"line {number}: .subckt {'inside ' + inside if inside else 'without a name'}")
-            inside = words[1]
-        elif head == ".ends":
-            if not inside or (len(words) > 1 and words[1].lower() != inside.lower()):
-                raise ValueError(f"line {number}: {card} closes no open .subckt")
-            defined.add(inside.lower())
-            inside = None
-        elif head.startswith("x") and inside:
-            positional = [word for word in words[1:] if "=" not in word]
-            if len(positional) < 2:
-                raise ValueError(f"line {number}: {words[0]} has no nets or no cell")
-            model = positional[-1].lower()
-            kinds = [kind for kind, device in kit.devices.items() if device == model]
-            if kinds:
-                card = {"resistor": "R", "capacitor": "C"}.get(kinds[0], "M") + card[1:]
+    for subcircuit in netlist.ordered(devices):
+        lines.append(subcircuit.opening.text)
+        for card in subcircuit.cards:
+            if not card.head.startswith("x"):
+                raise ValueError(f"{card.where}: unexpected card {card.name!r}")
+
+            # Call kit devices as M, R and C elements; the deck's reader takes an X card for a subcircuit and finds none
+            kind = None if netlist.calls(card, devices) else devices[card.model.lower()]
+            text = card.text
+            if kind:
+                text = {"resistor": "R", "capacitor": "C"}.get(kind, "M") + text[1:]
 
                 # Leave out a resistor with both ends on one net, since the deck drops it from the layout
-                if kinds[0] == "resistor" and positional[0] == positional[1]:
+                if kind == "resistor" and card.nodes[0] == card.nodes[1]:
                     continue
-            elif model not in defined:
-                raise ValueError(f"line {number}: {words[0]} calls {positional[-1]}, which is neither a kit device nor a .subckt above it")
-        elif head != ".end":
-            raise ValueError(f"line {number}: unexpected card {words[0]!r}")
-        lines.append(card)
-    if inside:
-        raise ValueError(f".subckt {inside} has no .ends")
-    if cell.lower() not in defined:
-        raise ValueError(f"no .subckt {cell}")
+            lines.append(text)
+        lines.append(f".ends {subcircuit.name}")
     return "\n".join(lines) + "\n"
 
 
@@ -228,9 +206,9 @@ def run_cell(kit, cell, gds, spice, folder, timeout=TIMEOUT_SECONDS):
 
     # Write the converted netlist
     try:
-        netlist = cdl(kit, spice.read_text(), cell)
-    except (ValueError, UnicodeDecodeError) as error:
-        return result(f"netlist {spice.name}: {error}")
+        netlist = cdl(kit, spicefile.read(spice), cell)
+    except ValueError as error:
+        return result(f"netlist {error}")
     converted = folder / f"{cell}.cdl"
     converted.write_text(netlist)
 
@@ -267,12 +245,21 @@ def cells(path):
     return names
 
 
-def run_all(kit_name, out):
-    """Compare every cell of the build's cells.txt, two at a time; returns the exit code."""
-    # Read the cell list
+def run_all(kit_name, out, blocks=()):
+    """Compare every cell of the build's cells.txt, and each block given as FOLDER/CELL under out, two at a time; returns the exit code."""
+    # Read the cell list and add the blocks
     kit = kits.load(kit_name)
-    folder = Path(out) / kit_name
-    names = cells(folder / "cells.txt")
+    out = Path(out)
+    found = [(name, out / kit_name) for name in cells(out / kit_name / "cells.txt")]
+    for block in blocks:
+        folder, _, name = block.rpartition("/")
+        if not folder or not name:
+            raise ValueError(f"lvs: the block {block!r} is not given as FOLDER/CELL")
+        found.append((name, out / folder))
+    names = [name for name, _ in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ValueError(f"lvs: the cell {twice[0]} is given twice")
     deck(kit)
     started = time.monotonic()
 
@@ -280,7 +267,7 @@ def run_all(kit_name, out):
     results = {}
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         jobs = {pool.submit(run_cell, kit, name, folder / "gds" / f"{name}.gds", folder / "spice" / f"{name}.spice",
-                            Path(out) / "lvs-klayout" / name): name for name in names}
+                            out / "lvs-klayout" / name): name for name, folder in found}
         for job in concurrent.futures.as_completed(jobs):
             name = jobs[job]
             try:
@@ -288,7 +275,7 @@ def run_all(kit_name, out):
             except Exception as error:
                 result = Result(name, f"the runner raised {type(error).__name__}: {error}", 0.0)
             results[name] = result
-            print(f"lvs-klayout {result.cell}: {result.reason}", flush=True)
+            print(f"lvs-klayout {result.cell}: {result.reason} ({result.seconds:.0f} s)", flush=True)
 
     # Summarize
     failed = [name for name in names if not results[name].passed]

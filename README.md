@@ -13,7 +13,7 @@ You need the tools below on your PATH and `PDK_ROOT` set to the folder that hold
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv`, installs the Python packages and builds every GDS, netlist, symbol and bench deck under `build/`, the LNA's with `make lna` |
-| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell (`make lvs-klayout`), runs the wide-metal spacing rule and the substrate ring rule on every SG13G2 cell (`make rules`), runs `signoff run` on every configuration, the LNA's extracted layouts among them, and prints `signoff/pending` |
+| `make test` | runs pytest, runs the kit's KLayout LVS on every SG13G2 cell and on both LNA blocks (`make lvs-klayout`), runs the wide-metal spacing rule and the substrate ring rule on every SG13G2 cell (`make rules`), runs `signoff run` on every configuration, the LNA's extracted layouts among them, and prints `signoff/pending` |
 | `make signoff-schematic` | holds the LNA's rows on its schematic instead, for the schematic column beside the extracted one, and leaves the report in `build/signoff/lna_schematic/` |
 | `make signoff-allowance` | holds the LNA's rows on its schematic with the wiring allowance of a compact layout, and leaves the report in `build/signoff/lna_allowance/` |
 | `make crossings` | runs the LNA's shortest benches on the schematic with the wiring allowance at the crossed corners of `signoff/lna_crossings.toml` |
@@ -118,7 +118,7 @@ A capacitor array is a square grid of equal MIM units, `cap_cmim` on SG13G2 and 
 
 | Path | Contents |
 |---|---|
-| `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles, the KLayout LVS runner, and the ngspice runner and figure reader that every script and test uses |
+| `hebrix/` | the library: kits, drawing, primitives, netlists, symbols, tiles, the KLayout LVS runner, the SPICE netlist reader, and the ngspice runner and figure reader that every script and test uses |
 | `tiles/tile.toml` | the parameter sets of both test tiles, with per-kit values where the kits differ |
 | `benches/` | one folder of xschem testbenches for each kit, the wiring hand check, the headroom command bench, and in `benches/lna/` the LNA's testbenches, headroom descriptions, post scripts and the `cancel_off` command bench |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
