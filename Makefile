@@ -79,13 +79,10 @@ signoff: build
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# Run the checks two at a time on the finished build, so that the single-threaded pytest runs beside signoff, and go
+# on past a failure so that every check reports
 test: build
-	status=0; \
-	$(MAKE) --no-print-directory pytest || status=1; \
-	$(MAKE) --no-print-directory lvs-klayout || status=1; \
-	$(MAKE) --no-print-directory rules || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
-	exit $$status
+	$(MAKE) --no-print-directory --old-file=build --keep-going --jobs=2 --output-sync=line pytest lvs-klayout rules signoff
 
 # Check the wide-metal spaces of every SG13G2 cell, which the kit's DRC deck does not check between two wide lines,
 # and that a closed substrate ring holds every cell's core

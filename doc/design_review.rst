@@ -553,6 +553,6 @@ Finding of the two-tone bench
    * - 62
      - The two-tone window opened 30 ns after the tones, before the gate networks settled, and read IIP3 up to 0.8 dB high.
      - high
-     - Window from 250 ns, checked from 150 ns. RG3 at 2 kohm.
+     - Window from 200 ns, checked from 100 ns. RG3 at 2 kohm.
      - ``iip3_settling`` row
      - fixed, -6.80 dBm after extraction

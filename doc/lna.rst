@@ -294,7 +294,7 @@ Benches and rows
      - ``.noise`` at OUT and at the buffer's port, the source held at 290 K
      - ``nf_db``, ``nf_band_db``, ``nf_chain_db``
    * - ``two_tone``
-     - two transients with tones at 1.000 and 1.010 GHz, at -45 and -40 dBm available per tone, each written from 150 to 350 ns for ``benches/lna/two_tone_post.py``
+     - two transients with tones at 1.000 and 1.010 GHz, at -45 and -40 dBm available per tone, each written from 100 to 300 ns for ``benches/lna/two_tone_post.py``
      - ``iip3_dbm`` at OUT, ``iip3_chain_dbm`` at the port, ``iip3_deembedded_dbm`` with the buffer removed by the cascade formula, the slopes and ``iip3_settling_db``
    * - ``cancel_off``
      - ``benches/lna/cancel_off.py``, the ``noise`` bench on a copy of the netlist with 1 nF from M3's gate to VSS
@@ -306,7 +306,7 @@ Benches and rows
      - ``benches/headroom.py`` on the netlist that signoff simulates, with the descriptions in ``benches/lna/``
      - ``headroom_M1_mv`` to ``headroom_M4_mv``, ``headroom_MP_mv``, the headroom of the replicas' cascodes and of MP's bias devices, each device's drain current, ``headroom_sink_mv``
 
-The ``sparam``, ``noise`` and ``two_tone`` benches carry 100 fF at IN for the input pad and its ESD protection. The two-tone post script takes the FFT of a coherent 100 ns window from 250 ns without a window function, and it fails unless the worse third-order product grows by 3 ± 0.3 dB for each dB of input between the two levels. The gate-bias networks take about 150 ns to settle after the tones start, and an earlier window reads IIP3 up to 0.8 dB high. The script therefore reads the low level again from 150 ns, prints the change as ``iip3_settling_db`` and fails when it passes 0.1 dB. Besides the locked rows, ``signoff/lna.toml`` holds the project's rows for the headroom of M1 to M4 and MP, the start-up, the settling of the two-tone window, the noise figure with the cancellation defeated, and the buffer's gain and sink headroom, each with its reason.
+The ``sparam``, ``noise`` and ``two_tone`` benches carry 100 fF at IN for the input pad and its ESD protection. The two-tone post script takes the FFT of a coherent 100 ns window from 200 ns without a window function, and it fails unless the worse third-order product grows by 3 ± 0.3 dB for each dB of input between the two levels. The gate-bias networks take about 100 ns to settle after the tones start, and a window read earlier reads IIP3 high. The script therefore reads the low level again from 100 ns, prints the change as ``iip3_settling_db`` and fails when it passes 0.1 dB. Besides the locked rows, ``signoff/lna.toml`` holds the project's rows for the headroom of M1 to M4 and MP, the start-up, the settling of the two-tone window, the noise figure with the cancellation defeated, and the buffer's gain and sink headroom, each with its reason.
 
 Two planted faults guard the benches. ``tests/faults/no_startup.patch`` removes the start-up device, and the ``startup`` row catches it. ``tests/faults/halved_cs_width.patch`` halves the fingers of M2 and MP and leaves their replicas alone, and the ``nf`` row catches it at the hot corners.
 

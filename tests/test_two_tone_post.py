@@ -62,8 +62,8 @@ def test_slope_limits(tmp_path, slope, passes):
 
 @pytest.mark.parametrize("change, message", [
     ({"step": 10.01e-12}, "not coherent"),
-    ({"start": 150.005e-9}, "not coherent"),
-    ({"start": 250e-9}, "only 0 samples from 150"),
+    ({"start": 100.005e-9}, "not coherent"),
+    ({"start": 200e-9}, "only 0 samples from 100"),
     ({"columns": ("v(source)", "v(out)")}, "no vector v\\(port2\\)"),
     ({"levels": (-40.0, -36.0)}, "not 5 dB apart"),
 ])

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Two tones at 1.000 and 1.010 GHz from the 50 ohm source into the LNA and its buffer, at two levels 5 dB apart. Each run writes the source, the LNA output and the port on a fixed 10 ps grid from 150 to 350 ns, for benches/lna/two_tone_post.py, which reads IIP3 from 250 ns and checks it against the window from 150 ns. The gate-bias networks settle in about 150 ns.} -60 -220 0 0 0.4 0.4 {}
+T {Two tones at 1.000 and 1.010 GHz from the 50 ohm source into the LNA and its buffer, at two levels 5 dB apart. Each run writes the source, the LNA output and the port on a fixed 10 ps grid from 100 to 300 ns, for benches/lna/two_tone_post.py, which reads IIP3 from 200 ns and checks it against the window from 100 ns. The gate-bias networks settle in about 100 ns.} -60 -220 0 0 0.4 0.4 {}
 C {lna.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} 60 0 2 0 {name=l1 lab=in}
 C {lab_pin.sym} 60 20 2 0 {name=l2 lab=out}
@@ -55,12 +55,12 @@ set wr_vecnames
 option numdgt=10
 
 * Run the low level, then the high one 5 dB above it
-tran 10p 350n 150n 10p
+tran 10p 300n 100n 10p
 linearize v(source) v(out) v(port2)
 wrdata two_tone_low.txt v(source) v(out) v(port2)
 alterparam tone=0.0063246
 reset
-tran 10p 350n 150n 10p
+tran 10p 300n 100n 10p
 linearize v(source) v(out) v(port2)
 wrdata two_tone_high.txt v(source) v(out) v(port2)
 .endc"}

@@ -13,14 +13,14 @@ def emf(dbm):
 
 
 def write(folder, a1=8.0, a3=-40.0, buffer_a3=-0.5, lower=0.0, upper=0.0, spur=0.0, levels=(-40.0, -35.0),
-          step=10e-12, start=150e-9, stop=350e-9, columns=("v(source)", "v(out)", "v(port2)"), early=1.0):
+          step=10e-12, start=100e-9, stop=300e-9, columns=("v(source)", "v(out)", "v(port2)"), early=1.0):
     """Write the two runs as wrdata files: a memoryless cubic LNA driven at half the EMF, and a buffer of gain 0.5 with its own cubic.
 
     lower and upper add a product at 2f1 - f2 or 2f2 - f1 that grows with the cube of the level, and spur adds one at both that does not grow.
-    early scales the LNA's cubic before 250 ns, as a response that has not settled.
+    early scales the LNA's cubic before 200 ns, as a response that has not settled.
     """
     time = numpy.arange(start, stop + step / 2, step)
-    cubic = numpy.where(time < 250e-9 - step / 2, early * a3, a3)
+    cubic = numpy.where(time < 200e-9 - step / 2, early * a3, a3)
     for name, dbm in zip(("two_tone_low.txt", "two_tone_high.txt"), levels):
         source = emf(dbm) * (numpy.cos(2 * math.pi * TONES[0] * time) + numpy.cos(2 * math.pi * TONES[1] * time))
         tone = source / 2
