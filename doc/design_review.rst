@@ -537,7 +537,7 @@ A first hand floorplan of both blocks is drawn on the branch ``floorplan`` (comm
      - ``make budget``.
      - open, under ``hebrix:lna:budget``.
 
-Finding of the two-tone bench
+Findings of M3's gate network
 -----------------------------
 
 .. list-table::
@@ -555,4 +555,10 @@ Finding of the two-tone bench
      - high
      - Window from 200 ns, checked from 100 ns. RG3 at 2 kohm.
      - ``iip3_settling`` row
-     - fixed, -6.80 dBm after extraction
+     - fixed, -7.14 dBm after extraction
+   * - 63
+     - RG3 at 2 kohm loaded g3 through 115 ohm of C3's thin escapes and lost NF at typical_cold and slow_cold and gain at fast_cold after extraction.
+     - high
+     - C3 without dummies, 2 um lines, 84 ohm.
+     - ``nf`` and ``gain`` rows
+     - fixed, 4.44, 4.27 and 14.58 dB

@@ -123,12 +123,12 @@ Ports
      - supply
      - 1.2 V, the buffer's own
 
-The DC levels are the operating point at typical that the ``two_tone`` bench's log holds in signoff run signoff/lna.toml on the extracted layouts of commit 58a4e2d. Over the seven corners IN stays within 0.28 to 0.32 V and OUT within 0.71 to 0.82 V. The supply reaches OUT through R2 with little loss, so VDD must be clean and decoupled at the system level.
+The DC levels are the operating point at typical that the ``two_tone`` bench's log holds in signoff run signoff/lna.toml on the extracted layouts of commit 143760b. Over the seven corners IN stays within 0.28 to 0.32 V and OUT within 0.71 to 0.82 V. The supply reaches OUT through R2 with little loss, so VDD must be clean and decoupled at the system level.
 
 Layout
 ------
 
-``lna/layout.py`` draws both blocks from the role cells of ``lna/params.toml``, which ``make lna`` runs after the cells. The cells are placed in rows from the bottom up, the signal path first and the bias above it, with C3 mirrored in a column on the left and C2 in a column on the right, so that both arrays' ports face the rows. Every port is stacked up to Metal4 where nothing else lies and dropped to a Metal5 trunk of its net in the channel between two rows. A signal whose ports span rows gets a trunk in each channel, joined by a riser on Metal4. VDD and VSS have a trunk in every channel, joined by TopMetal1 spines. A closed substrate ring surrounds each block, and ``rules/ring_presence.py`` checks it in ``make rules``.
+``lna/layout.py`` draws both blocks from the role cells of ``lna/params.toml``, which ``make lna`` runs after the cells. The cells are placed in rows from the bottom up, the signal path first and the bias above it, with C3 mirrored in a column on the left and C2 in a column on the right, so that both arrays' ports face the rows. C3 is drawn without dummies, and its 2 um lines leave it at the bottom towards M3's row. RG3 loads the signal on g3 through the wiring between C3 and M3's gates, and the thin escapes of a ring of dummies cost 0.25 to 0.29 dB of noise figure and about 0.6 dB of gain at every corner after extraction. Every port is stacked up to Metal4 where nothing else lies and dropped to a Metal5 trunk of its net in the channel between two rows. A signal whose ports span rows gets a trunk in each channel, joined by a riser on Metal4. VDD and VSS have a trunk in every channel, joined by TopMetal1 spines. A closed substrate ring surrounds each block, and ``rules/ring_presence.py`` checks it in ``make rules``.
 
 The layout keeps the wiring of the signal path short and wide.
 
@@ -179,25 +179,25 @@ After extraction
    * - ``gain``
      - at least 14 dB
      - 15.93 dB at typical_hot
-     - 11.64 dB at typical_hot
+     - 12.21 dB at typical_hot
    * - ``nf``
      - at most 4.5 dB
      - 4.41 dB at fast_hot
-     - 6.75 dB at fast_hot
+     - 6.47 dB at fast_hot
    * - ``s11``
      - at most -10 dB
      - -10.34 dB at slow_hot
-     - -9.75 dB at slow_hot
+     - -9.71 dB at slow_hot
    * - ``iip3``
      - at least -8 dBm
      - -6.41 dBm at slow_cold
-     - -6.80 dBm at slow_cold
+     - -7.14 dBm at slow_cold
    * - ``headroom_m4``
      - at least 50 mV
      - 169.0 mV at slow_hot
-     - 156.4 mV at slow_hot
+     - 156.2 mV at slow_hot
 
-Both columns come from the runs on the design of commit 58a4e2d.
+Both columns come from the runs on the design of commit 143760b.
 
 To find which parasitic moves a figure, run ``python lna/parasitics.py RUN FIGURE NET ...`` on a run folder of signoff, such as ``build/signoff/lna/spec/noise/typical``. It reruns the folder's deck with the wiring resistors of one net scaled by 1e-3, or with the net's wiring capacitors left out, one net at a time, and prints each shift. A capacitor between two listed nets counts for both. The table gives the shifts at typical on the layouts of commit 8b74df1, where the gain falls from 16.75 to 12.02 dB and the noise figure rises from 3.08 to 5.85 dB.
 
@@ -272,9 +272,9 @@ The schematic can carry the wiring that a compact layout adds, so that you can s
 
 The plates come to 32.9 fF for C2 at g2, 16.4 fF for CP at gp and 11.0 fF for C3 at d. The first topology without MP read 13.25 dB of gain at fast_hot with the allowance, under its 14 dB row, which is why MP was added.
 
-``make budget`` holds the extracted layout to the same values. ``lna/budget.py`` reads the netlist of the last ``signoff run signoff/lna.toml`` and prints each node's wiring capacitance to VSS, each common-source gate's, and the resistance from each coupling capacitor to its device's gates, beside the value of the ``[allowance]`` table, and it fails on any that is over. The extraction lumps a MIM's bottom plate into its net, so the script takes the drawn plate off the net's total. On the row layouts of commit 58a4e2d it finds 6 of the 9 items over, which ``signoff/pending`` lists.
+``make budget`` holds the extracted layout to the same values. ``lna/budget.py`` reads the netlist of the last ``signoff run signoff/lna.toml`` and prints each node's wiring capacitance to VSS, each common-source gate's, and the resistance from each coupling capacitor to its device's gates, beside the value of the ``[allowance]`` table, and it fails on any that is over. The extraction lumps a MIM's bottom plate into its net, so the script takes the drawn plate off the net's total. On the row layouts of commit 143760b it finds 6 of the 9 items over, which ``signoff/pending`` lists.
 
-``make crossings`` runs the ``sparam``, ``noise`` and ``headroom`` benches with the allowance at the crossed corners of ``signoff/lna_crossings.toml``, outside CI. Slow transistors with fast passives at 125 °C draw 13.05 mA at 1.2 V and leave M4 out of saturation at 1.08 V, and mos_sf with fast passives at 125 °C and 1.08 V leaves M4 36.7 mV. ``signoff/pending`` lists these cases with their figures. The extracted layouts of commit 58a4e2d fail at crossings too, in ``signoff sim`` runs of the ``sparam`` and ``two_tone`` benches. They draw 12.48 mA from VDD with slow transistors and fast passives at 125 °C, and at 1.08 V their IIP3 falls to -9.96 dBm with slow transistors at -40 °C and to -13.35 dBm with slow transistors and fast passives at 125 °C.
+``make crossings`` runs the ``sparam``, ``noise`` and ``headroom`` benches with the allowance at the crossed corners of ``signoff/lna_crossings.toml``, outside CI. Slow transistors with fast passives at 125 °C draw 13.05 mA at 1.2 V and leave M4 out of saturation at 1.08 V, and mos_sf with fast passives at 125 °C and 1.08 V leaves M4 36.7 mV. ``signoff/pending`` lists these cases with their figures. The extracted layouts of commit 143760b fail at crossings too, in ngspice runs of the ``sparam`` and ``two_tone`` decks on signoff's extracted netlist. They draw 12.48 mA from VDD with slow transistors and fast passives at 125 °C, and at 1.08 V their IIP3 falls to -10.38 dBm with slow transistors at -40 °C and to -13.74 dBm with slow transistors and fast passives at 125 °C.
 
 Benches and rows
 ----------------
